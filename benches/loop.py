@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+# Closed-loop bench
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pll import measure, spice  # noqa: E402
+from benches.dco import frequency as dco_frequency_at  # noqa: E402
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+DIVISION = 32
+F_TARGET = DIVISION * F_REF
+DEFAULT_BIAS = 10
+FINE_UNITS = 64
+
+# Preset gear and gains for the closed-loop runs, in fine LSB with 16 fractional bits
+PRESET_GEAR = 1
+SETTLING_CYCLES = 200
+SETTLING_STEP_PS = 10
+TRANSISTOR_CYCLES = 10
+STARTUP_NS = 100
+PHASE_ERROR_PS = 60
+
+
+def log(message):
+    print(f"[loop] {message}", file=sys.stderr, flush=True)
+
+
+def fail(message):
+    print(f"loop bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# DCO fit
+
+def fit_dco(workdir):
+    """Fit 1/f^2 = a + b*coarse + d*fine to the DCO's transistor bench at this corner.
+
+    The tank's capacitance is linear in both codes, so 1/f^2 is too. Two more points
+    at the predicted lock code fix the local slope, which sets the preset fine code.
+    """
+    points = [(0, 0), (0, FINE_UNITS), (255, 0), (255, FINE_UNITS), (128, 0), (128, FINE_UNITS)]
+    measured = []
+    for coarse, fine in points:
+        frequency = dco_frequency_at(coarse, fine, DEFAULT_BIAS, Path(workdir) / "fit")
+        log(f"fit point coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz")
+        measured.append((coarse, fine, frequency))
+    table = np.array(measured)
+    design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
+    coefficients, *_ = np.linalg.lstsq(design, table[:, 2] ** -2.0, rcond=None)
+    a, b, d = coefficients
+
+    # Refine around the lock code
+    coarse = int(np.clip(round((F_TARGET ** -2 - a - d * FINE_UNITS / 2) / b), 0, 255))
+    local = []
+    for fine in (0, FINE_UNITS):
+        frequency = dco_frequency_at(coarse, fine, DEFAULT_BIAS, Path(workdir) / "fit")
+        log(f"local point coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz")
+        local.append(frequency)
+    d_local = (local[1] ** -2 - local[0] ** -2) / FINE_UNITS
+    a_local = local[0] ** -2 - b * coarse
+    fine = int(np.clip(round((F_TARGET ** -2 - local[0] ** -2) / d_local), 1, FINE_UNITS - 1))
+    return dict(a=a_local, b=b, d=d_local, coarse=coarse, fine=fine,
+                f_fine_lsb=abs(local[0] - local[1]) / FINE_UNITS, points=measured,
+                local=local)
+
+
+def dco_frequency(fit, coarse, fine):
+    return (fit["a"] + fit["b"] * coarse + fit["d"] * fine) ** -0.5
+
+
+# Logic build
+
+def build_logic(workdir, fit):
+    """Compile the co-simulated logic with this corner's preset codes."""
+    sources = [str(ROOT / name) for name in (ROOT / "rtl/pll_logic.f").read_text().split()]
+    wrapper = ROOT / "rtl/sim/pll_logic_cosim.sv"
+    missing = [name for name in sources + [str(wrapper)] if not Path(name).exists()]
+    if missing:
+        fail(f"logic sources missing: {missing}")
+    output = Path(workdir) / "pll_logic_cosim.vvp"
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", "pll_logic_cosim",
+               f"-Ppll_logic_cosim.PRESET_COARSE={fit['coarse']}",
+               f"-Ppll_logic_cosim.PRESET_FINE={fit['fine']}",
+               f"-Ppll_logic_cosim.PRESET_GEAR={PRESET_GEAR}",
+               "-Ppll_logic_cosim.PRESET_RESTART=1",
+               *sources, str(wrapper)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"iverilog failed: {result.stderr.strip()}")
+    return output
+
+
+# Deck pieces
+
+def code_sums():
+    coarse = " + ".join(f"{2 ** k}*v(c{k})" for k in range(8))
+    fine = " + ".join(f"v(f{k})" for k in range(FINE_UNITS))
+    return f"(({coarse})/vdd)", f"(({fine})/vdd)"
+
+
+def reference_lines(delay_ns, supply="VDD"):
+    """Reference from a pulse source through kit inverters, so it has a real impedance and edges."""
+    return f"""
+* reference source and its driver
+VREFSRC REFSRC 0 PULSE(0 {{vdd}} {delay_ns}n 30p 30p {T_REF * 1e9 / 2 - 0.03:.4f}n {T_REF * 1e9:.4f}n)
+XREFDRV REFD REFSRC {supply} 0 sg13g2_inv_2
+XREFDRV2 REF REFD {supply} 0 sg13g2_inv_2
+"""
+
+
+def logic_lines(vvp, vdd):
+    """The logic through d_cosim, between adc and dac bridges, vectors most significant bit first."""
+    outputs = ([f"c{k}" for k in range(7, -1, -1)] + [f"f{k}" for k in range(FINE_UNITS - 1, -1, -1)]
+               + [f"b{k}" for k in range(3, -1, -1)] + ["restart", "lock"])
+    inputs = ["refb", "rstb", "early"] + [f"q{k}" for k in range(7, -1, -1)]
+    digital_in = " ".join(f"d_{n}" for n in inputs)
+    digital_out = " ".join(f"d_{n}" for n in outputs)
+    return f"""
+* logic
+AIN [{" ".join(inputs)}] [{digital_in}] logic_in
+.model logic_in adc_bridge in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1p fall_delay=1p
+ALOGIC [{digital_in}] [{digital_out}] logic_core
+.model logic_core d_cosim simulation="ivlng" lib_args=["libvvp"] sim_args=["{Path(vvp).name}"]
+AOUT [{digital_out}] [{" ".join(outputs)}] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p
+"""
+
+
+def behavioural_dco_lines(fit, phase_error_cycles):
+    """Oscillator and dividers as one fitted phase accumulator, at this corner.
+
+    XPH holds the divider's phase minus that of an exact 125 MHz, in divided cycles,
+    so its voltage stays small and ngspice's tolerances stay in femtoseconds.
+    """
+    coarse, fine = code_sums()
+    return f"""
+* behavioural oscillator and dividers, fitted to the dco bench
+.param fit_a={fit['a']:.9e} fit_b={fit['b']:.9e} fit_d={fit['d']:.9e}
+BFDCO FDCO 0 V = 1e-9/sqrt(fit_a + fit_b*{coarse} + fit_d*{fine})
+BPHASE 0 XPH I = 1e-9*(v(FDCO)*1e9 - {F_TARGET:.6e})/{DIVISION}
+CPHASE XPH 0 1n
+RPHASE XPH 0 1e15
+.ic v(XPH)={phase_error_cycles:.9e}
+BDIVP DIVI 0 V = vdd*0.5*(1 + tanh(80*sin(2*pi*({F_REF:.6e}*time + v(XPH)))))
+BDIVN DIVBI 0 V = vdd*0.5*(1 - tanh(80*sin(2*pi*({F_REF:.6e}*time + v(XPH)))))
+XDIVBUF1 DIVM DIVI VDD 0 sg13g2_inv_2
+XDIVBUF2 DIV DIVM VDD 0 sg13g2_inv_4
+XDIVBBUF1 DIVBM DIVBI VDD 0 sg13g2_inv_2
+XDIVBBUF2 DIVB DIVBM VDD 0 sg13g2_inv_4
+CW_DIV DIV 0 8f
+CW_DIVB DIVB 0 8f
+"""
+
+
+def detector_lines():
+    """Reference buffer, detector and retiming flop as in pll_analog."""
+    return """
+* reference buffer, detector and retiming flop
+XREFBUF REFB REF VDD 0 sg13g2_buf_4
+XREFINV REFN REFB VDD 0 sg13g2_inv_1
+CW_REFB REFB 0 22f
+XPD VDD 0 REFB DIV DIVB PDP PDN strongarm
+XRETIME EARLY EARLYN REFN PDP RSTB VDD 0 sg13g2_dfrbp_1
+CW_PDP PDP 0 4f
+CW_PDN PDN 0 4f
+"""
+
+
+def settling_deck(workdir, fit, vvp):
+    """Settling run: behavioural oscillator and dividers, detector and logic as built."""
+    cycles = SETTLING_CYCLES
+    stop_ns = (cycles + 2) * T_REF * 1e9
+    phase = -PHASE_ERROR_PS * 1e-12 * F_REF
+    vdd = spice.corner_vdd()
+    state = "\n".join(f"VQ{k} q{k} 0 0" for k in range(8))
+    return f"""* closed loop, settling run
+{spice.preamble(workdir)}
+.option method=trap
+VDD VDD 0 {{vdd}}
+VRST RSTB 0 PWL(0 0 1n 0 1.05n {{vdd}})
+{state}
+{reference_lines(T_REF * 1e9 - 0.1)}
+{detector_lines()}
+{behavioural_dco_lines(fit, phase)}
+{logic_lines(vvp, vdd)}
+.tran 2p {stop_ns:.3f}n 0 {SETTLING_STEP_PS}p
+.control
+run
+wrdata settling.txt v(refb) v(div) v(lock) v(FDCO) v(XPH)
+.endc
+.end
+"""
+
+
+def transistor_deck(workdir, vvp, cycles, step_ps):
+    """Every analog block as transistors: start-up, divider restart, then the loop acting."""
+    stop_ns = STARTUP_NS + (cycles + 1) * T_REF * 1e9
+    fine = " ".join(f"f{k}" for k in range(FINE_UNITS))
+    coarse = " ".join(f"c{k}" for k in range(8))
+    bias = " ".join(f"b{k}" for k in range(4))
+    state = " ".join(f"q{k}" for k in range(8))
+    vdd = spice.corner_vdd()
+    return f"""* closed loop, transistor run
+{spice.preamble(workdir, levels=["dco", "pll_analog"])}
+.option method=trap
+VDD VDD 0 {{vdd}}
+VLOGIC VDDL 0 {{vdd}}
+VRSTSRC RSTS 0 PWL(0 0 1n 0 1.03n {{vdd}})
+XRSTDRV RSTM RSTS VDDL 0 sg13g2_inv_1
+XRSTDRV2 RSTB RSTM VDDL 0 sg13g2_inv_1
+XTIEEN EN VDDL 0 sg13g2_tiehi
+XTIEOE OUTEN VDDL 0 sg13g2_tiehi
+XTIESEL SEL VDDL 0 sg13g2_tielo
+{reference_lines(T_REF * 1e9 - 0.1, "VDDL")}
+XANA VDD 0 REF EN RSTB restart SEL OUTEN {bias}
++ {coarse}
++ {fine}
++ refb early {state} CLKOUT pll_analog
+XSPINE CLKOUT 0 cap_cmim w=2.6u l=2.6u
+{logic_lines(vvp, vdd)}
+BTAPS taps 0 V = v(xana.sp) - v(xana.sn)
+BFINE finecode 0 V = {code_sums()[1]}
+.ic v(xana.gp)={{vdd + 0.05}} v(xana.gn)={{vdd - 0.05}}
+.tran {step_ps / 4}p {stop_ns:.3f}n 0 {step_ps}p
+.control
+run
+wrdata transistor.txt v(refb) v(xana.div) v(lock) v(taps) i(VDD) v(restart) v(finecode)
+.endc
+.end
+"""
+
+
+# Measurements
+
+def detector_errors(t, refb, div, vdd):
+    """Time error at the detector's pins, divider minus reference, one a reference cycle."""
+    ref_edges = measure.crossings(t, refb, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    return ref_edges, measure.time_error(ref_edges, div_edges)
+
+
+def sample_at(t, v, times):
+    return np.interp(times, t, v)
+
+
+def settling_run(workdir, fit, vvp):
+    log("settling run: behavioural oscillator and dividers, detector and logic as built")
+    before = child_cpu()
+    spice.run(settling_deck(workdir, fit, vvp), workdir, "settling")
+    cpu = child_cpu() - before
+    t, (refb, div, lock, fdco, phase) = spice.read_wrdata(Path(workdir) / "settling.txt", 5)
+    vdd = spice.corner_vdd()
+    ref_edges, errors = detector_errors(t, refb, div, vdd)
+    lock_bits = sample_at(t, lock, ref_edges[-len(errors):] - 0.2e-9) / vdd
+    result = dict(locked=measure.locked(errors, lock_bits, 32, 10), errors=errors,
+                  ref_edges=ref_edges, lock_bits=lock_bits, t=t, fdco=fdco, cpu=cpu)
+    log(f"settling run: locked {result['locked']}, last errors (ps) "
+        f"{np.round(errors[-8:] * 1e12, 1).tolist()}, {cpu:.0f} s CPU")
+    return result
+
+
+def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
+    log(f"transistor run: {cycles} reference cycles after start-up, {step_ps} ps steps")
+    before = child_cpu()
+    spice.run(transistor_deck(workdir, vvp, cycles, step_ps), workdir, name)
+    cpu = child_cpu() - before
+    t, (refb, div, lock, taps, i_vdd, restart, fine) = spice.read_wrdata(
+        Path(workdir) / "transistor.txt", 7)
+    vdd = spice.corner_vdd()
+    simulated_ns = t[-1] * 1e9
+
+    # Count DCO cycles between divider edges after the restart
+    released = t[np.flatnonzero(restart > vdd / 2)[-1]] if np.any(restart > vdd / 2) else t[0]
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    div_edges = div_edges[div_edges > released + 1e-9]
+    dco_edges = measure.crossings(t, taps, 0.0, "rise")
+    counts = [int(np.count_nonzero((dco_edges >= a) & (dco_edges < b)))
+              for a, b in zip(div_edges[:-1], div_edges[1:])]
+    if len(counts) < cycles - 2:
+        fail(f"transistor run gave {len(counts)} divided cycles, expected about {cycles}")
+
+    # Correction sign: the fine code must move against the time error
+    ref_edges, errors = detector_errors(t, refb, div, vdd)
+    paired_refs = ref_edges[-len(errors):]
+    late = paired_refs > released + 1e-9
+    errors, paired_refs = errors[late], paired_refs[late]
+    codes = sample_at(t, fine, paired_refs + 0.5 * T_REF) / vdd
+    moved = codes[-1] - codes[0]
+    mean_error = float(np.mean(errors))
+    sign_ok = int(abs(moved) >= 1 and np.sign(moved) == np.sign(-mean_error))
+
+    # Power of every analog block over the last reference cycles
+    power = measure.average_power(t, i_vdd, vdd, t[-1] - 3 * T_REF, t[-1])
+    result = dict(counts=counts, count_ok=int(all(c == DIVISION for c in counts)),
+                  sign_ok=sign_ok, mean_error=mean_error, moved=moved, power=power, cpu=cpu,
+                  cpu_per_ns=cpu / simulated_ns, t=t, errors=errors, codes=codes)
+    log(f"transistor run: counts {counts}, mean error {mean_error * 1e12:.1f} ps, "
+        f"fine code moved {moved:+.1f}, power {power * 1e3:.2f} mW, {cpu:.0f} s CPU "
+        f"({cpu / simulated_ns:.2f} s per simulated ns)")
+    return result
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+# Plots
+
+def plot_lock(settling, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    cycles = np.arange(len(settling["errors"]))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.plot(cycles, settling["errors"] * 1e12, ".-", markersize=3)
+    top.set_ylabel("time error (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(cycles, settling["lock_bits"], drawstyle="steps-post")
+    bottom.set_ylabel("LOCK")
+    bottom.set_xlabel("reference cycle")
+    bottom.grid(True, alpha=0.3)
+    top.set_title(f"Settling run at {spice.corner_name()} (behavioural DCO and dividers)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    log(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed-loop bench")
+    parser.add_argument("--plot", action="store_true", help="write the lock-transient plot")
+    parser.add_argument("--full", action="store_true",
+                        help="also run the whole settling on transistors (hours)")
+    args = parser.parse_args()
+
+    corner = spice.corner_name()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/loop" / corner))
+    workdir.mkdir(parents=True, exist_ok=True)
+    log(f"corner {corner}, work folder {workdir}")
+
+    try:
+        fit = fit_dco(workdir)
+        log(f"preset coarse {fit['coarse']}, fine {fit['fine']}, "
+            f"fine LSB {fit['f_fine_lsb'] / 1e3:.1f} kHz")
+        (workdir / "fit.json").write_text(json.dumps(
+            {k: v for k, v in fit.items() if k != "points"}, indent=1, default=float))
+        vvp = build_logic(workdir, fit)
+        settling = settling_run(workdir, fit, vvp)
+        transistors = transistor_run(workdir, vvp, TRANSISTOR_CYCLES, 5)
+    except (spice.SimulationError, ValueError) as error:
+        fail(str(error))
+
+    if args.plot:
+        plot_lock(settling, ROOT / f"doc/lock_transient_{corner}.png")
+
+    locked = int(settling["locked"] and transistors["count_ok"] and transistors["sign_ok"])
+    print(f"settling_locked = {settling['locked']}")
+    print(f"settling_cpu_s = {settling['cpu']:.1f}")
+    print(f"transistor_count_ok = {transistors['count_ok']}")
+    print(f"transistor_sign_ok = {transistors['sign_ok']}")
+    print(f"transistor_cpu_s_per_ns = {transistors['cpu_per_ns']:.3f}")
+    print(f"locked = {locked}")
+    print(f"power_mw = {transistors['power'] * 1e3:.3f}")
+
+    if args.full:
+        full = transistor_run(workdir, vvp, SETTLING_CYCLES, 1.25, name="full")
+        print(f"full_cpu_s_per_ns = {full['cpu_per_ns']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

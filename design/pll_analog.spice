@@ -1,0 +1,60 @@
+* PLL analog level
+* Leaf cells, kit cells for the reference buffer, the retiming flop and the state latches, and the
+* estimated wire load of each net between blocks (2 fF plus 0.2 fF/um of route, lengths in the comments).
+
+.subckt pll_analog VDD VSS REF EN RSTB RESTART SEL OUT_EN B0 B1 B2 B3
++ C0 C1 C2 C3 C4 C5 C6 C7
++ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63
++ REFB EARLY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CLK_OUT
+
+* reference buffer and logic clock
+XREFBUF REFB REF VDD VSS sg13g2_buf_4
+XREFINV REFN REFB VDD VSS sg13g2_inv_1
+CW_REFB REFB VSS 22f
+* route 100 um to detector, latches and logic
+
+* bias
+XBIAS VDD VSS EN I_DCO I_DIV I_MUX I_BUF bias_gen
+CW_IDCO I_DCO VSS 12f
+CW_IDIV I_DIV VSS 12f
+CW_IMUX I_MUX VSS 12f
+CW_IBUF I_BUF VSS 12f
+* routes 50 um each
+
+* oscillator
+XDCO VDD VSS GP GN SP SN I_DCO B0 B1 B2 B3
++ C0 C1 C2 C3 C4 C5 C6 C7
++ F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63 dco
+
+* dividers
+XDIV2 VDD VSS SP SN D2P D2N I_DIV cml_div2
+XDIV16 VDD VSS D2P D2N RESTART DIV DIVB S0 S1 S2 S3 S4 S5 S6 S7 tspc_div16
+CW_D2P D2P VSS 8f
+CW_D2N D2N VSS 8f
+CW_DIV DIV VSS 8f
+CW_DIVB DIVB VSS 8f
+* routes 30 um
+
+* detector and retiming flop
+XPD VDD VSS REFB DIV DIVB PDP PDN strongarm
+XRETIME EARLY EARLYN REFN PDP RSTB VDD VSS sg13g2_dfrbp_1
+CW_PDP PDP VSS 4f
+CW_PDN PDN VSS 4f
+
+* divider state latches
+XL0 Q0 QN0 REFB S0 RSTB VDD VSS sg13g2_dfrbp_1
+XL1 Q1 QN1 REFB S1 RSTB VDD VSS sg13g2_dfrbp_1
+XL2 Q2 QN2 REFB S2 RSTB VDD VSS sg13g2_dfrbp_1
+XL3 Q3 QN3 REFB S3 RSTB VDD VSS sg13g2_dfrbp_1
+XL4 Q4 QN4 REFB S4 RSTB VDD VSS sg13g2_dfrbp_1
+XL5 Q5 QN5 REFB S5 RSTB VDD VSS sg13g2_dfrbp_1
+XL6 Q6 QN6 REFB S6 RSTB VDD VSS sg13g2_dfrbp_1
+XL7 Q7 QN7 REFB S7 RSTB VDD VSS sg13g2_dfrbp_1
+
+* output path
+XMUX VDD VSS SP SN D2P D2N SEL OUT_EN MXP MXN I_MUX clk_mux
+XOUT VDD VSS MXP MXN I_BUF CLK_OUT cml2cmos
+CW_MXP MXP VSS 6f
+CW_MXN MXN VSS 6f
+* routes 20 um
+.ends pll_analog

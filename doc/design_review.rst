@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work started. Reviewers who had no part in it received the
+requirements and the plan only, worked concrete cases through it by hand and with short NumPy
+scripts, and reported the faults they could show. No circuit was simulated in the review. A
+second reading of the plan added the cases numbered R1 to R5. The table gives each failing case,
+its severity, the fix taken into the plan and the test or run that covers it. A status of
+*pending* names the part of the work that will build the test. Every pending item also stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 1
+     - The band search took the detector's sign after a restart as the sign of the frequency
+       error. At code 64 the DCO runs at 4.149 GHz, the divider slips 287 ps a cycle and wraps
+       by 6.88 ns in a 24-cycle window, so the search ends near code 57, about 150 MHz high, and
+       relock repeats it.
+     - high
+     - Frequency decisions use the difference of the Johnson state latched at reference edges,
+       a count of 2 GHz cycles that cannot wrap.
+     - Logic bench with the named case and searches at each corner's frequency table.
+       *Pending* (band search and its bench come with the sequencer).
+   * - 2
+     - The gain measurement stepped the fine code by its full range from lock. From code 32 only
+       32 units remain, so the wrap takes 4.2 us and leaves the phase 4 ns off. The sequence
+       totals 16.2 us against 15 us.
+     - high
+     - Step by the distance to the farther rail, time one 500 ps state step, step back for as
+       long. K_fine comes from the step applied. Worst case 11.5 us.
+     - Logic bench at lock codes 10, 32 and 54, and the model's step durations at every corner.
+       *Pending* (gain measurement).
+   * - 3
+     - The start-up check accepted any divider edges. A dead DCO leaves the AC-coupled CML
+       divider free to run, and a late start at code 15 plus margin wrapped to code 0.
+     - high
+     - Counts at coarse codes 0 and 255 must both lie in band and fall as the code rises. The
+       CML divider has a static input offset. Bias code plus margin saturates at 15 with a flag.
+       Loss of lock returns to the start-up check.
+     - Divider rest test (no edges in 100 ns with the inputs at rest), built in the divider
+       bench. The logic cases are *pending* (sequencer).
+   * - 4
+     - G_m R_P was taken at 4 GHz. At the bottom of the band at ss, with fixed coil series
+       resistance, R_P is 199 ohm and the margin is 4.04 before gds, gmb and bank loss.
+     - high
+     - Core sized for an effective G_m R_P of at least 5.2 at ss at the bottom of the band,
+       about 43 um and 6.5 mA a half.
+     - ``dco`` bench: gm_rp from an AC run of the whole tank and a start-up transient from a
+       small kick, at every corner (row startup_margin).
+   * - 5
+     - The 2 MHz bandwidth was the proportional crossover. The jitter transfer's -3 dB point
+       with two cycles of latency lies 1.6 times higher, and sigma is nearer 0.27 ps, so the
+       tracking gear gave 5.7 MHz.
+     - high
+     - Tracking gear 15.6 kHz with Ki = Kp/128. The model fixes the final gain from its own
+       sigma at each corner and states the reference's noise bandwidth.
+     - Known-answer tests of the model's bandwidth routine and model rows at every corner.
+       *Pending* (phase-domain model).
+   * - 6
+     - A 4 MHz high gear is 33 LSB, beyond the half range of 32, so the code clips every cycle
+       and the integrator ends biased.
+     - medium
+     - High gear 2.0 MHz, ladder 2.0 MHz, 500 kHz, 125 kHz, 15.6 kHz.
+     - Logic bench with residuals of 10 and 16 LSB. *Pending* (acquisition cases come with the
+       sequencer). The gear values are in the logic now.
+   * - 7
+     - Ki = Kp/64 at 25 kHz falls below one step of an 8-bit fraction, so the integral path is
+       absent or rounded.
+     - medium
+     - Integrator and gains carry 16 fractional bits. The modulator takes the top 8.
+     - Logic bench asserts a non-zero Ki in every gear.
+   * - 8
+     - An output-select write in lock switches clk_mux at a corner-dependent point and can send
+       a runt pulse to the spine.
+     - medium
+     - The write disables the output, changes SEL and enables it again. clk_mux retimes its
+       enable on the running clock.
+     - ``out`` bench: SEL and EN from a kit flop at eight delays, narrowest pulse printed.
+   * - 9
+     - The transistor closed loop at 200 steps a cycle is estimated at 60 to 100 minutes a
+       corner.
+     - medium
+     - Measure the CPU time of the first typical run and use the two-run form where a corner
+       would pass 30 minutes.
+     - The recorded CPU time in the design notes and the ``loop`` bench's form.
+   * - 10
+     - cap_cmim moves by 10 % at the passive corners, not 4 %, so band_low at ff came to
+       3.877 GHz.
+     - medium
+     - Range widened to 3.62 to 4.42 GHz at tt and the fine LSB raised to about 140 kHz.
+     - ``dco`` bench band rows at every corner.
+   * - R1
+     - The Johnson divider can power up in one of 240 illegal states, whose outputs rise 3, 5
+       or 7 times in 16 clocks. The start-up count then reads about 192 and calibration fails
+       every time.
+     - high
+     - See the divider's design note for the fix taken (self-correction or a held restart).
+     - Divider bench: a transistor case started in an illegal state.
+   * - R2
+     - The fine bank holds only about ±4.5 MHz, and a warm-up from -40 to 125 °C at a fixed coarse
+       code can move the DCO by about 9 MHz, so lock is lost in normal use.
+     - high
+     - Not fixed yet. A tracking bank or a wider fine bank is needed.
+     - *Pending*: a row for drift at a fixed coarse code over temperature and supply.
+   * - R3
+     - In lock the reference edge meets a state change, so the first latched state change after
+       a gain step comes early in one direction, and K_fine reads up to nine times high.
+     - high
+     - Time the interval between the first and second state changes and test both directions.
+     - *Pending* (gain measurement).
+   * - R4
+     - The gain step's return cannot cancel its outward step unless the fine code is centred,
+       leaving up to 407 ps of phase.
+     - high
+     - After the measurement, restore the code, restart the divider and repeat the high-gear
+       acquisition.
+     - *Pending* (gain measurement and gear ladder).
+   * - R5
+     - An automatic relock leaves the output on while the start-up check holds coarse code 0,
+       which sends up to 4.6 GHz to the cores.
+     - high
+     - The sequencer disables clk_mux before any start-up or search step and enables it after
+       LOCK.
+     - *Pending* (sequencer and its logic bench).

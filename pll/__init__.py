@@ -1,0 +1,1 @@
+"""BagGear Colpitts PLL scripts."""

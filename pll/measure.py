@@ -1,0 +1,178 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+SENSES = ("max", "min")
+
+
+def _samples(name, values):
+    """A finite, non-empty 1-D float array."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected a 1-D array, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name}: empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    return array
+
+
+def _increasing(name, values):
+    array = _samples(name, values)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return array
+
+
+def _waveform(t, v):
+    t = _increasing("time", t)
+    v = _samples("signal", v)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} samples, signal has {v.size}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least 2 samples")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, interpolated linearly between samples."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, got {edge!r}")
+    if not np.isfinite(level):
+        raise ValueError(f"level must be finite, got {level}")
+    t, v = _waveform(t, v)
+
+    # Mark samples at or above the level
+    high = v >= level
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+
+    # Pick the requested edges
+    if edge == "rise":
+        index = rising
+    elif edge == "fall":
+        index = falling
+    else:
+        index = np.sort(np.concatenate([rising, falling]))
+
+    # Interpolate inside each bracketing interval
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, skip=0):
+    """Mean frequency from rising crossings, after dropping the first skip of them."""
+    if int(skip) != skip or skip < 0:
+        raise ValueError(f"skip must be a non-negative integer, got {skip!r}")
+    edges = crossings(t, v, level, "rise")[int(skip):]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings left after skipping {skip}, need 3")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def periods(t, v, level):
+    """Intervals between successive rising crossings."""
+    edges = crossings(t, v, level, "rise")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising crossings, need 2 for a period")
+    return np.diff(edges)
+
+
+def time_error(ref_edges, div_edges):
+    """Divider edge minus reference edge, for every reference edge that has a partner.
+
+    Each reference edge is paired with the nearest divider edge when that edge lies
+    within half the median reference period. A positive error means the divider is late.
+    Reference edges without a partner (usually at the ends of the record) are dropped.
+    """
+    ref = _increasing("reference edges", ref_edges)
+    div = _increasing("divider edges", div_edges)
+    if ref.size < 2:
+        raise ValueError("need at least 2 reference edges to know the period")
+    half_period = 0.5 * np.median(np.diff(ref))
+
+    # Find the nearest divider edge on either side
+    after = np.searchsorted(div, ref)
+    late = div[np.minimum(after, div.size - 1)] - ref
+    early = div[np.maximum(after - 1, 0)] - ref
+    error = np.where(np.abs(early) <= np.abs(late), early, late)
+
+    # Keep pairs inside half a period
+    paired = np.abs(error) < half_period
+    if not np.any(paired):
+        raise ValueError("no divider edge lies within half a reference period of any reference edge")
+    return error[paired]
+
+
+def band_overlap_pct(f_empty, f_full):
+    """Worst overlap of adjacent coarse bands, in percent of the lower-code band's fine range.
+
+    Returns (overlap, k) for the pair of codes k and k+1. A negative overlap is a gap.
+    """
+    empty = _samples("f_empty", f_empty)
+    full = _samples("f_full", f_full)
+    if empty.size != full.size:
+        raise ValueError(f"f_empty has {empty.size} bands, f_full has {full.size}")
+    if empty.size < 2:
+        raise ValueError("need at least 2 bands")
+    inverted = np.flatnonzero(full >= empty)
+    if inverted.size:
+        raise ValueError(f"code {inverted[0]}: full-bank frequency is not below the empty-bank one")
+
+    overlap = (empty[1:] - full[:-1]) / (empty[:-1] - full[:-1]) * 100
+    k = int(np.argmin(overlap))
+    return float(overlap[k]), k
+
+
+def average_power(t, i_supply, vdd, t_start, t_stop):
+    """Mean power delivered by a supply over [t_start, t_stop], in watts.
+
+    ngspice reports the current into the source's positive terminal, so a supply that
+    delivers power shows a negative current. vdd is a scalar or one value per sample.
+    """
+    t, current = _waveform(t, i_supply)
+    voltage = np.broadcast_to(_samples("vdd", np.atleast_1d(vdd)), t.shape)
+    if not t_start < t_stop:
+        raise ValueError(f"empty window {t_start} to {t_stop}")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window {t_start} to {t_stop} lies outside the data ({t[0]} to {t[-1]})")
+
+    # Build the window with interpolated end points
+    power = -voltage * current
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inside], [t_stop]])
+    values = np.concatenate([[np.interp(t_start, t, power)], power[inside],
+                             [np.interp(t_stop, t, power)]])
+
+    # Integrate by trapezoids
+    energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return energy / (t_stop - t_start)
+
+
+def worst(values, sense="max"):
+    """(value, index) of the largest value for sense max, the smallest for min."""
+    if sense not in SENSES:
+        raise ValueError(f"sense must be one of {SENSES}, got {sense!r}")
+    array = _samples("values", values)
+    index = int(np.argmax(array) if sense == "max" else np.argmin(array))
+    return float(array[index]), index
+
+
+def locked(time_errors, lock_bits, window=32, bound_ps=10):
+    """1 when the last window cycles have LOCK high and time errors within bound_ps of their mean.
+
+    Time errors are in seconds, one a reference cycle. A lock bit above 0.5 is high.
+    """
+    if window < 1:
+        raise ValueError(f"window must be at least 1 cycle, got {window}")
+    errors = _samples("time errors", time_errors)
+    bits = _samples("lock bits", lock_bits)
+    if errors.size < window or bits.size < window:
+        raise ValueError(f"need {window} cycles, got {errors.size} time errors and {bits.size} lock bits")
+
+    recent = errors[-window:]
+    spread = np.abs(recent - recent.mean())
+    steady = np.all(spread <= bound_ps * 1e-12)
+    return int(bool(np.all(bits[-window:] > 0.5)) and bool(steady))

@@ -1,0 +1,152 @@
+"""ngspice runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+OSDI = KIT / "libs.tech/ngspice/osdi"
+STDCELL_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CELLS = ["colpitts_core", "coarse_bank", "fine_bank", "cml_div2", "tspc_div16",
+         "strongarm", "bias_gen", "clk_mux", "cml2cmos"]
+LEVELS = ROOT / "design"
+COIL = ROOT / "models/coil.lib"
+
+CORNERS = {
+    "tt": dict(mos="tt", rcap="typ", dio="tt", vdd=1.2, temp=27),
+    "ss": dict(mos="ss", rcap="wcs", dio="ss", vdd=1.14, temp=125),
+    "ff": dict(mos="ff", rcap="bcs", dio="ff", vdd=1.26, temp=-40),
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_vdd():
+    return float(os.environ.get("SIGNOFF_VDD", CORNERS[corner_name()]["vdd"]))
+
+
+def corner_temp():
+    return float(os.environ.get("SIGNOFF_TEMP", CORNERS[corner_name()]["temp"]))
+
+
+def header(workdir):
+    """Model header: signoff's own, or the same lines written for a corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given)
+    name = corner_name()
+    corner = CORNERS[name]
+    lines = [f"* {name}",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{corner['mos']}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{corner['mos']}",
+             f".lib {MODELS}/cornerRES.lib res_{corner['rcap']}",
+             f".lib {MODELS}/cornerCAP.lib cap_{corner['rcap']}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{corner['rcap']}",
+             f".lib {MODELS}/cornerDIO.lib dio_{corner['dio']}",
+             f".include {MODELS}/sg13g2_bondpad.lib",
+             f".include {COIL}",
+             ".option seed=1",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}", ""]
+    path = Path(workdir) / "header.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def netlist(workdir):
+    """Leaf cells: signoff's netlist, or the cells/ files joined."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = Path(workdir) / "cells.spice"
+    parts = []
+    for cell in CELLS:
+        source = ROOT / "cells" / f"{cell}.spice"
+        if source.exists():
+            parts.append(source.read_text())
+    path.write_text("\n".join(parts))
+    return path
+
+
+def preamble(workdir, levels=(), stdcells=True):
+    """Include lines for a deck: header, leaf cells, kit cells, levels above."""
+    workdir = Path(workdir)
+    head = header(workdir)
+    lines = [f".include {head}"]
+    if COIL.name not in head.read_text():
+        lines.append(f".include {COIL}")
+    lines.append(f".include {netlist(workdir)}")
+    if stdcells:
+        lines.append(f".include {STDCELL_SPICE}")
+    for level in levels:
+        lines.append(f".include {LEVELS / (level + '.spice')}")
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(workdir):
+    text = ["set num_threads=1", "set ngbehavior=hsa"]
+    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        text.append(f"osdi {OSDI / (name + '.osdi')}")
+    (Path(workdir) / ".spiceinit").write_text("\n".join(text) + "\n")
+
+
+def run(deck, workdir, name="bench", timeout=None):
+    """Run one deck in batch mode and return its log; fail on any error."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    text = log_path.read_text(errors="replace")
+
+    # Skip the echoed title line, which can hold a word such as "error"
+    title = deck.splitlines()[0].strip() if deck.strip() else ""
+    echoes = {title, f"Circuit: {title}"}
+    bad = [line for line in text.splitlines()
+           if line.strip() not in echoes
+           and re.search(r"\berror\b|simulation interrupted|timestep too small|"
+                         r"no simulations run|could not find|unknown (?:sub|param|model)|"
+                         r"is not a valid|mismatched xspice|unable to (?:find|open)",
+                         line, re.IGNORECASE)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: ngspice failed (exit {result.returncode}): "
+                              + "; ".join(bad[:5]))
+    return text
+
+
+def printed(text):
+    """'name = number' lines of a log, last value of each name."""
+    values = {}
+    for match in re.finditer(rf"^[ \t]*([A-Za-z_][\w.]*)[ \t]*=[ \t]*({NUMBER})[ \t\r]*$", text, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file as (time, [signals]) for the given signal count."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"{path}: no waveform written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]

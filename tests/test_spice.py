@@ -1,0 +1,155 @@
+"""ngspice wrapper tests"""
+
+import numpy as np
+import pytest
+
+from pll import spice
+from pll.spice import SimulationError
+
+
+def kit_lines():
+    corner = spice.CORNERS["tt"]
+    return (f".lib {spice.MODELS}/cornerMOSlv.lib mos_{corner['mos']}\n"
+            f".lib {spice.MODELS}/cornerRES.lib res_{corner['rcap']}\n")
+
+
+DIVIDER = """rppd divider with kit nmos loads
+{kit}
+vdd vdd 0 1.2
+xtop vdd out 0 rppd w=1u l=10u
+xbottom out 0 0 rppd w=1u l=10u
+xoff out 0 0 0 sg13_lv_nmos w=1u l=0.13u
+xupper vdd pull 0 rppd w=1u l=10u
+xon pull vdd 0 0 sg13_lv_nmos w=1u l=0.13u
+.control
+op
+echo "vout = $&v(out)"
+let vpull = v(pull)
+print vpull
+wrdata divider.dat v(out) v(pull)
+.endc
+.end
+"""
+
+BROKEN = {
+    "unknown_model": """divider with a made-up resistor
+{kit}
+vdd vdd 0 1.2
+xtop vdd out 0 rppd w=1u l=10u
+xbottom out 0 0 nokit_rppd w=1u l=10u
+.control
+op
+echo "vout = $&v(out)"
+.endc
+.end
+""",
+    "incomplete_line": """divider with a capacitor lacking its value
+{kit}
+vdd vdd 0 1.2
+xtop vdd out 0 rppd w=1u l=10u
+xbottom out 0 0 rppd w=1u l=10u
+cload out 0
+.control
+op
+echo "vout = $&v(out)"
+.endc
+.end
+""",
+    "undefined_parameter": """divider sized by a parameter never defined
+{kit}
+vdd vdd 0 1.2
+xtop vdd out 0 rppd w=1u l=10u
+xbottom out 0 0 rppd w=1u l={bottom_length}
+.control
+op
+echo "vout = $&v(out)"
+.endc
+.end
+""",
+}
+
+
+# Runs on the kit
+
+def test_divider_prints_known_voltages(tmp_path):
+    log = spice.run(DIVIDER.format(kit=kit_lines()), tmp_path, name="divider")
+    values = spice.printed(log)
+    print(f"vout = {values['vout']}, vpull = {values['vpull']}")
+
+    # Check the equal pair splits the supply and the gated nmos pulls its node down
+    assert values["vout"] == pytest.approx(0.6, abs=2e-3)
+    assert 0.1 < values["vpull"] < 0.5
+
+    # Read both signals back from the waveform file
+    time, (out, pull) = spice.read_wrdata(tmp_path / "divider.dat", 2)
+    assert time.size == 1
+    assert out[0] == pytest.approx(values["vout"], abs=1e-5)
+    assert pull[0] == pytest.approx(values["vpull"], rel=1e-5)
+
+
+@pytest.mark.parametrize("name", sorted(BROKEN))
+def test_broken_deck_raises(tmp_path, name):
+    with pytest.raises(SimulationError):
+        spice.run(BROKEN[name].replace("{kit}", kit_lines()), tmp_path, name=name)
+
+
+def test_title_with_error_words_runs(tmp_path):
+    deck = ("static error and unknown model check\n"
+            "vdd vdd 0 1.2\nr1 vdd out 1k\nr2 out 0 3k\n"
+            ".control\nop\necho \"vout = $&v(out)\"\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path, name="title")
+    assert spice.printed(log)["vout"] == pytest.approx(0.9, abs=1e-6)
+
+
+# Waveform files
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(tmp_path / "absent.dat", 1)
+
+
+def test_read_wrdata_empty_file(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text("")
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 1)
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "two.dat"
+    rows = [f" {t:.8e}  {0.1 * k:.8e}  {t:.8e}  {-0.1 * k:.8e}" for k, t in enumerate([0.0, 1e-9, 2e-9])]
+    path.write_text("\n".join(rows) + "\n")
+
+    time, (first, second) = spice.read_wrdata(path, 2)
+    assert time == pytest.approx([0.0, 1e-9, 2e-9])
+    assert first == pytest.approx([0.0, 0.1, 0.2])
+    assert second == pytest.approx([0.0, -0.1, -0.2])
+
+    # Ask for the wrong signal count both ways
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 1)
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(path, 3)
+
+
+# Printed figures
+
+def test_printed_reads_good_lines():
+    text = "vout = 0.599999\n  f_low_ghz=3.62\nGM_RP = 5.2e+00\nvout = -1.5e-3\n"
+    assert spice.printed(text) == {"vout": -1.5e-3, "f_low_ghz": 3.62, "gm_rp": 5.2}
+
+
+@pytest.mark.parametrize("line", [
+    "vout = 0.6V\n",
+    "vout = nan\n",
+    "vout = 1.2.3\n",
+    "vout = 1e\n",
+    "vout = \n",
+    "vout =\n0.5\n",
+    "vout\n= 0.5\n",
+    "Error: vout = 0.5\n",
+    "delay = 1.0e-09 targ= 2.0e-09 trig= 1.0e-09\n",
+])
+def test_printed_skips_garbled_line(line):
+    assert "vout" not in spice.printed(line)
+    assert "delay" not in spice.printed(line)
