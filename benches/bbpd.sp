@@ -39,15 +39,21 @@ CQ q 0 4f
 .control
 set step = 10p
 set worst = 0
+set retimed = 1
 set lo = -100e-12
 set hi = 100e-12
 set steps = 11
 
 * bisect after each previous decision
 * Vectors die with their plot at every tran, so the search keeps its state in variables.
-* The second search starts from a 10 ps bracket around the first flip point.
-foreach prior 500p -500p
-  alterparam history = $prior
+* The flop is read after the falling edge, as the logic sees it, so a slow decision near the
+* flip point still counts. The second search starts from a 10 ps bracket around the first flip point.
+foreach before 0 1
+  if $before = 0
+    alterparam history = 500p
+  else
+    alterparam history = -500p
+  end
   set low = $lo
   set high = $hi
   let count = 0
@@ -57,15 +63,21 @@ foreach prior 500p -500p
     set mid = "$&mid"
     alterparam skew = $mid
     reset
-    tran $step 9.7n
-    meas tran decision find v(outp) at=9.7n
+    tran $step 13.5n
+    meas tran held find v(q) at=12.9n
+    meas tran decision find v(q) at=13.5n
     meas tran supply find v(vdd) at=0.5n
     let half = supply / 2
     meas tran tclk when v(clk)=$&half rise=2
     meas tran tdiv when v(div)=$&half rise=2
     let pins = tdiv - tclk - $mid
     set pins = "$&pins"
-    if decision > 0.6
+
+    * Q must hold the previous decision until the falling edge
+    if (held gt half) ne $before
+      set retimed = 0
+    end
+    if decision gt half
       set lo = $mid
     else
       set hi = $mid
@@ -75,7 +87,7 @@ foreach prior 500p -500p
   end
 
   * reject a flip point at the end of the bracket
-  let inside = ($lo - $low > 1e-14) & ($high - $hi > 1e-14)
+  let inside = ($lo - $low gt 1e-14) & ($high - $hi gt 1e-14)
   if inside = 0
     echo "error: no flip point inside the search bracket"
     quit 1
@@ -84,7 +96,7 @@ foreach prior 500p -500p
   * refer the flip point to the pins
   let offset = (($lo + $hi) / 2 + $pins) * 1e12
   echo "flip_ps = $&offset"
-  if abs(offset) > $worst
+  if abs(offset) gt $worst
     let worst = abs(offset)
     set worst = "$&worst"
   end
@@ -95,5 +107,6 @@ foreach prior 500p -500p
   set steps = 7
 end
 echo "static_error_ps = $worst"
+echo "retimed = $retimed"
 .endc
 .end

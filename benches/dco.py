@@ -15,7 +15,10 @@ sys.path.insert(0, str(ROOT))
 
 from pll import measure, spice  # noqa: E402
 
+# 50 steps a 4 GHz cycle, shared with the loop bench
 STEP = 5e-12
+
+# codes and measurement windows
 DEFAULT_BIAS = 10
 TOP_COARSE = 255
 FINE_UNITS = 64
@@ -83,7 +86,12 @@ def circuit(workdir, coarse, fine, bias):
 
 
 def transient(workdir, name, coarse, fine, bias, kick, stop):
-    """Differential gate voltage after a differential charge kick into the tank."""
+    """Differential gate voltage after a differential charge kick into the tank.
+
+    The kick is an ideal current pulse of the testbench. It stands for the disturbance
+    that starts a real oscillator and is no part of the design. KLU is used because it
+    cuts the transient CPU time by about a quarter here.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     data = workdir / f"{name}.txt"
@@ -181,6 +189,7 @@ def ac_deck(workdir, cancel=None, coarse=TOP_COARSE, fine=FINE_UNITS):
 
 
 def read_admittance(path):
+    """Frequency, conductance and susceptance written by ac_deck."""
     t, (re, im) = spice.read_wrdata(path, 2)
     return t, re, im
 
@@ -196,7 +205,12 @@ def resonance(f, re, im):
 
 
 def gm_rp(workdir, coarse=TOP_COARSE, fine=FINE_UNITS):
-    """Effective small-signal Gm Rp at the default bias, top coarse code, full fine bank."""
+    """Effective small-signal Gm Rp at the default bias, top coarse code, full fine bank.
+
+    The loss conductance comes from a second AC run with the core gm cancelled, so it holds
+    the coil, both banks, the tail, the taps and the core gds and gmb. The negative
+    conductance is what the core gm takes away from it at the small-signal resonance.
+    """
     workdir = Path(workdir)
     name, deck = ac_deck(workdir, None, coarse, fine)
     log = spice.run(deck, workdir, name)
@@ -280,7 +294,7 @@ def plot(f_empty, f_full, measured, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DCO band, overlap and start-up bench")
     parser.add_argument("workdir", nargs="?", help="run folder (default $SIGNOFF_DIR or build/dco)")
-    parser.add_argument("--plot", action="store_true", help="write doc/dco_tuning_tt.png")
+    parser.add_argument("--plot", action="store_true", help="write doc/dco_tuning_CORNER.png")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir) if args.workdir else workdir_default()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -292,6 +306,9 @@ def main(argv=None):
         margin, f0, values = gm_rp(workdir)
         progress(f"core gm {values['gmp'] * 1e3:.1f} mS, small-signal resonance {f0 / 1e9:.3f} GHz")
         print(f"gm_rp = {margin:.3f}")
+        margin_top, f0_top, _ = gm_rp(workdir, 0, 0)
+        progress(f"small-signal resonance at coarse 0, fine empty {f0_top / 1e9:.3f} GHz")
+        print(f"gm_rp_coarse0 = {margin_top:.3f}")
 
         # Check the envelope grows
         progress("start-up transient from a small kick")
@@ -320,10 +337,10 @@ def main(argv=None):
     print(f"f_high_ghz = {measured[(0, 0)] / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.1f}")
     print(f"fine_range_mhz = {(measured[(0, 0)] - measured[(0, FINE_UNITS)]) / 1e6:.2f}")
-    print(f"coarse_step_mhz = {(f_empty[0] - f_empty[1]) / 1e6:.3f}")
+    print(f"coarse_step_mhz = {(measured[(0, 0)] - measured[(127, 0)]) / 127 / 1e6:.3f}")
 
     if args.plot:
-        path = ROOT / "doc" / "dco_tuning_tt.png"
+        path = ROOT / "doc" / f"dco_tuning_{spice.corner_name()}.png"
         plot(f_empty, f_full, measured, path)
         progress(f"wrote {path}")
 

@@ -135,10 +135,9 @@ def simulate(name, text):
     return t, dict(zip(COLUMNS, values))
 
 
-def state_samples(t, wave, vdd, start=0.0):
+def state_samples(t, wave, vdd):
     """S0..S7 at each rising clock edge, that is the state just before each update."""
     ticks = measure.crossings(t, wave["ck"], vdd / 2, "rise")
-    ticks = ticks[ticks > start]
     return ["".join("1" if np.interp(x, t, wave[f"s{k}"]) > vdd / 2 else "0" for k in range(8))
             for x in ticks], ticks
 
@@ -167,16 +166,16 @@ def band_case(frequency, amplitude, vdd):
     progress(f"  DIV period {ratios.min():.3f} to {ratios.max():.3f} input periods over "
              f"{ratios.size}, OUTP period {div2_ratios.min():.3f} to {div2_ratios.max():.3f}")
 
-    window = (rises[0], rises[-1])
-    power2 = measure.average_power(t, wave["i2"], vdd, *window) + vdd * 100e-6
-    power16 = measure.average_power(t, wave["i16"], vdd, *window)
+    # Power over whole DIV periods, the tail reference counted with cml_div2
+    power2 = measure.average_power(t, wave["i2"], vdd, rises[0], rises[-1]) + vdd * 100e-6
+    power16 = measure.average_power(t, wave["i16"], vdd, rises[0], rises[-1])
 
-    rise_div = rises[rises < window[1]]
-    fall_divb = measure.crossings(t, wave["divb"], vdd / 2, "fall")
-    if fall_divb.size == 0:
+    # Skew of DIVB's fall against DIV's rise
+    falls = measure.crossings(t, wave["divb"], vdd / 2, "fall")
+    if falls.size == 0:
         raise BenchError("DIVB never falls")
-    nearest = np.abs(fall_divb[np.argmin(np.abs(fall_divb[None, :] - rise_div[:, None]), axis=1)] - rise_div)
-    return ok, power2, power16, float(nearest.max())
+    skew = max(np.abs(falls - rise).min() for rise in rises)
+    return ok, power2, power16, float(skew)
 
 
 def rest_case(vdd):
@@ -185,8 +184,9 @@ def rest_case(vdd):
     t, wave = simulate("rest", deck(0, 0, REST_TIME))
     edges2 = edges_with_hysteresis(wave["d2p"] - wave["d2n"], -0.05, 0.05)
     edges16 = edges_with_hysteresis(wave["div"], 0.3 * vdd, 0.7 * vdd)
-    progress(f"  largest CML output difference {np.abs(wave['d2p'] - wave['d2n'])[t > 5e-9].max() * 1e3:.1f} mV "
-             f"after 5 ns, DIV from {wave['div'].min():.3f} to {wave['div'].max():.3f} V")
+    late = np.abs(wave["d2p"] - wave["d2n"])[t > 5e-9].max()
+    progress(f"  largest CML output difference {late * 1e3:.1f} mV after 5 ns, "
+             f"DIV from {wave['div'].min():.3f} to {wave['div'].max():.3f} V")
     return edges2, edges16
 
 

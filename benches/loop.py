@@ -28,7 +28,7 @@ PRESET_GEAR = 1
 SETTLING_CYCLES = 200
 SETTLING_STEP_PS = 10
 TRANSISTOR_CYCLES = 10
-STARTUP_NS = 100
+STARTUP_NS = 24
 PHASE_ERROR_PS = 60
 
 
@@ -94,6 +94,7 @@ def build_logic(workdir, fit):
                f"-Ppll_logic_cosim.PRESET_FINE={fit['fine']}",
                f"-Ppll_logic_cosim.PRESET_GEAR={PRESET_GEAR}",
                "-Ppll_logic_cosim.PRESET_RESTART=1",
+               "-Ppll_logic_cosim.PRELOAD=1",
                *sources, str(wrapper)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -216,7 +217,7 @@ def transistor_deck(workdir, vvp, cycles, step_ps):
 .option method=trap
 VDD VDD 0 {{vdd}}
 VLOGIC VDDL 0 {{vdd}}
-VRSTSRC RSTS 0 PWL(0 0 1n 0 1.03n {{vdd}})
+VRSTSRC RSTS 0 PWL(0 0 {STARTUP_NS - 10}n 0 {STARTUP_NS - 9.97}n {{vdd}})
 XRSTDRV RSTM RSTS VDDL 0 sg13g2_inv_1
 XRSTDRV2 RSTB RSTM VDDL 0 sg13g2_inv_1
 XTIEEN EN VDDL 0 sg13g2_tiehi
@@ -231,7 +232,8 @@ XSPINE CLKOUT 0 cap_cmim w=2.6u l=2.6u
 {logic_lines(vvp, vdd)}
 BTAPS taps 0 V = v(xana.sp) - v(xana.sn)
 BFINE finecode 0 V = {code_sums()[1]}
-.ic v(xana.gp)={{vdd + 0.05}} v(xana.gn)={{vdd - 0.05}}
+* start-up kick, as in the dco bench
+IKICK xana.gn xana.gp PULSE(0 15m 50p 20p 20p 30p)
 .tran {step_ps / 4}p {stop_ns:.3f}n 0 {step_ps}p
 .control
 run
@@ -283,7 +285,8 @@ def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
     # Count DCO cycles between divider edges after the restart
     released = t[np.flatnonzero(restart > vdd / 2)[-1]] if np.any(restart > vdd / 2) else t[0]
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    div_edges = div_edges[div_edges > released + 1e-9]
+    # Skip the first divided cycle, which the restart shortens
+    div_edges = div_edges[div_edges > released + 1e-9][1:]
     dco_edges = measure.crossings(t, taps, 0.0, "rise")
     counts = [int(np.count_nonzero((dco_edges >= a) & (dco_edges < b)))
               for a, b in zip(div_edges[:-1], div_edges[1:])]
@@ -295,7 +298,7 @@ def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
     paired_refs = ref_edges[-len(errors):]
     late = paired_refs > released + 1e-9
     errors, paired_refs = errors[late], paired_refs[late]
-    codes = sample_at(t, fine, paired_refs + 0.5 * T_REF) / vdd
+    codes = sample_at(t, fine, paired_refs + 0.5 * T_REF)
     moved = codes[-1] - codes[0]
     mean_error = float(np.mean(errors))
     sign_ok = int(abs(moved) >= 1 and np.sign(moved) == np.sign(-mean_error))

@@ -10,14 +10,32 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pll import spice  # noqa: E402
+from pll import measure, spice  # noqa: E402
 
 TAP_GHZ = 4.0
-DIVIDED_GHZ = 2.0
-LOGIC_PERIOD = 1e-9
-STEP = 2e-12
-DELAYS = 8
+TAP_DC = 0.55
+TAP_PEAK = 0.4
+STEPS_PER_CYCLE = 200
 SETTLE = 3e-9
+STEADY = 4e-9
+DELAYS = 8
+
+# Each entry toggles EN (high at the start) or SEL (low at the start) at one logic edge.
+# A logic period of five tap cycles moves each change by half a 2 GHz cycle, so the
+# 2 GHz enable and disable each meet both halves of the divided clock.
+LOGIC_PERIOD = 1.25e-9
+SEQUENCE = [(0, "en"), (1, "sel"), (2, "en"), (3, "en"), (5, "en"), (6, "en"), (7, "sel"), (8, "en")]
+GATED_AFTER = 1.0e-9
+
+# Wire loads, 2 fF plus 0.2 fF per um of estimated route
+WIRE_TAP = 8e-15
+WIRE_DIV2 = 8e-15
+WIRE_LOGIC = 12e-15
+WIRE_MUX = 6e-15
+WIRE_SPINE = 6e-15
+SPINE = 50e-15
+
+COLUMNS = ["out", "i_mux", "i_buf", "en", "sel"]
 
 
 class BenchError(RuntimeError):
@@ -28,57 +46,71 @@ def progress(message):
     print(f"out: {message}", file=sys.stderr, flush=True)
 
 
-def crossings(t, v, level, edge):
-    """Times where v crosses level on the given edge, linearly interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
-    if edge == "rise":
-        index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    elif edge == "fall":
-        index = np.nonzero((v[:-1] >= 0) & (v[1:] < 0))[0]
-    else:
-        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def pulses(t, v, level):
-    """Widths of the high and low pulses between consecutive crossings of level."""
-    rises = crossings(t, v, level, "rise")
-    falls = crossings(t, v, level, "fall")
-    edges = np.sort(np.concatenate([rises, falls]))
+    """Widths of the high and low pulses between successive crossings of level."""
+    edges = measure.crossings(t, v, level, "both")
+    if edges.size < 2:
+        raise BenchError(f"{edges.size} crossings of {level:.3f} V, no pulse")
     return np.diff(edges)
 
 
-def frequency_and_duty(t, v, level):
-    """Mean frequency and high-time duty cycle over whole cycles between rising edges."""
-    rises = crossings(t, v, level, "rise")
-    falls = crossings(t, v, level, "fall")
-    if len(rises) < 3:
-        raise BenchError(f"only {len(rises)} rising crossings of {level:.3f} V, no clock")
-    span = rises[-1] - rises[0]
-    cycles = len(rises) - 1
-    periods = np.diff(rises)
-    if np.any(np.abs(periods - np.median(periods)) > 0.2 * np.median(periods)):
-        raise BenchError("irregular cycles on the output, runt or missing edges")
+def duty_pct(t, v, level):
+    """High time over whole cycles between the first and last rising crossing, in percent."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    if rises.size < 3:
+        raise BenchError(f"{rises.size} rising crossings of {level:.3f} V, no clock")
+    intervals = np.diff(rises)
+    if np.any(np.abs(intervals - np.median(intervals)) > 0.2 * np.median(intervals)):
+        raise BenchError("irregular cycles, a runt or a missing edge")
     inside = falls[(falls > rises[0]) & (falls < rises[-1])]
-    high = np.sum(inside - rises[:-1])
-    return cycles / span, 100.0 * high / span
+    if inside.size != rises.size - 1:
+        raise BenchError(f"{inside.size} falling crossings in {rises.size - 1} cycles")
+    return 100.0 * float(np.sum(inside - rises[:-1])) / (rises[-1] - rises[0])
 
 
-def mean_power(t, current, vdd, start, stop):
-    """Average supply power between start and stop from a source current."""
-    keep = (t >= start) & (t <= stop)
-    if np.count_nonzero(keep) < 10:
-        raise BenchError("too few points for the power window")
-    energy = np.trapezoid(-current[keep], t[keep]) * vdd
-    return energy / (t[keep][-1] - t[keep][0])
+def swing_pct(t, v, vdd, level):
+    """Smallest cycle's swing in percent of VDD, from its lowest high and highest low."""
+    rises = measure.crossings(t, v, level, "rise")
+    if rises.size < 3:
+        raise BenchError(f"{rises.size} rising crossings of {level:.3f} V, no clock")
+    highs, lows = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = (t >= start) & (t < stop)
+        highs.append(v[inside].max())
+        lows.append(v[inside].min())
+    return 100.0 * (min(highs) - max(lows)) / vdd
 
 
-def edge_times(first, count, delay):
-    return [first + k * LOGIC_PERIOD + delay for k in range(count)]
+def gated_intervals(t, enable, level, hold):
+    """Windows with EN low, each starting hold after EN falls and ending when it rises."""
+    falls = measure.crossings(t, enable, level, "fall")
+    rises = measure.crossings(t, enable, level, "rise")
+    windows = []
+    for fall in falls:
+        later = rises[rises > fall]
+        end = later[0] if later.size else t[-1]
+        if end - fall > hold:
+            windows.append((fall + hold, end))
+    return windows
 
 
-def data_source(name, node, initial, changes, vdd):
+def check_gated(t, out, enable, level):
+    """Fail when OUT moves or stands high while the enable is off."""
+    windows = gated_intervals(t, enable, level, GATED_AFTER)
+    if not windows:
+        raise BenchError("the enable never stays low, gating not tested")
+    edges = measure.crossings(t, out, level, "both")
+    for start, stop in windows:
+        inside = (t >= start) & (t < stop)
+        moved = edges[(edges >= start) & (edges < stop)]
+        if moved.size or out[inside].max() >= level:
+            raise BenchError(f"OUT not held low with EN off from {start * 1e9:.3f} "
+                             f"to {stop * 1e9:.3f} ns")
+    return len(windows)
+
+
+def flop_data(name, node, initial, changes, vdd):
     """PWL data for a kit flop, toggling at each of the given times."""
     points = [(0.0, vdd if initial else 0.0)]
     level = initial
@@ -86,79 +118,72 @@ def data_source(name, node, initial, changes, vdd):
         points.append((time - 20e-12, vdd if level else 0.0))
         level = not level
         points.append((time + 20e-12, vdd if level else 0.0))
-    text = " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
+    text = " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
     return f"V{name} {node} 0 PWL({text})\n"
 
 
-def preamble(workdir):
-    """Include lines, leaving out the coil model where it has not been written yet."""
-    text = spice.preamble(workdir)
-    if not os.environ.get("SIGNOFF_HEADER") and not spice.COIL.exists():
-        head = Path(workdir) / "header.spice"
-        lines = [line for line in head.read_text().splitlines() if str(spice.COIL) not in line]
-        head.write_text("\n".join(lines) + "\n")
-        text = "\n".join(line for line in text.splitlines() if str(spice.COIL) not in line) + "\n"
-    return text
-
-
 def deck(workdir, vdd, select, enable_changes, select_changes, delay, stop, output):
-    """Testbench deck: tap and CML sources, kit flops for SEL and EN, mux, buffer, load."""
-    cml_period = 1 / (DIVIDED_GHZ * 1e9)
-    cml_edge = 30e-12
-    cml_width = cml_period / 2 - cml_edge
-    text = f"* output path, delay {delay * 1e12:.2f} ps\n" + preamble(workdir)
+    """Taps, the CML divider as the 2 GHz driver, kit flops for SEL and EN, mux, buffer, spine."""
+    step = 1 / (TAP_GHZ * 1e9 * STEPS_PER_CYCLE)
+    text = f"* output path, logic delay {delay * 1e12:.2f} ps\n" + spice.preamble(workdir)
     text += f"""
 .option method=trap
-.param vdd={vdd}
 
 * supplies
 VDDM vddm 0 {vdd}
 VDDB vddb 0 {vdd}
+VDD2 vdd2 0 {vdd}
 VDDL vddl 0 {vdd}
 
-* bias currents standing for the bias_gen mirror outputs
+* tail references, standing for bias_gen's mirror outputs
 IBM vddl ibm 100u
 IBB vddl ibb 100u
+IBD vddl ibd 100u
 
 * DCO source taps through their output impedance
-VAP sap 0 SIN(0.55 0.4 {TAP_GHZ}G 0 0 0)
-VAN san 0 SIN(0.55 0.4 {TAP_GHZ}G 0 0 180)
+VAP sap 0 SIN({TAP_DC} {TAP_PEAK} {TAP_GHZ}G 0 0 0)
+VAN san 0 SIN({TAP_DC} {TAP_PEAK} {TAP_GHZ}G 0 0 180)
 XRAP sap ap 0 rppd w=2u l=1.5u b=0
 XRAN san an 0 rppd w=2u l=1.5u b=0
-CWAP ap 0 12f
-CWAN an 0 12f
+CWAP ap 0 {WIRE_TAP}
+CWAN an 0 {WIRE_TAP}
 
-* divided CML clock through its load resistance
-VBP sbp 0 PULSE({vdd - 0.4} {vdd} 0 {cml_edge} {cml_edge} {cml_width} {cml_period})
-VBN sbn 0 PULSE({vdd} {vdd - 0.4} 0 {cml_edge} {cml_edge} {cml_width} {cml_period})
-XRBP sbp bp 0 rppd w=1u l=3.6u b=0
-XRBN sbn bn 0 rppd w=1u l=3.6u b=0
-CWBP bp 0 12f
-CWBN bn 0 12f
+* divide-by-2 with the Johnson counter as its other load
+XDIV2 vdd2 0 ap an d2p d2n ibd cml_div2
+CWDP d2p 0 {WIRE_DIV2}
+CWDN d2n 0 {WIRE_DIV2}
+X16 vdd2 0 d2p d2n restart div divb s0 s1 s2 s3 s4 s5 s6 s7 tspc_div16
+VRS srs 0 0
+XBRS restart srs vddl 0 sg13g2_buf_4
+CWDV div 0 {WIRE_DIV2}
+CWDB divb 0 {WIRE_DIV2}
+
+* Start the divider off balance
+* A matched latch pair has a metastable DC solution that a noiseless transient never leaves.
+.ic v(d2p)={vdd} v(d2n)={vdd - 0.4}
 
 * logic clock and the select and enable flops
 VCK sck 0 PULSE(0 {vdd} {delay} 30p 30p {LOGIC_PERIOD / 2 - 30e-12} {LOGIC_PERIOD})
 XBCK lck sck vddl 0 sg13g2_buf_4
 """
-    text += data_source("DEN", "den", True, [time - LOGIC_PERIOD / 2 for time in enable_changes], vdd)
-    text += data_source("DSEL", "dsel", select, [time - LOGIC_PERIOD / 2 for time in select_changes], vdd)
-    text += """XBEN denb den vddl 0 sg13g2_buf_4
+    text += flop_data("DEN", "den", True, [time - LOGIC_PERIOD / 2 for time in enable_changes], vdd)
+    text += flop_data("DSEL", "dsel", select, [time - LOGIC_PERIOD / 2 for time in select_changes], vdd)
+    text += f"""XBEN denb den vddl 0 sg13g2_buf_4
 XBSEL dselb dsel vddl 0 sg13g2_buf_4
 XFEN en en_n lck denb vddl vddl 0 sg13g2_dfrbp_1
 XFSEL sel sel_n lck dselb vddl vddl 0 sg13g2_dfrbp_1
-CWEN en 0 12f
-CWSEL sel 0 12f
+CWEN en 0 {WIRE_LOGIC}
+CWSEL sel 0 {WIRE_LOGIC}
 
-* output path
-XMUX vddm 0 ap an bp bn sel en mp mn ibm clk_mux
-CWMP mp 0 6f
-CWMN mn 0 6f
+* output path into the spine
+XMUX vddm 0 ap an d2p d2n sel en mp mn ibm clk_mux
+CWMP mp 0 {WIRE_MUX}
+CWMN mn 0 {WIRE_MUX}
 XBUF vddb 0 mp mn ibb out cml2cmos
-XCL out 0 cap_cmim w=5.7u l=5.7u
-CWOUT out 0 6f
+CSPINE out 0 {SPINE}
+CWOUT out 0 {WIRE_SPINE}
 
-"""
-    text += f""".tran {STEP} {stop} 0 {STEP}
+.tran {step:.4e} {stop:.4e} 0 {step:.4e}
 .control
 run
 wrdata {output} v(out) i(VDDM) i(VDDB) v(en) v(sel)
@@ -170,46 +195,55 @@ wrdata {output} v(out) i(VDDM) i(VDDB) v(en) v(sel)
 
 def simulate(workdir, name, **settings):
     output = f"{name}.dat"
-    text = deck(workdir, output=output, **settings)
-    spice.run(text, workdir, name)
-    t, (out, mux_current, buf_current, _, _) = spice.read_wrdata(Path(workdir) / output, 5)
-    return t, out, mux_current, buf_current
+    spice.run(deck(workdir, output=output, **settings), workdir, name)
+    t, values = spice.read_wrdata(Path(workdir) / output, len(COLUMNS))
+    return t, dict(zip(COLUMNS, values))
 
 
 def steady(workdir, vdd, select):
-    """Enabled output at one select setting: frequency, duty and both powers."""
-    stop = SETTLE + 4e-9
-    t, out, mux_current, buf_current = simulate(
-        workdir, f"steady_{select}", vdd=vdd, select=bool(select), enable_changes=[],
-        select_changes=[], delay=0.0, stop=stop)
+    """Enabled output at one select setting: frequency, duty, swing and both powers."""
+    t, wave = simulate(workdir, f"steady_{select}", vdd=vdd, select=bool(select),
+                       enable_changes=[], select_changes=[], delay=0.0, stop=SETTLE + STEADY)
     keep = t >= SETTLE
-    frequency, duty = frequency_and_duty(t[keep], out[keep], vdd / 2)
-    rises = crossings(t[keep], out[keep], vdd / 2, "rise")
-    mux_power = mean_power(t, mux_current, vdd, rises[0], rises[-1])
-    buf_power = mean_power(t, buf_current, vdd, rises[0], rises[-1])
-    return frequency, duty, mux_power, buf_power
+    t, out = t[keep], wave["out"][keep]
+    rises = measure.crossings(t, out, vdd / 2, "rise")
+    if rises.size < 3:
+        raise BenchError(f"SEL = {select}: {rises.size} rising edges on OUT after settling")
+    window = (rises[0], rises[-1])
+    return dict(f=measure.frequency(t, out, vdd / 2), duty=duty_pct(t, out, vdd / 2),
+                swing=swing_pct(t, out, vdd, vdd / 2),
+                mux=measure.average_power(t, wave["i_mux"][keep], vdd, *window),
+                buf=measure.average_power(t, wave["i_buf"][keep], vdd, *window))
+
+
+def changes(first):
+    """Times of the enable and select changes of SEQUENCE, from the first logic edge."""
+    enable = [first + cycle * LOGIC_PERIOD for cycle, signal in SEQUENCE if signal == "en"]
+    select = [first + cycle * LOGIC_PERIOD for cycle, signal in SEQUENCE if signal == "sel"]
+    return enable, select
 
 
 def narrowest(workdir, vdd):
-    """Narrowest OUT pulse over select changes made at eight logic-clock delays."""
+    """Narrowest OUT pulse over the select sequence at DELAYS logic delays in one tap cycle."""
     tap_period = 1 / (TAP_GHZ * 1e9)
-    start = 4e-9
-    enable_changes = [start, start + 2e-9, start + 4e-9, start + 6e-9]
-    select_changes = [start + 1e-9, start + 5e-9]
-    stop = start + 8e-9
+    first = SETTLE + LOGIC_PERIOD
+    enable_changes, select_changes = changes(first)
+    stop = first + (SEQUENCE[-1][0] + 2) * LOGIC_PERIOD
     widths = []
     for k in range(DELAYS):
         delay = k * tap_period / DELAYS
-        progress(f"select change with logic delay {delay * 1e12:.2f} ps")
-        t, out, _, _ = simulate(
-            workdir, f"change_{k}", vdd=vdd, select=False, enable_changes=enable_changes,
-            select_changes=select_changes, delay=delay, stop=stop)
+        progress(f"select sequence with logic delay {delay * 1e12:.2f} ps")
+        t, wave = simulate(workdir, f"change_{k}", vdd=vdd, select=False,
+                           enable_changes=enable_changes, select_changes=select_changes,
+                           delay=delay, stop=stop)
         keep = t >= SETTLE
-        found = pulses(t[keep], out[keep], vdd / 2)
-        if len(found) < 10:
-            raise BenchError(f"delay {delay * 1e12:.2f} ps: only {len(found)} pulses on OUT")
+        gated = check_gated(t[keep], wave["out"][keep], wave["en"][keep], vdd / 2)
+        found = pulses(t[keep], wave["out"][keep], vdd / 2)
+        if found.size < 20:
+            raise BenchError(f"delay {delay * 1e12:.2f} ps: only {found.size} pulses on OUT")
+        progress(f"  {found.size} pulses, {gated} gated windows, narrowest {found.min() * 1e12:.1f} ps")
         widths.append(found.min())
-    return min(widths)
+    return measure.worst(widths, "min")[0]
 
 
 def main():
@@ -222,13 +256,14 @@ def main():
         figures = {}
         for select, suffix in ((0, "4g"), (1, "2g")):
             progress(f"steady output, SEL = {select}")
-            frequency, duty, mux_power, buf_power = steady(workdir, vdd, select)
-            figures[f"out_f_ghz_{suffix}"] = frequency / 1e9
-            figures[f"out_duty_pct_{suffix}"] = duty
-            figures[f"mux_power_mw_{suffix}"] = mux_power * 1e3
-            figures[f"buf_power_mw_{suffix}"] = buf_power * 1e3
+            found = steady(workdir, vdd, select)
+            figures[f"out_f_ghz_{suffix}"] = found["f"] / 1e9
+            figures[f"out_duty_pct_{suffix}"] = found["duty"]
+            figures[f"out_swing_pct_{suffix}"] = found["swing"]
+            figures[f"mux_power_mw_{suffix}"] = found["mux"] * 1e3
+            figures[f"buf_power_mw_{suffix}"] = found["buf"] * 1e3
         figures["narrowest_pulse_ps"] = narrowest(workdir, vdd) * 1e12
-    except (spice.SimulationError, BenchError, OSError) as error:
+    except (spice.SimulationError, BenchError, ValueError, OSError) as error:
         print(f"out: FAILED: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -4,23 +4,22 @@
 * bias mirror input
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2    ; unit of the tail mirrors, 100 uA
 
-* AC coupling and bias of the inputs
+* AC coupling of the inputs
 XCAP AP AC_AP cap_cmim w=8u l=8u                         ; about 100 fF, keeps 95 % of the tap swing
 XCAN AN AC_AN cap_cmim w=8u l=8u
-XRAP AC_AP VBA VSS rppd w=0.5u l=19u b=0                 ; 10 kohm, corner near 160 MHz
-XRAN AC_AN VBA VSS rppd w=0.5u l=19u b=0
-XRAT VDD VBA VSS rppd w=0.5u l=22u b=0                   ; divider sets the input pairs at about 0.75 VDD
-XRAB VBA VSS VSS rppd w=0.5u l=68u b=0
-XCBA VBA VSS cap_cmim w=6u l=6u                          ; holds the bias against input common-mode ripple
-XMBA VBA SEL VSS VSS sg13_lv_nmos w=1u l=0.13u           ; drops the unused pair below threshold
+XRAP AC_AP VBI VSS rppd w=0.5u l=19u b=0                 ; 10 kohm, corner near 160 MHz
+XRAN AC_AN VBI VSS rppd w=0.5u l=19u b=0
 XCBP BP AC_BP cap_cmim w=8u l=8u
 XCBN BN AC_BN cap_cmim w=8u l=8u
-XRBP AC_BP VBB VSS rppd w=0.5u l=19u b=0
-XRBN AC_BN VBB VSS rppd w=0.5u l=19u b=0
-XRBT VDD VBB VSS rppd w=0.5u l=22u b=0
-XRBB VBB VSS VSS rppd w=0.5u l=68u b=0
-XCBB VBB VSS cap_cmim w=6u l=6u
-XMBB VBB SELB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRBP AC_BP VBI VSS rppd w=0.5u l=19u b=0
+XRBN AC_BN VBI VSS rppd w=0.5u l=19u b=0
+
+* Bias both input pairs at all times. Pulling the unused pair's gates low would save
+* nothing, because its tail is off, and would leave the pair nanoseconds from its bias
+* when SEL returns to it.
+XRV1 VDD VBI VSS rppd w=0.5u l=26u b=0                   ; 13 kohm, input pairs and latch clocks at about 0.75 VDD
+XRV2 VBI VSS VSS rppd w=0.5u l=78u b=0                   ; 22 uA through the divider
+XCVI VBI VSS cap_cmim w=8u l=8u                          ; holds the bias against input common-mode ripple
 
 * select decode
 XMSI1 SELB SEL VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; static, minimum size
@@ -49,37 +48,45 @@ XMAD2 MN AC_AN SAD VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMBD1 MP AC_BP SBD VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMBD2 MN AC_BN SBD VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
+* Clock the enable latches from a level-shifted copy of the selector output. Driven at
+* the selector's own levels, their clock pairs sat in triode under the data pairs, and
+* the latches stayed partly transparent while holding.
+XCKP MP CKP cap_cmim w=8u l=8u                           ; about 100 fF against some 8 fF of clock-pair gates
+XCKN MN CKN cap_cmim w=8u l=8u
+XRKP CKP VBI VSS rppd w=0.5u l=77u b=0                   ; 40 kohm, under 7 % droop in a 2 GHz half period
+XRKN CKN VBI VSS rppd w=0.5u l=77u b=0
+
 * enable master latch, transparent while MP is high
-XRL1 VDD LMN VSS rppd w=0.5u l=8.5u b=0                  ; 4.5 kohm, 0.45 V swing at 100 uA
-XRL2 VDD LMP VSS rppd w=0.5u l=8.5u b=0
+XRL1 VDD LMN VSS rppd w=0.5u l=17u b=0                   ; 9 kohm, 0.45 V swing at 50 uA
+XRL2 VDD LMP VSS rppd w=0.5u l=17u b=0
 XML1 LMN EN LA VSS sg13_lv_nmos w=1u l=0.13u             ; CMOS levels from the logic
 XML2 LMP ENB LA VSS sg13_lv_nmos w=1u l=0.13u
 XML3 LMN LMP LB VSS sg13_lv_nmos w=2u l=0.13u            ; regenerates the held state
 XML4 LMP LMN LB VSS sg13_lv_nmos w=2u l=0.13u
-XML5 LA MP LT VSS sg13_lv_nmos w=1u l=0.13u
-XML6 LB MN LT VSS sg13_lv_nmos w=1u l=0.13u
-XMLT LT IBIAS VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2     ; 1 x mirror, 100 uA
+XML5 LA CKP LT VSS sg13_lv_nmos w=2u l=0.13u            ; wide, so the tail keeps its headroom
+XML6 LB CKN LT VSS sg13_lv_nmos w=2u l=0.13u
+XMLT LT IBIAS VSS VSS sg13_lv_nmos w=2u l=0.26u          ; 1/2 x mirror, 50 uA is enough for a latch with a half period to settle
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMEP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * enable slave latch, transparent while MP is low
-XRS1 VDD ENRB VSS rppd w=0.5u l=4.6u b=0                 ; 2.4 kohm, 0.6 V swing at 250 uA
-XRS2 VDD ENR VSS rppd w=0.5u l=4.6u b=0
+XRS1 VDD ENRB VSS rppd w=0.5u l=7.7u b=0                 ; 4 kohm, 0.6 V swing at 150 uA
+XRS2 VDD ENR VSS rppd w=0.5u l=7.7u b=0
 XMS1 ENRB LMP SA2 VSS sg13_lv_nmos w=2u l=0.13u
 XMS2 ENR LMN SA2 VSS sg13_lv_nmos w=2u l=0.13u
 XMS3 ENRB ENR SB2 VSS sg13_lv_nmos w=2u l=0.13u
 XMS4 ENR ENRB SB2 VSS sg13_lv_nmos w=2u l=0.13u
-XMS5 SA2 MN ST2 VSS sg13_lv_nmos w=1u l=0.13u
-XMS6 SB2 MP ST2 VSS sg13_lv_nmos w=1u l=0.13u
-XMST ST2 IBIAS VSS VSS sg13_lv_nmos w=10u l=0.26u ng=5    ; 2.5 x mirror, fast enable edge into the gate stage
+XMS5 SA2 CKN ST2 VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; wide, so the tail keeps its headroom
+XMS6 SB2 CKP ST2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMST ST2 IBIAS VSS VSS sg13_lv_nmos w=6u l=0.26u ng=3     ; 1.5 x mirror, the enable edge has most of a half period
 
 * gate stage, OUTP held low while the clock is low or the enable is off
-XRO1 VDD OUTN VSS rppd w=1u l=5.6u b=0                   ; 1.5 kohm, 0.45 V swing at 300 uA
-XRO2 VDD OUTP VSS rppd w=1u l=5.6u b=0
+XRO1 VDD OUTN VSS rppd w=1u l=3.7u b=0                   ; 1 kohm, 0.45 V swing at 450 uA and a pole near 6 GHz
+XRO2 VDD OUTP VSS rppd w=1u l=3.7u b=0
 XMO1 OUTN MP NA VSS sg13_lv_nmos w=6u l=0.13u ng=4        ; low overdrive for full steering
 XMO2 OUTP MN NA VSS sg13_lv_nmos w=6u l=0.13u ng=4
-XMO3 NA ENR ST VSS sg13_lv_nmos w=2u l=0.13u ng=2        ; switch, the enable swing keeps the other side off
-XMO4 OUTP ENRB ST VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMTO ST IBIAS VSS VSS sg13_lv_nmos w=12u l=0.26u ng=6    ; 3 x mirror, 300 uA
+XMO3 NA ENR ST VSS sg13_lv_nmos w=3u l=0.13u ng=2        ; switch, the enable swing keeps the other side off
+XMO4 OUTP ENRB ST VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMTO ST IBIAS VSS VSS sg13_lv_nmos w=18u l=0.26u ng=9    ; 4.5 x mirror, 450 uA
 
 .ends clk_mux

@@ -1,14 +1,15 @@
 * Thermometer fine varactor bank
 .subckt fine_bank VDD VSS SP SN F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63
 
-* varactor unit with its driver
+* Varactor unit with its driver. The varactors stay at rfmode=0 because rfmode=1
+* selects the non-quasi-static model, which doubles the bench CPU time.
 .subckt fine_unit VDD VSS SP SN F
-XAN FB F VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ static control
-XAP FB F VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XBN G FB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XBP G FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XVP SP G SP VSS sg13_lv_nmos w=0.4u l=0.2u ng=1 rfmode=0   $ 0.4 fF swing at the tap, 150 kHz at 4 GHz
-XVN SN G SN VSS sg13_lv_nmos w=0.4u l=0.2u ng=1 rfmode=0   $ matches XVP
+XAN FB F VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ static control, minimum drive
+XAP FB F VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   $ static control
+XBN G FB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   $ static control
+XBP G FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   $ static control
+XVP SP G SP VSS sg13_lv_nmos w=0.55u l=0.2u ng=1   $ inverted with G high, about 140 kHz at 4 GHz through the tap divider
+XVN SN G SN VSS sg13_lv_nmos w=0.55u l=0.2u ng=1   $ matches XVP
 .ends fine_unit
 
 XU0 VDD VSS SP SN F0 fine_unit

@@ -5,7 +5,12 @@ module pll_logic
   import pll_logic_pkg::*;
 #(
   parameter logic [7:0] COARSE_RESET = MANUAL_COARSE_RESET,
-  parameter logic [6:0] FINE_RESET = MANUAL_FINE_RESET
+  parameter logic [6:0] FINE_RESET = MANUAL_FINE_RESET,
+  parameter logic       ENABLE_RESET = 1'b0,
+  parameter logic [1:0] MODE_RESET = MODE_AUTOMATIC,
+  parameter logic       RESTART_ON_START_RESET = 1'b0,
+  parameter logic [1:0] GEAR_RESET = 2'd0,
+  parameter logic       HOLD_RESET = 1'b0
 ) (
   input  logic                     clk,
   input  logic                     rst_n,
@@ -70,7 +75,12 @@ module pll_logic
 
   pll_registers #(
     .COARSE_RESET(COARSE_RESET),
-    .FINE_RESET(FINE_RESET)
+    .FINE_RESET(FINE_RESET),
+    .ENABLE_RESET(ENABLE_RESET),
+    .MODE_RESET(MODE_RESET),
+    .RESTART_ON_START_RESET(RESTART_ON_START_RESET),
+    .GEAR_RESET(GEAR_RESET),
+    .HOLD_RESET(HOLD_RESET)
   ) registers (
     .clk, .rst_n, .addr, .wdata, .we, .rdata,
     .enable, .mode, .auto_relock, .output_enable, .output_select, .restart_on_start,

@@ -5,7 +5,12 @@ module pll_registers
   import pll_logic_pkg::*;
 #(
   parameter logic [7:0] COARSE_RESET = MANUAL_COARSE_RESET,
-  parameter logic [6:0] FINE_RESET = MANUAL_FINE_RESET
+  parameter logic [6:0] FINE_RESET = MANUAL_FINE_RESET,
+  parameter logic       ENABLE_RESET = 1'b0,
+  parameter logic [1:0] MODE_RESET = MODE_AUTOMATIC,
+  parameter logic       RESTART_ON_START_RESET = 1'b0,
+  parameter logic [1:0] GEAR_RESET = 2'd0,
+  parameter logic       HOLD_RESET = 1'b0
 ) (
   input  logic                                clk,
   input  logic                                rst_n,
@@ -53,18 +58,18 @@ module pll_registers
   // Write the control registers
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable <= 1'b0;
-      mode <= MODE_AUTOMATIC;
+      enable <= ENABLE_RESET;
+      mode <= MODE_RESET;
       auto_relock <= 1'b0;
       output_enable <= 1'b0;
       output_select <= 1'b0;
-      restart_on_start <= 1'b0;
+      restart_on_start <= RESTART_ON_START_RESET;
       bias_code <= BIAS_CODE_RESET;
       bias_margin <= BIAS_MARGIN_RESET;
       manual_coarse <= COARSE_RESET;
       manual_fine <= FINE_RESET;
-      manual_gear <= 2'd0;
-      manual_hold <= 1'b0;
+      manual_gear <= GEAR_RESET;
+      manual_hold <= HOLD_RESET;
       dwell <= DWELL_RESET;
       sign_bound <= SIGN_BOUND_RESET;
       run_limit <= RUN_LIMIT_RESET;

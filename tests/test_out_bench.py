@@ -18,47 +18,48 @@ def square(frequency, duty, cycles=20, points=400, low=0.0, high=1.2):
     return t, np.where(phase < duty, high, low)
 
 
-# crossings
-def test_crossings_of_a_ramp():
-    t = np.array([0.0, 1.0, 2.0, 3.0])
-    v = np.array([0.0, 1.0, 0.0, 1.0])
-    assert out.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
-    assert out.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
-
-
-def test_crossings_reject_an_unknown_edge():
-    with pytest.raises(ValueError):
-        out.crossings([0, 1], [0, 1], 0.5, "both")
-
-
-# frequency and duty
+# duty cycle
 @pytest.mark.parametrize("frequency, duty", [(4e9, 0.5), (2e9, 0.3), (4e9, 0.7)])
-def test_frequency_and_duty_of_a_square_wave(frequency, duty):
+def test_duty_of_a_square_wave(frequency, duty):
+    print(f"duty of {frequency / 1e9:.0f} GHz at {duty:.1f}")
     t, v = square(frequency, duty)
-    found, percent = out.frequency_and_duty(t, v, 0.6)
-    assert found == pytest.approx(frequency, rel=1e-3)
-    assert percent == pytest.approx(100 * duty, abs=0.5)
+    assert out.duty_pct(t, v, 0.6) == pytest.approx(100 * duty, abs=0.5)
 
 
 def test_inverted_wave_gives_the_complement_duty():
     t, v = square(4e9, 0.3)
-    _, percent = out.frequency_and_duty(t, 1.2 - v, 0.6)
-    assert percent == pytest.approx(70, abs=0.5)
+    assert out.duty_pct(t, 1.2 - v, 0.6) == pytest.approx(70, abs=0.5)
 
 
 def test_flat_output_fails():
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(out.BenchError):
-        out.frequency_and_duty(t, np.zeros_like(t), 0.6)
+        out.duty_pct(t, np.zeros_like(t), 0.6)
 
 
-def test_garbled_wave_fails():
+def test_runt_fails_the_duty():
     t, v = square(4e9, 0.5)
     v = v.copy()
     v[1250:1260] = 0.0
     v[1253] = 1.2
     with pytest.raises(out.BenchError):
-        out.frequency_and_duty(t, v, 0.6)
+        out.duty_pct(t, v, 0.6)
+
+
+# swing
+def test_swing_of_a_full_and_a_half_wave():
+    t, v = square(4e9, 0.5)
+    assert out.swing_pct(t, v, 1.2, 0.6) == pytest.approx(100, abs=0.1)
+    t, v = square(4e9, 0.5, low=0.3, high=0.9)
+    assert out.swing_pct(t, v, 1.2, 0.6) == pytest.approx(50, abs=0.1)
+
+
+def test_one_weak_cycle_sets_the_swing():
+    t, v = square(4e9, 0.5)
+    v = v.copy()
+    weak = (t > 1.99e-9) & (t < 2.2e-9) & (v > 0.6)
+    v[weak] = 0.9
+    assert out.swing_pct(t, v, 1.2, 0.6) == pytest.approx(75, abs=0.1)
 
 
 # pulses
@@ -68,8 +69,7 @@ def test_narrowest_pulse_is_found_in_either_order():
         v = np.zeros_like(t)
         v[(t > 100e-12) & (t < 100e-12 + first)] = 1.2
         v[(t > 500e-12) & (t < 500e-12 + second)] = 1.2
-        widths = out.pulses(t, v, 0.6)
-        assert widths.min() == pytest.approx(30e-12, abs=0.2e-12)
+        assert out.pulses(t, v, 0.6).min() == pytest.approx(30e-12, abs=0.2e-12)
 
 
 def test_low_pulse_counts():
@@ -79,14 +79,58 @@ def test_low_pulse_counts():
     assert out.pulses(t, v, 0.6).min() == pytest.approx(40e-12, abs=0.2e-12)
 
 
-# power
-def test_mean_power_of_a_constant_current():
-    t = np.linspace(0, 1e-9, 101)
-    current = np.full_like(t, -1e-3)
-    assert out.mean_power(t, current, 1.2, 0, 1e-9) == pytest.approx(1.2e-3)
-
-
-def test_mean_power_needs_a_window():
+def test_no_pulse_fails():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(out.BenchError):
-        out.mean_power(t, np.zeros_like(t), 1.2, 2e-9, 3e-9)
+        out.pulses(t, np.zeros_like(t), 0.6)
+
+
+# gating
+def enable_and_clock(gated_high=False):
+    t = np.linspace(0, 6e-9, 24001)
+    enable = np.where((t > 2e-9) & (t < 4e-9), 0.0, 1.2)
+    _, clock = square(4e9, 0.5, cycles=24, points=1000)
+    # The output follows the enable 50 ps late
+    late = (t > 2.05e-9) & (t < 4.05e-9)
+    clock = np.where(late, 1.2 if gated_high else 0.0, clock)
+    return t, clock, enable
+
+
+def test_gated_window_starts_after_the_hold():
+    t, _, enable = enable_and_clock()
+    windows = out.gated_intervals(t, enable, 0.6, 1.0e-9)
+    assert len(windows) == 1
+    assert windows[0][0] == pytest.approx(3.0e-9, abs=1e-12)
+    assert windows[0][1] == pytest.approx(4e-9, abs=1e-12)
+
+
+def test_clean_gating_passes():
+    t, clock, enable = enable_and_clock()
+    assert out.check_gated(t, clock, enable, 0.6) == 1
+
+
+def test_output_held_high_fails():
+    t, clock, enable = enable_and_clock(gated_high=True)
+    with pytest.raises(out.BenchError):
+        out.check_gated(t, clock, enable, 0.6)
+
+
+def test_clock_through_a_gate_fails():
+    t, clock, enable = enable_and_clock()
+    _, ungated = square(4e9, 0.5, cycles=24, points=1000)
+    with pytest.raises(out.BenchError):
+        out.check_gated(t, ungated, enable, 0.6)
+
+
+def test_enable_never_low_fails():
+    t, clock, _ = enable_and_clock()
+    with pytest.raises(out.BenchError):
+        out.check_gated(t, clock, np.full_like(t, 1.2), 0.6)
+
+
+# sequence
+def test_changes_follow_the_sequence():
+    enable, select = out.changes(10e-9)
+    assert len(enable) == 6 and len(select) == 2
+    assert select[0] == pytest.approx(10e-9 + out.LOGIC_PERIOD)
+    assert enable[1] == pytest.approx(10e-9 + 2 * out.LOGIC_PERIOD)

@@ -9,6 +9,7 @@ module pll_logic_cosim
   parameter int PRESET_GEAR = 0,
   parameter int PRESET_HOLD = 0,
   parameter int PRESET_RESTART = 0,
+  parameter int PRELOAD = 0,
   parameter int DWELL = 64,
   parameter int KP0 = KP_RESET_0,
   parameter int KI0 = KI_RESET_0,
@@ -82,7 +83,9 @@ module pll_logic_cosim
     endcase
   end
 
-  assign we = (step < 4'(WRITES));
+  // Preload the preset as reset values instead of bus writes, so that a
+  // transistor run closes the loop on the first clock after reset.
+  assign we = (PRELOAD == 0) && (step < 4'(WRITES));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -94,7 +97,12 @@ module pll_logic_cosim
   // Reset to the preset codes, so that the banks hold them until the loop closes
   pll_logic #(
     .COARSE_RESET(8'(PRESET_COARSE)),
-    .FINE_RESET(7'(PRESET_FINE))
+    .FINE_RESET(7'(PRESET_FINE)),
+    .ENABLE_RESET(PRELOAD != 0),
+    .MODE_RESET(PRELOAD != 0 ? MODE_PRESET : MODE_AUTOMATIC),
+    .RESTART_ON_START_RESET(PRELOAD != 0 && PRESET_RESTART != 0),
+    .GEAR_RESET(2'(PRELOAD != 0 ? PRESET_GEAR : 0)),
+    .HOLD_RESET(PRELOAD != 0 && PRESET_HOLD != 0)
   ) logic_core (
     .clk, .rst_n, .early, .divider_state,
     .addr, .wdata, .we, .rdata,
