@@ -10,6 +10,8 @@ VSS vss 0 0
 VREF refsrc 0 PULSE(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
 XRREF refsrc refin vss rppd w=0.5u l=1u b=0
 XBUF clk refin vdd vss sg13g2_buf_4
+
+* wire loads of 50 um (CLK) and 100 um (DIV, DIVB) of estimated route
 CCLK clk 0 12f
 
 * divider outputs from kit inverters
@@ -20,6 +22,7 @@ VDIVB divbsrc 0 PWL(0 0 {1n+history} 0 {1n+history+edge} {vdd} {1n+period/2} {vd
 + {1n+period+skew} 0 {1n+period+skew+edge} {vdd})
 XINVP div divsrc vdd vss sg13g2_inv_2
 XINVN divb divbsrc vdd vss sg13g2_inv_2
+
 CDIV div 0 22f
 CDIVB divb 0 22f
 

@@ -25,6 +25,7 @@ FINE_UNITS = 64
 
 # Preset gear and gains for the closed-loop runs, in fine LSB with 16 fractional bits
 PRESET_GEAR = 1
+SECANT_STEPS = 4
 SETTLING_CYCLES = 200
 SETTLING_STEP_PS = 10
 TRANSISTOR_CYCLES = 10
@@ -44,35 +45,40 @@ def fail(message):
 # DCO fit
 
 def fit_dco(workdir):
-    """Fit 1/f^2 = a + b*coarse + d*fine to the DCO's transistor bench at this corner.
+    """Fit the DCO's transistor bench at this corner for the preset and the behavioural DCO.
 
-    The tank's capacitance is linear in both codes, so 1/f^2 is too. Two more points
-    at the predicted lock code fix the local slope, which sets the preset fine code.
+    The tank's capacitance is linear in both codes, so 1/f^2 is too. Two runs at mid fine
+    code give the coarse slope and the lock code, and two more at that code give the fine
+    slope, which sets the preset fine code.
     """
-    points = [(0, 0), (0, FINE_UNITS), (255, 0), (255, FINE_UNITS), (128, 0), (128, FINE_UNITS)]
-    measured = []
-    for coarse, fine in points:
+    def measured(coarse, fine):
         frequency = dco_frequency_at(coarse, fine, DEFAULT_BIAS, Path(workdir) / "fit")
         log(f"fit point coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz")
-        measured.append((coarse, fine, frequency))
-    table = np.array(measured)
-    design = np.column_stack([np.ones(len(table)), table[:, 0], table[:, 1]])
-    coefficients, *_ = np.linalg.lstsq(design, table[:, 2] ** -2.0, rcond=None)
-    a, b, d = coefficients
+        return frequency
+
+    # Find the lock code by secants on 1/f^2 at mid fine code
+    middle = FINE_UNITS // 2
+    points = [(0, measured(0, middle)), (255, measured(255, middle))]
+    coarse = None
+    for _ in range(SECANT_STEPS):
+        (c0, f0), (c1, f1) = sorted(points, key=lambda p: abs(p[1] ** -2 - F_TARGET ** -2))[:2]
+        b = (f1 ** -2 - f0 ** -2) / (c1 - c0)
+        guess = int(np.clip(round(c0 + (F_TARGET ** -2 - f0 ** -2) / b), 0, 255))
+        if guess in (c for c, _ in points):
+            coarse = guess
+            break
+        points.append((guess, measured(guess, middle)))
+        coarse = guess
 
     # Refine around the lock code
-    coarse = int(np.clip(round((F_TARGET ** -2 - a - d * FINE_UNITS / 2) / b), 0, 255))
-    local = []
-    for fine in (0, FINE_UNITS):
-        frequency = dco_frequency_at(coarse, fine, DEFAULT_BIAS, Path(workdir) / "fit")
-        log(f"local point coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz")
-        local.append(frequency)
-    d_local = (local[1] ** -2 - local[0] ** -2) / FINE_UNITS
-    a_local = local[0] ** -2 - b * coarse
-    fine = int(np.clip(round((F_TARGET ** -2 - local[0] ** -2) / d_local), 1, FINE_UNITS - 1))
-    return dict(a=a_local, b=b, d=d_local, coarse=coarse, fine=fine,
-                f_fine_lsb=abs(local[0] - local[1]) / FINE_UNITS, points=measured,
-                local=local)
+    empty, full = measured(coarse, 0), measured(coarse, FINE_UNITS)
+    d = (full ** -2 - empty ** -2) / FINE_UNITS
+    a = empty ** -2 - b * coarse
+    fine = int(np.clip(round((F_TARGET ** -2 - empty ** -2) / d), 1, FINE_UNITS - 1))
+    return dict(a=a, b=b, d=d, coarse=coarse, fine=fine,
+                f_fine_lsb=(empty - full) / FINE_UNITS,
+                points=[(c, middle, f) for c, f in points] + [(coarse, 0, empty),
+                                                             (coarse, FINE_UNITS, full)])
 
 
 def dco_frequency(fit, coarse, fine):
@@ -124,7 +130,7 @@ def logic_lines(vvp, vdd):
     """The logic through d_cosim, between adc and dac bridges, vectors most significant bit first."""
     outputs = ([f"c{k}" for k in range(7, -1, -1)] + [f"f{k}" for k in range(FINE_UNITS - 1, -1, -1)]
                + [f"b{k}" for k in range(3, -1, -1)] + ["restart", "lock"])
-    inputs = ["refb", "rstb", "early"] + [f"q{k}" for k in range(7, -1, -1)]
+    inputs = ["refl", "rstb", "early"] + [f"q{k}" for k in range(7, -1, -1)]
     digital_in = " ".join(f"d_{n}" for n in inputs)
     digital_out = " ".join(f"d_{n}" for n in outputs)
     return f"""
@@ -170,7 +176,9 @@ def detector_lines():
 * reference buffer, detector and retiming flop
 XREFBUF REFB REF VDD 0 sg13g2_buf_4
 XREFINV REFN REFB VDD 0 sg13g2_inv_1
-CW_REFB REFB 0 22f
+CW_REFB REFB 0 6f
+XREFBUFL REFL REF VDD 0 sg13g2_buf_4
+CW_REFL REFL 0 22f
 XPD VDD 0 REFB DIV DIVB PDP PDN strongarm
 XRETIME EARLY EARLYN REFN PDP RSTB VDD 0 sg13g2_dfrbp_1
 CW_PDP PDP 0 4f
@@ -227,7 +235,7 @@ XTIESEL SEL VDDL 0 sg13g2_tielo
 XANA VDD 0 REF EN RSTB restart SEL OUTEN {bias}
 + {coarse}
 + {fine}
-+ refb early {state} CLKOUT pll_analog
++ refl early {state} CLKOUT pll_analog
 XSPINE CLKOUT 0 cap_cmim w=2.6u l=2.6u
 {logic_lines(vvp, vdd)}
 BTAPS taps 0 V = v(xana.sp) - v(xana.sn)
@@ -237,7 +245,7 @@ IKICK xana.gn xana.gp PULSE(0 15m 50p 20p 20p 30p)
 .tran {step_ps / 4}p {stop_ns:.3f}n 0 {step_ps}p
 .control
 run
-wrdata transistor.txt v(refb) v(xana.div) v(lock) v(taps) i(VDD) v(restart) v(finecode)
+wrdata transistor.txt v(xana.refb) v(xana.div) v(lock) v(taps) i(VDD) v(restart) v(finecode)
 .endc
 .end
 """

@@ -5,13 +5,17 @@
 .subckt pll_analog VDD VSS REF EN RSTB RESTART SEL OUT_EN B0 B1 B2 B3
 + C0 C1 C2 C3 C4 C5 C6 C7
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63
-+ REFB EARLY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CLK_OUT
++ REFL EARLY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CLK_OUT
 
-* reference buffer and logic clock
+* reference buffers
+* The detector's buffer drives nothing else, because its static error moves by
+* about 0.18 ps per fF on CLK. A second buffer clocks the latches and the logic.
 XREFBUF REFB REF VDD VSS sg13g2_buf_4
 XREFINV REFN REFB VDD VSS sg13g2_inv_1
-CW_REFB REFB VSS 22f
-* route 100 um to detector, latches and logic
+CW_REFB REFB VSS 6f
+XREFBUFL REFL REF VDD VSS sg13g2_buf_4
+CW_REFL REFL VSS 22f
+* routes 20 um to the detector, 100 um to the latches and the logic
 
 * bias
 XBIAS VDD VSS EN I_DCO I_DIV I_MUX I_BUF bias_gen
@@ -42,14 +46,14 @@ CW_PDP PDP VSS 4f
 CW_PDN PDN VSS 4f
 
 * divider state latches
-XL0 Q0 QN0 REFB S0 RSTB VDD VSS sg13g2_dfrbp_1
-XL1 Q1 QN1 REFB S1 RSTB VDD VSS sg13g2_dfrbp_1
-XL2 Q2 QN2 REFB S2 RSTB VDD VSS sg13g2_dfrbp_1
-XL3 Q3 QN3 REFB S3 RSTB VDD VSS sg13g2_dfrbp_1
-XL4 Q4 QN4 REFB S4 RSTB VDD VSS sg13g2_dfrbp_1
-XL5 Q5 QN5 REFB S5 RSTB VDD VSS sg13g2_dfrbp_1
-XL6 Q6 QN6 REFB S6 RSTB VDD VSS sg13g2_dfrbp_1
-XL7 Q7 QN7 REFB S7 RSTB VDD VSS sg13g2_dfrbp_1
+XL0 Q0 QN0 REFL S0 RSTB VDD VSS sg13g2_dfrbp_1
+XL1 Q1 QN1 REFL S1 RSTB VDD VSS sg13g2_dfrbp_1
+XL2 Q2 QN2 REFL S2 RSTB VDD VSS sg13g2_dfrbp_1
+XL3 Q3 QN3 REFL S3 RSTB VDD VSS sg13g2_dfrbp_1
+XL4 Q4 QN4 REFL S4 RSTB VDD VSS sg13g2_dfrbp_1
+XL5 Q5 QN5 REFL S5 RSTB VDD VSS sg13g2_dfrbp_1
+XL6 Q6 QN6 REFL S6 RSTB VDD VSS sg13g2_dfrbp_1
+XL7 Q7 QN7 REFL S7 RSTB VDD VSS sg13g2_dfrbp_1
 
 * output path
 XMUX VDD VSS SP SN D2P D2N SEL OUT_EN MXP MXN I_MUX clk_mux

@@ -61,8 +61,8 @@ def header(workdir):
              f".include {MODELS}/sg13g2_bondpad.lib",
              f".include {COIL}",
              ".option seed=1",
-             f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}", ""]
+             f".temp {corner_temp()}",
+             f".param vdd={corner_vdd()}", ""]
     path = Path(workdir) / "header.spice"
     path.write_text("\n".join(lines))
     return path
