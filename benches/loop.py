@@ -26,10 +26,10 @@ FINE_UNITS = 64
 # Preset gear and gains for the closed-loop runs, in fine LSB with 16 fractional bits
 PRESET_GEAR = 1
 SECANT_STEPS = 4
-SETTLING_CYCLES = 200
+SETTLING_CYCLES = 320
 SETTLING_STEP_PS = 10
 TRANSISTOR_CYCLES = 10
-STARTUP_NS = 24
+STARTUP_NS = 34
 PHASE_ERROR_PS = 60
 
 
@@ -199,7 +199,7 @@ def settling_deck(workdir, fit, vvp):
 VDD VDD 0 {{vdd}}
 VRST RSTB 0 PWL(0 0 1n 0 1.05n {{vdd}})
 {state}
-{reference_lines(T_REF * 1e9 - 0.1)}
+{reference_lines(T_REF * 1e9)}
 {detector_lines()}
 {behavioural_dco_lines(fit, phase)}
 {logic_lines(vvp, vdd)}
@@ -212,9 +212,9 @@ wrdata settling.txt v(refb) v(div) v(lock) v(FDCO) v(XPH)
 """
 
 
-def transistor_deck(workdir, vvp, cycles, step_ps):
+def transistor_deck(workdir, vvp, cycles, step_ps, stop_ns=None):
     """Every analog block as transistors: start-up, divider restart, then the loop acting."""
-    stop_ns = STARTUP_NS + (cycles + 1) * T_REF * 1e9
+    stop_ns = stop_ns or STARTUP_NS + (cycles + 1) * T_REF * 1e9
     fine = " ".join(f"f{k}" for k in range(FINE_UNITS))
     coarse = " ".join(f"c{k}" for k in range(8))
     bias = " ".join(f"b{k}" for k in range(4))
@@ -231,7 +231,7 @@ XRSTDRV2 RSTB RSTM VDDL 0 sg13g2_inv_1
 XTIEEN EN VDDL 0 sg13g2_tiehi
 XTIEOE OUTEN VDDL 0 sg13g2_tiehi
 XTIESEL SEL VDDL 0 sg13g2_tielo
-{reference_lines(T_REF * 1e9 - 0.1, "VDDL")}
+{reference_lines(T_REF * 1e9, "VDDL")}
 XANA VDD 0 REF EN RSTB restart SEL OUTEN {bias}
 + {coarse}
 + {fine}
@@ -241,7 +241,9 @@ XSPINE CLKOUT 0 cap_cmim w=2.6u l=2.6u
 BTAPS taps 0 V = v(xana.sp) - v(xana.sn)
 BFINE finecode 0 V = {code_sums()[1]}
 * start-up kick, as in the dco bench
-IKICK xana.gn xana.gp PULSE(0 15m 50p 20p 20p 30p)
+* The kick waits for the tail DAC, whose mirror gates charge from the 100 uA reference
+* for about 20 ns after the logic first drives the bias code.
+IKICK xana.gn xana.gp PULSE(0 15m {STARTUP_NS - 16}n 20p 20p 30p)
 .tran {step_ps / 4}p {stop_ns:.3f}n 0 {step_ps}p
 .control
 run
@@ -296,8 +298,7 @@ def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
     # Skip the first divided cycle, which the restart shortens
     div_edges = div_edges[div_edges > released + 1e-9][1:]
     dco_edges = measure.crossings(t, taps, 0.0, "rise")
-    counts = [int(np.count_nonzero((dco_edges >= a) & (dco_edges < b)))
-              for a, b in zip(div_edges[:-1], div_edges[1:])]
+    counts = measure.counts_between(div_edges, dco_edges).tolist()
     if len(counts) < cycles - 2:
         fail(f"transistor run gave {len(counts)} divided cycles, expected about {cycles}")
 
@@ -309,7 +310,7 @@ def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
     codes = sample_at(t, fine, paired_refs + 0.5 * T_REF)
     moved = codes[-1] - codes[0]
     mean_error = float(np.mean(errors))
-    sign_ok = int(abs(moved) >= 1 and np.sign(moved) == np.sign(-mean_error))
+    sign_ok = measure.corrects(errors, codes)
 
     # Power of every analog block over the last reference cycles
     power = measure.average_power(t, i_vdd, vdd, t[-1] - 3 * T_REF, t[-1])
@@ -320,6 +321,14 @@ def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
         f"fine code moved {moved:+.1f}, power {power * 1e3:.2f} mW, {cpu:.0f} s CPU "
         f"({cpu / simulated_ns:.2f} s per simulated ns)")
     return result
+
+
+def cpu_probe(workdir, vvp, stop_ns):
+    """CPU seconds per simulated ns of the transistor deck at 200 steps a DCO cycle."""
+    log(f"CPU probe: transistor deck for {stop_ns} ns at 1.25 ps steps")
+    before = child_cpu()
+    spice.run(transistor_deck(workdir, vvp, 0, 1.25, stop_ns), workdir, "probe")
+    return (child_cpu() - before) / stop_ns
 
 
 def child_cpu():
@@ -355,6 +364,8 @@ def main():
     parser.add_argument("--plot", action="store_true", help="write the lock-transient plot")
     parser.add_argument("--full", action="store_true",
                         help="also run the whole settling on transistors (hours)")
+    parser.add_argument("--cpu-probe", type=float, metavar="NS",
+                        help="only time the transistor deck at 200 steps a cycle for NS ns")
     args = parser.parse_args()
 
     corner = spice.corner_name()
@@ -369,6 +380,9 @@ def main():
         (workdir / "fit.json").write_text(json.dumps(
             {k: v for k, v in fit.items() if k != "points"}, indent=1, default=float))
         vvp = build_logic(workdir, fit)
+        if args.cpu_probe:
+            print(f"probe_cpu_s_per_ns = {cpu_probe(workdir, vvp, args.cpu_probe):.3f}")
+            return
         settling = settling_run(workdir, fit, vvp)
         transistors = transistor_run(workdir, vvp, TRANSISTOR_CYCLES, 5)
     except (spice.SimulationError, ValueError) as error:

@@ -44,8 +44,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - Counts at coarse codes 0 and 255 must both lie in band and fall as the code rises. The
        CML divider has a static input offset. Bias code plus margin saturates at 15 with a flag.
        Loss of lock returns to the start-up check.
-     - Divider rest test (no edges in 100 ns with the inputs at rest), built in the divider
-       bench. The logic cases are *pending* (sequencer).
+     - ``div`` bench rest test, no output edge in 100 ns with the taps at rest (rows
+       divider_rest_cml and divider_rest_tspc, at every corner). The logic cases are *pending*
+       (sequencer).
    * - 4
      - G_m R_P was taken at 4 GHz. At the bottom of the band at ss, with fixed coil series
        resistance, R_P is 199 ohm and the margin is 4.04 before gds, gmb and bank loss.
@@ -101,8 +102,10 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        or 7 times in 16 clocks. The start-up count then reads about 192 and calibration fails
        every time.
      - high
-     - See the divider's design note for the fix taken (self-correction or a held restart).
-     - Divider bench: a transistor case started in an illegal state.
+     - The counter corrects itself. Stage 4 takes the majority of S3, S4 and not S7, which leaves
+       the legal loop unchanged and brings every illegal state into it within 13 clocks.
+     - ``div`` bench: the counter started in 01000000 with a healthy input is legal from clock 4
+       (row divider_illegal_state, at every corner).
    * - R2
      - The fine bank holds only about ±4.5 MHz, and a warm-up from -40 to 125 °C at a fixed coarse
        code can move the DCO by about 9 MHz, so lock is lost in normal use.

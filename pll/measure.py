@@ -176,3 +176,28 @@ def locked(time_errors, lock_bits, window=32, bound_ps=10):
     spread = np.abs(recent - recent.mean())
     steady = np.all(spread <= bound_ps * 1e-12)
     return int(bool(np.all(bits[-window:] > 0.5)) and bool(steady))
+
+
+def counts_between(marks, edges):
+    """Number of edges in each interval [marks[k], marks[k+1])."""
+    marks = _increasing("marks", marks)
+    edges = _increasing("edges", edges)
+    if marks.size < 2:
+        raise ValueError("need at least 2 marks for an interval")
+    return np.diff(np.searchsorted(edges, marks, side="left"))
+
+
+def corrects(time_errors, codes, least_move=1):
+    """1 when the fine code moved by at least least_move against the mean time error.
+
+    A late divider (positive error) means a slow DCO, which a falling fine code speeds up.
+    """
+    errors = _samples("time errors", time_errors)
+    codes = _samples("codes", codes)
+    if codes.size < 2:
+        raise ValueError("need at least 2 codes to see a move")
+    moved = codes[-1] - codes[0]
+    mean = errors.mean()
+    if mean == 0:
+        raise ValueError("a mean time error of exactly zero has no sign")
+    return int(abs(moved) >= least_move and np.sign(moved) == -np.sign(mean))

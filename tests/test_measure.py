@@ -223,3 +223,49 @@ def test_locked_needs_a_full_window():
         measure.locked(np.zeros(31), np.ones(31))
     with pytest.raises(ValueError):
         measure.locked(np.zeros(40), np.ones(40) * np.nan)
+
+
+# Cycle counts and correction sign
+
+def test_counts_between_known_answer():
+    dco = np.arange(0, 100) * 0.25e-9
+    marks = np.array([0.0, 8e-9, 16e-9, 23.9e-9])
+    assert measure.counts_between(marks, dco).tolist() == [32, 32, 32]
+
+
+def test_counts_between_catches_a_missing_edge():
+    dco = np.delete(np.arange(0, 100) * 0.25e-9, 40)
+    marks = np.array([0.0, 8e-9, 16e-9])
+    assert measure.counts_between(marks, dco).tolist() == [32, 31]
+
+
+def test_counts_between_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.counts_between([1.0], [0.5, 1.5])
+    with pytest.raises(ValueError):
+        measure.counts_between([0.0, 1.0], [])
+
+
+def test_corrects_late_divider_needs_falling_code():
+    late = np.full(8, 1.7e-9)
+    assert measure.corrects(late, [28, 28, 27, 27]) == 1
+    assert measure.corrects(late, [27, 27, 28, 28]) == 0
+
+
+def test_corrects_early_divider_needs_rising_code():
+    early = np.full(8, -3e-12)
+    assert measure.corrects(early, [30, 31, 33]) == 1
+    assert measure.corrects(early, [33, 31, 30]) == 0
+
+
+def test_corrects_needs_a_whole_unit():
+    assert measure.corrects([5e-12] * 4, [30.0, 29.6]) == 0
+
+
+def test_corrects_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.corrects([], [1, 2])
+    with pytest.raises(ValueError):
+        measure.corrects([1e-12], [1])
+    with pytest.raises(ValueError):
+        measure.corrects([0.0, 0.0], [1, 2])

@@ -22,7 +22,39 @@ the junction runs from -40 to 125 °C.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the runs named in the last column, made on the schematic (hand-written SPICE leaf
+cells with the kit's device models and estimated wire loads). Nothing is drawn or extracted yet.
+Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+
+| Row | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| band_low (GHz) | at most 3.9 | 3.690 | 3.535 | 3.835 | schematic, `benches/dco.py` |
+| band_high (GHz) | at least 4.1 | 4.301 | 4.167 | 4.443 | schematic, `benches/dco.py` |
+| band_overlap (%) | at least 50 | 64.7 | 62.6 | 71.5 | schematic, `benches/dco.py` (fitted tuning table) |
+| startup_margin (gm_rp) | at least 4 | 4.94 | 4.45 | 5.31 | schematic, `benches/dco.py` (AC run) |
+| static_phase_error (ps) | at most 8 | 4.40 worst of 20 samples | | | schematic, `benches/bbpd.sp` through `signoff sim --samples 20` |
+| lock_typical | 1 | 1 | | | schematic, `benches/loop.py` (settling run and transistor run, below) |
+| power (mW) | at most 30 | 23.7 | | | schematic, `benches/loop.py` transistor run, last three reference cycles |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` |
+| lock_time, bandwidth, peaking, jitter, model_agreement | | pending | | | phase-domain model not built |
+| phase_noise, reference_spur | | pending | | | benches not built |
+| flow rows | | pending | | | OpenROAD flow not run |
+
+The closed loop is judged in two runs, because the whole settling on transistors would take
+hours a corner (see the loop's design notes for the measured CPU time).
+
+- The settling run has a behavioural oscillator and dividers, fitted to the dco bench at the
+  same corner, with the reference buffers, the StrongARM detector, the retiming flop and the
+  logic (in d_cosim) as built. It starts from the preset codes with a phase error and runs 320
+  reference cycles through the gear ladder. It prints `settling_locked`.
+- The transistor run has every analog block as transistors. It starts from the same preset codes,
+  restarts the divider, and runs ten reference cycles. It prints `transistor_count_ok` (32 DCO
+  cycles in every reference cycle) and `transistor_sign_ok` (the fine code moves against the time
+  error), and the power of every analog block.
+
+`locked` is 1 only when all three are 1. At tt the settling run holds the time error within
+about ±1.5 ps of its mean, and the transistor run counts 32 in each of nine whole cycles and
+moves the fine code by one unit against a 1.7 ns error left by the divider restart.
 
 ## Getting started
 
