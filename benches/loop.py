@@ -282,7 +282,7 @@ def settling_run(workdir, fit, vvp):
     return result
 
 
-def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
+def transistor_run(workdir, vvp, cycles, step_ps, preset_fine, name="transistor"):
     log(f"transistor run: {cycles} reference cycles after start-up, {step_ps} ps steps")
     before = child_cpu()
     spice.run(transistor_deck(workdir, vvp, cycles, step_ps), workdir, name)
@@ -302,12 +302,12 @@ def transistor_run(workdir, vvp, cycles, step_ps, name="transistor"):
     if len(counts) < cycles - 2:
         fail(f"transistor run gave {len(counts)} divided cycles, expected about {cycles}")
 
-    # Correction sign: the fine code must move against the time error
+    # Correction sign: the fine code must move from its preset against the time error
     ref_edges, errors = detector_errors(t, refb, div, vdd)
     paired_refs = ref_edges[-len(errors):]
     late = paired_refs > released + 1e-9
     errors, paired_refs = errors[late], paired_refs[late]
-    codes = sample_at(t, fine, paired_refs + 0.5 * T_REF)
+    codes = np.concatenate([[preset_fine], sample_at(t, fine, paired_refs + 0.5 * T_REF)])
     moved = codes[-1] - codes[0]
     mean_error = float(np.mean(errors))
     sign_ok = measure.corrects(errors, codes)
@@ -384,7 +384,7 @@ def main():
             print(f"probe_cpu_s_per_ns = {cpu_probe(workdir, vvp, args.cpu_probe):.3f}")
             return
         settling = settling_run(workdir, fit, vvp)
-        transistors = transistor_run(workdir, vvp, TRANSISTOR_CYCLES, 5)
+        transistors = transistor_run(workdir, vvp, TRANSISTOR_CYCLES, 5, fit["fine"])
     except (spice.SimulationError, ValueError) as error:
         fail(str(error))
 
@@ -401,7 +401,7 @@ def main():
     print(f"power_mw = {transistors['power'] * 1e3:.3f}")
 
     if args.full:
-        full = transistor_run(workdir, vvp, SETTLING_CYCLES, 1.25, name="full")
+        full = transistor_run(workdir, vvp, SETTLING_CYCLES, 1.25, fit["fine"], name="full")
         print(f"full_cpu_s_per_ns = {full['cpu_per_ns']:.3f}")
 
 

@@ -50,11 +50,12 @@ hours a corner (see the loop's design notes for the measured CPU time).
 - The transistor run has every analog block as transistors. It starts from the same preset codes,
   restarts the divider, and runs ten reference cycles. It prints `transistor_count_ok` (32 DCO
   cycles in every reference cycle) and `transistor_sign_ok` (the fine code moves against the time
-  error), and the power of every analog block.
+  error, counted from the preset code), and the power of every analog block.
 
 `locked` is 1 only when all three are 1. At tt the settling run holds the time error within
 about ±1.5 ps of its mean, and the transistor run counts 32 in each of nine whole cycles and
-moves the fine code by one unit against a 1.7 ns error left by the divider restart.
+moves the fine code from its preset of 31 down to 27 against a 1.7 ns error left by the divider
+restart (a late divider, so a slow DCO). At ss the same run moves it from 29 to 25.
 
 ## Getting started
 

@@ -4,8 +4,8 @@
 The transistor deck (every analog block, the kit cells and the logic in d_cosim) was timed at tt
 on one thread. At 5 ps steps (50 a DCO cycle) the ten-cycle transistor run of 122 ns took 1028 s of
 CPU, or 8.4 s per simulated ns (`benches/loop.py`, transistor run). At 1.25 ps steps (200 a cycle)
-a 30 ns run of the same deck took PROBE_RATE s per simulated ns (`benches/loop.py --cpu-probe 30`).
-The 1.5 us settling that the loop needs would then take about PROBE_HOURS hours a corner, so the
+a 30 ns run of the same deck took 28.3 s per simulated ns (a 30 ns run through the `cpu_probe` function of `benches/loop.py`, which `--cpu-probe 30` runs after the fit).
+The 1.5 us settling that the loop needs would then take about 12 hours a corner, so the
 loop bench takes the two-run form: a settling run with a behavioural oscillator and dividers fitted
 at the corner, and ten reference cycles on transistors. `make loop-full` keeps the whole settling
 on transistors as a target, and it has not been run to its end.
