@@ -314,9 +314,11 @@ def transistor_run(workdir, vvp, cycles, step_ps, preset_fine, name="transistor"
 
     # Power of every analog block over the last reference cycles
     power = measure.average_power(t, i_vdd, vdd, t[-1] - 3 * T_REF, t[-1])
+    lock_bits = sample_at(t, lock, paired_refs - 0.2e-9) / vdd
     result = dict(counts=counts, count_ok=int(all(c == DIVISION for c in counts)),
                   sign_ok=sign_ok, mean_error=mean_error, moved=moved, power=power, cpu=cpu,
-                  cpu_per_ns=cpu / simulated_ns, t=t, errors=errors, codes=codes)
+                  cpu_per_ns=cpu / simulated_ns, t=t, errors=errors, codes=codes,
+                  lock_bits=lock_bits)
     log(f"transistor run: counts {counts}, mean error {mean_error * 1e12:.1f} ps, "
         f"fine code moved {moved:+.1f}, power {power * 1e3:.2f} mW, {cpu:.0f} s CPU "
         f"({cpu / simulated_ns:.2f} s per simulated ns)")
@@ -402,6 +404,7 @@ def main():
 
     if args.full:
         full = transistor_run(workdir, vvp, SETTLING_CYCLES, 1.25, fit["fine"], name="full")
+        print(f"full_locked = {measure.locked(full['errors'], full['lock_bits'], 32, 10)}")
         print(f"full_cpu_s_per_ns = {full['cpu_per_ns']:.3f}")
 
 

@@ -84,13 +84,16 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - The write disables the output, changes SEL and enables it again. clk_mux retimes its
        enable on the running clock.
      - ``out`` bench: SEL and EN from a kit flop at eight delays, narrowest pulse printed.
+       *Pending*: the first cut still cuts a pulse to about 50 ps at tt, so the bench is not in the
+       sign-off yet (output path in the design notes).
    * - 9
      - The transistor closed loop at 200 steps a cycle is estimated at 60 to 100 minutes a
        corner.
      - medium
      - Measure the CPU time of the first typical run and use the two-run form where a corner
        would pass 30 minutes.
-     - The recorded CPU time in the design notes and the ``loop`` bench's form.
+     - 28.3 s of CPU per simulated ns at 200 steps a cycle, about 12 hours for the settling, so
+       the ``loop`` bench takes the two-run form (loop design notes).
    * - 10
      - cap_cmim moves by 10 % at the passive corners, not 4 %, so band_low at ff came to
        3.877 GHz.

@@ -78,7 +78,7 @@ CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`,
 
 | Command | What it does |
 |---|---|
-| `make loop` | DCO fit, settling run and transistor run at typical, lock-transient plot |
+| `make loop` | DCO fit, settling run and transistor run at typical, and the lock-transient plot `doc/lock_transient_tt.png`, which it regenerates |
 | `make test` | unit tests of the measurement code, the logic benches and the d_cosim hookup |
 | `make loop-full` | the whole settling on transistors at typical (hours, recorded in the design notes) |
 | `signoff sim signoff/pll.toml BENCH --corner tt` | one bench at one corner |
