@@ -314,10 +314,13 @@ def main(argv=None):
         progress("start-up transient from a small kick")
         growth, early, late = startup(workdir)
         print(f"startup_growth = {growth:.3g}")
+        # Stop at a DCO that does not start. Its band figures stay unprinted, so their rows
+        # fail as not measured, while gm_rp and the growth above are kept as measured.
         if not growth > GROWTH_MIN:
             print(f"dco: FAIL: the envelope does not grow after a small kick "
-                  f"({early * 1e3:.2f} mV early, {late * 1e3:.2f} mV late)", file=sys.stderr)
-            return 1
+                  f"({early * 1e3:.2f} mV early, {late * 1e3:.2f} mV late), "
+                  f"so the band is not measured", file=sys.stderr)
+            return 0
 
         # Measure the codes the tuning fit needs
         measured = {}

@@ -30,3 +30,9 @@ The tail added 0.94 mS across the tank. Its length went from 0.2 to 0.35 um.
 ## The transients were too slow
 rfmode=1 selects the non-quasi-static varactor model and about doubled the CPU time. The varactors
 use rfmode=0, and the transients use KLU.
+
+## The planted tail fault crashed the bench instead of failing the row
+With the tail's MSB devices left open, the bench measured gm_rp 3.08 and a decaying start-up
+envelope, then exited with an error, so sign-off discarded every figure and counted the fault as a
+crash rather than a catch. The bench now stops after the start-up check with gm_rp and the growth
+printed, and leaves the band figures unprinted, so their rows fail as not measured.
