@@ -33,7 +33,7 @@ Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 | band_overlap (%) | at least 50 | 64.7 | 62.6 | 71.5 | schematic, `benches/dco.py` (fitted tuning table) |
 | startup_margin (gm_rp) | at least 4 | 4.94 | 4.45 | 5.31 | schematic, `benches/dco.py` (AC run) |
 | static_phase_error (ps) | at most 8 | 4.40 worst of 20 samples | | | schematic, `benches/bbpd.sp` through `signoff sim --samples 20` |
-| lock_typical | 1 | 1 | | | schematic, `benches/loop.py` (settling run and transistor run, below) |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `benches/loop.py` through `signoff run` (settling run and transistor run, below) |
 | power (mW) | at most 30 | 23.7 | | | schematic, `benches/loop.py` transistor run, last three reference cycles |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` |
 | lock_time, bandwidth, peaking, jitter, model_agreement | | pending | | | phase-domain model not built |
