@@ -59,16 +59,13 @@ def fit_dco(workdir):
     # Find the lock code by secants on 1/f^2 at mid fine code
     middle = FINE_UNITS // 2
     points = [(0, measured(0, middle)), (255, measured(255, middle))]
-    coarse = None
     for _ in range(SECANT_STEPS):
         (c0, f0), (c1, f1) = sorted(points, key=lambda p: abs(p[1] ** -2 - F_TARGET ** -2))[:2]
         b = (f1 ** -2 - f0 ** -2) / (c1 - c0)
-        guess = int(np.clip(round(c0 + (F_TARGET ** -2 - f0 ** -2) / b), 0, 255))
-        if guess in (c for c, _ in points):
-            coarse = guess
+        coarse = int(np.clip(round(c0 + (F_TARGET ** -2 - f0 ** -2) / b), 0, 255))
+        if coarse in (c for c, _ in points):
             break
-        points.append((guess, measured(guess, middle)))
-        coarse = guess
+        points.append((coarse, measured(coarse, middle)))
 
     # Refine around the lock code
     empty, full = measured(coarse, 0), measured(coarse, FINE_UNITS)
