@@ -13,7 +13,7 @@ deps:
 
 include $(wildcard mk/*.mk)
 
-build: logic
+build: logic netlists
 
 # Run the unit tests and the short benches
 test: build

@@ -68,18 +68,26 @@ def header(workdir):
     return path
 
 
+def cell_netlist(cell):
+    """A leaf cell's netlist: xschem's, where the cell is drawn, else its SPICE file."""
+    if (ROOT / "cells" / f"{cell}.sch").exists():
+        path = ROOT / "build" / "cells" / f"{cell}.spice"
+        if not path.exists():
+            raise SimulationError(f"{path}: missing, run 'make netlists'")
+        return path
+    path = ROOT / "cells" / f"{cell}.spice"
+    if not path.exists():
+        raise SimulationError(f"{cell}: neither cells/{cell}.sch nor cells/{cell}.spice exists")
+    return path
+
+
 def netlist(workdir):
-    """Leaf cells: signoff's netlist, or the cells/ files joined."""
+    """Leaf cells: signoff's netlist, or every cell's own joined."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return Path(given)
     path = Path(workdir) / "cells.spice"
-    parts = []
-    for cell in CELLS:
-        source = ROOT / "cells" / f"{cell}.spice"
-        if source.exists():
-            parts.append(source.read_text())
-    path.write_text("\n".join(parts))
+    path.write_text("\n".join(cell_netlist(cell).read_text() for cell in CELLS))
     return path
 
 
