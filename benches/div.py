@@ -2,6 +2,7 @@
 """Divider testbench: cml_div2 and tspc_div16"""
 
 import argparse
+import os
 import sys
 import tempfile
 from pathlib import Path
@@ -239,9 +240,10 @@ def illegal_case(vdd):
 def main():
     global WORKDIR
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workdir", type=Path, help="run folder (a fresh temporary one by default)")
+    parser.add_argument("--workdir", type=Path, help="run folder (sign-off's, else a fresh temporary one)")
     args = parser.parse_args()
-    WORKDIR = args.workdir or Path(tempfile.mkdtemp(prefix="div_"))
+    given = os.environ.get("SIGNOFF_DIR")
+    WORKDIR = args.workdir or (Path(given) if given else Path(tempfile.mkdtemp(prefix="div_")))
     WORKDIR.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd()
     progress(f"corner {spice.corner_name()}, {vdd} V, runs in {WORKDIR}")
