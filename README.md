@@ -22,8 +22,8 @@ the junction runs from -40 to 125 °C.
 
 ## Results
 
-Figures from the runs named in the last column, made on the schematic (hand-written SPICE leaf
-cells with the kit's device models and estimated wire loads). Nothing is drawn or extracted yet.
+Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
+device models and estimated wire loads). Nothing is laid out or extracted yet.
 Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss | ff | Source and run |
@@ -88,7 +88,7 @@ CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`,
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells as SPICE subcircuits, one a file |
+| `cells/` | leaf cells, one a file: xschem schematics (`.sch`, netlisted into `build/cells/` by `make`) and the cells not drawn yet as hand-written SPICE subcircuits |
 | `design/` | the levels above the leaf cells (`dco`, `pll_analog`) |
 | `models/` | the coil's pi model |
 | `rtl/` | the logic in SystemVerilog |
