@@ -59,7 +59,7 @@ restart (a late divider, so a slow DCO). At ss the same run moves it from 29 to 
 
 ## Getting started
 
-You need the tools of the chip machine on your PATH (ngspice 45 with d_cosim, Icarus Verilog,
+You need the tools of the chip machine on your PATH (ngspice 45 with d_cosim, Icarus Verilog, xschem,
 Python 3 with pip) and the IHP SG13G2 PDK under `$PDK_ROOT`. The sign-off command `signoff`
 must be installed too, because it is the project's sign-off. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of
