@@ -1,0 +1,1162 @@
+"""Phase-domain model of the loop"""
+
+import argparse
+import json
+import math
+import sys
+from collections import deque
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate, optimize, signal
+
+# The latched Johnson state counts cycles of the CML divider's output
+COUNT_PRESCALE = 2
+JUNCTION_NOMINAL_C = 27.0
+GRID_POINTS = 4000
+
+
+class ModelError(ValueError):
+    """A parameter outside its domain, or a model step that cannot finish."""
+
+
+def log(message):
+    print(f"[model] {message}", file=sys.stderr, flush=True)
+
+
+# Validation helpers
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _positive(name, value):
+    value = _finite(name, value)
+    if value <= 0:
+        raise ModelError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _not_negative(name, value):
+    value = _finite(name, value)
+    if value < 0:
+        raise ModelError(f"{name} must not be negative, got {value}")
+    return value
+
+
+def _integer(name, value, minimum):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ModelError(f"{name} must be an integer, got {value!r}")
+    if value < minimum:
+        raise ModelError(f"{name} must be at least {minimum}, got {value}")
+    return value
+
+
+# Tuning law
+
+@dataclass(frozen=True)
+class TuningLaw:
+    """1/f^2 = a + b * coarse + d * fine, in s^2."""
+
+    a: float
+    b: float
+    d: float
+
+    def __post_init__(self):
+        _finite("tuning a", self.a)
+        _positive("tuning b (coarse slope of 1/f^2)", self.b)
+        _positive("tuning d (fine slope of 1/f^2)", self.d)
+
+    @classmethod
+    def from_steps(cls, frequency, coarse, fine, coarse_step, fine_lsb):
+        """The law through one point with the given coarse step and fine LSB there."""
+        frequency = _positive("tuning frequency_hz", frequency)
+        coarse_step = _positive("tuning coarse_step_hz", coarse_step)
+        fine_lsb = _positive("tuning fine_lsb_hz (K_fine)", fine_lsb)
+        coarse = _not_negative("tuning coarse", coarse)
+        fine = _not_negative("tuning fine", fine)
+        b = 2 * coarse_step / frequency ** 3
+        d = 2 * fine_lsb / frequency ** 3
+        return cls(frequency ** -2 - b * coarse - d * fine, b, d)
+
+    @classmethod
+    def from_fit_file(cls, path):
+        """The law from a DCO fit file with keys a, b and d."""
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"fit file {path} not found")
+        try:
+            fit = json.loads(path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise ModelError(f"fit file {path} is not JSON: {error}") from None
+        if not isinstance(fit, dict):
+            raise ModelError(f"fit file {path} must hold an object")
+        missing = [key for key in ("a", "b", "d") if key not in fit]
+        if missing:
+            raise ModelError(f"fit file {path} lacks {', '.join(missing)}")
+        return cls(fit["a"], fit["b"], fit["d"])
+
+    def frequency(self, coarse, fine):
+        return (self.a + self.b * np.asarray(coarse) + self.d * np.asarray(fine)) ** -0.5
+
+    def fine_lsb(self, coarse, fine):
+        return self.frequency(coarse, fine) ** 3 * self.d / 2
+
+    def coarse_step(self, coarse, fine):
+        return self.frequency(coarse, fine) ** 3 * self.b / 2
+
+
+# Parameters
+
+@dataclass(frozen=True)
+class Gear:
+    """Register gains in fine LSB with the logic's fractional bits, and the dwell in cycles."""
+
+    kp: int
+    ki: int
+    dwell: int
+
+    def __post_init__(self):
+        _integer("gear kp", self.kp, 1)
+        _integer("gear ki", self.ki, 1)
+        _integer("gear dwell", self.dwell, 0)
+
+
+@dataclass(frozen=True)
+class Detector:
+    offset_s: float
+    noise_s: float
+
+    def __post_init__(self):
+        _finite("detector offset_s", self.offset_s)
+        _not_negative("detector noise_s", self.noise_s)
+
+
+@dataclass(frozen=True)
+class NoiseSources:
+    """Reference profile in dBc/Hz at its own carrier, DCO at the output carrier."""
+
+    reference_carrier_hz: float
+    reference_dbc_hz: tuple
+    dco_dbc_hz: float
+    dco_offset_hz: float
+    divider_s: float
+    buffer_s: float
+
+    def __post_init__(self):
+        _positive("noise reference_carrier_hz", self.reference_carrier_hz)
+        points = self.reference_dbc_hz
+        if len(points) < 1:
+            raise ModelError("noise reference_dbc_hz needs at least one point")
+        for index, point in enumerate(points):
+            if len(point) != 2:
+                raise ModelError(f"noise reference_dbc_hz point {index} must be [Hz, dBc/Hz]")
+            _positive(f"reference point {index} frequency", point[0])
+            _finite(f"reference point {index} level", point[1])
+        frequencies = [point[0] for point in points]
+        if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+            raise ModelError("noise reference_dbc_hz frequencies must increase")
+        _finite("noise dco_dbc_hz", self.dco_dbc_hz)
+        _positive("noise dco_offset_hz", self.dco_offset_hz)
+        _not_negative("noise divider_s", self.divider_s)
+        _not_negative("noise buffer_s", self.buffer_s)
+
+    @property
+    def reference_bandwidth_hz(self):
+        """Frequency beyond which the reference rolls off at 20 dB a decade."""
+        return self.reference_dbc_hz[-1][0]
+
+
+@dataclass(frozen=True)
+class Startup:
+    default_bias: int
+    oscillating_bias: int
+    highest_bias: int
+    margin: int
+    wait_s: float
+    window_cycles: int
+
+    def __post_init__(self):
+        _integer("startup default_bias", self.default_bias, 0)
+        _integer("startup oscillating_bias", self.oscillating_bias, 0)
+        _integer("startup highest_bias", self.highest_bias, self.default_bias)
+        _integer("startup margin", self.margin, 0)
+        _not_negative("startup wait_s", self.wait_s)
+        _integer("startup window_cycles", self.window_cycles, 1)
+
+
+@dataclass(frozen=True)
+class Search:
+    window_cycles: int
+    refinements: int
+
+    def __post_init__(self):
+        _integer("search window_cycles", self.window_cycles, 1)
+        _integer("search refinements", self.refinements, 0)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    reference_hz: float
+    division: int
+    tuning: TuningLaw
+    coarse_codes: int
+    fine_units: int
+    detector: Detector
+    latency_cycles: int
+    fraction_bits: int
+    modulator_bits: int
+    gears: tuple
+    recentre_dwell: tuple
+    window_cycles: int
+    sign_bound: int
+    drift_hz_per_k: float
+    noise: NoiseSources
+    startup: Startup
+    search: Search
+    restart_phase_s: float
+    timeout_windows: int = 32
+    recentre_residual_hz: float = 0.0
+    coarse_step_error_hz: tuple = field(default=())
+
+    def __post_init__(self):
+        _positive("reference_hz", self.reference_hz)
+        _integer("division", self.division, COUNT_PRESCALE)
+        _integer("coarse_codes", self.coarse_codes, 2)
+        _integer("fine_units", self.fine_units, 2)
+        _integer("latency_cycles", self.latency_cycles, 1)
+        _integer("fraction_bits", self.fraction_bits, 1)
+        _integer("modulator_bits", self.modulator_bits, 1)
+        if self.modulator_bits > self.fraction_bits:
+            raise ModelError("modulator_bits cannot exceed fraction_bits")
+        if not self.gears:
+            raise ModelError("gears must list at least one gear")
+        if len(self.recentre_dwell) > len(self.gears) - 1:
+            raise ModelError("recentre_dwell lists more gears than lie below tracking")
+        for index, cycles in enumerate(self.recentre_dwell):
+            _integer(f"recentre_dwell {index}", cycles, 0)
+        _integer("window_cycles", self.window_cycles, 1)
+        _integer("sign_bound", self.sign_bound, 0)
+        _finite("drift_hz_per_k", self.drift_hz_per_k)
+        _not_negative("restart_phase_s", self.restart_phase_s)
+        _integer("timeout_windows", self.timeout_windows, 1)
+        _finite("recentre_residual_hz", self.recentre_residual_hz)
+        if self.coarse_step_error_hz and len(self.coarse_step_error_hz) != self.coarse_codes - 1:
+            raise ModelError(f"coarse_step_error_hz needs {self.coarse_codes - 1} entries, "
+                             f"got {len(self.coarse_step_error_hz)}")
+        for index, error in enumerate(self.coarse_step_error_hz):
+            _finite(f"coarse_step_error_hz {index}", error)
+
+        # Reject a law whose band misses the target
+        low = float(self.tuning.frequency(self.coarse_codes - 1, self.fine_units))
+        high = float(self.tuning.frequency(0, 0))
+        if not low < self.target_hz < high:
+            raise ModelError(f"tuning law covers {low / 1e9:.3f} to {high / 1e9:.3f} GHz, "
+                             f"not the target {self.target_hz / 1e9:.3f} GHz")
+
+    @property
+    def period(self):
+        return 1 / self.reference_hz
+
+    @property
+    def target_hz(self):
+        return self.reference_hz * self.division
+
+    @property
+    def full_scale(self):
+        return self.fine_units << self.fraction_bits
+
+    @property
+    def tracking(self):
+        return len(self.gears) - 1
+
+    @property
+    def lock_coarse(self):
+        return lock_codes(self)[0]
+
+    @property
+    def k_fine(self):
+        """Fine LSB in Hz at the lock codes."""
+        coarse, level = lock_codes(self)
+        return float(self.tuning.fine_lsb(coarse, level))
+
+    @property
+    def time_step(self):
+        """Time error gained in one reference cycle per fine LSB, in s."""
+        return self.period * self.k_fine / self.target_hz
+
+
+def coarse_offsets(params):
+    """Frequency offset of each coarse code from the law, from the table of step errors."""
+    errors = np.asarray(params.coarse_step_error_hz or np.zeros(params.coarse_codes - 1), float)
+    return -np.concatenate([[0.0], np.cumsum(errors)])
+
+
+def lock_codes(params, frequency=None):
+    """Coarse code whose fine level for the frequency lies nearest mid-range, and that level."""
+    frequency = params.target_hz if frequency is None else frequency
+    law = params.tuning
+    codes = np.arange(params.coarse_codes)
+    offsets = coarse_offsets(params)
+    levels = ((frequency - offsets) ** -2 - law.a - law.b * codes) / law.d
+    coarse = int(np.argmin(np.abs(levels - params.fine_units / 2)))
+    return coarse, float(levels[coarse])
+
+
+# Parameter file
+
+def _fields(name, table, required, optional=()):
+    if not isinstance(table, dict):
+        raise ModelError(f"{name} must be an object")
+    unknown = sorted(set(table) - set(required) - set(optional))
+    if unknown:
+        raise ModelError(f"{name} has unknown keys: {', '.join(unknown)}")
+    missing = [key for key in required if key not in table]
+    if missing:
+        raise ModelError(f"{name} lacks {', '.join(missing)}")
+    return table
+
+
+def load_parameters(path):
+    """Parameters from a JSON file. A fit file named in it is read relative to it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"parameter file {path} not found")
+    try:
+        table = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"parameter file {path} is not JSON: {error}") from None
+    return parameters_from_table(table, path.parent)
+
+
+def parameters_from_table(table, folder=Path(".")):
+    required = ("reference_hz", "division", "tuning", "coarse_codes", "fine_units", "detector",
+                "latency_cycles", "fraction_bits", "modulator_bits", "gears", "recentre_dwell",
+                "window_cycles", "sign_bound", "drift_hz_per_k", "noise", "startup", "search",
+                "restart_phase_s")
+    optional = ("source", "timeout_windows", "recentre_residual_hz", "coarse_step_error_hz")
+    _fields("parameter file", table, required, optional)
+
+    # Read the tuning law from steps or from a fit file
+    tuning = table["tuning"]
+    if isinstance(tuning, dict) and "fit_file" in tuning:
+        _fields("tuning", tuning, ("fit_file",))
+        law = TuningLaw.from_fit_file(Path(folder) / tuning["fit_file"])
+    else:
+        _fields("tuning", tuning, ("frequency_hz", "coarse", "fine", "coarse_step_hz", "fine_lsb_hz"))
+        law = TuningLaw.from_steps(tuning["frequency_hz"], tuning["coarse"], tuning["fine"],
+                                   tuning["coarse_step_hz"], tuning["fine_lsb_hz"])
+
+    # Build the groups
+    detector = Detector(**_fields("detector", table["detector"], ("offset_s", "noise_s")))
+    noise_table = _fields("noise", table["noise"], ("reference_carrier_hz", "reference_dbc_hz",
+                                                    "dco_dbc_hz", "dco_offset_hz", "divider_s",
+                                                    "buffer_s"))
+    if not isinstance(noise_table["reference_dbc_hz"], list):
+        raise ModelError("noise reference_dbc_hz must be a list of [Hz, dBc/Hz] points")
+    noise = NoiseSources(**{**noise_table, "reference_dbc_hz": tuple(
+        tuple(point) if isinstance(point, list) else (point,)
+        for point in noise_table["reference_dbc_hz"])})
+    startup = Startup(**_fields("startup", table["startup"], (
+        "default_bias", "oscillating_bias", "highest_bias", "margin", "wait_s", "window_cycles")))
+    search = Search(**_fields("search", table["search"], ("window_cycles", "refinements")))
+    if not isinstance(table["gears"], list):
+        raise ModelError("gears must be a list")
+    gears = tuple(Gear(**_fields(f"gear {index}", gear, ("kp", "ki", "dwell")))
+                  for index, gear in enumerate(table["gears"]))
+    for name in ("recentre_dwell", "coarse_step_error_hz"):
+        if name in table and not isinstance(table[name], list):
+            raise ModelError(f"{name} must be a list")
+
+    return Parameters(
+        reference_hz=table["reference_hz"], division=table["division"], tuning=law,
+        coarse_codes=table["coarse_codes"], fine_units=table["fine_units"], detector=detector,
+        latency_cycles=table["latency_cycles"], fraction_bits=table["fraction_bits"],
+        modulator_bits=table["modulator_bits"], gears=gears,
+        recentre_dwell=tuple(table["recentre_dwell"]), window_cycles=table["window_cycles"],
+        sign_bound=table["sign_bound"], drift_hz_per_k=table["drift_hz_per_k"], noise=noise,
+        startup=startup, search=search, restart_phase_s=table["restart_phase_s"],
+        timeout_windows=table.get("timeout_windows", 32),
+        recentre_residual_hz=table.get("recentre_residual_hz", 0.0),
+        coarse_step_error_hz=tuple(table.get("coarse_step_error_hz", ())))
+
+
+# Linearised loop
+
+def detector_gain(sigma):
+    """Mean sign per second of time error for Gaussian jitter of rms sigma at the detector."""
+    sigma = _positive("detector sigma", sigma)
+    return math.sqrt(2 / math.pi) / sigma
+
+
+@dataclass(frozen=True)
+class LinearLoop:
+    """Gains in fine LSB, time step in s per LSB and cycle, latency in whole cycles."""
+
+    kp: float
+    ki: float
+    time_step: float
+    latency: int
+    reference_hz: float
+
+    def __post_init__(self):
+        _positive("linear kp", self.kp)
+        _not_negative("linear ki", self.ki)
+        _positive("linear time_step", self.time_step)
+        _integer("linear latency", self.latency, 0)
+        _positive("linear reference_hz", self.reference_hz)
+
+
+def linear_loop(params, gear):
+    scale = 2.0 ** params.fraction_bits
+    return LinearLoop(params.gears[gear].kp / scale, params.gears[gear].ki / scale,
+                      params.time_step, params.latency_cycles, params.reference_hz)
+
+
+def open_loop(frequency, loop, sigma):
+    """A(z) = Kbb * g * (Kp + Ki / (1 - 1/z)) * z^-(latency + 1) / (1 - 1/z)."""
+    z = np.exp(2j * np.pi * np.asarray(frequency, float) / loop.reference_hz)
+    accumulate = 1 / (1 - 1 / z)
+    filter_gain = loop.kp + loop.ki * accumulate
+    return detector_gain(sigma) * loop.time_step * filter_gain * z ** -(loop.latency + 1) * accumulate
+
+
+def jitter_transfer(frequency, loop, sigma):
+    """H = A / (1 + A), reference to divider time error."""
+    gain = open_loop(frequency, loop, sigma)
+    return gain / (1 + gain)
+
+
+def error_response(loop, sigma, reference):
+    """Linearised time error for a sequence of reference edge deviations, E = -X / (1 + A)."""
+    reference = np.asarray(reference, float)
+    if reference.ndim != 1 or reference.size == 0 or not np.all(np.isfinite(reference)):
+        raise ModelError("error_response needs a finite 1-D reference sequence")
+    gain = detector_gain(sigma) * loop.time_step
+    twice_accumulated = np.array([1.0, -2.0, 1.0])
+    forward = np.concatenate([np.zeros(loop.latency + 1),
+                              [gain * (loop.kp + loop.ki), -gain * loop.kp]])
+    denominator = np.zeros(max(3, forward.size))
+    denominator[:3] += twice_accumulated
+    denominator[:forward.size] += forward
+    numerator = np.zeros_like(denominator)
+    numerator[:3] = -twice_accumulated
+    return signal.lfilter(numerator, denominator, reference)
+
+
+def _grid(loop, low=None):
+    nyquist = loop.reference_hz / 2
+    low = nyquist * 1e-6 if low is None else low
+    return np.geomspace(low, nyquist, GRID_POINTS)
+
+
+def bandwidth(loop, sigma):
+    """-3 dB frequency of |H|, the first crossing from below."""
+    frequency = _grid(loop)
+    magnitude = np.abs(jitter_transfer(frequency, loop, sigma))
+    if magnitude[0] < 2 ** -0.5:
+        raise ModelError(f"bandwidth lies below {frequency[0]:.3g} Hz")
+    below = np.flatnonzero(magnitude < 2 ** -0.5)
+    if below.size == 0:
+        raise ModelError("no -3 dB point below the Nyquist frequency")
+    index = below[0]
+
+    def excess(f):
+        return abs(jitter_transfer(f, loop, sigma)) ** 2 - 0.5
+
+    return optimize.brentq(excess, frequency[index - 1], frequency[index], xtol=1e-9 * frequency[index])
+
+
+def peaking_db(loop, sigma):
+    """Largest |H| in dB, refined around the grid's peak."""
+    frequency = _grid(loop)
+    magnitude = np.abs(jitter_transfer(frequency, loop, sigma))
+    index = int(np.argmax(magnitude))
+    low, high = frequency[max(index - 1, 0)], frequency[min(index + 1, frequency.size - 1)]
+    result = optimize.minimize_scalar(lambda f: -abs(jitter_transfer(f, loop, sigma)),
+                                      bounds=(low, high), method="bounded",
+                                      options={"xatol": 1e-9 * high})
+    return 20 * math.log10(max(magnitude[index], -result.fun))
+
+
+# Noise sources as one-sided PSDs of time error, s^2/Hz
+
+def integrate_psd(frequency, psd):
+    """Integral of a PSD sampled on an increasing grid, trapezoids in log frequency."""
+    frequency = np.asarray(frequency, float)
+    psd = np.asarray(psd, float)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != psd.shape:
+        raise ModelError("integrate_psd needs two equal 1-D arrays of at least 2 points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise ModelError("integrate_psd got NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ModelError("integrate_psd needs positive, increasing frequencies")
+    return float(integrate.trapezoid(psd * frequency, np.log(frequency)))
+
+
+def phase_to_time_psd(dbc_hz, carrier):
+    """L(f) in dBc/Hz to the one-sided PSD of time error."""
+    return 2 * 10 ** (np.asarray(dbc_hz, float) / 10) / (2 * np.pi * carrier) ** 2
+
+
+def reference_psd(frequency, noise):
+    """Reference profile, log-linear between its points, 20 dB a decade beyond the last."""
+    points = np.asarray(noise.reference_dbc_hz, float)
+    frequency = np.asarray(frequency, float)
+    log_f = np.log10(np.maximum(frequency, 1e-30))
+    if len(points) == 1:
+        level = np.full_like(log_f, points[0, 1])
+    else:
+        # Extend the first segment's slope below the first point
+        slope = (points[1, 1] - points[0, 1]) / np.log10(points[1, 0] / points[0, 0])
+        level = np.interp(log_f, np.log10(points[:, 0]), points[:, 1])
+        before = log_f < np.log10(points[0, 0])
+        level[before] = points[0, 1] + slope * (log_f[before] - np.log10(points[0, 0]))
+    beyond = frequency > points[-1, 0]
+    level[beyond] = points[-1, 1] - 20 * (log_f[beyond] - np.log10(points[-1, 0]))
+    return phase_to_time_psd(level, noise.reference_carrier_hz)
+
+
+def folded_reference_psd(frequency, noise, sample_hz, aliases=256):
+    """The reference as the detector samples it, every alias folded into the Nyquist band.
+
+    The sum stops after a fixed count of aliases and adds the rest of the 1/f^2 tail as an
+    integral, which is exact to well under 0.1 % once the aliases lie beyond the last point.
+    """
+    frequency = np.asarray(frequency, float)
+    total = reference_psd(frequency, noise)
+    for k in range(1, aliases + 1):
+        total = total + reference_psd(k * sample_hz - frequency, noise)
+        total = total + reference_psd(k * sample_hz + frequency, noise)
+    corner = noise.reference_bandwidth_hz
+    last = phase_to_time_psd(noise.reference_dbc_hz[-1][1], noise.reference_carrier_hz)
+    return total + 2 * last * corner ** 2 / (sample_hz ** 2 * (aliases + 0.5))
+
+
+def dco_psd(frequency, params):
+    """Free-running DCO, 1/f^2 in phase, as a random walk sampled once a reference cycle."""
+    period_variance = dco_period_variance(params)
+    sine = np.sin(np.pi * np.asarray(frequency, float) / params.reference_hz)
+    return 2 * period_variance / params.reference_hz / (4 * sine ** 2)
+
+
+def dco_period_variance(params):
+    """Variance of the time error that the free-running DCO adds in one reference cycle."""
+    noise = params.noise
+    at_offset = phase_to_time_psd(noise.dco_dbc_hz, params.target_hz)
+    return 2 * np.pi ** 2 * at_offset * noise.dco_offset_hz ** 2 * params.period
+
+
+def white_psd(variance, sample_hz):
+    return 2 * variance / sample_hz
+
+
+def modulator_psd(params):
+    """First-order modulator: time error -g * r with r uniform over one LSB."""
+    return white_psd(params.time_step ** 2 / 12, params.reference_hz)
+
+
+def limit_cycle_psd(params):
+    """Sign quantisation left over from the detector's linear gain, in sign units^2/Hz."""
+    return white_psd(1 - 2 / math.pi, params.reference_hz)
+
+
+# Detector sigma and jitter budget
+
+SOURCES = ("reference", "dco", "modulator", "limit_cycle", "detector", "divider", "buffer")
+
+
+def source_psds(frequency, params, loop, sigma):
+    """Each source's PSD at the divider output, s^2/Hz."""
+    transfer = jitter_transfer(frequency, loop, sigma)
+    tracked = np.abs(transfer) ** 2
+    rejected = np.abs(1 - transfer) ** 2
+    fs = params.reference_hz
+    flat = np.ones_like(frequency)
+    return {
+        "reference": tracked * folded_reference_psd(frequency, params.noise, fs),
+        "dco": rejected * dco_psd(frequency, params),
+        "modulator": rejected * modulator_psd(params) * flat,
+        "limit_cycle": tracked / detector_gain(sigma) ** 2 * limit_cycle_psd(params),
+        "detector": tracked * white_psd(params.detector.noise_s ** 2, fs),
+        "divider": tracked * white_psd(params.noise.divider_s ** 2, fs),
+        "buffer": white_psd(params.noise.buffer_s ** 2, fs) * flat,
+    }
+
+
+def detector_variance(params, loop, sigma, low=1e3):
+    """Variance of the time error plus detector noise that the sign sees.
+
+    v = (1 - H) (x_dco + x_modulator - x_reference + n) + (H / Kbb) q
+    """
+    frequency = np.geomspace(low, params.reference_hz / 2, GRID_POINTS)
+    transfer = jitter_transfer(frequency, loop, sigma)
+    fs = params.reference_hz
+    disturbances = (folded_reference_psd(frequency, params.noise, fs) + dco_psd(frequency, params)
+                    + modulator_psd(params)
+                    + white_psd(params.detector.noise_s ** 2 + params.noise.divider_s ** 2, fs))
+    psd = (np.abs(1 - transfer) ** 2 * disturbances
+           + np.abs(transfer) ** 2 / detector_gain(sigma) ** 2 * limit_cycle_psd(params))
+    return integrate_psd(frequency, psd)
+
+
+def detector_sigma(params, gear=None, iterations=100, tolerance=1e-6):
+    """Self-consistent sigma at the detector: the loop's gain depends on it and it on the gain."""
+    gear = params.tracking if gear is None else gear
+    loop = linear_loop(params, gear)
+    sigma = 1e-12
+    for _ in range(iterations):
+        updated = math.sqrt(detector_variance(params, loop, sigma))
+        if abs(updated - sigma) <= tolerance * sigma:
+            return updated
+        sigma = updated
+    raise ModelError(f"detector sigma did not settle in {iterations} iterations")
+
+
+@dataclass
+class Budget:
+    sigma: float
+    bandwidth_hz: float
+    peaking_db: float
+    variances: dict
+
+    @property
+    def total(self):
+        return math.sqrt(sum(self.variances.values()))
+
+    def rms(self, source):
+        return math.sqrt(self.variances[source])
+
+    def share_pct(self, source):
+        return 100 * self.variances[source] / sum(self.variances.values())
+
+
+def jitter_budget(params, gear=None, low=10e3, high=None):
+    """Integrated output jitter by source over the band, at the self-consistent sigma."""
+    gear = params.tracking if gear is None else gear
+    high = params.reference_hz / 2 if high is None else high
+    sigma = detector_sigma(params, gear)
+    loop = linear_loop(params, gear)
+    frequency = np.geomspace(low, high, GRID_POINTS)
+    variances = {name: integrate_psd(frequency, psd)
+                 for name, psd in source_psds(frequency, params, loop, sigma).items()}
+    return Budget(sigma, bandwidth(loop, sigma), peaking_db(loop, sigma), variances)
+
+
+# Modulator and filter, bit for bit with the logic
+
+def clamp(value, full):
+    return 0 if value < 0 else full if value > full else value
+
+
+def modulate(level, residue, bits):
+    """First-order error-feedback step: (fine code, next residue).
+
+    The filter clamps the control word at the top of the fine range, so the code never
+    passes the last unit and needs no saturation here.
+    """
+    total = level + residue
+    return total >> bits, total & ((1 << bits) - 1)
+
+
+def modulate_sequence(level, cycles, bits, units):
+    """Codes for a constant level, which must lie within the fine range."""
+    level = _integer("modulator level", level, 0)
+    cycles = _integer("cycles", cycles, 1)
+    if level > units << bits:
+        raise ModelError(f"modulator level {level} lies above the fine range")
+    codes = np.empty(cycles, int)
+    residue = 0
+    for n in range(cycles):
+        codes[n], residue = modulate(level, residue, bits)
+    return codes
+
+
+# Time-domain loop
+
+@dataclass
+class LoopState:
+    coarse: int
+    integrator: int
+    residue: int
+    divider: float
+    pipeline: deque
+    gear: int
+    ratios: list
+    ladder: list = field(default_factory=list)
+    pending: tuple = None
+    recentres: int = 0
+
+
+@dataclass
+class Trace:
+    time_error: np.ndarray
+    early: np.ndarray
+    fine: np.ndarray
+    coarse: np.ndarray
+    control: np.ndarray
+    integrator: np.ndarray
+    gear: np.ndarray
+
+
+def frequency_table(params):
+    """DCO frequency at every coarse code and fine code, with the step errors."""
+    coarse = np.arange(params.coarse_codes)[:, None]
+    fine = np.arange(params.fine_units + 1)[None, :]
+    table = params.tuning.frequency(coarse, fine) + coarse_offsets(params)[:, None]
+    return table.tolist()
+
+
+def initial_ratios(params):
+    """Coarse-to-fine ratio of every step from the tuning law, with the fractional bits."""
+    scale = 2 ** params.fraction_bits
+    return [round(params.tuning.b / params.tuning.d * scale)] * (params.coarse_codes - 1)
+
+
+def locked_state(params, gear, coarse=None, frequency=None):
+    """Warm start: codes that give the frequency, the integrator at its level, zero time error."""
+    frequency = params.target_hz if frequency is None else frequency
+    if coarse is None:
+        coarse, level = lock_codes(params, frequency)
+    else:
+        law = params.tuning
+        offset = coarse_offsets(params)[coarse]
+        level = ((frequency - offset) ** -2 - law.a - law.b * coarse) / law.d
+    if not 0 <= level <= params.fine_units:
+        raise ModelError(f"fine level {level:.2f} for coarse code {coarse} lies outside the bank")
+    integrator = round(level * 2 ** params.fraction_bits)
+    codes = deque([(coarse, round(level))] * params.latency_cycles)
+    return LoopState(coarse, integrator, 0, 0.0, codes, gear, initial_ratios(params))
+
+
+def ladder_gear(params, state):
+    """Gear in force this cycle, counting down a re-centring ladder."""
+    if not state.ladder:
+        return state.gear
+    gear, cycles = state.ladder[0]
+    if cycles <= 1:
+        state.ladder.pop(0)
+        if not state.ladder:
+            learn_ratio(state)
+    else:
+        state.ladder[0] = (gear, cycles - 1)
+    return gear
+
+
+def learn_ratio(state):
+    """Correct the crossed step's ratio by the integrator's settled change since the jump."""
+    if state.pending is None:
+        return
+    index, direction, after = state.pending
+    state.ratios[index] += direction * (after - state.integrator)
+    state.pending = None
+
+
+def recentre(params, state, integrator):
+    """At a quarter or three quarters of the range, step the coarse code and move the integrator."""
+    full = params.full_scale
+    if integrator > 3 * full // 4 and state.coarse < params.coarse_codes - 1:
+        index, direction = state.coarse, 1
+    elif integrator < full // 4 and state.coarse > 0:
+        index, direction = state.coarse - 1, -1
+    else:
+        return integrator
+    state.coarse += direction
+    integrator = clamp(integrator - direction * state.ratios[index], full)
+    state.pending = (index, direction, integrator)
+    state.ladder = [(gear, cycles) for gear, cycles in enumerate(params.recentre_dwell) if cycles]
+    state.recentres += 1
+    if not state.ladder:
+        state.pending = None
+    return integrator
+
+
+def step(params, state, table, reference, temperature, detector_noise, period_noise, recentring):
+    """One reference cycle: decide, filter, modulate, delay, and advance the divider edge."""
+    # Decide at the reference edge
+    error = state.divider - reference
+    early = error - params.detector.offset_s + detector_noise < 0
+    sign = 1 if early else -1
+
+    # Filter as the logic does
+    gear = ladder_gear(params, state)
+    kp, ki = params.gears[gear].kp, params.gears[gear].ki
+    full = params.full_scale
+    integrator = clamp(state.integrator + sign * ki, full)
+    if recentring and gear == params.tracking and not state.ladder:
+        integrator = recentre(params, state, integrator)
+    control = clamp(integrator + sign * kp, full)
+    state.integrator = integrator
+
+    # Modulate the top bits of the control word
+    level = control >> (params.fraction_bits - params.modulator_bits)
+    fine, state.residue = modulate(level, state.residue, params.modulator_bits)
+
+    # Hold the codes for the latency
+    state.pipeline.append((state.coarse, fine))
+    coarse_applied, fine_applied = state.pipeline.popleft()
+
+    # Advance the divider edge over this cycle
+    frequency = (table[coarse_applied][fine_applied]
+                 + params.drift_hz_per_k * (temperature - JUNCTION_NOMINAL_C))
+    state.divider += params.division / frequency - params.period + period_noise
+    return error, early, fine, control, gear
+
+
+def _per_cycle(name, value, cycles):
+    try:
+        array = np.broadcast_to(np.asarray(value, float), (cycles,))
+    except ValueError:
+        raise ModelError(f"{name} needs one value or one a cycle ({cycles})") from None
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} contains NaN or infinity")
+    return array.tolist()
+
+
+def simulate(params, cycles, state=None, gear=None, reference=0.0, temperature=JUNCTION_NOMINAL_C,
+             seed=1, recentring=True, rng=None):
+    """Run the loop cycle by cycle from a state, by default locked in the tracking gear.
+
+    reference is the reference edge's time deviation (s) and temperature the junction's (C),
+    each a scalar or one value a cycle.
+    """
+    cycles = _integer("cycles", cycles, 1)
+    if state is None:
+        state = locked_state(params, params.tracking if gear is None else gear)
+    elif gear is not None:
+        state.gear = gear
+    rng = np.random.default_rng(seed) if rng is None else rng
+    table = frequency_table(params)
+    references = _per_cycle("reference", reference, cycles)
+    temperatures = _per_cycle("temperature", temperature, cycles)
+    detector_noise = (rng.standard_normal(cycles) * params.detector.noise_s).tolist()
+    period_noise = (rng.standard_normal(cycles) * math.sqrt(dco_period_variance(params))).tolist()
+
+    rows = [step(params, state, table, references[n], temperatures[n], detector_noise[n],
+                 period_noise[n], recentring) + (state.coarse, state.integrator)
+            for n in range(cycles)]
+    error, early, fine, control, gears, coarse, integrator = (np.array(column) for column in zip(*rows))
+    scale = 2.0 ** params.fraction_bits
+    return Trace(error, early.astype(bool), fine, coarse, control / scale, integrator / scale, gears)
+
+
+def phase_step_response(params, gear, step_s=30e-12, settle_cycles=512, cycles=512, seed=1):
+    """Time error per cycle after a reference phase step, from a settled lock in one gear."""
+    state = locked_state(params, gear)
+    rng = np.random.default_rng(seed)
+    if settle_cycles:
+        simulate(params, settle_cycles, state, gear, rng=rng, recentring=False)
+    return simulate(params, cycles, state, gear, reference=step_s, rng=rng, recentring=False)
+
+
+def peak_hit(errors):
+    """Largest time error either side of zero."""
+    errors = np.asarray(errors, float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("peak_hit needs finite time errors")
+    return float(np.max(np.abs(errors)))
+
+
+@dataclass
+class Recentring:
+    hit: float
+    trace: Trace
+    state: LoopState
+
+
+def recentre_hit(params, direction, residual_hz=0.0, rate_hz=40.0, cycles=2500, seed=1):
+    """Peak time error through one re-centring that drift forces in the given direction.
+
+    The drift starts with the integrator a quarter LSB inside the threshold and moves the
+    needed fine level by rate_hz a cycle. The crossed step carries an extra frequency error
+    of residual_hz.
+    """
+    if direction not in (1, -1):
+        raise ModelError(f"direction must be 1 or -1, got {direction}")
+    if params.drift_hz_per_k == 0:
+        raise ModelError("a re-centring needs a non-zero drift_hz_per_k")
+    coarse, level = lock_codes(params)
+    threshold = params.fine_units * (0.75 if direction > 0 else 0.25)
+    start = threshold - direction / 4
+    index = coarse if direction > 0 else coarse - 1
+    errors = list(params.coarse_step_error_hz or [0.0] * (params.coarse_codes - 1))
+    errors[index] += residual_hz
+    params = replace(params, coarse_step_error_hz=tuple(errors))
+
+    # Set the start temperature so that the lock needs the start level
+    frequency = float(params.tuning.frequency(coarse, start) + coarse_offsets(params)[coarse])
+    drift = params.drift_hz_per_k
+    start_c = JUNCTION_NOMINAL_C + (params.target_hz - frequency) / drift
+    state = locked_state(params, params.tracking, coarse, frequency)
+
+    # Ramp the DCO's frequency up to drive the integrator up, and down to drive it down
+    temperature = start_c + direction * rate_hz / drift * np.arange(cycles)
+    trace = simulate(params, cycles, state, params.tracking, temperature=temperature, seed=seed)
+    if state.recentres == 0:
+        raise ModelError(f"no re-centring within {cycles} cycles of the ramp")
+    return Recentring(peak_hit(trace.time_error), trace, state)
+
+
+# Cold start
+
+def startup_time(params):
+    """Counts at the band's two ends after each bias change, then the margin code's wait."""
+    startup = params.startup
+    if startup.oscillating_bias > startup.highest_bias:
+        raise ModelError(f"calibration failure: no oscillation up to bias code {startup.highest_bias}")
+    accepted = max(startup.oscillating_bias, startup.default_bias)
+    checks = accepted - startup.default_bias + 1
+    check = startup.wait_s + 2 * startup.window_cycles * params.period
+    margin_code = min(accepted + startup.margin, startup.highest_bias)
+    return checks * check + (startup.wait_s if margin_code != accepted else 0.0)
+
+
+def latched_count(frequency, cycles, period, phase):
+    """Latched state moves over a window; phase is the count's fraction at the window start."""
+    return math.floor(phase + frequency / COUNT_PRESCALE * cycles * period) - math.floor(phase)
+
+
+@dataclass
+class SearchResult:
+    coarse: int
+    counts: list
+    duration: float
+    residual_hz: float
+
+
+def band_search(params, rng):
+    """Secant on latched counts from both band ends at mid fine code, then refinements."""
+    search = params.search
+    table = frequency_table(params)
+    middle = params.fine_units // 2
+    target = round(params.target_hz / COUNT_PRESCALE * search.window_cycles * params.period)
+    top = params.coarse_codes - 1
+
+    def count(code):
+        return latched_count(table[code][middle], search.window_cycles, params.period, rng.random())
+
+    points = [(0, count(0)), (top, count(top))]
+    for _ in range(1 + search.refinements):
+        nearest = sorted(points, key=lambda point: abs(point[1] - target))
+        pair = [nearest[0]] + [p for p in nearest[1:] if p[1] != nearest[0][1]][:1]
+        if len(pair) < 2:
+            break
+        (c0, n0), (c1, n1) = pair
+        code = int(np.clip(round(c1 + (target - n1) * (c1 - c0) / (n1 - n0)), 0, top))
+        if code in (c for c, _ in points):
+            break
+        points.append((code, count(code)))
+
+    # Keep the best count, the latest of equals
+    best = min(reversed(points), key=lambda point: abs(point[1] - target))[0]
+    duration = len(points) * search.window_cycles * params.period
+    return SearchResult(best, points, duration, table[best][middle] - params.target_hz)
+
+
+def balanced(signs, bound):
+    return abs(int(np.sum(np.where(signs, 1, -1)))) <= bound
+
+
+def run_window(params, state, gear, rng):
+    return simulate(params, params.window_cycles, state, gear, rng=rng, recentring=False)
+
+
+def settle_gear(params, state, gear, dwell, rng, load_mean):
+    """Windows in one gear until its dwell has passed and a window is balanced.
+
+    Returns the time taken and the last window.
+    """
+    for windows in range(1, params.timeout_windows + 1):
+        trace = run_window(params, state, gear, rng)
+        if windows * params.window_cycles >= dwell and balanced(trace.early, params.sign_bound):
+            if load_mean:
+                state.integrator = round(np.mean(trace.control) * 2 ** params.fraction_bits)
+            return windows * params.window_cycles * params.period, trace
+    raise ModelError(f"gear {gear} did not settle within {params.timeout_windows} windows")
+
+
+def acquisition_run(params, coarse, phase, rng):
+    """Synchronous restart at a phase error, integrator at mid-range, the high gear."""
+    middle = params.fine_units // 2
+    state = LoopState(coarse, middle << params.fraction_bits, 0, phase,
+                      deque([(coarse, middle)] * params.latency_cycles), 0, initial_ratios(params))
+    duration, _ = settle_gear(params, state, 0, params.gears[0].dwell, rng, load_mean=False)
+    return duration, state
+
+
+def worst_case(runs):
+    """The run of longest duration from (duration, state) pairs."""
+    if not runs:
+        raise ModelError("worst_case needs at least one run")
+    return max(runs, key=lambda run: run[0])
+
+
+@dataclass
+class GainResult:
+    duration: float
+    k_fine_measured: float
+    step_units: int
+    cycles_between: int
+    cycles_up: int
+    cycles_back: int
+    phase_left: float
+
+
+def measure_gain(params, state):
+    """Fine step to the farther rail, cycles between two latched state moves, then back."""
+    scale = 2 ** params.fraction_bits
+    level = state.integrator / scale
+    code = round(level)
+    units = params.fine_units
+    rail = units if code <= units / 2 else 0
+    step_units = rail - code
+    back = int(np.clip(code - step_units, 0, units))
+    if step_units == 0:
+        raise ModelError("fine code at both rails, no step for the gain measurement")
+
+    # Time error gained a cycle at each code, against the lock
+    law = params.tuning
+    coarse = state.coarse
+
+    def slope(fine):
+        return params.division / float(law.frequency(coarse, fine)) - params.period
+
+    moved = slope(rail) - slope(level)
+    returned = slope(back) - slope(level)
+    count_step = COUNT_PRESCALE / params.target_hz
+
+    # The first move can come up to one whole step after the code change
+    between = math.ceil(count_step / abs(moved))
+    up = 2 * between
+    cycles_back = math.ceil(up * abs(moved) / abs(returned))
+    k_measured = count_step * params.target_hz / (between * params.period * abs(step_units))
+    phase_left = up * moved + cycles_back * returned
+    state.divider += phase_left
+    state.residue = 0
+    state.pipeline = deque([(coarse, code)] * params.latency_cycles)
+    return GainResult((up + cycles_back) * params.period, k_measured, step_units, between, up,
+                      cycles_back, phase_left)
+
+
+def gear_ladder(params, state, rng):
+    """Each gear below tracking for its dwell and a balanced window, loading the window mean."""
+    duration = 0.0
+    for gear in range(params.tracking):
+        duration += settle_gear(params, state, gear, params.gears[gear].dwell, rng, load_mean=True)[0]
+    state.gear = params.tracking
+    return duration
+
+
+def lock_window(params, trace, start_level, end_level):
+    """A window locks when its signs balance, the integrator's LSB holds and no count slips."""
+    count_step = COUNT_PRESCALE / params.target_hz
+    still = abs(end_level - start_level) <= 1
+    slipped = np.max(np.abs(trace.time_error - trace.time_error[0])) >= count_step
+    return balanced(trace.early, params.sign_bound) and still and not slipped
+
+
+def detect_lock(params, state, rng):
+    """Tracking windows until one locks."""
+    scale = 2 ** params.fraction_bits
+    for windows in range(1, params.timeout_windows + 1):
+        start_level = state.integrator // scale
+        trace = run_window(params, state, params.tracking, rng)
+        if lock_window(params, trace, start_level, state.integrator // scale):
+            return windows * params.window_cycles * params.period
+    raise ModelError(f"no lock within {params.timeout_windows} tracking windows")
+
+
+@dataclass
+class ColdStart:
+    durations: dict
+    search: SearchResult
+    gain: GainResult
+
+    @property
+    def total(self):
+        return sum(self.durations.values())
+
+
+def cold_start(params, seed=1):
+    """The whole sequence from power-up, with the worst restart phase of either sign."""
+    rng = np.random.default_rng(seed)
+    durations = {"startup": startup_time(params)}
+
+    # Find the band
+    search = band_search(params, rng)
+    durations["search"] = search.duration
+    reach = params.k_fine * params.fine_units / 2
+    if abs(search.residual_hz) >= reach:
+        raise ModelError(f"band search left {search.residual_hz / 1e6:.2f} MHz, beyond the fine "
+                         f"range's {reach / 1e6:.2f} MHz")
+
+    # Acquire from both restart phases, keep the slower
+    runs = [acquisition_run(params, search.coarse, sign * params.restart_phase_s, rng)
+            for sign in (1, -1)]
+    durations["acquisition"], state = worst_case(runs)
+
+    # Measure the gain, shift down, detect lock
+    gain = measure_gain(params, state)
+    durations["gain"] = gain.duration
+    durations["ladder"] = gear_ladder(params, state, rng)
+    durations["lock_detect"] = detect_lock(params, state, rng)
+    return ColdStart(durations, search, gain)
+
+
+# Command line
+
+def figures(params, seed=1):
+    """The model's figures as (name, value) pairs."""
+    budget = jitter_budget(params)
+    log(f"detector sigma {budget.sigma * 1e12:.3f} ps, bandwidth {budget.bandwidth_hz / 1e6:.2f} MHz")
+    start = cold_start(params, seed)
+    log(f"lock after {start.total * 1e6:.2f} us")
+    hits, counts = [], []
+    for direction in (1, -1):
+        for sign in (1, -1):
+            run = recentre_hit(params, direction, sign * params.recentre_residual_hz, seed=seed)
+            hits.append(run.hit)
+            counts.append(int(np.count_nonzero(np.diff(run.trace.coarse))))
+            log(f"re-centring {'up' if direction > 0 else 'down'} with "
+                f"{sign * params.recentre_residual_hz / 1e6:+.2f} MHz on the step: "
+                f"{counts[-1]} coarse moves, peak {run.hit * 1e12:.1f} ps")
+
+    rows = [("reference_noise_bandwidth_mhz", params.noise.reference_bandwidth_hz / 1e6),
+            ("k_fine_khz", params.k_fine / 1e3),
+            ("sigma_ps", budget.sigma * 1e12),
+            ("bandwidth_mhz", budget.bandwidth_hz / 1e6),
+            ("peaking_db", budget.peaking_db),
+            ("jitter_ps", budget.total * 1e12)]
+    rows += [(f"jitter_{name}_ps", budget.rms(name) * 1e12) for name in SOURCES]
+    rows += [(f"share_{name}_pct", budget.share_pct(name)) for name in SOURCES]
+    rows += [(f"{name}_us", value * 1e6) for name, value in start.durations.items()]
+    rows += [("lock_us", start.total * 1e6),
+             ("search_residual_mhz", start.search.residual_hz / 1e6),
+             ("k_fine_measured_khz", start.gain.k_fine_measured / 1e3),
+             ("recentre_hit_ps", max(hits) * 1e12),
+             ("recentre_moves_max", max(counts))]
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pll.model", description="phase-domain loop model")
+    parser.add_argument("--params", required=True, help="JSON parameter file")
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        params = load_parameters(args.params)
+        log(f"parameters from {args.params}")
+        rows = figures(params, args.seed)
+    except ModelError as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
