@@ -900,6 +900,28 @@ def recentre_hit(params, direction, residual_hz=0.0, rate_hz=40.0, cycles=2500, 
     return Recentring(peak_hit(trace.time_error), trace, state)
 
 
+def drift_ramp(params, low_c=-40.0, high_c=125.0, rate_hz=40.0, seed=1):
+    """Junction temperature from low_c to high_c and back, the drift moving rate_hz a cycle.
+
+    The ramp is far faster than a real one so that it fits a short run, yet slower than the
+    tracking gear's integral step, which is what the loop needs to follow it.
+    """
+    _positive("rate_hz", rate_hz)
+    if params.drift_hz_per_k == 0:
+        raise ModelError("a drift ramp needs a non-zero drift_hz_per_k")
+    if not high_c > low_c:
+        raise ModelError(f"ramp needs high_c above low_c, got {low_c} and {high_c}")
+    rising = np.arange(low_c, high_c, rate_hz / abs(params.drift_hz_per_k))
+    temperature = np.concatenate([rising, [high_c], rising[::-1]])
+
+    # Lock at the starting temperature
+    frequency = params.target_hz - params.drift_hz_per_k * (low_c - JUNCTION_NOMINAL_C)
+    state = locked_state(params, params.tracking, frequency=frequency)
+    trace = simulate(params, temperature.size, state, params.tracking, temperature=temperature,
+                     seed=seed)
+    return trace, state
+
+
 # Cold start
 
 def startup_time(params):
@@ -1124,12 +1146,19 @@ def figures(params, seed=1):
                 f"{sign * params.recentre_residual_hz / 1e6:+.2f} MHz on the step: "
                 f"{counts[-1]} coarse moves, peak {run.hit * 1e12:.1f} ps")
 
+    band = np.geomspace(10e3, params.reference_hz / 2, GRID_POINTS)
+    sampled = integrate_psd(band, folded_reference_psd(band, params.noise, params.reference_hz))
     rows = [("reference_noise_bandwidth_mhz", params.noise.reference_bandwidth_hz / 1e6),
+            ("reference_sampled_ps", math.sqrt(sampled) * 1e12),
             ("k_fine_khz", params.k_fine / 1e3),
             ("sigma_ps", budget.sigma * 1e12),
             ("bandwidth_mhz", budget.bandwidth_hz / 1e6),
             ("peaking_db", budget.peaking_db),
             ("jitter_ps", budget.total * 1e12)]
+    loop = linear_loop(params, params.tracking)
+    for label, factor in (("low", 0.5), ("high", 1.5)):
+        rows += [(f"bandwidth_sigma_{label}_mhz", bandwidth(loop, factor * budget.sigma) / 1e6),
+                 (f"peaking_sigma_{label}_db", peaking_db(loop, factor * budget.sigma))]
     rows += [(f"jitter_{name}_ps", budget.rms(name) * 1e12) for name in SOURCES]
     rows += [(f"share_{name}_pct", budget.share_pct(name)) for name in SOURCES]
     rows += [(f"{name}_us", value * 1e6) for name, value in start.durations.items()]
@@ -1141,15 +1170,31 @@ def figures(params, seed=1):
     return rows
 
 
+def ramp_figures(params, seed=1):
+    log("drift ramp from -40 to 125 C and back")
+    trace, state = drift_ramp(params, seed=seed)
+    full = params.fine_units
+    railed = int(np.any((trace.integrator <= 0) | (trace.integrator >= full)))
+    log(f"{trace.time_error.size} cycles, {state.recentres} re-centrings, "
+        f"coarse codes {trace.coarse.min()} to {trace.coarse.max()}")
+    return [("ramp_peak_ps", peak_hit(trace.time_error) * 1e12),
+            ("ramp_recentres", state.recentres),
+            ("ramp_integrator_railed", railed)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pll.model", description="phase-domain loop model")
     parser.add_argument("--params", required=True, help="JSON parameter file")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--ramp", action="store_true",
+                        help="also hold lock over a drift ramp from -40 to 125 C and back")
     args = parser.parse_args(argv)
     try:
         params = load_parameters(args.params)
         log(f"parameters from {args.params}")
         rows = figures(params, args.seed)
+        if args.ramp:
+            rows += ramp_figures(params, args.seed)
     except ModelError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

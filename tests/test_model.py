@@ -371,6 +371,24 @@ def test_step_wider_than_hysteresis_hunts(tt):
     assert moves > 2
 
 
+def test_drift_ramp_recentres_both_ways(tt):
+    # Warming slows the DCO, so the loop raises its frequency with lower codes
+    trace, state = model.drift_ramp(tt, 27.0, 47.0, rate_hz=100.0)
+    lowest = trace.coarse.min()
+    turn = trace.coarse.size // 2
+    print(f"27 to 47 C and back: {state.recentres} re-centrings, coarse {trace.coarse[0]} down to "
+          f"{lowest} and back to {trace.coarse[-1]}, peak {model.peak_hit(trace.time_error) / PS:.2f} ps")
+    assert trace.coarse[0] == tt.lock_coarse
+    assert lowest == tt.lock_coarse - 1 and trace.coarse.max() == tt.lock_coarse
+    assert np.all(trace.coarse[turn:] >= trace.coarse[turn])
+    assert state.recentres == 2
+    assert model.peak_hit(trace.time_error) < 20 * PS
+    with pytest.raises(model.ModelError):
+        model.drift_ramp(tt, 47.0, 27.0)
+    with pytest.raises(model.ModelError):
+        model.drift_ramp(tt, 27.0, 47.0, rate_hz=0.0)
+
+
 def test_recentre_hit_rejects_bad_direction(tt):
     with pytest.raises(model.ModelError):
         model.recentre_hit(tt, 0)
