@@ -232,8 +232,8 @@ class Parameters:
         _integer("modulator_bits", self.modulator_bits, 1)
         if self.modulator_bits > self.fraction_bits:
             raise ModelError("modulator_bits cannot exceed fraction_bits")
-        if not self.gears:
-            raise ModelError("gears must list at least one gear")
+        if not self.gears or not all(isinstance(gear, Gear) for gear in self.gears):
+            raise ModelError("gears must list at least one Gear")
         if len(self.recentre_dwell) > len(self.gears) - 1:
             raise ModelError("recentre_dwell lists more gears than lie below tracking")
         for index, cycles in enumerate(self.recentre_dwell):

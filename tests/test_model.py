@@ -1,6 +1,5 @@
 """Loop model tests"""
 
-import copy
 import json
 import math
 import re
@@ -251,7 +250,8 @@ def test_budget_at_tt(tt):
 def test_modulator_mean_and_bound(level):
     codes = model.modulate_sequence(level, 2560, 8, 64)
     error = np.cumsum(codes - level / 256)
-    print(f"level {level / 256:.4f}: mean {codes.mean():.4f}, largest running error {np.max(np.abs(error)):.3f}")
+    print(f"level {level / 256:.4f}: mean {codes.mean():.4f}, "
+          f"largest running error {np.max(np.abs(error)):.3f}")
     assert codes.mean() == pytest.approx(level / 256, abs=1 / 2560)
     assert np.all(np.abs(error) <= 1)
     assert codes.min() >= math.floor(level / 256) and codes.max() <= math.ceil(level / 256)
