@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model in `pll/model.py` follows the time error at the detector once every reference cycle. The time error e is the divider edge minus the reference edge, so a positive error means a slow DCO. Every quantity is in SI units, and the filter gains are the integer register values that the logic loads, in fine LSB with 16 fractional bits. The model follows the plan in the BagGear Colpitts PLL architecture (sections Loop numbers and Logic) where the logic as built still differs, for example in its 7-bit coarse code and its re-centring.
+The loop model in `pll/model.py` follows the time error at the detector once every reference cycle. The time error e is the divider edge minus the reference edge, so a positive error means a slow DCO. Every quantity is in SI units, and the filter gains are the integer register values that the logic loads, in fine LSB with 16 fractional bits. Where the logic as built still differs from the plan, the model follows the plan, for example in its 7-bit coarse code, its sequencer and its re-centring.
 
 ## Time-domain loop
 
