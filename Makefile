@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps build test loop loop-full signoff clean
+.PHONY: all deps build test loop loop-full model signoff clean
 
 all: build
 
@@ -26,6 +26,10 @@ loop: deps build
 # Full transistor closed loop at typical, recorded in doc/design_notes
 loop-full: deps build
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full --plot
+
+# Run the phase-domain model on the plan's numbers at typical, with the drift ramp
+model: deps
+	$(PYTHON) -m pll.model --params tests/cases/model_tt.json --ramp
 
 signoff: build
 	signoff run signoff/pll.toml

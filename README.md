@@ -36,7 +36,7 @@ Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `benches/loop.py` through `signoff run` (settling run and transistor run, below) |
 | power (mW) | at most 30 | 23.7 | | | schematic, `benches/loop.py` transistor run, last three reference cycles |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` |
-| lock_time, bandwidth, peaking, jitter, model_agreement | | pending | | | phase-domain model not built |
+| lock_time, bandwidth, peaking, jitter, model_agreement | | pending | | | phase-domain model built (`make model`, plan's numbers at tt, not fitted), corner fits not built |
 | phase_noise, reference_spur | | pending | | | benches not built |
 | flow rows | | pending | | | OpenROAD flow not run |
 
