@@ -107,9 +107,9 @@ def build_logic(workdir, fit):
 
 # Deck pieces
 
-def code_sums():
-    coarse = " + ".join(f"{2 ** k}*v(c{k})" for k in range(8))
-    fine = " + ".join(f"v(f{k})" for k in range(FINE_UNITS))
+def code_sums(prefix=""):
+    coarse = " + ".join(f"{2 ** k}*v({prefix}c{k})" for k in range(8))
+    fine = " + ".join(f"v({prefix}f{k})" for k in range(FINE_UNITS))
     return f"(({coarse})/vdd)", f"(({fine})/vdd)"
 
 
@@ -120,24 +120,6 @@ def reference_lines(delay_ns, supply="VDD"):
 VREFSRC REFSRC 0 PULSE(0 {{vdd}} {delay_ns}n 30p 30p {T_REF * 1e9 / 2 - 0.03:.4f}n {T_REF * 1e9:.4f}n)
 XREFDRV REFD REFSRC {supply} 0 sg13g2_inv_2
 XREFDRV2 REF REFD {supply} 0 sg13g2_inv_2
-"""
-
-
-def logic_lines(vvp, vdd):
-    """The logic through d_cosim, between adc and dac bridges, vectors most significant bit first."""
-    outputs = ([f"c{k}" for k in range(7, -1, -1)] + [f"f{k}" for k in range(FINE_UNITS - 1, -1, -1)]
-               + [f"b{k}" for k in range(3, -1, -1)] + ["restart", "lock"])
-    inputs = ["refl", "rstb", "early"] + [f"q{k}" for k in range(7, -1, -1)]
-    digital_in = " ".join(f"d_{n}" for n in inputs)
-    digital_out = " ".join(f"d_{n}" for n in outputs)
-    return f"""
-* logic
-AIN [{" ".join(inputs)}] [{digital_in}] logic_in
-.model logic_in adc_bridge in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1p fall_delay=1p
-ALOGIC [{digital_in}] [{digital_out}] logic_core
-.model logic_core d_cosim simulation="ivlng" lib_args=["libvvp"] sim_args=["{Path(vvp).name}"]
-AOUT [{digital_out}] [{" ".join(outputs)}] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p
 """
 
 
@@ -167,58 +149,39 @@ CW_DIVB DIVB 0 8f
 """
 
 
-def detector_lines():
-    """Reference buffer, detector and retiming flop as in pll_analog."""
-    return """
-* reference buffer, detector and retiming flop
-XREFBUF REFB REF VDD 0 sg13g2_buf_4
-XREFINV REFN REFB VDD 0 sg13g2_inv_1
-CW_REFB REFB 0 6f
-XREFBUFL REFL REF VDD 0 sg13g2_buf_4
-CW_REFL REFL 0 22f
-XPD VDD 0 REFB DIV DIVB PDP PDN strongarm
-XRETIME EARLY EARLYN REFN PDP RSTB VDD 0 sg13g2_dfrbp_1
-CW_PDP PDP 0 4f
-CW_PDN PDN 0 4f
-"""
-
-
-def settling_deck(workdir, fit, vvp):
+def settling_deck(workdir, fit):
     """Settling run: behavioural oscillator and dividers, detector and logic as built."""
     cycles = SETTLING_CYCLES
     stop_ns = (cycles + 2) * T_REF * 1e9
     phase = -PHASE_ERROR_PS * 1e-12 * F_REF
-    vdd = spice.corner_vdd()
     state = "\n".join(f"VQ{k} q{k} 0 0" for k in range(8))
     return f"""* closed loop, settling run
-{spice.preamble(workdir)}
+{spice.preamble(workdir, levels=["detector", "pll_logic"])}
 .option method=trap
 VDD VDD 0 {{vdd}}
 VRST RSTB 0 PWL(0 0 1n 0 1.05n {{vdd}})
 {state}
 {reference_lines(T_REF * 1e9)}
-{detector_lines()}
+XDET VDD 0 REF DIV DIVB RSTB refl early pll_detector
 {behavioural_dco_lines(fit, phase)}
-{logic_lines(vvp, vdd)}
+XLOGIC refl RSTB early q0 q1 q2 q3 q4 q5 q6 q7 b0 b1 b2 b3
++ c0 c1 c2 c3 c4 c5 c6 c7
++ {" ".join(f"f{k}" for k in range(FINE_UNITS))}
++ restart lock pll_logic
 .tran 2p {stop_ns:.3f}n 0 {SETTLING_STEP_PS}p
 .control
 run
-wrdata settling.txt v(refb) v(div) v(lock) v(FDCO) v(XPH)
+wrdata settling.txt v(xdet.refb) v(div) v(lock) v(FDCO) v(XPH)
 .endc
 .end
 """
 
 
-def transistor_deck(workdir, vvp, cycles, step_ps, stop_ns=None):
+def transistor_deck(workdir, cycles, step_ps, stop_ns=None):
     """Every analog block as transistors: start-up, divider restart, then the loop acting."""
     stop_ns = stop_ns or STARTUP_NS + (cycles + 1) * T_REF * 1e9
-    fine = " ".join(f"f{k}" for k in range(FINE_UNITS))
-    coarse = " ".join(f"c{k}" for k in range(8))
-    bias = " ".join(f"b{k}" for k in range(4))
-    state = " ".join(f"q{k}" for k in range(8))
-    vdd = spice.corner_vdd()
     return f"""* closed loop, transistor run
-{spice.preamble(workdir, levels=["dco", "pll_analog"])}
+{spice.preamble(workdir, levels=["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
 .option method=trap
 VDD VDD 0 {{vdd}}
 VLOGIC VDDL 0 {{vdd}}
@@ -229,22 +192,18 @@ XTIEEN EN VDDL 0 sg13g2_tiehi
 XTIEOE OUTEN VDDL 0 sg13g2_tiehi
 XTIESEL SEL VDDL 0 sg13g2_tielo
 {reference_lines(T_REF * 1e9, "VDDL")}
-XANA VDD 0 REF EN RSTB restart SEL OUTEN {bias}
-+ {coarse}
-+ {fine}
-+ refl early {state} CLKOUT pll_analog
-XSPINE CLKOUT 0 cap_cmim w=2.6u l=2.6u
-{logic_lines(vvp, vdd)}
-BTAPS taps 0 V = v(xana.sp) - v(xana.sn)
-BFINE finecode 0 V = {code_sums()[1]}
+XTOP VDD 0 REF EN RSTB SEL OUTEN CLKOUT lock pll_top
+XSPINE CLKOUT 0 cap_cmim w=5.77u l=5.77u
+BTAPS taps 0 V = v(xtop.xana.sp) - v(xtop.xana.sn)
+BFINE finecode 0 V = {code_sums("xtop.")[1]}
 * start-up kick, as in the dco bench
 * The kick waits for the tail DAC, whose mirror gates charge from the 100 uA reference
 * for about 20 ns after the logic first drives the bias code.
-IKICK xana.gn xana.gp PULSE(0 15m {STARTUP_NS - 16}n 20p 20p 30p)
+IKICK xtop.xana.gn xtop.xana.gp PULSE(0 15m {STARTUP_NS - 16}n 20p 20p 30p)
 .tran {step_ps / 4}p {stop_ns:.3f}n 0 {step_ps}p
 .control
 run
-wrdata transistor.txt v(xana.refb) v(xana.div) v(lock) v(taps) i(VDD) v(restart) v(finecode)
+wrdata transistor.txt v(xtop.xana.xdet.refb) v(xtop.xana.div) v(lock) v(taps) i(VDD) v(xtop.restart) v(finecode)
 .endc
 .end
 """
@@ -263,10 +222,10 @@ def sample_at(t, v, times):
     return np.interp(times, t, v)
 
 
-def settling_run(workdir, fit, vvp):
+def settling_run(workdir, fit):
     log("settling run: behavioural oscillator and dividers, detector and logic as built")
     before = child_cpu()
-    spice.run(settling_deck(workdir, fit, vvp), workdir, "settling")
+    spice.run(settling_deck(workdir, fit), workdir, "settling")
     cpu = child_cpu() - before
     t, (refb, div, lock, fdco, phase) = spice.read_wrdata(Path(workdir) / "settling.txt", 5)
     vdd = spice.corner_vdd()
@@ -279,10 +238,10 @@ def settling_run(workdir, fit, vvp):
     return result
 
 
-def transistor_run(workdir, vvp, cycles, step_ps, preset_fine, name="transistor"):
+def transistor_run(workdir, cycles, step_ps, preset_fine, name="transistor"):
     log(f"transistor run: {cycles} reference cycles after start-up, {step_ps} ps steps")
     before = child_cpu()
-    spice.run(transistor_deck(workdir, vvp, cycles, step_ps), workdir, name)
+    spice.run(transistor_deck(workdir, cycles, step_ps), workdir, name)
     cpu = child_cpu() - before
     t, (refb, div, lock, taps, i_vdd, restart, fine) = spice.read_wrdata(
         Path(workdir) / "transistor.txt", 7)
@@ -322,11 +281,11 @@ def transistor_run(workdir, vvp, cycles, step_ps, preset_fine, name="transistor"
     return result
 
 
-def cpu_probe(workdir, vvp, stop_ns):
+def cpu_probe(workdir, stop_ns):
     """CPU seconds per simulated ns of the transistor deck at 200 steps a DCO cycle."""
     log(f"CPU probe: transistor deck for {stop_ns} ns at 1.25 ps steps")
     before = child_cpu()
-    spice.run(transistor_deck(workdir, vvp, 0, 1.25, stop_ns), workdir, "probe")
+    spice.run(transistor_deck(workdir, 0, 1.25, stop_ns), workdir, "probe")
     return (child_cpu() - before) / stop_ns
 
 
@@ -378,12 +337,12 @@ def main():
             f"fine LSB {fit['f_fine_lsb'] / 1e3:.1f} kHz")
         (workdir / "fit.json").write_text(json.dumps(
             {k: v for k, v in fit.items() if k != "points"}, indent=1, default=float))
-        vvp = build_logic(workdir, fit)
+        build_logic(workdir, fit)
         if args.cpu_probe:
-            print(f"probe_cpu_s_per_ns = {cpu_probe(workdir, vvp, args.cpu_probe):.3f}")
+            print(f"probe_cpu_s_per_ns = {cpu_probe(workdir, args.cpu_probe):.3f}")
             return
-        settling = settling_run(workdir, fit, vvp)
-        transistors = transistor_run(workdir, vvp, TRANSISTOR_CYCLES, 5, fit["fine"])
+        settling = settling_run(workdir, fit)
+        transistors = transistor_run(workdir, TRANSISTOR_CYCLES, 5, fit["fine"])
     except (spice.SimulationError, ValueError) as error:
         fail(str(error))
 
@@ -400,7 +359,7 @@ def main():
     print(f"power_mw = {transistors['power'] * 1e3:.3f}")
 
     if args.full:
-        full = transistor_run(workdir, vvp, SETTLING_CYCLES, 1.25, fit["fine"], name="full")
+        full = transistor_run(workdir, SETTLING_CYCLES, 1.25, fit["fine"], name="full")
         print(f"full_locked = {measure.locked(full['errors'], full['lock_bits'], 32, 10)}")
         print(f"full_cpu_s_per_ns = {full['cpu_per_ns']:.3f}")
 

@@ -1,21 +1,14 @@
 * PLL analog level
-* Leaf cells, kit cells for the reference buffer, the retiming flop and the state latches, and the
-* estimated wire load of each net between blocks (2 fF plus 0.2 fF/um of route, lengths in the comments).
+* Leaf cells, the detector level, kit cells for the state latches, and the estimated wire load
+* of each net between blocks (2 fF plus 0.2 fF/um of route, lengths in the comments).
 
 .subckt pll_analog VDD VSS REF EN RSTB RESTART SEL OUT_EN B0 B1 B2 B3
 + C0 C1 C2 C3 C4 C5 C6 C7
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63
 + REFL EARLY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CLK_OUT
 
-* reference buffers
-* The detector's buffer drives nothing else, because its static error moves by
-* about 0.18 ps per fF on CLK. A second buffer clocks the latches and the logic.
-XREFBUF REFB REF VDD VSS sg13g2_buf_4
-XREFINV REFN REFB VDD VSS sg13g2_inv_1
-CW_REFB REFB VSS 6f
-XREFBUFL REFL REF VDD VSS sg13g2_buf_4
-CW_REFL REFL VSS 22f
-* routes 20 um to the detector, 100 um to the latches and the logic
+* reference buffers, detector and retiming flop
+XDET VDD VSS REF DIV DIVB RSTB REFL EARLY pll_detector
 
 * bias
 XBIAS VDD VSS EN I_DCO I_DIV I_MUX I_BUF bias_gen
@@ -38,12 +31,6 @@ CW_D2N D2N VSS 8f
 CW_DIV DIV VSS 8f
 CW_DIVB DIVB VSS 8f
 * routes 30 um
-
-* detector and retiming flop
-XPD VDD VSS REFB DIV DIVB PDP PDN strongarm
-XRETIME EARLY EARLYN REFN PDP RSTB VDD VSS sg13g2_dfrbp_1
-CW_PDP PDP VSS 4f
-CW_PDN PDN VSS 4f
 
 * divider state latches
 XL0 Q0 QN0 REFL S0 RSTB VDD VSS sg13g2_dfrbp_1
