@@ -2,6 +2,7 @@
 """Output path testbench: clk_mux and cml2cmos into the spine load"""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -12,25 +13,29 @@ sys.path.insert(0, str(ROOT))
 
 from pll import measure, spice  # noqa: E402
 
+# DCO source taps at the default bias code, mid band: DC level and peak a side in volts,
+# from a 25 ns transient of the dco level with its tap loads at each corner
+TAPS = {"tt": (0.61, 0.38), "ss": (0.52, 0.32), "ff": (0.69, 0.40)}
 TAP_GHZ = 4.0
-TAP_DC = 0.55
-TAP_PEAK = 0.4
-STEPS_PER_CYCLE = 200
-SETTLE = 3e-9
-STEADY = 4e-9
-DELAYS = 8
+STEPS_PER_CYCLE = 100
 
-# Each entry toggles EN (high at the start) or SEL (low at the start) at one logic edge.
-# A logic period of five tap cycles moves each change by half a 2 GHz cycle, so the
-# 2 GHz enable and disable each meet both halves of the divided clock.
-LOGIC_PERIOD = 1.25e-9
-SEQUENCE = [(0, "en"), (1, "sel"), (2, "en"), (3, "en"), (5, "en"), (6, "en"), (7, "sel"), (8, "en")]
-GATED_AFTER = 1.0e-9
+# Timing of the single transient
+SETTLE = 4e-9
+STEADY = 4e-9
+LOGIC_PERIOD = 1.5e-9
+CLOCK_HIGH = 0.4e-9
+DATA_LEAD = 0.3e-9
+WRITES = 16
+PHASES = 8
+STEADY_SLOTS = 3
+GATED_AFTER = 1.2e-9
+MIN_RISES = 2
 
 # Wire loads, 2 fF plus 0.2 fF per um of estimated route
 WIRE_TAP = 8e-15
 WIRE_DIV2 = 8e-15
 WIRE_LOGIC = 12e-15
+WIRE_BIAS = 12e-15
 WIRE_MUX = 6e-15
 WIRE_SPINE = 6e-15
 SPINE = 50e-15
@@ -95,6 +100,17 @@ def gated_intervals(t, enable, level, hold):
     return windows
 
 
+def running_intervals(t, enable, level, hold):
+    """Windows from each EN rise to hold after the next EN fall, or to the end of the record."""
+    rises = measure.crossings(t, enable, level, "rise")
+    falls = measure.crossings(t, enable, level, "fall")
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        windows.append((rise, min(later[0] + hold, t[-1]) if later.size else t[-1]))
+    return windows
+
+
 def check_gated(t, out, enable, level):
     """Fail when OUT moves or stands high while the enable is off."""
     windows = gated_intervals(t, enable, level, GATED_AFTER)
@@ -110,22 +126,82 @@ def check_gated(t, out, enable, level):
     return len(windows)
 
 
+def check_running(t, out, enable, level, least=MIN_RISES):
+    """Fail when OUT gives fewer than least rising edges in any window with EN on."""
+    windows = running_intervals(t, enable, level, GATED_AFTER)
+    if not windows:
+        raise BenchError("the enable never stays high, output not tested")
+    rises = measure.crossings(t, out, level, "rise")
+    for start, stop in windows:
+        count = np.count_nonzero((rises >= start) & (rises < stop))
+        if count < least:
+            raise BenchError(f"{count} rising edges on OUT with EN on from {start * 1e9:.3f} "
+                             f"to {stop * 1e9:.3f} ns")
+    return len(windows)
+
+
+def schedule(writes=WRITES, phases=PHASES):
+    """Logic clock edges and the flop data for the output-select writes.
+
+    Each write takes three logic cycles: EN off, SEL toggled, EN on. Writes alternate
+    between the modes, so every pair of writes disables and enables once in each mode.
+    The n-th edge of each kind is delayed by n/phases of the clock it meets, a 4 GHz
+    period in 4 GHz mode and a 2 GHz period in 2 GHz mode.
+    """
+    if writes < 2 or writes % 2 or phases < 1:
+        raise ValueError(f"need an even number of writes and at least one phase, got {writes}, {phases}")
+    tap_period = 1 / (TAP_GHZ * 1e9)
+    slot = int(round((SETTLE + STEADY) / LOGIC_PERIOD)) + 1
+    edges = [k * LOGIC_PERIOD for k in range(1, slot)]
+    enable, select = [], []
+    steady_2g = None
+    for write in range(writes):
+        index = (write // 2) % phases
+        off_period = tap_period if write % 2 == 0 else 2 * tap_period
+        on_period = 2 * tap_period if write % 2 == 0 else tap_period
+        times = [slot * LOGIC_PERIOD + index * off_period / phases,
+                 (slot + 1) * LOGIC_PERIOD,
+                 (slot + 2) * LOGIC_PERIOD + index * on_period / phases]
+        edges += times
+        enable += [times[0], times[2]]
+        select.append(times[1])
+        slot += 3
+        if write == 0:
+            # Keep the first 2 GHz enable running for the steady figures
+            edges += [(slot + k) * LOGIC_PERIOD for k in range(STEADY_SLOTS)]
+            steady_2g = (times[2] + SETTLE / 2, (slot + STEADY_SLOTS) * LOGIC_PERIOD)
+            slot += STEADY_SLOTS
+    stop = (slot + 1) * LOGIC_PERIOD
+    return dict(edges=edges, enable=enable, select=select, stop=stop,
+                steady_4g=(SETTLE, SETTLE + STEADY), steady_2g=steady_2g)
+
+
+def logic_clock(edges, vdd):
+    """PWL logic clock with 30 ps edges, high for CLOCK_HIGH after each rising edge."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 30e-12, vdd),
+                   (edge + CLOCK_HIGH, vdd), (edge + CLOCK_HIGH + 30e-12, 0.0)]
+    return " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
+
+
 def flop_data(name, node, initial, changes, vdd):
-    """PWL data for a kit flop, toggling at each of the given times."""
+    """PWL data for a kit flop, toggling DATA_LEAD before each of the given clock edges."""
     points = [(0.0, vdd if initial else 0.0)]
     level = initial
     for time in changes:
-        points.append((time - 20e-12, vdd if level else 0.0))
+        points.append((time - DATA_LEAD, vdd if level else 0.0))
         level = not level
-        points.append((time + 20e-12, vdd if level else 0.0))
+        points.append((time - DATA_LEAD + 30e-12, vdd if level else 0.0))
     text = " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
     return f"V{name} {node} 0 PWL({text})\n"
 
 
-def deck(workdir, vdd, select, enable_changes, select_changes, delay, stop, output):
-    """Taps, the CML divider as the 2 GHz driver, kit flops for SEL and EN, mux, buffer, spine."""
+def deck(workdir, vdd, taps, plan, output):
+    """Taps, bias_gen, the CML divider as the 2 GHz driver, kit flops for SEL and EN, mux, buffer, spine."""
     step = 1 / (TAP_GHZ * 1e9 * STEPS_PER_CYCLE)
-    text = f"* output path, logic delay {delay * 1e12:.2f} ps\n" + spice.preamble(workdir)
+    tap_dc, tap_peak = taps
+    text = "* output path select sequence\n" + spice.preamble(workdir)
     text += f"""
 .option method=trap
 
@@ -135,21 +211,25 @@ VDDB vddb 0 {vdd}
 VDD2 vdd2 0 {vdd}
 VDDL vddl 0 {vdd}
 
-* tail references, standing for bias_gen's mirror outputs
-IBM vddl ibm 100u
-IBB vddl ibb 100u
-IBD vddl ibd 100u
+* bias generator, enabled as in the PLL, its DCO output into a tail diode
+XTIE biasen vddl 0 sg13g2_tiehi
+XBIAS vddl 0 biasen idco idiv imux ibuf bias_gen
+XLDCO idco idco 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
+CWDCO idco 0 {WIRE_BIAS}
+CWDIV idiv 0 {WIRE_BIAS}
+CWMUX imux 0 {WIRE_BIAS}
+CWBUF ibuf 0 {WIRE_BIAS}
 
 * DCO source taps through their output impedance
-VAP sap 0 SIN({TAP_DC} {TAP_PEAK} {TAP_GHZ}G 0 0 0)
-VAN san 0 SIN({TAP_DC} {TAP_PEAK} {TAP_GHZ}G 0 0 180)
+VAP sap 0 SIN({tap_dc} {tap_peak} {TAP_GHZ}G 0 0 0)
+VAN san 0 SIN({tap_dc} {tap_peak} {TAP_GHZ}G 0 0 180)
 XRAP sap ap 0 rppd w=2u l=1.5u b=0
 XRAN san an 0 rppd w=2u l=1.5u b=0
 CWAP ap 0 {WIRE_TAP}
 CWAN an 0 {WIRE_TAP}
 
 * divide-by-2 with the Johnson counter as its other load
-XDIV2 vdd2 0 ap an d2p d2n ibd cml_div2
+XDIV2 vdd2 0 ap an d2p d2n idiv cml_div2
 CWDP d2p 0 {WIRE_DIV2}
 CWDN d2n 0 {WIRE_DIV2}
 X16 vdd2 0 d2p d2n restart div divb s0 s1 s2 s3 s4 s5 s6 s7 tspc_div16
@@ -163,11 +243,11 @@ CWDB divb 0 {WIRE_DIV2}
 .ic v(d2p)={vdd} v(d2n)={vdd - 0.4}
 
 * logic clock and the select and enable flops
-VCK sck 0 PULSE(0 {vdd} {delay} 30p 30p {LOGIC_PERIOD / 2 - 30e-12} {LOGIC_PERIOD})
+VCK sck 0 PWL({logic_clock(plan["edges"], vdd)})
 XBCK lck sck vddl 0 sg13g2_buf_4
 """
-    text += flop_data("DEN", "den", True, [time - LOGIC_PERIOD / 2 for time in enable_changes], vdd)
-    text += flop_data("DSEL", "dsel", select, [time - LOGIC_PERIOD / 2 for time in select_changes], vdd)
+    text += flop_data("DEN", "den", True, plan["enable"], vdd)
+    text += flop_data("DSEL", "dsel", False, plan["select"], vdd)
     text += f"""XBEN denb den vddl 0 sg13g2_buf_4
 XBSEL dselb dsel vddl 0 sg13g2_buf_4
 XFEN en en_n lck denb vddl vddl 0 sg13g2_dfrbp_1
@@ -176,14 +256,14 @@ CWEN en 0 {WIRE_LOGIC}
 CWSEL sel 0 {WIRE_LOGIC}
 
 * output path into the spine
-XMUX vddm 0 ap an d2p d2n sel en mp mn ibm clk_mux
+XMUX vddm 0 ap an d2p d2n sel en mp mn imux clk_mux
 CWMP mp 0 {WIRE_MUX}
 CWMN mn 0 {WIRE_MUX}
-XBUF vddb 0 mp mn ibb out cml2cmos
+XBUF vddb 0 mp mn ibuf out cml2cmos
 CSPINE out 0 {SPINE}
 CWOUT out 0 {WIRE_SPINE}
 
-.tran {step:.4e} {stop:.4e} 0 {step:.4e}
+.tran {step:.4e} {plan["stop"]:.4e} 0 {step:.4e}
 .control
 run
 wrdata {output} v(out) i(VDDM) i(VDDB) v(en) v(sel)
@@ -193,82 +273,74 @@ wrdata {output} v(out) i(VDDM) i(VDDB) v(en) v(sel)
     return text
 
 
-def simulate(workdir, name, **settings):
-    output = f"{name}.dat"
-    spice.run(deck(workdir, output=output, **settings), workdir, name)
-    t, values = spice.read_wrdata(Path(workdir) / output, len(COLUMNS))
-    return t, dict(zip(COLUMNS, values))
-
-
-def steady(workdir, vdd, select):
-    """Enabled output at one select setting: frequency, duty, swing and both powers."""
-    t, wave = simulate(workdir, f"steady_{select}", vdd=vdd, select=bool(select),
-                       enable_changes=[], select_changes=[], delay=0.0, stop=SETTLE + STEADY)
-    keep = t >= SETTLE
+def steady(t, wave, vdd, window, name):
+    """Frequency, duty, swing and both powers over whole cycles inside a window."""
+    keep = (t >= window[0]) & (t <= window[1])
     t, out = t[keep], wave["out"][keep]
     rises = measure.crossings(t, out, vdd / 2, "rise")
     if rises.size < 3:
-        raise BenchError(f"SEL = {select}: {rises.size} rising edges on OUT after settling")
-    window = (rises[0], rises[-1])
-    return dict(f=measure.frequency(t, out, vdd / 2), duty=duty_pct(t, out, vdd / 2),
-                swing=swing_pct(t, out, vdd, vdd / 2),
-                mux=measure.average_power(t, wave["i_mux"][keep], vdd, *window),
-                buf=measure.average_power(t, wave["i_buf"][keep], vdd, *window))
+        raise BenchError(f"{name}: {rises.size} rising edges on OUT in the steady window")
+    cycles = (rises[0], rises[-1])
+    return {f"out_f_ghz_{name}": measure.frequency(t, out, vdd / 2) / 1e9,
+            f"out_duty_pct_{name}": duty_pct(t, out, vdd / 2),
+            f"out_swing_pct_{name}": swing_pct(t, out, vdd, vdd / 2),
+            f"mux_power_mw_{name}": measure.average_power(t, wave["i_mux"][keep], vdd, *cycles) * 1e3,
+            f"buf_power_mw_{name}": measure.average_power(t, wave["i_buf"][keep], vdd, *cycles) * 1e3}
 
 
-def changes(first):
-    """Times of the enable and select changes of SEQUENCE, from the first logic edge."""
-    enable = [first + cycle * LOGIC_PERIOD for cycle, signal in SEQUENCE if signal == "en"]
-    select = [first + cycle * LOGIC_PERIOD for cycle, signal in SEQUENCE if signal == "sel"]
-    return enable, select
-
-
-def narrowest(workdir, vdd):
-    """Narrowest OUT pulse over the select sequence at DELAYS logic delays in one tap cycle."""
-    tap_period = 1 / (TAP_GHZ * 1e9)
-    first = SETTLE + LOGIC_PERIOD
-    enable_changes, select_changes = changes(first)
-    stop = first + (SEQUENCE[-1][0] + 2) * LOGIC_PERIOD
-    widths = []
-    for k in range(DELAYS):
-        delay = k * tap_period / DELAYS
-        progress(f"select sequence with logic delay {delay * 1e12:.2f} ps")
-        t, wave = simulate(workdir, f"change_{k}", vdd=vdd, select=False,
-                           enable_changes=enable_changes, select_changes=select_changes,
-                           delay=delay, stop=stop)
-        keep = t >= SETTLE
-        gated = check_gated(t[keep], wave["out"][keep], wave["en"][keep], vdd / 2)
-        found = pulses(t[keep], wave["out"][keep], vdd / 2)
-        if found.size < 20:
-            raise BenchError(f"delay {delay * 1e12:.2f} ps: only {found.size} pulses on OUT")
-        progress(f"  {found.size} pulses, {gated} gated windows, narrowest {found.min() * 1e12:.1f} ps")
-        widths.append(found.min())
-    return measure.worst(widths, "min")[0]
+def narrowest(t, wave, vdd, start):
+    """Narrowest OUT pulse from start on, after checking the gated and the running windows."""
+    keep = t >= start
+    t, out, enable = t[keep], wave["out"][keep], wave["en"][keep]
+    gated = check_gated(t, out, enable, vdd / 2)
+    running = check_running(t, out, enable, vdd / 2)
+    found = pulses(t, out, vdd / 2)
+    progress(f"{found.size} pulses, {gated} gated and {running} running windows, "
+             f"narrowest {found.min() * 1e12:.1f} ps")
+    return float(found.min())
 
 
 def main():
     corner = spice.corner_name()
     vdd = spice.corner_vdd()
-    workdir = Path(os.environ.get("OUT_BENCH_DIR", f"/tmp/work/out/{corner}"))
+    given = os.environ.get("SIGNOFF_DIR") or os.environ.get("OUT_BENCH_DIR")
+    workdir = Path(given) if given else ROOT / "build" / "out" / corner
     workdir.mkdir(parents=True, exist_ok=True)
+    if corner not in TAPS:
+        print(f"out: FAILED: no tap levels for corner {corner}", file=sys.stderr)
+        return 1
     progress(f"corner {corner}, VDD {vdd} V, run folder {workdir}")
+
+    # Run the one transient
+    plan = schedule()
+    progress(f"{WRITES} output-select writes, {plan['stop'] * 1e9:.0f} ns")
     try:
-        figures = {}
-        for select, suffix in ((0, "4g"), (1, "2g")):
-            progress(f"steady output, SEL = {select}")
-            found = steady(workdir, vdd, select)
-            figures[f"out_f_ghz_{suffix}"] = found["f"] / 1e9
-            figures[f"out_duty_pct_{suffix}"] = found["duty"]
-            figures[f"out_swing_pct_{suffix}"] = found["swing"]
-            figures[f"mux_power_mw_{suffix}"] = found["mux"] * 1e3
-            figures[f"buf_power_mw_{suffix}"] = found["buf"] * 1e3
-        figures["narrowest_pulse_ps"] = narrowest(workdir, vdd) * 1e12
-    except (spice.SimulationError, BenchError, ValueError, OSError) as error:
+        spice.run(deck(workdir, vdd, TAPS[corner], plan, "out.dat"), workdir, "out")
+        t, values = spice.read_wrdata(workdir / "out.dat", len(COLUMNS))
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"out: FAILED: {error}", file=sys.stderr)
         return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"simulator CPU {used.ru_utime + used.ru_stime:.0f} s")
+    wave = dict(zip(COLUMNS, values))
+
+    # Measure each figure group, keeping the others when one fails
+    figures, failed = {}, []
+    for name, window in (("4g", plan["steady_4g"]), ("2g", plan["steady_2g"])):
+        try:
+            figures.update(steady(t, wave, vdd, window, name))
+        except (BenchError, ValueError) as error:
+            failed.append(f"steady {name}: {error}")
+    try:
+        figures["narrowest_pulse_ps"] = narrowest(t, wave, vdd, SETTLE) * 1e12
+    except (BenchError, ValueError) as error:
+        failed.append(f"select sequence: {error}")
+
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    return 0
+    for message in failed:
+        print(f"out: FAILED: {message}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -57,36 +57,36 @@ XRKP CKP VBI VSS rppd w=0.5u l=77u b=0                   ; 40 kohm, under 7 % dr
 XRKN CKN VBI VSS rppd w=0.5u l=77u b=0
 
 * enable master latch, transparent while MP is high
-XRL1 VDD LMN VSS rppd w=0.5u l=17u b=0                   ; 9 kohm, 0.45 V swing at 50 uA
-XRL2 VDD LMP VSS rppd w=0.5u l=17u b=0
+XRL1 VDD LMN VSS rppd w=0.5u l=8.4u b=0                  ; 4.5 kohm, 0.45 V swing at 100 uA
+XRL2 VDD LMP VSS rppd w=0.5u l=8.4u b=0
 XML1 LMN EN LA VSS sg13_lv_nmos w=1u l=0.13u             ; CMOS levels from the logic
 XML2 LMP ENB LA VSS sg13_lv_nmos w=1u l=0.13u
-XML3 LMN LMP LB VSS sg13_lv_nmos w=2u l=0.13u            ; regenerates the held state
-XML4 LMP LMN LB VSS sg13_lv_nmos w=2u l=0.13u
-XML5 LA CKP LT VSS sg13_lv_nmos w=2u l=0.13u            ; wide, so the tail keeps its headroom
-XML6 LB CKN LT VSS sg13_lv_nmos w=2u l=0.13u
-XMLT LT IBIAS VSS VSS sg13_lv_nmos w=2u l=0.26u          ; 1/2 x mirror, 50 uA is enough for a latch with a half period to settle
+XML3 LMN LMP LB VSS sg13_lv_nmos w=3u l=0.13u            ; regenerates the held state
+XML4 LMP LMN LB VSS sg13_lv_nmos w=3u l=0.13u
+XML5 LA CKP LT VSS sg13_lv_nmos w=4u l=0.13u ng=2       ; wide, so the tail keeps its headroom
+XML6 LB CKN LT VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMLT LT IBIAS VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2     ; 1 x mirror, 100 uA
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMEP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * enable slave latch, transparent while MP is low
-XRS1 VDD ENRB VSS rppd w=0.5u l=7.7u b=0                 ; 4 kohm, 0.6 V swing at 150 uA
-XRS2 VDD ENR VSS rppd w=0.5u l=7.7u b=0
-XMS1 ENRB LMP SA2 VSS sg13_lv_nmos w=2u l=0.13u
-XMS2 ENR LMN SA2 VSS sg13_lv_nmos w=2u l=0.13u
-XMS3 ENRB ENR SB2 VSS sg13_lv_nmos w=2u l=0.13u
-XMS4 ENR ENRB SB2 VSS sg13_lv_nmos w=2u l=0.13u
-XMS5 SA2 CKN ST2 VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; wide, so the tail keeps its headroom
-XMS6 SB2 CKP ST2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMST ST2 IBIAS VSS VSS sg13_lv_nmos w=6u l=0.26u ng=3     ; 1.5 x mirror, the enable edge has most of a half period
+XRS1 VDD ENRB VSS rppd w=0.5u l=3.6u b=0                 ; 2 kohm, 0.6 V swing at 300 uA
+XRS2 VDD ENR VSS rppd w=0.5u l=3.6u b=0
+XMS1 ENRB LMP SA2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMS2 ENR LMN SA2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMS3 ENRB ENR SB2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMS4 ENR ENRB SB2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMS5 SA2 CKN ST2 VSS sg13_lv_nmos w=8u l=0.13u ng=4      ; wide, so the tail keeps its headroom
+XMS6 SB2 CKP ST2 VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XMST ST2 IBIAS VSS VSS sg13_lv_nmos w=12u l=0.26u ng=6    ; 3 x mirror, 300 uA for a fast enable edge
 
 * gate stage, OUTP held low while the clock is low or the enable is off
 XRO1 VDD OUTN VSS rppd w=1u l=3.7u b=0                   ; 1 kohm, 0.45 V swing at 450 uA and a pole near 6 GHz
 XRO2 VDD OUTP VSS rppd w=1u l=3.7u b=0
 XMO1 OUTN MP NA VSS sg13_lv_nmos w=6u l=0.13u ng=4        ; low overdrive for full steering
 XMO2 OUTP MN NA VSS sg13_lv_nmos w=6u l=0.13u ng=4
-XMO3 NA ENR ST VSS sg13_lv_nmos w=3u l=0.13u ng=2        ; switch, the enable swing keeps the other side off
-XMO4 OUTP ENRB ST VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMO3 NA ENR ST VSS sg13_lv_nmos w=8u l=0.13u ng=4        ; wide switch, keeps ST high enough that XMO4 is off at 125 C
+XMO4 OUTP ENRB ST VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMTO ST IBIAS VSS VSS sg13_lv_nmos w=18u l=0.26u ng=9    ; 4.5 x mirror, 450 uA
 
 .ends clk_mux

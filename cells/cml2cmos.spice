@@ -1,62 +1,63 @@
 * CML to CMOS clock buffer
 .subckt cml2cmos VDD VSS INP INN IBIAS OUT
 
-* tail mirror
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2    ; unit of the tail mirror, 100 uA
-XMT S IBIAS VSS VSS sg13_lv_nmos w=12u l=0.26u ng=6       ; 3 x mirror, 300 uA
+* bias mirror
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2    ; unit of the mirrors, 100 uA
 
-* input pair with diode loads
-XM1 D1 INP S VSS sg13_lv_nmos w=8u l=0.13u ng=4           ; low overdrive, steers with the 0.3 V swing left at 4 GHz
-XM2 D2 INN S VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3          ; wide for a fast mirror pole
-XM4 D2 D2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-XRD1 VDD D1 VSS rppd w=0.5u l=19u b=0                    ; 10 kohm, pulls the idle side to VDD so its mirrors turn fully off
-XRD2 VDD D2 VSS rppd w=0.5u l=19u b=0
+* gain stage
+XMTG SG IBIAS VSS VSS sg13_lv_nmos w=12u l=0.26u ng=6     ; 3 x mirror, 300 uA
+XRG1 VDD GN VSS rppd w=0.5u l=3.6u b=0                    ; 2 kohm, 0.6 V swing, steers the pair below fully
+XRG2 VDD GP VSS rppd w=0.5u l=3.6u b=0
+XMG1 GN INP SG VSS sg13_lv_nmos w=6u l=0.13u ng=3         ; steers 300 uA with the selector swing
+XMG2 GP INN SG VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
-* Push-pull outputs. Each output is pulled up by a PMOS mirror of one side and pulled
-* down by an NMOS mirror of the other, so it swings rail to rail and rests at a rail
-* whenever the input stops.
-XM5 X D1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3           ; 1 x diode, half the pull-down, which lags
-XM6 XB D2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-XM7 Y D2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3           ; 1 x diode, feeds the pull-down mirror of X
-XM8 Y Y VSS VSS sg13_lv_nmos w=3u l=0.13u                 ; small diode keeps Y fast
-XM9 X Y VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3            ; 2 x, 600 uA pull-down
-XM10 Z D1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
-XM11 Z Z VSS VSS sg13_lv_nmos w=3u l=0.13u
-XM12 XB Z VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XRY Y VSS VSS rppd w=0.5u l=19u b=0                      ; discharges the idle NMOS diode
-XRZ Z VSS VSS rppd w=0.5u l=19u b=0
+* pair with diode loads
+XMT S IBIAS VSS VSS sg13_lv_nmos w=16u l=0.26u ng=8       ; 4 x mirror, 400 uA
+XM1 D1 GP S VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM2 D2 GN S VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4          ; keeps the pair's drains near 0.5 V at 1.14 V
+XM4 D2 D2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
-* Square the pair with cross-coupled keepers. The pull-down of each output lags its
-* pull-up by one mirror, and the keepers average the two outputs so that the lag does
-* not reach the duty cycle.
-XM13 X1 X VSS VSS sg13_lv_nmos w=1u l=0.13u               ; light load on the mirror outputs
-XM14 X1 X VDD VDD sg13_lv_pmos w=2u l=0.13u
-XM15 XB1 XB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XM16 XB1 XB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XM17 XB1 X1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u           ; keeper, a quarter of the main inverter
-XM18 XB1 X1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XM19 X1 XB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XM20 X1 XB1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* Fold the pair into push-pull outputs below the CML levels. Q is pulled up by a copy of
+* the D1 current and pulled down by a copy of the D2 current, so its net current is the
+* pair's difference, with no common part to shift its level.
+XM5 Q D1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4           ; 1 x mirror, 400 uA swing into Q
+XM6 QB D2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XM7 Y D2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4           ; 1 x mirror into the pull-down diode of Q
+XM8 Z D1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XM9 Y Y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2            ; NMOS diode, fast second mirror
+XM10 Z Z VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XM11 Q Y VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2           ; 1 x
+XM12 QB Z VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
-* second pair with keepers
-XM21 X2 X1 VSS VSS sg13_lv_nmos w=2u l=0.13u              ; taper of two
-XM22 X2 X1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM23 XB2 XB1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XM24 XB2 XB1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM25 XB2 X2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; keeper, a quarter of the main inverter
-XM26 XB2 X2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM27 X2 XB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XM28 X2 XB2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Clamp Q against QB with two diodes each way, so the level held while the clock stops
+* stays near the level between edges.
+XMC1 Q Q QC1 VSS sg13_lv_nmos w=1u l=0.13u
+XMC2 QC1 QC1 QB VSS sg13_lv_nmos w=1u l=0.13u
+XMC3 QB QB QC2 VSS sg13_lv_nmos w=1u l=0.13u
+XMC4 QC2 QC2 Q VSS sg13_lv_nmos w=1u l=0.13u
 
-* predriver and its dummy, equal loads on the pair
-XM29 X3 X2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2         ; drives the output stage with a fan-out of about 3
-XM30 X3 X2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XM31 XB3 XB2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XM32 XB3 XB2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+* Hold Q and QB about the trip point of a copy of the first inverters
+XRA1 Q VM VSS rppd w=0.5u l=8.6u b=0                      ; 4.6 kohm, a DC gain about twice that at 4 GHz
+XRA2 QB VM VSS rppd w=0.5u l=8.6u b=0
+XMI1 VM VM VSS VSS sg13_lv_nmos w=2u l=0.13u              ; twice the first inverter, input on output
+XMI2 VM VM VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
+XCM VM VSS cap_cmim w=10u l=10u                            ; 150 fF, holds VM against the edge currents
 
-* spine driver
-XM33 OUT X3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5       ; 20 ps edges into about 60 fF
-XM34 OUT X3 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10
+* first inverters, equal loads on Q and QB
+XM13 X1 Q VSS VSS sg13_lv_nmos w=1u l=0.13u               ; light fan-out, for gain at 4 GHz
+XM14 X1 Q VDD VDD sg13_lv_pmos w=2.5u l=0.13u
+XM15 XB1 QB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XM16 XB1 QB VDD VDD sg13_lv_pmos w=2.5u l=0.13u
+XM17 XB2 XB1 VSS VSS sg13_lv_nmos w=2u l=0.13u            ; dummy, loads XB1 as X2 loads X1
+XM18 XB2 XB1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* taper to the spine
+XM19 X2 X1 VSS VSS sg13_lv_nmos w=2u l=0.13u              ; fan-out of about 2 per stage
+XM20 X2 X1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XM21 X3 X2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XM22 X3 X2 VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=4       ; ratio below 2, lengthens the high time the driver shortens
+XM23 OUT X3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=5       ; about 25 ps edges into the 56 fF spine
+XM24 OUT X3 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10
 
 .ends cml2cmos

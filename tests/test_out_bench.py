@@ -128,9 +128,91 @@ def test_enable_never_low_fails():
         out.check_gated(t, clock, np.full_like(t, 1.2), 0.6)
 
 
-# sequence
-def test_changes_follow_the_sequence():
-    enable, select = out.changes(10e-9)
-    assert len(enable) == 6 and len(select) == 2
-    assert select[0] == pytest.approx(10e-9 + out.LOGIC_PERIOD)
-    assert enable[1] == pytest.approx(10e-9 + 2 * out.LOGIC_PERIOD)
+def test_running_window_ends_after_the_hold():
+    t, _, enable = enable_and_clock()
+    windows = out.running_intervals(t, np.where(enable > 0.6, 0.0, 1.2), 0.6, 0.5e-9)
+    assert len(windows) == 1
+    assert windows[0][0] == pytest.approx(2e-9, abs=1e-12)
+    assert windows[0][1] == pytest.approx(4.5e-9, abs=1e-12)
+
+
+def test_running_output_passes():
+    t, clock, enable = enable_and_clock()
+    assert out.check_running(t, clock, enable, 0.6) == 1
+
+
+def test_dead_output_with_enable_on_fails():
+    t, clock, enable = enable_and_clock()
+    clock = np.where(t > 4.2e-9, 0.0, clock)
+    with pytest.raises(out.BenchError):
+        out.check_running(t, clock, enable, 0.6)
+
+
+def test_enable_never_high_fails():
+    t, clock, _ = enable_and_clock()
+    with pytest.raises(out.BenchError):
+        out.check_running(t, clock, np.zeros_like(t), 0.6)
+
+
+# garbled waveforms
+def test_garbled_waveform_fails():
+    t, v = square(4e9, 0.5)
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        out.pulses(t, v, 0.6)
+    with pytest.raises(ValueError):
+        out.duty_pct(t[:-1], square(4e9, 0.5)[1], 0.6)
+
+
+# schedule
+def test_schedule_orders_the_writes():
+    plan = out.schedule()
+    edges = np.array(plan["edges"])
+    assert np.all(np.diff(edges) > out.CLOCK_HIGH + 60e-12)
+    assert len(plan["enable"]) == 2 * out.WRITES and len(plan["select"]) == out.WRITES
+    for change in plan["enable"] + plan["select"]:
+        assert np.min(np.abs(edges - change)) < 1e-15
+    assert plan["stop"] > edges[-1] + out.LOGIC_PERIOD / 2
+
+
+def test_schedule_spreads_each_edge_over_its_clock():
+    plan = out.schedule()
+    tap_period = 1 / (out.TAP_GHZ * 1e9)
+    enable = np.array(plan["enable"])
+    off, on = enable[0::2], enable[1::2]
+    for name, times, periods in (("off", off, (tap_period, 2 * tap_period)), ("on", on, (2 * tap_period, tap_period))):
+        for first, period in enumerate(periods):
+            phases = np.sort(np.round((times[first::2] % period) / (period / out.PHASES)).astype(int) % out.PHASES)
+            assert list(phases) == list(range(out.PHASES)), name
+
+
+def test_steady_windows_have_the_right_mode():
+    plan = out.schedule()
+    start, stop = plan["steady_2g"]
+    assert plan["enable"][1] < start < stop <= plan["enable"][2]
+    assert plan["select"][0] < plan["enable"][1]
+    assert plan["steady_4g"][1] <= plan["enable"][0]
+
+
+def test_schedule_needs_an_even_write_count():
+    with pytest.raises(ValueError):
+        out.schedule(writes=3)
+
+
+def test_flop_data_changes_before_each_edge():
+    text = out.flop_data("DX", "dx", True, [10e-9, 20e-9], 1.2)
+    values = [float(x) for x in text.split("PWL(")[1].rstrip(")\n").split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == 1.2
+    assert times[1] == pytest.approx(10e-9 - out.DATA_LEAD) and levels[1] == 1.2
+    assert levels[2] == 0.0 and levels[-1] == 1.2
+
+
+def test_logic_clock_rises_at_each_edge():
+    text = out.logic_clock([1e-9, 2.5e-9], 1.2)
+    values = [float(x) for x in text.split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    fine = np.linspace(0, 3.5e-9, 35001)
+    rises = out.measure.crossings(fine, np.interp(fine, t, v), 0.6, "rise")
+    assert rises == pytest.approx([1.015e-9, 2.515e-9], abs=1e-13)
