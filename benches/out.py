@@ -336,11 +336,13 @@ def main():
     except (BenchError, ValueError) as error:
         failed.append(f"select sequence: {error}")
 
+    # Print what was measured. A group that failed leaves its figures unprinted, so their
+    # rows fail as not measured while the others are still judged.
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     for message in failed:
         print(f"out: FAILED: {message}", file=sys.stderr)
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == "__main__":
