@@ -83,9 +83,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - medium
      - The write disables the output, changes SEL and enables it again. clk_mux retimes its
        enable on the running clock.
-     - ``out`` bench: SEL and EN from a kit flop at eight delays, narrowest pulse printed.
-       *Pending*: the first cut still cuts a pulse to about 50 ps at tt, so the bench is not in the
-       sign-off yet (output path in the design notes).
+     - ``out`` bench in the sign-off: SEL and EN from kit flops at eight delays, row
+       narrowest_pulse at every corner. *Built*, met at tt (100.1 ps) and *pending* at ss and ff
+       (63.4 and 69.8 ps, output path in the design notes).
    * - 9
      - The transistor closed loop at 200 steps a cycle is estimated at 60 to 100 minutes a
        corner.
