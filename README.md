@@ -24,7 +24,9 @@ the junction runs from -40 to 125 °C.
 
 Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
 device models and estimated wire loads). Nothing is laid out or extracted yet.
-Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+Rows that are not met or not built stand in `signoff/pending`, which CI prints. The output-path
+figures come from `signoff sim signoff/pll.toml out --corner X` runs, and "none" means that the
+buffer gave no 4 GHz output at ss.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -34,8 +36,12 @@ Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 | startup_margin (gm_rp) | at least 4 | 4.94 | 4.45 | 5.31 | schematic, `benches/dco.py` (AC run) |
 | static_phase_error (ps) | at most 8 | 4.40 worst of 20 samples | | | schematic, `benches/bbpd.sp` through `signoff sim --samples 20` |
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `benches/loop.py` through `signoff run` (settling run and transistor run, below) |
-| power (mW) | at most 30 | 23.7 | | | schematic, `benches/loop.py` transistor run, last three reference cycles |
+| power (mW) | at most 30 | 25.0 | | | schematic, `benches/loop.py` transistor run (`signoff sim signoff/pll.toml loop --corner tt`), last three reference cycles, 50 fF spine |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` |
+| narrowest_pulse (ps), project row | at least 100 | 100.1 | 63.4 | 69.8 | schematic, `benches/out.py` (16 output-select writes at eight logic delays) |
+| output duty, 4 / 2 GHz (%), project rows | 45 to 55 | 50.19 / 50.34 | none / 50.85 | 47.47 / 49.27 | schematic, `benches/out.py` |
+| output swing, 4 / 2 GHz (% of VDD), project rows | at least 90 | 108.3 / 108.5 | none / 108.3 | 108.1 / 108.2 | schematic, `benches/out.py` |
+| output frequency, 4 / 2 GHz (GHz), project rows | within 0.1 % | 4.001 / 2.000 | none / 2.001 | 4.000 / 2.000 | schematic, `benches/out.py` |
 | lock_time, bandwidth, peaking, jitter, model_agreement | | pending | | | phase-domain model built (`make model`, plan's numbers at tt, not fitted), corner fits not built |
 | phase_noise, reference_spur | | pending | | | benches not built |
 | flow rows | | pending | | | OpenROAD flow not run |
