@@ -38,7 +38,9 @@ WIRE_LOGIC = 12e-15
 WIRE_BIAS = 12e-15
 WIRE_MUX = 6e-15
 WIRE_SPINE = 6e-15
-SPINE = 50e-15
+
+# Spine load, a cap_cmim of about 50 fF
+SPINE_SIDE_UM = 5.77
 
 COLUMNS = ["out", "i_mux", "i_buf", "en", "sel"]
 
@@ -260,7 +262,7 @@ XMUX vddm 0 ap an d2p d2n sel en mp mn imux clk_mux
 CWMP mp 0 {WIRE_MUX}
 CWMN mn 0 {WIRE_MUX}
 XBUF vddb 0 mp mn ibuf out cml2cmos
-CSPINE out 0 {SPINE}
+XSPINE out 0 cap_cmim w={SPINE_SIDE_UM}u l={SPINE_SIDE_UM}u
 CWOUT out 0 {WIRE_SPINE}
 
 .tran {step:.4e} {plan["stop"]:.4e} 0 {step:.4e}

@@ -95,7 +95,7 @@ CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`,
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells, one a file: xschem schematics (`.sch`, netlisted into `build/cells/` by `make`) and the cells not drawn yet as hand-written SPICE subcircuits |
-| `design/` | the levels above the leaf cells (`dco`, `pll_analog`) |
+| `design/` | the levels above the leaf cells (`dco`, `detector`, `pll_analog`, `pll_logic` with the co-simulated logic, `pll_top`) |
 | `models/` | the coil's pi model |
 | `rtl/` | the logic in SystemVerilog |
 | `benches/` | block benches and the closed-loop bench |
