@@ -85,7 +85,7 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        enable on the running clock.
      - ``out`` bench in the sign-off: SEL and EN from kit flops at eight delays, row
        narrowest_pulse at every corner. *Built*, met at tt (100.1 ps) and *pending* at ss and ff
-       (63.4 and 69.8 ps, output path in the design notes).
+       (61.8 and 69.9 ps, output path in the design notes).
    * - 9
      - The transistor closed loop at 200 steps a cycle is estimated at 60 to 100 minutes a
        corner.

@@ -38,9 +38,9 @@ buffer gave no 4 GHz output at ss.
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `benches/loop.py` through `signoff run` (settling run and transistor run, below) |
 | power (mW) | at most 30 | 25.0 | | | schematic, `benches/loop.py` transistor run (`signoff sim signoff/pll.toml loop --corner tt`), last three reference cycles, 50 fF spine |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` |
-| narrowest_pulse (ps), project row | at least 100 | 100.1 | 63.4 | 69.8 | schematic, `benches/out.py` (16 output-select writes at eight logic delays) |
-| output duty, 4 / 2 GHz (%), project rows | 45 to 55 | 50.19 / 50.34 | none / 50.85 | 47.47 / 49.27 | schematic, `benches/out.py` |
-| output swing, 4 / 2 GHz (% of VDD), project rows | at least 90 | 108.3 / 108.5 | none / 108.3 | 108.1 / 108.2 | schematic, `benches/out.py` |
+| narrowest_pulse (ps), project row | at least 100 | 100.1 | 61.8 | 69.9 | schematic, `benches/out.py` (16 output-select writes at eight logic delays) |
+| output duty, 4 / 2 GHz (%), project rows | 45 to 55 | 50.19 / 50.34 | none / 50.87 | 47.46 / 49.27 | schematic, `benches/out.py` |
+| output swing, 4 / 2 GHz (% of VDD), project rows | at least 90 | 108.3 / 108.5 | none / 108.1 | 108.2 / 108.3 | schematic, `benches/out.py` |
 | output frequency, 4 / 2 GHz (GHz), project rows | within 0.1 % | 4.001 / 2.000 | none / 2.001 | 4.000 / 2.000 | schematic, `benches/out.py` |
 | lock_time, bandwidth, peaking, jitter, model_agreement | | pending | | | phase-domain model built (`make model`, plan's numbers at tt, not fitted), corner fits not built |
 | phase_noise, reference_spur | | pending | | | benches not built |

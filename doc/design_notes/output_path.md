@@ -53,19 +53,19 @@ is taken over every high and low pulse from 4 ns on. A run takes 280 to 330 s of
 core at each corner.
 
 ## Results
-The figures are from the schematic, `signoff sim signoff/pll.toml out --corner CORNER`. At ss the
-bench exits with an error, because OUT has no edge in the 4 GHz window, so sign-off records no
-figure there. The ss column gives what the bench printed in that run.
+The figures are from the schematic, `signoff sim signoff/pll.toml out --corner CORNER`, with the
+spine as a cap_cmim of 5.77 um square. At ss OUT has no edge in the 4 GHz window, so the bench
+leaves the 4 GHz figures unprinted and their rows fail as not measured.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | out_f_ghz_4g | 4.001 | none | 4.000 | 3.996 to 4.004 |
-| out_duty_pct_4g | 50.19 | none | 47.47 | 45 to 55 |
-| out_swing_pct_4g | 108.3 | none | 108.1 | at least 90 |
+| out_duty_pct_4g | 50.19 | none | 47.46 | 45 to 55 |
+| out_swing_pct_4g | 108.3 | none | 108.2 | at least 90 |
 | out_f_ghz_2g | 2.000 | 2.001 | 2.000 | 1.998 to 2.002 |
-| out_duty_pct_2g | 50.34 | 50.85 | 49.27 | 45 to 55 |
-| out_swing_pct_2g | 108.5 | 108.3 | 108.2 | at least 90 |
-| narrowest_pulse_ps | 100.1 | 63.4 | 69.8 | at least 100 |
+| out_duty_pct_2g | 50.34 | 50.87 | 49.27 | 45 to 55 |
+| out_swing_pct_2g | 108.5 | 108.1 | 108.3 | at least 90 |
+| narrowest_pulse_ps | 100.1 | 61.8 | 69.9 | at least 100 |
 
 The swing exceeds 100 % because the spine overshoots the rails by Miller coupling through the
 driver.
@@ -99,7 +99,7 @@ With the bias from bias_gen the master latch (50 uA) and the slave latch (150 uA
 within a 4 GHz half period, so ENR was still moving while the clock was high and the gate stage
 passed partial pulses. At tt the narrowest pulse was 66 ps and at ff 20 ps. The master now runs at
 100 uA with 4.5 kohm loads and the slave at 300 uA with 2 kohm loads. This gives 100.1 ps at tt and
-69.8 ps at ff. The remaining short pulses at ff are the first pulses after an enable in 4 GHz mode,
+about 70 ps at ff. The remaining short pulses at ff are the first pulses after an enable in 4 GHz mode,
 where ENR still moves while the clock is high. The latch clocks swing only about 0.15 V a side,
 which is the likely cause. This is open.
 
