@@ -13,7 +13,6 @@ from scipy import integrate, optimize, signal
 
 # The latched Johnson state counts cycles of the CML divider's output
 COUNT_PRESCALE = 2
-JUNCTION_NOMINAL_C = 27.0
 GRID_POINTS = 4000
 
 
@@ -126,6 +125,53 @@ class Gear:
 
 
 @dataclass(frozen=True)
+class GearPlan:
+    """Proportional gain in Hz a sign, the integral gain as a right shift of Kp, the dwell."""
+
+    kp_hz: float
+    ki_shift: int
+    dwell: int
+
+    def __post_init__(self):
+        _positive("gear kp_hz", self.kp_hz)
+        _integer("gear ki_shift", self.ki_shift, 0)
+        _integer("gear dwell", self.dwell, 0)
+
+    def registers(self, k_fine, fraction_bits):
+        """The register values for a fine LSB of k_fine Hz, as the logic computes them."""
+        kp = round(self.kp_hz / _positive("K_fine for the gains", k_fine) * 2 ** fraction_bits)
+        if kp < 1 or kp >> self.ki_shift < 1:
+            raise ModelError(f"gear of {self.kp_hz:.6g} Hz rounds to a zero register at "
+                             f"K_fine {k_fine:.6g} Hz")
+        return Gear(kp, kp >> self.ki_shift, self.dwell)
+
+
+@dataclass(frozen=True)
+class Drift:
+    """DCO frequency offset from the tuning law over junction temperature, linear between points."""
+
+    temperature_c: tuple
+    offset_hz: tuple
+
+    def __post_init__(self):
+        if len(self.temperature_c) < 2 or len(self.temperature_c) != len(self.offset_hz):
+            raise ModelError("drift needs at least two temperatures, each with one offset")
+        for index, (temperature, offset) in enumerate(zip(self.temperature_c, self.offset_hz)):
+            _finite(f"drift temperature {index}", temperature)
+            _finite(f"drift offset {index}", offset)
+        if any(high <= low for low, high in zip(self.temperature_c, self.temperature_c[1:])):
+            raise ModelError("drift temperatures must increase")
+
+    def offset(self, temperature):
+        """Offset in Hz, held at the end values outside the table."""
+        return np.interp(temperature, self.temperature_c, self.offset_hz)
+
+    @property
+    def span_hz(self):
+        return max(self.offset_hz) - min(self.offset_hz)
+
+
+@dataclass(frozen=True)
 class Detector:
     offset_s: float
     noise_s: float
@@ -190,12 +236,32 @@ class Startup:
 
 @dataclass(frozen=True)
 class Search:
+    """Count windows at the band ends, a secant window, then refinements.
+
+    Each window after the ends is growth times longer than the one before it.
+    """
+
     window_cycles: int
     refinements: int
+    growth: int = 1
 
     def __post_init__(self):
         _integer("search window_cycles", self.window_cycles, 1)
         _integer("search refinements", self.refinements, 0)
+        _integer("search growth", self.growth, 1)
+
+
+@dataclass(frozen=True)
+class Settle:
+    """How often a gear checks its last window, and how far its integrator may move across it."""
+
+    check_cycles: int
+    still_lsb: int = None
+
+    def __post_init__(self):
+        _integer("settle check_cycles", self.check_cycles, 1)
+        if self.still_lsb is not None:
+            _integer("settle still_lsb", self.still_lsb, 0)
 
 
 @dataclass(frozen=True)
@@ -209,11 +275,13 @@ class Parameters:
     latency_cycles: int
     fraction_bits: int
     modulator_bits: int
-    gears: tuple
+    gear_plan: tuple
+    reset_k_fine_hz: float
     recentre_dwell: tuple
+    recentre_levels: tuple
     window_cycles: int
     sign_bound: int
-    drift_hz_per_k: float
+    drift: Drift
     noise: NoiseSources
     startup: Startup
     search: Search
@@ -221,6 +289,9 @@ class Parameters:
     timeout_windows: int = 32
     recentre_residual_hz: float = 0.0
     coarse_step_error_hz: tuple = field(default=())
+    gain_k_fine_hz: float = None
+    settle: Settle = None
+    gears: tuple = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
         _positive("reference_hz", self.reference_hz)
@@ -232,15 +303,30 @@ class Parameters:
         _integer("modulator_bits", self.modulator_bits, 1)
         if self.modulator_bits > self.fraction_bits:
             raise ModelError("modulator_bits cannot exceed fraction_bits")
-        if not self.gears or not all(isinstance(gear, Gear) for gear in self.gears):
-            raise ModelError("gears must list at least one Gear")
-        if len(self.recentre_dwell) > len(self.gears) - 1:
+        if not self.gear_plan or not all(isinstance(gear, GearPlan) for gear in self.gear_plan):
+            raise ModelError("gears must list at least one gear")
+        _positive("reset_k_fine_hz", self.reset_k_fine_hz)
+        if len(self.recentre_dwell) > len(self.gear_plan) - 1:
             raise ModelError("recentre_dwell lists more gears than lie below tracking")
         for index, cycles in enumerate(self.recentre_dwell):
             _integer(f"recentre_dwell {index}", cycles, 0)
+        if len(self.recentre_levels) != 2:
+            raise ModelError("recentre_levels must give a low and a high fine level")
+        low, high = (_integer(f"recentre level {index}", level, 1)
+                     for index, level in enumerate(self.recentre_levels))
+        if not low < high < self.fine_units:
+            raise ModelError(f"recentre levels {low} and {high} must rise inside the fine range")
         _integer("window_cycles", self.window_cycles, 1)
         _integer("sign_bound", self.sign_bound, 0)
-        _finite("drift_hz_per_k", self.drift_hz_per_k)
+        if self.settle is None:
+            object.__setattr__(self, "settle", Settle(self.window_cycles))
+        if not isinstance(self.settle, Settle):
+            raise ModelError("settle must be a Settle test")
+        if self.window_cycles % self.settle.check_cycles:
+            raise ModelError(f"settle check_cycles {self.settle.check_cycles} must divide "
+                             f"the window of {self.window_cycles} cycles")
+        if not isinstance(self.drift, Drift):
+            raise ModelError("drift must be a Drift table")
         _not_negative("restart_phase_s", self.restart_phase_s)
         _integer("timeout_windows", self.timeout_windows, 1)
         _finite("recentre_residual_hz", self.recentre_residual_hz)
@@ -257,6 +343,11 @@ class Parameters:
             raise ModelError(f"tuning law covers {low / 1e9:.3f} to {high / 1e9:.3f} GHz, "
                              f"not the target {self.target_hz / 1e9:.3f} GHz")
 
+        # Scale the registers as the logic does, by the reset K_fine until one is measured
+        scale = self.reset_k_fine_hz if self.gain_k_fine_hz is None else self.gain_k_fine_hz
+        gears = tuple(gear.registers(scale, self.fraction_bits) for gear in self.gear_plan)
+        object.__setattr__(self, "gears", gears)
+
     @property
     def period(self):
         return 1 / self.reference_hz
@@ -271,7 +362,7 @@ class Parameters:
 
     @property
     def tracking(self):
-        return len(self.gears) - 1
+        return len(self.gear_plan) - 1
 
     @property
     def lock_coarse(self):
@@ -284,9 +375,20 @@ class Parameters:
         return float(self.tuning.fine_lsb(coarse, level))
 
     @property
+    def coarse_ratio(self):
+        """Coarse step over fine LSB at the lock codes."""
+        coarse, level = lock_codes(self)
+        return float(self.tuning.coarse_step(coarse, level) / self.tuning.fine_lsb(coarse, level))
+
+    @property
     def time_step(self):
         """Time error gained in one reference cycle per fine LSB, in s."""
         return self.period * self.k_fine / self.target_hz
+
+
+def with_gains(params, k_fine):
+    """The same loop with its registers scaled by a measured K_fine."""
+    return replace(params, gain_k_fine_hz=_positive("measured K_fine", k_fine))
 
 
 def coarse_offsets(params):
@@ -332,12 +434,19 @@ def load_parameters(path):
     return parameters_from_table(table, path.parent)
 
 
+def _list(name, value):
+    if not isinstance(value, list):
+        raise ModelError(f"{name} must be a list")
+    return value
+
+
 def parameters_from_table(table, folder=Path(".")):
     required = ("reference_hz", "division", "tuning", "coarse_codes", "fine_units", "detector",
-                "latency_cycles", "fraction_bits", "modulator_bits", "gears", "recentre_dwell",
-                "window_cycles", "sign_bound", "drift_hz_per_k", "noise", "startup", "search",
-                "restart_phase_s")
-    optional = ("source", "timeout_windows", "recentre_residual_hz", "coarse_step_error_hz")
+                "latency_cycles", "fraction_bits", "modulator_bits", "gears", "reset_k_fine_hz",
+                "recentre_dwell", "recentre_levels", "window_cycles", "sign_bound", "drift",
+                "noise", "startup", "search", "restart_phase_s")
+    optional = ("source", "timeout_windows", "recentre_residual_hz", "coarse_step_error_hz",
+                "gain_k_fine_hz", "settle")
     _fields("parameter file", table, required, optional)
 
     # Read the tuning law from steps or from a fit file
@@ -355,33 +464,40 @@ def parameters_from_table(table, folder=Path(".")):
     noise_table = _fields("noise", table["noise"], ("reference_carrier_hz", "reference_dbc_hz",
                                                     "dco_dbc_hz", "dco_offset_hz", "divider_s",
                                                     "buffer_s"))
-    if not isinstance(noise_table["reference_dbc_hz"], list):
-        raise ModelError("noise reference_dbc_hz must be a list of [Hz, dBc/Hz] points")
+    _list("noise reference_dbc_hz", noise_table["reference_dbc_hz"])
     noise = NoiseSources(**{**noise_table, "reference_dbc_hz": tuple(
         tuple(point) if isinstance(point, list) else (point,)
         for point in noise_table["reference_dbc_hz"])})
     startup = Startup(**_fields("startup", table["startup"], (
         "default_bias", "oscillating_bias", "highest_bias", "margin", "wait_s", "window_cycles")))
-    search = Search(**_fields("search", table["search"], ("window_cycles", "refinements")))
-    if not isinstance(table["gears"], list):
-        raise ModelError("gears must be a list")
-    gears = tuple(Gear(**_fields(f"gear {index}", gear, ("kp", "ki", "dwell")))
-                  for index, gear in enumerate(table["gears"]))
-    for name in ("recentre_dwell", "coarse_step_error_hz"):
-        if name in table and not isinstance(table[name], list):
-            raise ModelError(f"{name} must be a list")
+    search = Search(**_fields("search", table["search"], ("window_cycles", "refinements"),
+                              ("growth",)))
+    gears = tuple(GearPlan(**_fields(f"gear {index}", gear, ("kp_hz", "ki_shift", "dwell")))
+                  for index, gear in enumerate(_list("gears", table["gears"])))
+    drift_table = _fields("drift", table["drift"], ("temperature_c", "offset_hz"))
+    drift = Drift(tuple(_list("drift temperature_c", drift_table["temperature_c"])),
+                  tuple(_list("drift offset_hz", drift_table["offset_hz"])))
+    for name in ("recentre_dwell", "recentre_levels", "coarse_step_error_hz"):
+        if name in table:
+            _list(name, table[name])
+    settle = None
+    if "settle" in table:
+        settle = Settle(**_fields("settle", table["settle"], ("check_cycles",), ("still_lsb",)))
 
     return Parameters(
         reference_hz=table["reference_hz"], division=table["division"], tuning=law,
         coarse_codes=table["coarse_codes"], fine_units=table["fine_units"], detector=detector,
         latency_cycles=table["latency_cycles"], fraction_bits=table["fraction_bits"],
-        modulator_bits=table["modulator_bits"], gears=gears,
-        recentre_dwell=tuple(table["recentre_dwell"]), window_cycles=table["window_cycles"],
-        sign_bound=table["sign_bound"], drift_hz_per_k=table["drift_hz_per_k"], noise=noise,
+        modulator_bits=table["modulator_bits"], gear_plan=gears,
+        reset_k_fine_hz=table["reset_k_fine_hz"],
+        recentre_dwell=tuple(table["recentre_dwell"]),
+        recentre_levels=tuple(table["recentre_levels"]), window_cycles=table["window_cycles"],
+        sign_bound=table["sign_bound"], drift=drift, noise=noise,
         startup=startup, search=search, restart_phase_s=table["restart_phase_s"],
         timeout_windows=table.get("timeout_windows", 32),
         recentre_residual_hz=table.get("recentre_residual_hz", 0.0),
-        coarse_step_error_hz=tuple(table.get("coarse_step_error_hz", ())))
+        coarse_step_error_hz=tuple(table.get("coarse_step_error_hz", ())),
+        gain_k_fine_hz=table.get("gain_k_fine_hz"), settle=settle)
 
 
 # Linearised loop
@@ -756,11 +872,12 @@ def learn_ratio(state):
 
 
 def recentre(params, state, integrator):
-    """At a quarter or three quarters of the range, step the coarse code and move the integrator."""
+    """Past either re-centring level, step the coarse code and move the integrator."""
     full = params.full_scale
-    if integrator > 3 * full // 4 and state.coarse < params.coarse_codes - 1:
+    low, high = (level << params.fraction_bits for level in params.recentre_levels)
+    if integrator > high and state.coarse < params.coarse_codes - 1:
         index, direction = state.coarse, 1
-    elif integrator < full // 4 and state.coarse > 0:
+    elif integrator < low and state.coarse > 0:
         index, direction = state.coarse - 1, -1
     else:
         return integrator
@@ -774,7 +891,7 @@ def recentre(params, state, integrator):
     return integrator
 
 
-def step(params, state, table, reference, temperature, detector_noise, period_noise, recentring):
+def step(params, state, table, reference, offset, detector_noise, period_noise, recentring):
     """One reference cycle: decide, filter, modulate, delay, and advance the divider edge."""
     # Decide at the reference edge
     error = state.divider - reference
@@ -800,8 +917,7 @@ def step(params, state, table, reference, temperature, detector_noise, period_no
     coarse_applied, fine_applied = state.pipeline.popleft()
 
     # Advance the divider edge over this cycle
-    frequency = (table[coarse_applied][fine_applied]
-                 + params.drift_hz_per_k * (temperature - JUNCTION_NOMINAL_C))
+    frequency = table[coarse_applied][fine_applied] + offset
     state.divider += params.division / frequency - params.period + period_noise
     return error, early, fine, control, gear
 
@@ -816,12 +932,12 @@ def _per_cycle(name, value, cycles):
     return array.tolist()
 
 
-def simulate(params, cycles, state=None, gear=None, reference=0.0, temperature=JUNCTION_NOMINAL_C,
-             seed=1, recentring=True, rng=None):
+def simulate(params, cycles, state=None, gear=None, reference=0.0, offset=0.0, seed=1,
+             recentring=True, rng=None):
     """Run the loop cycle by cycle from a state, by default locked in the tracking gear.
 
-    reference is the reference edge's time deviation (s) and temperature the junction's (C),
-    each a scalar or one value a cycle.
+    reference is the reference edge's time deviation (s) and offset the DCO's frequency
+    offset from the tuning law (Hz), each a scalar or one value a cycle.
     """
     cycles = _integer("cycles", cycles, 1)
     if state is None:
@@ -831,11 +947,11 @@ def simulate(params, cycles, state=None, gear=None, reference=0.0, temperature=J
     rng = np.random.default_rng(seed) if rng is None else rng
     table = frequency_table(params)
     references = _per_cycle("reference", reference, cycles)
-    temperatures = _per_cycle("temperature", temperature, cycles)
+    offsets = _per_cycle("offset", offset, cycles)
     detector_noise = (rng.standard_normal(cycles) * params.detector.noise_s).tolist()
     period_noise = (rng.standard_normal(cycles) * math.sqrt(dco_period_variance(params))).tolist()
 
-    rows = [step(params, state, table, references[n], temperatures[n], detector_noise[n],
+    rows = [step(params, state, table, references[n], offsets[n], detector_noise[n],
                  period_noise[n], recentring) + (state.coarse, state.integrator)
             for n in range(cycles)]
     error, early, fine, control, gears, coarse, integrator = (np.array(column) for column in zip(*rows))
@@ -868,36 +984,80 @@ class Recentring:
 
 
 def recentre_hit(params, direction, residual_hz=0.0, rate_hz=40.0, cycles=2500, seed=1):
-    """Peak time error through one re-centring that drift forces in the given direction.
+    """Peak time error through one re-centring that a drift forces in the given direction.
 
-    The drift starts with the integrator a quarter LSB inside the threshold and moves the
-    needed fine level by rate_hz a cycle. The crossed step carries an extra frequency error
-    of residual_hz.
+    The DCO's offset starts with the integrator a quarter LSB inside the re-centring level and
+    moves by rate_hz a cycle, upward to drive the integrator up. The crossed step carries an
+    extra frequency error of residual_hz.
     """
     if direction not in (1, -1):
         raise ModelError(f"direction must be 1 or -1, got {direction}")
-    if params.drift_hz_per_k == 0:
-        raise ModelError("a re-centring needs a non-zero drift_hz_per_k")
-    coarse, level = lock_codes(params)
-    threshold = params.fine_units * (0.75 if direction > 0 else 0.25)
-    start = threshold - direction / 4
+    _positive("rate_hz", rate_hz)
+    coarse, _ = lock_codes(params)
+    low, high = params.recentre_levels
+    start = (high if direction > 0 else low) - direction / 4
     index = coarse if direction > 0 else coarse - 1
     errors = list(params.coarse_step_error_hz or [0.0] * (params.coarse_codes - 1))
     errors[index] += residual_hz
     params = replace(params, coarse_step_error_hz=tuple(errors))
 
-    # Set the start temperature so that the lock needs the start level
-    frequency = float(params.tuning.frequency(coarse, start) + coarse_offsets(params)[coarse])
-    drift = params.drift_hz_per_k
-    start_c = JUNCTION_NOMINAL_C + (params.target_hz - frequency) / drift
-    state = locked_state(params, params.tracking, coarse, frequency)
-
-    # Ramp the DCO's frequency up to drive the integrator up, and down to drive it down
-    temperature = start_c + direction * rate_hz / drift * np.arange(cycles)
-    trace = simulate(params, cycles, state, params.tracking, temperature=temperature, seed=seed)
+    # Offset the DCO so that the target needs the start level
+    law_frequency = float(params.tuning.frequency(coarse, start) + coarse_offsets(params)[coarse])
+    first = params.target_hz - law_frequency
+    state = locked_state(params, params.tracking, coarse, law_frequency)
+    offsets = first + direction * rate_hz * np.arange(cycles)
+    trace = simulate(params, cycles, state, params.tracking, offset=offsets, seed=seed)
     if state.recentres == 0:
         raise ModelError(f"no re-centring within {cycles} cycles of the ramp")
     return Recentring(peak_hit(trace.time_error), trace, state)
+
+
+def ramp_offsets(drift, low_c, high_c, rate_hz):
+    """Temperatures and DCO offsets from low_c to high_c and back, at most rate_hz a cycle."""
+    _positive("rate_hz", rate_hz)
+    if not high_c > low_c:
+        raise ModelError(f"ramp needs high_c above low_c, got {low_c} and {high_c}")
+    corners = [low_c] + [t for t in drift.temperature_c if low_c < t < high_c] + [high_c]
+    temperatures = []
+    for start, stop in zip(corners, corners[1:]):
+        change = abs(float(drift.offset(stop) - drift.offset(start)))
+        count = max(1, math.ceil(change / rate_hz))
+        temperatures.append(np.linspace(start, stop, count, endpoint=False))
+    rising = np.concatenate(temperatures + [[high_c]])
+    temperature = np.concatenate([rising, rising[-2::-1]])
+    return temperature, drift.offset(temperature)
+
+
+@dataclass
+class DriftRun:
+    trace: Trace
+    state: LoopState
+    temperature: np.ndarray
+    held: bool
+    hit: float
+    recentres: int
+
+
+def lock_held(params, trace):
+    """LOCK stays up while the time error keeps within one latched count of its start and the
+    integrator never rests on a rail for a whole window."""
+    count_step = COUNT_PRESCALE / params.target_hz
+    slipped = np.max(np.abs(trace.time_error - trace.time_error[0])) >= count_step
+    railed = (trace.integrator <= 0) | (trace.integrator >= params.fine_units)
+    longest, run = 0, 0
+    for at_rail in railed:
+        run = run + 1 if at_rail else 0
+        longest = max(longest, run)
+    return not slipped and longest < params.window_cycles
+
+
+def recentring_hit(params, trace):
+    """Largest time error from each coarse move to a window after its ladder."""
+    moves = np.flatnonzero(np.diff(trace.coarse)) + 1
+    if moves.size == 0:
+        return 0.0
+    span = sum(params.recentre_dwell) + params.window_cycles
+    return max(peak_hit(trace.time_error[move:move + span]) for move in moves)
 
 
 def drift_ramp(params, low_c=-40.0, high_c=125.0, rate_hz=40.0, seed=1):
@@ -906,20 +1066,15 @@ def drift_ramp(params, low_c=-40.0, high_c=125.0, rate_hz=40.0, seed=1):
     The ramp is far faster than a real one so that it fits a short run, yet slower than the
     tracking gear's integral step, which is what the loop needs to follow it.
     """
-    _positive("rate_hz", rate_hz)
-    if params.drift_hz_per_k == 0:
-        raise ModelError("a drift ramp needs a non-zero drift_hz_per_k")
-    if not high_c > low_c:
-        raise ModelError(f"ramp needs high_c above low_c, got {low_c} and {high_c}")
-    rising = np.arange(low_c, high_c, rate_hz / abs(params.drift_hz_per_k))
-    temperature = np.concatenate([rising, [high_c], rising[::-1]])
+    temperature, offsets = ramp_offsets(params.drift, low_c, high_c, rate_hz)
+    if np.ptp(offsets) == 0:
+        raise ModelError("the drift table gives no frequency change over the ramp")
 
     # Lock at the starting temperature
-    frequency = params.target_hz - params.drift_hz_per_k * (low_c - JUNCTION_NOMINAL_C)
-    state = locked_state(params, params.tracking, frequency=frequency)
-    trace = simulate(params, temperature.size, state, params.tracking, temperature=temperature,
-                     seed=seed)
-    return trace, state
+    state = locked_state(params, params.tracking, frequency=params.target_hz - offsets[0])
+    trace = simulate(params, temperature.size, state, params.tracking, offset=offsets, seed=seed)
+    return DriftRun(trace, state, temperature, lock_held(params, trace),
+                    recentring_hit(params, trace), state.recentres)
 
 
 # Cold start
@@ -950,32 +1105,40 @@ class SearchResult:
 
 
 def band_search(params, rng):
-    """Secant on latched counts from both band ends at mid fine code, then refinements."""
+    """Counts at both band ends at mid fine code, then a window at each secant's code.
+
+    Each count is read as a frequency over its own window, so that windows of different
+    lengths compare. The next code is the secant from the latest count and the nearest
+    count at another code, and the code after the last window is the search's result.
+    """
     search = params.search
     table = frequency_table(params)
     middle = params.fine_units // 2
-    target = round(params.target_hz / COUNT_PRESCALE * search.window_cycles * params.period)
     top = params.coarse_codes - 1
+    target = params.target_hz
 
-    def count(code):
-        return latched_count(table[code][middle], search.window_cycles, params.period, rng.random())
+    def estimate(code, cycles):
+        count = latched_count(table[code][middle], cycles, params.period, rng.random())
+        return code, count * COUNT_PRESCALE / (cycles * params.period), cycles
 
-    points = [(0, count(0)), (top, count(top))]
+    def secant(points):
+        code, frequency, _ = points[-1]
+        others = [point for point in points[:-1] if point[0] != code and point[1] != frequency]
+        if not others:
+            return code
+        other, other_frequency, _ = min(others, key=lambda point: abs(point[1] - target))
+        slope = (frequency - other_frequency) / (code - other)
+        return int(np.clip(round(code + (target - frequency) / slope), 0, top))
+
+    points = [estimate(0, search.window_cycles), estimate(top, search.window_cycles)]
+    cycles = search.window_cycles
+    code = secant(points)
     for _ in range(1 + search.refinements):
-        nearest = sorted(points, key=lambda point: abs(point[1] - target))
-        pair = [nearest[0]] + [p for p in nearest[1:] if p[1] != nearest[0][1]][:1]
-        if len(pair) < 2:
-            break
-        (c0, n0), (c1, n1) = pair
-        code = int(np.clip(round(c1 + (target - n1) * (c1 - c0) / (n1 - n0)), 0, top))
-        if code in (c for c, _ in points):
-            break
-        points.append((code, count(code)))
-
-    # Keep the best count, the latest of equals
-    best = min(reversed(points), key=lambda point: abs(point[1] - target))[0]
-    duration = len(points) * search.window_cycles * params.period
-    return SearchResult(best, points, duration, table[best][middle] - params.target_hz)
+        cycles *= search.growth
+        points.append(estimate(code, cycles))
+        code = secant(points)
+    duration = sum(cycles for _, _, cycles in points) * params.period
+    return SearchResult(code, points, duration, table[code][middle] - params.target_hz)
 
 
 def balanced(signs, bound):
@@ -986,17 +1149,39 @@ def run_window(params, state, gear, rng):
     return simulate(params, params.window_cycles, state, gear, rng=rng, recentring=False)
 
 
+def last_cycles(first, second, size):
+    """The last size cycles of two traces run one after the other."""
+    if first is None:
+        return second
+    joined = (np.concatenate([a, b])[-size:] for a, b in zip(vars(first).values(), vars(second).values()))
+    return Trace(*joined)
+
+
+def settled(params, window):
+    """Signs balance and, where the settle test asks it, the integrator's LSB holds."""
+    if not balanced(window.early, params.sign_bound):
+        return False
+    still = params.settle.still_lsb
+    if still is None:
+        return True
+    return abs(math.floor(window.integrator[-1]) - math.floor(window.integrator[0])) <= still
+
+
 def settle_gear(params, state, gear, dwell, rng, load_mean):
-    """Windows in one gear until its dwell has passed and a window is balanced.
+    """Checks in one gear until its dwell has passed and the last window has settled.
 
     Returns the time taken and the last window.
     """
-    for windows in range(1, params.timeout_windows + 1):
-        trace = run_window(params, state, gear, rng)
-        if windows * params.window_cycles >= dwell and balanced(trace.early, params.sign_bound):
+    size, step_cycles = params.window_cycles, params.settle.check_cycles
+    window, elapsed = None, 0
+    while elapsed < params.timeout_windows * size:
+        window = last_cycles(window, simulate(params, step_cycles, state, gear, rng=rng,
+                                              recentring=False), size)
+        elapsed += step_cycles
+        if elapsed >= max(dwell, size) and settled(params, window):
             if load_mean:
-                state.integrator = round(np.mean(trace.control) * 2 ** params.fraction_bits)
-            return windows * params.window_cycles * params.period, trace
+                state.integrator = round(np.mean(window.control) * 2 ** params.fraction_bits)
+            return elapsed * params.period, window
     raise ModelError(f"gear {gear} did not settle within {params.timeout_windows} windows")
 
 
@@ -1048,6 +1233,9 @@ def measure_gain(params, state):
 
     moved = slope(rail) - slope(level)
     returned = slope(back) - slope(level)
+    if returned * moved >= 0:
+        raise ModelError(f"gain measurement from fine level {level:.2f} cannot step back past "
+                         f"it, so the phase would not return")
     count_step = COUNT_PRESCALE / params.target_hz
 
     # The first move can come up to one whole step after the code change
@@ -1096,6 +1284,7 @@ class ColdStart:
     durations: dict
     search: SearchResult
     gain: GainResult
+    tuned: Parameters
 
     @property
     def total(self):
@@ -1120,42 +1309,61 @@ def cold_start(params, seed=1):
             for sign in (1, -1)]
     durations["acquisition"], state = worst_case(runs)
 
-    # Measure the gain, shift down, detect lock
+    # Measure the gain and load the gears scaled by it
     gain = measure_gain(params, state)
     durations["gain"] = gain.duration
-    durations["ladder"] = gear_ladder(params, state, rng)
-    durations["lock_detect"] = detect_lock(params, state, rng)
-    return ColdStart(durations, search, gain)
+    tuned = with_gains(params, gain.k_fine_measured)
+
+    # Shift down and detect lock
+    durations["ladder"] = gear_ladder(tuned, state, rng)
+    durations["lock_detect"] = detect_lock(tuned, state, rng)
+    return ColdStart(durations, search, gain, tuned)
 
 
 # Command line
 
-def figures(params, seed=1):
-    """The model's figures as (name, value) pairs."""
-    budget = jitter_budget(params)
-    log(f"detector sigma {budget.sigma * 1e12:.3f} ps, bandwidth {budget.bandwidth_hz / 1e6:.2f} MHz")
+def figures(params, seed=1, ramp=False):
+    """The model's figures as (name, value) pairs, with the drift ramp's when ramp is set."""
     start = cold_start(params, seed)
-    log(f"lock after {start.total * 1e6:.2f} us")
+    for name, value in start.durations.items():
+        log(f"{name.replace('_', ' ')}: {value * 1e6:.3f} us")
+    log(f"lock after {start.total * 1e6:.2f} us, measured K_fine "
+        f"{start.gain.k_fine_measured / 1e3:.2f} kHz")
+
+    # Judge the tracking loop with the registers the gain measurement set
+    tuned = start.tuned
+    tracking = tuned.gears[tuned.tracking]
+    log(f"tracking registers Kp {tracking.kp}, Ki {tracking.ki} "
+        f"({tracking.kp / 2 ** tuned.fraction_bits * tuned.k_fine / 1e3:.2f} kHz a sign)")
+    budget = jitter_budget(tuned)
+    log(f"detector sigma {budget.sigma * 1e12:.3f} ps, bandwidth {budget.bandwidth_hz / 1e6:.2f} MHz")
+    for name in SOURCES:
+        log(f"jitter from {name.replace('_', ' ')}: {budget.rms(name) * 1e12:.3f} ps, "
+            f"{budget.share_pct(name):.1f} % of the variance")
+
+    # Re-centre both ways with the step error either side
     hits, counts = [], []
     for direction in (1, -1):
         for sign in (1, -1):
-            run = recentre_hit(params, direction, sign * params.recentre_residual_hz, seed=seed)
+            run = recentre_hit(tuned, direction, sign * tuned.recentre_residual_hz, seed=seed)
             hits.append(run.hit)
             counts.append(int(np.count_nonzero(np.diff(run.trace.coarse))))
             log(f"re-centring {'up' if direction > 0 else 'down'} with "
-                f"{sign * params.recentre_residual_hz / 1e6:+.2f} MHz on the step: "
+                f"{sign * tuned.recentre_residual_hz / 1e6:+.2f} MHz on the step: "
                 f"{counts[-1]} coarse moves, peak {run.hit * 1e12:.1f} ps")
+    low, high = tuned.recentre_levels
+    widest = tuned.coarse_ratio + abs(tuned.recentre_residual_hz) / tuned.k_fine
 
-    band = np.geomspace(10e3, params.reference_hz / 2, GRID_POINTS)
-    sampled = integrate_psd(band, folded_reference_psd(band, params.noise, params.reference_hz))
-    rows = [("reference_noise_bandwidth_mhz", params.noise.reference_bandwidth_hz / 1e6),
+    band = np.geomspace(10e3, tuned.reference_hz / 2, GRID_POINTS)
+    sampled = integrate_psd(band, folded_reference_psd(band, tuned.noise, tuned.reference_hz))
+    rows = [("reference_noise_bandwidth_mhz", tuned.noise.reference_bandwidth_hz / 1e6),
             ("reference_sampled_ps", math.sqrt(sampled) * 1e12),
-            ("k_fine_khz", params.k_fine / 1e3),
+            ("k_fine_khz", tuned.k_fine / 1e3),
             ("sigma_ps", budget.sigma * 1e12),
             ("bandwidth_mhz", budget.bandwidth_hz / 1e6),
             ("peaking_db", budget.peaking_db),
             ("jitter_ps", budget.total * 1e12)]
-    loop = linear_loop(params, params.tracking)
+    loop = linear_loop(tuned, tuned.tracking)
     for label, factor in (("low", 0.5), ("high", 1.5)):
         rows += [(f"bandwidth_sigma_{label}_mhz", bandwidth(loop, factor * budget.sigma) / 1e6),
                  (f"peaking_sigma_{label}_db", peaking_db(loop, factor * budget.sigma))]
@@ -1165,21 +1373,25 @@ def figures(params, seed=1):
     rows += [("lock_us", start.total * 1e6),
              ("search_residual_mhz", start.search.residual_hz / 1e6),
              ("k_fine_measured_khz", start.gain.k_fine_measured / 1e3),
+             ("tracking_kp", tracking.kp),
+             ("tracking_ki", tracking.ki),
              ("recentre_hit_ps", max(hits) * 1e12),
-             ("recentre_moves_max", max(counts))]
-    return rows
+             ("recentre_moves_max", max(counts)),
+             ("recentre_margin_lsb", high - low - widest)]
+    return rows + (ramp_figures(tuned, seed) if ramp else [])
 
 
-def ramp_figures(params, seed=1):
+def ramp_figures(tuned, seed=1):
+    """Drift ramp over the junction range with the registers that a cold start loaded."""
     log("drift ramp from -40 to 125 C and back")
-    trace, state = drift_ramp(params, seed=seed)
-    full = params.fine_units
-    railed = int(np.any((trace.integrator <= 0) | (trace.integrator >= full)))
-    log(f"{trace.time_error.size} cycles, {state.recentres} re-centrings, "
-        f"coarse codes {trace.coarse.min()} to {trace.coarse.max()}")
-    return [("ramp_peak_ps", peak_hit(trace.time_error) * 1e12),
-            ("ramp_recentres", state.recentres),
-            ("ramp_integrator_railed", railed)]
+    run = drift_ramp(tuned, seed=seed)
+    trace = run.trace
+    log(f"{trace.time_error.size} cycles, {run.recentres} re-centrings, coarse codes "
+        f"{trace.coarse.min()} to {trace.coarse.max()}, LOCK {'held' if run.held else 'lost'}")
+    return [("drift_hold", int(run.held)),
+            ("drift_hit_ps", run.hit * 1e12),
+            ("ramp_peak_ps", peak_hit(trace.time_error) * 1e12),
+            ("ramp_recentres", run.recentres)]
 
 
 def main(argv=None):
@@ -1192,9 +1404,7 @@ def main(argv=None):
     try:
         params = load_parameters(args.params)
         log(f"parameters from {args.params}")
-        rows = figures(params, args.seed)
-        if args.ramp:
-            rows += ramp_figures(params, args.seed)
+        rows = figures(params, args.seed, args.ramp)
     except ModelError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

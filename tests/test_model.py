@@ -306,7 +306,7 @@ def test_detector_offset_sets_the_static_error(tt, offset):
 
 def test_simulation_matches_linear_transfer_at_small_steps(tt):
     # Average many small square steps so that the noisy sign acts as its linear gain
-    params = replace(quiet(tt, 2 * PS), gears=(model.Gear(40960, 2560, 64),), recentre_dwell=())
+    params = replace(quiet(tt, 2 * PS), gear_plan=(model.GearPlan(125e3, 4, 64),), recentre_dwell=())
     sigma = model.detector_sigma(params)
     loop = model.linear_loop(params, 0)
     period, periods, amplitude = 256, 200, 1 * PS
@@ -336,7 +336,7 @@ def test_simulation_rejects_garbled_inputs(tt):
     with pytest.raises(model.ModelError):
         model.simulate(tt, 4, reference=[0.0, np.nan, 0.0, 0.0])
     with pytest.raises(model.ModelError):
-        model.simulate(tt, 4, temperature=[27.0, 28.0])
+        model.simulate(tt, 4, offset=[0.0, 1e3])
 
 
 # Re-centring
@@ -373,27 +373,33 @@ def test_step_wider_than_hysteresis_hunts(tt):
 
 def test_drift_ramp_recentres_both_ways(tt):
     # Warming slows the DCO, so the loop raises its frequency with lower codes
-    trace, state = model.drift_ramp(tt, 27.0, 47.0, rate_hz=100.0)
+    run = model.drift_ramp(tt, 27.0, 47.0, rate_hz=100.0)
+    trace = run.trace
     lowest = trace.coarse.min()
     turn = trace.coarse.size // 2
-    print(f"27 to 47 C and back: {state.recentres} re-centrings, coarse {trace.coarse[0]} down to "
+    print(f"27 to 47 C and back: {run.recentres} re-centrings, coarse {trace.coarse[0]} down to "
           f"{lowest} and back to {trace.coarse[-1]}, peak {model.peak_hit(trace.time_error) / PS:.2f} ps")
     assert trace.coarse[0] == tt.lock_coarse
     assert lowest == tt.lock_coarse - 1 and trace.coarse.max() == tt.lock_coarse
     assert np.all(trace.coarse[turn:] >= trace.coarse[turn])
-    assert state.recentres == 2
-    assert model.peak_hit(trace.time_error) < 20 * PS
+    assert run.recentres == 2
+    assert run.held
+    assert 1 * PS < run.hit < 20 * PS
+    assert run.temperature[0] == 27.0 and run.temperature.max() == 47.0 and run.temperature[-1] == 27.0
     with pytest.raises(model.ModelError):
         model.drift_ramp(tt, 47.0, 27.0)
     with pytest.raises(model.ModelError):
         model.drift_ramp(tt, 27.0, 47.0, rate_hz=0.0)
+    flat = replace(tt, drift=model.Drift((-40.0, 125.0), (1e6, 1e6)))
+    with pytest.raises(model.ModelError):
+        model.drift_ramp(flat)
 
 
 def test_recentre_hit_rejects_bad_direction(tt):
     with pytest.raises(model.ModelError):
         model.recentre_hit(tt, 0)
     with pytest.raises(model.ModelError):
-        model.recentre_hit(replace(tt, drift_hz_per_k=0.0), 1)
+        model.recentre_hit(tt, 1, rate_hz=0.0)
 
 
 @pytest.mark.parametrize("errors, peak", [([3 * PS, -5 * PS], 5 * PS), ([-3 * PS, 5 * PS], 5 * PS),
@@ -573,11 +579,15 @@ BAD_TABLES = {
     "zero LSB": lambda t: t["tuning"].update(fine_lsb_hz=0.0),
     "negative LSB": lambda t: t["tuning"].update(fine_lsb_hz=-2e5),
     "zero coarse step": lambda t: t["tuning"].update(coarse_step_hz=0.0),
-    "zero Kp": lambda t: t["gears"][3].update(kp=0),
-    "zero Ki": lambda t: t["gears"][3].update(ki=0),
-    "fractional Kp": lambda t: t["gears"][0].update(kp=655360.5),
-    "text gain": lambda t: t["gears"][1].update(ki="10240"),
+    "zero Kp": lambda t: t["gears"][3].update(kp_hz=0.0),
+    "negative Kp": lambda t: t["gears"][0].update(kp_hz=-2e6),
+    "Ki rounds to zero": lambda t: t["gears"][3].update(ki_shift=14),
+    "fractional shift": lambda t: t["gears"][0].update(ki_shift=4.5),
+    "text gain": lambda t: t["gears"][1].update(kp_hz="5e5"),
+    "zero reset K_fine": lambda t: t.update(reset_k_fine_hz=0.0),
+    "negative measured K_fine": lambda t: t.update(gain_k_fine_hz=-2e5),
     "latency zero": lambda t: t.update(latency_cycles=0),
+    "latency negative": lambda t: t.update(latency_cycles=-1),
     "latency fractional": lambda t: t.update(latency_cycles=1.5),
     "negative noise": lambda t: t["detector"].update(noise_s=-1e-13),
     "unknown key": lambda t: t.update(latency=1),
@@ -589,6 +599,13 @@ BAD_TABLES = {
     "target outside band": lambda t: t["tuning"].update(frequency_hz=5e9),
     "modulator wider than fraction": lambda t: t.update(modulator_bits=17),
     "missing fit file": lambda t: t.update(tuning={"fit_file": "absent.json"}),
+    "drift of one point": lambda t: t.update(drift={"temperature_c": [27], "offset_hz": [0.0]}),
+    "drift falling temperatures": lambda t: t["drift"].update(temperature_c=[125, 27, -40]),
+    "drift NaN": lambda t: t["drift"].update(offset_hz=[0.0, float("nan"), 0.0]),
+    "drift not a table": lambda t: t.update(drift=-3.4e5),
+    "recentre levels crossed": lambda t: t.update(recentre_levels=[48, 16]),
+    "recentre level at the rail": lambda t: t.update(recentre_levels=[16, 64]),
+    "recentre one level": lambda t: t.update(recentre_levels=[16]),
 }
 
 
@@ -641,3 +658,182 @@ def test_command_line_prints_nothing_on_bad_file(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "model failed" in captured.err
+
+
+# Gains, drift and the proposed loop changes
+
+def test_gear_registers_follow_k_fine():
+    gear = model.GearPlan(15.625e3, 7, 0)
+    assert gear.registers(2e5, 16) == model.Gear(5120, 40, 0)
+    # Half the LSB doubles the registers
+    assert gear.registers(1e5, 16) == model.Gear(10240, 80, 0)
+    with pytest.raises(model.ModelError):
+        gear.registers(0.0, 16)
+    with pytest.raises(model.ModelError):
+        model.GearPlan(15.625e3, 14, 0).registers(2e5, 16)
+
+
+def test_measured_gain_rescales_the_gears(tt):
+    tuned = model.with_gains(tt, 1e5)
+    assert [gear.kp for gear in tuned.gears] == [2 * gear.kp for gear in tt.gears]
+    assert tuned.gears[-1].ki == tuned.gears[-1].kp >> 7
+    with pytest.raises(model.ModelError):
+        model.with_gains(tt, 0.0)
+
+
+def test_coarse_ratio_at_the_lock_codes(tt):
+    assert tt.coarse_ratio == pytest.approx(5.3e6 / 2e5, rel=1e-9, abs=0)
+
+
+def test_drift_table_interpolates_and_holds_its_ends():
+    drift = model.Drift((-40.0, 27.0, 125.0), (20e6, 0.0, -40e6))
+    assert drift.offset(27.0) == 0.0
+    assert drift.offset(76.0) == pytest.approx(-20e6)
+    assert drift.offset(-6.5) == pytest.approx(10e6)
+    assert drift.offset(150.0) == pytest.approx(-40e6)
+    assert drift.span_hz == pytest.approx(60e6)
+
+
+def test_ramp_offsets_bound_the_rate_and_return():
+    drift = model.Drift((-40.0, 27.0, 125.0), (20e6, 0.0, -40e6))
+    temperature, offsets = model.ramp_offsets(drift, -40.0, 125.0, 1e3)
+    steps = np.abs(np.diff(offsets))
+    print(f"{temperature.size} cycles, largest step {steps.max():.1f} Hz")
+    assert steps.max() <= 1e3 * (1 + 1e-9)
+    assert temperature[0] == -40.0 and temperature[-1] == -40.0 and temperature.max() == 125.0
+    assert temperature.size == pytest.approx(2 * (20e6 + 40e6) / 1e3, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.ramp_offsets(drift, 125.0, -40.0, 1e3)
+
+
+def trace_of(errors, integrator):
+    size = len(errors)
+    zeros = np.zeros(size)
+    return model.Trace(np.asarray(errors, float), zeros.astype(bool), zeros, zeros.astype(int),
+                       zeros, np.asarray(integrator, float), zeros)
+
+
+def test_lock_held_fails_on_a_slip_either_way(tt):
+    level = np.full(200, 32.0)
+    assert model.lock_held(tt, trace_of(np.zeros(200), level))
+    for sign in (1, -1):
+        assert not model.lock_held(tt, trace_of(sign * np.linspace(0, 600 * PS, 200), level))
+        assert model.lock_held(tt, trace_of(sign * np.linspace(0, 400 * PS, 200), level))
+
+
+@pytest.mark.parametrize("rail", [0.0, 64.0])
+def test_lock_held_fails_on_a_whole_window_at_a_rail(tt, rail):
+    level = np.full(200, 32.0)
+    level[50:50 + 63] = rail
+    assert model.lock_held(tt, trace_of(np.zeros(200), level))
+    level[50:50 + 64] = rail
+    assert not model.lock_held(tt, trace_of(np.zeros(200), level))
+
+
+def test_recentring_hit_reads_each_move_window(tt):
+    errors = np.zeros(1000)
+    errors[300] = 7 * PS
+    errors[800] = -9 * PS
+    errors[10] = 50 * PS
+    trace = trace_of(errors, np.zeros(1000))
+    trace.coarse[250:] = 1
+    trace.coarse[700:] = 2
+    assert model.recentring_hit(tt, trace) == pytest.approx(9 * PS)
+    trace.coarse[:] = 0
+    assert model.recentring_hit(tt, trace) == 0.0
+
+
+def test_wider_recentre_levels_stop_the_hunting(tt):
+    # A step 1.6 MHz above nominal spans 34.5 LSB, inside the 48 LSB between 8 and 56
+    params = replace(tt, recentre_levels=(8, 56))
+    for direction in (1, -1):
+        run = model.recentre_hit(params, direction, residual_hz=1.6e6)
+        moves = np.count_nonzero(np.diff(run.trace.coarse))
+        print(f"levels 8 and 56, direction {direction:+d}: {moves} coarse moves, peak {run.hit / PS:.1f} ps")
+        assert moves == 1
+        assert run.hit < 20 * PS
+
+
+@pytest.mark.parametrize("still", [None, 1])
+def test_settle_test_with_and_without_a_still_integrator(tt, still):
+    params = replace(tt, settle=model.Settle(32, still))
+    window = trace_of(np.zeros(64), np.linspace(30.0, 32.5, 64))
+    window.early[::2] = True
+    assert model.settled(params, window) == (still is None)
+    window.integrator[:] = np.linspace(30.2, 31.9, 64)
+    assert model.settled(params, window)
+    window.early[:] = True
+    assert not model.settled(params, window)
+
+
+def test_settle_check_must_divide_the_window(tt):
+    with pytest.raises(model.ModelError):
+        replace(tt, settle=model.Settle(48))
+    with pytest.raises(model.ModelError):
+        model.Settle(0)
+
+
+def test_still_integrator_ends_acquisition_near_the_residual(tt):
+    # Worst restart phase either way, the integrator within about 1 LSB of the lock level
+    params = replace(tt, settle=model.Settle(32, 1))
+    coarse, level = model.lock_codes(params)
+    for phase in (500 * PS, -500 * PS):
+        duration, state = model.acquisition_run(params, coarse, phase, np.random.default_rng(2))
+        error = state.integrator / 65536 - level
+        print(f"restart at {phase / PS:+.0f} ps: {duration * 1e6:.3f} us, integrator {error:+.2f} LSB off")
+        assert abs(error) < 1.5
+        assert duration <= 384 * 8e-9
+
+
+@pytest.mark.parametrize("text", ["{", "[1, 2]", '{"a": 1e-19, "b": 7e-23}', '{"a": "x", "b": 7e-23, "d": 1e-24}',
+                                  '{"a": 5.9e-20, "b": -7e-23, "d": 1.7e-24}'])
+def test_garbled_fit_file_fails(tmp_path, text):
+    fit = tmp_path / "fit.json"
+    fit.write_text(text)
+    table = tt_table()
+    table["tuning"] = {"fit_file": "fit.json"}
+    with pytest.raises(model.ModelError):
+        model.parameters_from_table(table, tmp_path)
+
+
+def test_command_line_prints_no_figure_on_bad_input(tmp_path, capsys):
+    table = tt_table()
+    table["latency_cycles"] = 0
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(table))
+    assert model.main(["--params", str(path)]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "latency_cycles" in err
+    assert model.main(["--params", str(tmp_path / "absent.json")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_longer_refinement_windows_centre_a_narrow_fine_bank(tt):
+    # 2.4 MHz steps and a 126 kHz LSB leave a half range of 4 MHz, about one 64-cycle count
+    law = model.TuningLaw.from_steps(4e9, 109, 26, 2.4e6, 1.26e5)
+    narrow = replace(tt, tuning=law, coarse_codes=256)
+    worst = {}
+    for search in (model.Search(64, 2), model.Search(64, 1, 2)):
+        params = replace(narrow, search=search)
+        results = [model.band_search(params, np.random.default_rng(seed)) for seed in range(40)]
+        worst[search.growth] = max(abs(result.residual_hz) for result in results)
+        longest = max(result.duration for result in results)
+        print(f"windows growing {search.growth} times: worst residual "
+              f"{worst[search.growth] / 1e6:.2f} MHz, longest search {longest * 1e6:.2f} us")
+        assert longest <= 512 * 8e-9
+    assert worst[1] > 16 * 1.26e5
+    assert worst[2] < 16 * 1.26e5
+
+
+def test_search_duration_counts_each_window(tt):
+    params = replace(tt, search=model.Search(64, 2, 2))
+    result = model.band_search(params, np.random.default_rng(1))
+    cycles = sum(point[2] for point in result.counts)
+    assert [point[2] for point in result.counts] == [64, 64, 128, 256, 512][:len(result.counts)]
+    assert result.duration == pytest.approx(cycles * 8e-9, rel=1e-12, abs=0)
+
+
+def test_gain_measurement_at_a_rail_fails(tt):
+    with pytest.raises(model.ModelError):
+        model.measure_gain(tt, gain_state(tt, 0))
