@@ -773,7 +773,7 @@ def settling_deck(workdir, preset, widths):
     nets.update({f"Q{k}": f"q{k}" for k in range(16)})
     states = sum(1 for port in widths.logic_ports if re.fullmatch(r"Q\d+", port, re.IGNORECASE))
     return f"""* closed loop, settling run
-{spice.preamble(workdir, levels=["detector", "pll_logic"])}
+{preamble(workdir, ["detector", "pll_logic"])}
 .option method=trap
 VDD VDD 0 {{vdd}}
 VRST RSTB 0 PWL(0 0 1n 0 1.05n {{vdd}})
@@ -795,7 +795,7 @@ def transistor_deck(workdir, widths, cycles, step_ps, stop_ns=None):
     """Every analog block as transistors: start-up, divider restart, then the loop acting."""
     stop_ns = stop_ns or STARTUP_NS + (cycles + 1) * T_REF * 1e9
     return f"""* closed loop, transistor run
-{spice.preamble(workdir, levels=["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
+{preamble(workdir, ["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
 .option method=trap
 VDD VDD 0 {{vdd}}
 VLOGIC VDDL 0 {{vdd}}
