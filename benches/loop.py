@@ -66,7 +66,7 @@ FRACTION_BITS = 16
 MODULATOR_BITS = 8
 SEARCH = {"window_cycles": 64, "refinements": 1, "growth": 2}
 
-# Noise sources that no bench on this branch simulates, from the plan's budget
+# Noise sources that no bench simulates yet, at their budget values
 REFERENCE_PROFILE = [[1e4, -135], [1e5, -150], [1e6, -155], [62.5e6, -155]]
 DCO_NOISE = (-118.0, 1e6)
 BUFFER_NOISE = 0.15e-12
@@ -150,6 +150,12 @@ def preamble(workdir, levels, temperature=None, stdcells=True):
     variant = Path(workdir) / f"header_{temperature:g}C.spice"
     variant.write_text("\n".join(lines) + "\n")
     return text.replace(f".include {head}", f".include {variant}", 1)
+
+
+def read_waves(path, count):
+    """A wrdata file as time and columns, repeated time points dropped."""
+    t, columns = spice.read_wrdata(path, count)
+    return fit.distinct_times(t, columns)
 
 
 def pwl(points):
@@ -272,7 +278,7 @@ class DcoRuns:
         self.workdir.mkdir(parents=True, exist_ok=True)
         spice.run(dco_deck(self.workdir, self.widths, coarse, fine, bias, temperature, data),
                   self.workdir, name)
-        t, (v,) = spice.read_wrdata(self.workdir / data, 1)
+        t, (v,) = read_waves(self.workdir / data, 1)
         try:
             frequency, amplitude = fit.oscillation(t, v, DCO_SETTLE, DCO_STOP)
         except fit.FitError as error:
@@ -420,7 +426,7 @@ CW_EARLY early 0 2f
 .tran 5p {stop * 1e9:.3f}n 0 50p
 .control
 run
-wrdata sweep.txt v(xdet.refb) v(div) v(early) v(xdet.xpd.oa) v(xdet.xpd.ob)
+wrdata sweep.txt v(xdet.refb) v(div) v(xdet.pdp) v(xdet.xpd.oa) v(xdet.xpd.ob)
 .endc
 .end
 """
@@ -437,10 +443,14 @@ class Sweep:
 
 
 def sweep(workdir, name, skews):
-    """Decisions, source-to-pin delays, pin slews and decision times over one sweep."""
+    """Decisions, source-to-pin delays, pin slews and decision times over one sweep.
+
+    Each decision is read at the StrongARM's latch before the next edge, so that the sweep
+    sees the detector alone and the retiming belongs to the latency run.
+    """
     folder = Path(workdir) / name
     spice.run(sweep_deck(folder, skews), folder, name)
-    t, (refb, div, early, side_a, side_b) = spice.read_wrdata(folder / "sweep.txt", 5)
+    t, (refb, div, decision, side_a, side_b) = read_waves(folder / "sweep.txt", 5)
     vdd = spice.corner_vdd()
     ref_edges = measure.crossings(t, refb, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
@@ -451,7 +461,7 @@ def sweep(workdir, name, skews):
         ref = ref_edges[np.argmin(np.abs(ref_edges - nominal))]
         pin = div_edges[np.argmin(np.abs(div_edges - nominal - skew))]
         later = split[split > ref]
-        decisions.append(np.interp(nominal + 0.8 * SWEEP_PERIOD, t, early) > vdd / 2)
+        decisions.append(np.interp(nominal + 0.4 * SWEEP_PERIOD, t, decision) > vdd / 2)
         delays.append((pin - ref) - skew)
         apertures.append(later[0] - ref if later.size else np.nan)
     window = (SWEEP_START, t[-1])
@@ -495,7 +505,7 @@ def fit_detector(workdir):
     spice.run(noise_deck(noise_folder), noise_folder, "noise")
     densities = []
     for name in ("strongarm_noise.txt", "buffer_noise.txt"):
-        frequency, (density,) = spice.read_wrdata(noise_folder / name, 1)
+        frequency, (density,) = read_waves(noise_folder / name, 1)
         densities.append(fit.plateau(frequency, density, *NOISE_BAND))
     slews = (coarse.slew_div, coarse.slew_ref)
     noise = fit.detector_noise(densities, slews, aperture)
@@ -583,7 +593,7 @@ def fit_latency(workdir, widths):
     compile_logic(folder, {"PRESET_COARSE": 0, "PRESET_FINE": widths.fine_units // 2,
                            "PRESET_GEAR": 0, "PRESET_HOLD": 1, "PRELOAD": 1})
     spice.run(latency_deck(folder, widths), folder, "latency")
-    t, (code,) = spice.read_wrdata(folder / "latency.txt", 1)
+    t, (code,) = read_waves(folder / "latency.txt", 1)
     start = 8e-9
     codes = [np.interp(start + (k + 0.5) * T_REF, t, code) for k in range(LATENCY_CYCLES)]
     cycles = fit.latency_cycles(codes, LATENCY_REVERSALS, LATENCY_JUMP)
@@ -664,8 +674,8 @@ def run_model(workdir, dco, detector, latency, widths):
     params = model.load_parameters(params_file)
     log(f"model parameters in {params_file}; the DCO's phase noise ({DCO_NOISE[0]:g} dBc/Hz at "
         f"{DCO_NOISE[1] / 1e6:g} MHz), the dividers and buffer ({BUFFER_NOISE * 1e12:g} ps), the "
-        f"reference profile and the restart phase ({RESTART_PHASE * 1e12:g} ps) are the plan's "
-        f"budget, not simulated here")
+        f"reference profile and the restart phase ({RESTART_PHASE * 1e12:g} ps) are budget "
+        f"values, not simulated")
     return model.figures(params, SEED, ramp=True)
 
 
@@ -839,7 +849,7 @@ def settling_run(workdir, preset, widths):
     before = child_cpu()
     spice.run(settling_deck(workdir, preset, widths), workdir, "settling")
     cpu = child_cpu() - before
-    t, (refb, div, lock, fdco, phase) = spice.read_wrdata(Path(workdir) / "settling.txt", 5)
+    t, (refb, div, lock, fdco, phase) = read_waves(Path(workdir) / "settling.txt", 5)
     vdd = spice.corner_vdd()
     ref_edges, errors = detector_errors(t, refb, div, vdd)
     lock_bits = sample_at(t, lock, ref_edges[-len(errors):] - 0.2e-9) / vdd
@@ -855,7 +865,7 @@ def transistor_run(workdir, widths, cycles, step_ps, preset_fine, name="transist
     before = child_cpu()
     spice.run(transistor_deck(workdir, widths, cycles, step_ps), workdir, name)
     cpu = child_cpu() - before
-    t, (refb, div, lock, taps, i_vdd, restart, fine) = spice.read_wrdata(
+    t, (refb, div, lock, taps, i_vdd, restart, fine) = read_waves(
         Path(workdir) / "transistor.txt", 7)
     vdd = spice.corner_vdd()
     simulated_ns = t[-1] * 1e9

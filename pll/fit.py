@@ -212,3 +212,20 @@ def latency_cycles(codes, reversals, least_jump):
     if len(set(found)) != 1:
         raise FitError(f"reversals give different latencies: {found}")
     return found[0]
+
+
+# Waveforms
+
+def distinct_times(t, columns):
+    """Drop samples whose printed time repeats the one before, keeping the last of each run.
+
+    ngspice can take steps shorter than the time column's printed precision at an event, and
+    a waveform must have strictly increasing time for its crossings.
+    """
+    t = np.asarray(t, float)
+    if t.ndim != 1 or any(np.asarray(column).shape != t.shape for column in columns):
+        raise FitError("time and every column must be equal 1-D arrays")
+    if np.any(np.diff(t) < 0):
+        raise FitError("time runs backwards")
+    keep = np.append(np.diff(t) > 0, True)
+    return t[keep], [np.asarray(column, float)[keep] for column in columns]

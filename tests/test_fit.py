@@ -214,3 +214,20 @@ def test_latency_rejects_missing_or_disagreeing_jumps():
         fit.latency_cycles(codes, {}, 10)
     with pytest.raises(fit.FitError):
         fit.latency_cycles([1.0, np.nan], {0: 1}, 10)
+
+
+# Waveforms
+
+def test_distinct_times_keeps_the_last_of_repeats():
+    t = np.array([0.0, 1.0, 1.0, 1.0, 2.0])
+    v = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+    times, (values,) = fit.distinct_times(t, [v])
+    assert times.tolist() == [0.0, 1.0, 2.0]
+    assert values.tolist() == [0.0, 0.3, 0.4]
+
+
+def test_distinct_times_rejects_garbled_input():
+    with pytest.raises(fit.FitError):
+        fit.distinct_times([0.0, 2.0, 1.0], [[0.0, 0.0, 0.0]])
+    with pytest.raises(fit.FitError):
+        fit.distinct_times([0.0, 1.0], [[0.0]])

@@ -35,3 +35,16 @@ DCO started only at 40 ns. The kick now comes 18 ns into the run, and the reset 
 After the restart the divider's edge lands about 1.7 ns after the reference at tt, because the restart
 passes through the logic, its bridge and the divider's synchroniser. The ten transistor cycles
 therefore show the count and the sign of the correction from that error, not from lock.
+
+## The behavioural DCO was fitted on an ideal bias
+The settling run's oscillator was fitted to the dco bench's runs, which bias the core from an
+ideal 100 uA and load the taps with an equivalent of the divider and mux inputs. On bias_gen the
+DCO runs about 10 MHz higher a bias code and drifts the other way with temperature, so the preset
+missed the transistor DCO. The loop bench now takes its fit from the model bench's DCO runs, with
+bias_gen and the CML divider and output mux on the taps, at the bias code that the logic drives
+(code 10 at tt gives coarse 104, fine 37).
+
+## Repeated time points in the settling run
+At an event ngspice can take steps shorter than the 10 fs that wrdata prints, so two rows of the
+settling run's waveform had the same time and the crossing search refused them. Every waveform
+read by the bench now drops a repeated time point and keeps the last sample.

@@ -1,6 +1,8 @@
 # Loop model
 
-The loop model in `pll/model.py` follows the time error at the detector once every reference cycle. The time error e is the divider edge minus the reference edge, so a positive error means a slow DCO. Every quantity is in SI units, and the filter gains are the integer register values that the logic loads, in fine LSB with 16 fractional bits. Where the logic as built still differs from the plan, the model follows the plan, for example in its 7-bit coarse code, its sequencer and its re-centring.
+The loop model in `pll/model.py` follows the time error at the detector once every reference cycle. The time error e is the divider edge minus the reference edge, so a positive error means a slow DCO. Every quantity is in SI units, and the filter gains are the integer register values that the logic loads, in fine LSB with 16 fractional bits. The gains are given in Hz a sign and divided by a fine LSB, the reset one until the cold start has measured K_fine and the measured one after it.
+
+The model bench (`python3 benches/loop.py model`, the sign-off bench `model`) fits the model at the corner from short block runs on the schematic and then runs it. The loop bench (`python3 benches/loop.py`) makes the same fits and runs, and goes on to the closed-loop runs that the loop's design notes describe.
 
 ## Time-domain loop
 
@@ -11,14 +13,14 @@ early[n]         = e[n] - offset + noise[n] < 0,   s[n] = +1 if early else -1
 I[n]             = clamp(I[n-1] + Ki s[n])                 (0 to 64 << 16)
 c[n]             = clamp(I[n] + Kp s[n])
 code[n], r[n+1]  = split((c[n] >> 8) + r[n])               (first-order error feedback)
-f[n]             = law(coarse[n-L], code[n-L]) + step errors + drift (T[n] - 27 C)
+f[n]             = law(coarse[n-L], code[n-L]) + step errors + drift(T[n])
 d[n+1]           = d[n] + N / f[n] - T_ref + w[n],   e[n] = d[n] - x_ref[n]
 law:             1/f^2 = a + b coarse + d fine
 ```
 
-The latency L is the number of cycles from the detector's decision to the bank update, so the decision at edge n first changes e[n + L + 1]. The netlist has one cycle. The detector noise and the DCO's period noise w come from one seeded generator. The DCO's period variance is 2 pi^2 S(f1) f1^2 T_ref for a 1/f^2 phase noise S at offset f1.
+The latency L is the number of cycles from the detector's decision to the bank update, so the decision at edge n first changes e[n + L + 1]. The detector noise and the DCO's period noise w come from one seeded generator. The DCO's period variance is 2 pi^2 S(f1) f1^2 T_ref for a 1/f^2 phase noise S at offset f1. The drift is a table of frequency offsets over junction temperature, linear between its points.
 
-In tracking, the integrator is re-centred when it passes 48 or 16 LSB. The coarse code steps by one and the integrator moves by that step's coarse-to-fine ratio in the same cycle, both through the same latency. The loop then runs 32 cycles in gear 0 and 64 each in gears 1 and 2, after which the ratio of the crossed step is corrected by the integrator's settled change. Every ratio starts at b/d from the tuning law.
+In tracking, the integrator is re-centred when it passes the upper or lower re-centring level. The coarse code steps by one and the integrator moves by that step's coarse-to-fine ratio in the same cycle, both through the same latency. The loop then runs 32 cycles in gear 0 and 64 each in gears 1 and 2, after which the ratio of the crossed step is corrected by the integrator's settled change. Every ratio starts at b/d from the tuning law.
 
 ## Linearised loop
 
@@ -49,24 +51,130 @@ where q is the part of the sign that the linear gain leaves out, white with a va
 | Dividers | white, their rms at the detector | H |
 | Buffer | white over the Nyquist band | 1 |
 
-The output jitter is integrated from 10 kHz to 62.5 MHz. The reference floor's folding depends on how far the floor extends, so the model prints that corner as `reference_noise_bandwidth_mhz` together with the sampled reference's rms.
+The output jitter is integrated from 10 kHz to 62.5 MHz. The reference floor's folding depends on how far the floor extends, so the model prints that corner as `reference_noise_bandwidth_mhz` (62.5 MHz in every run below) together with the sampled reference's rms.
 
 ## Cold start
 
 | Step | Model |
 |---|---|
 | Start-up | one check for each bias code from the default to the first that oscillates, each a 100 ns wait and two 64-cycle counts, then a 100 ns wait for the margin code. A DCO that needs more than code 15 ends in a calibration failure. |
-| Band search | latched counts floor(phase + f/2 N T_ref) - floor(phase) with a random phase, at codes 0 and 127 and mid fine code, then a secant from the two counts nearest the target and at most two refinements. The start-up counts are not reused because the margin code changes the bias after them. |
-| Acquisition | the time-domain loop in gear 0 from the searched code, the integrator at mid-range and a restart phase of +500 ps and -500 ps, until the dwell has passed and a 64-cycle window balances within 16 signs. The slower of the two runs counts. |
-| Gain measurement | the fine code steps to the farther rail. With M cycles for one 500 ps move, it stays there 2M cycles, because the first move can take a whole step, then steps the same distance the other way, clipped at the near rail, until the phase returns. K_fine is 250 MHz over M times the step. |
-| Gear ladder | gears 0 to 2, each for its dwell and until a window balances, and the integrator is loaded with the window's mean control word at each shift |
+| Band search | latched counts floor(phase + f/2 N T_ref) - floor(phase) with a random phase, read as frequencies over their own windows. Codes 0 and the top code are counted over 64 cycles at mid fine code. Each later window is counted at the code of the secant through the latest count and the nearest count at another code, and the secant after the last window gives the result. |
+| Acquisition | the time-domain loop in gear 0 from the searched code, the integrator at mid-range and a restart phase of +500 ps and -500 ps, until the dwell has passed and the settle test holds. The slower of the two runs counts. |
+| Gain measurement | the fine code steps to the farther rail. With M cycles for one 500 ps move, it stays there 2M cycles, because the first move can take a whole step, then steps the same distance the other way, clipped at the near rail, until the phase returns. K_fine is 250 MHz over M times the step. A level at a rail cannot step back, and the model fails there. |
+| Gear ladder | gears 0 to 2, each for its dwell and until the settle test holds, and the integrator is loaded with the window's mean control word at each shift. The gears are scaled by the measured K_fine from here on. |
 | Lock detect | tracking windows until one balances, the integrator's integer part moves by at most one LSB, and the time error stays within one latched count (500 ps) |
+
+The settle test looks at the last 64-cycle window. Its signs must balance within 16, and where the test asks it, the integrator's integer part must have moved by at most one LSB across the window. The test is made every `check_cycles` cycles.
+
+## Drift ramp
+
+The junction runs from -40 to 125 °C and back, with the DCO's offset taken from the drift table and moved by at most 40 Hz a cycle. The ramp is far faster than a real one so that it fits a short run, yet slower than the tracking gear's integral step, which is what the loop needs to follow it. LOCK is held (`drift_hold = 1`) when the time error never moves a whole latched count (500 ps) from its start and the integrator never rests on a rail for a whole 64-cycle window. `drift_hit_ps` is the largest time error from each coarse move to a window after its ladder.
+
+## Block fits
+
+The bench reads the bank widths from the ports of the dco and pll_logic levels, so it follows the coarse bank's width. Every fit runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the corner, and a run at another temperature is the corner's header with its `.temp` line changed. The DCO runs use bias_gen with its other outputs loaded, and the taps drive the CML divider and the output mux, as in the analog level. Each DCO run is 11 ns at 5 ps steps after a 15 mA kick, and its frequency comes from the last 6.5 ns, where the envelope must hold within 5 %.
+
+| Fit | Runs | Use in the model |
+|---|---|---|
+| Start-up code | codes 0 and top at mid fine code, from bias code 10 up until both oscillate | `oscillating_bias`; the tuning runs use this code plus the margin of one, where the loop locks |
+| Lock code | codes 0 and top, then secants on 1/f^2 at mid fine code | lock coarse code and the law's coarse slope b |
+| K_fine | the lock code with the fine bank empty and full | the law's a and d, so the law is exact at the lock code |
+| Coarse step | the next code at mid fine code | the step error of the lock code's step, so that a re-centring there meets the measured step |
+| Drift | the lock code at -40 and 125 °C, same process and supply | drift table |
+| Detector offset | the detector level (reference buffers, StrongARM, retiming flop) driven by a copy of the Johnson counter's output stage, one DIV edge every 2 ns, swept over ±150 ps in 10 ps and then over ±5 ps in 0.5 ps | the flip point, referred to REFB and DIV at their pins |
+| Detector noise | .noise of the StrongARM at its balanced operating point and of the reference buffer at its trip, input-referred, the lowest point from 0.1 to 10 GHz | rms time noise: each density over a boxcar of the decision time (REFB to the latch's outputs split by half the supply, in the coarse sweep), divided by its edge's slew at the pin |
+| Latency | the detector level and the logic in d_cosim closed in gear 0, the divider's sign turned late at cycle 8 and early at cycle 16 | reference cycles from the turn to the fine code's jump at the bank |
+
+A seeded transient cannot measure the detector's noise here. With seeded noise sources of a few mV in series with the pins, the share of early decisions came out the same at every skew within ±200 fs of the noiseless flip point, because the sources' breakpoints move the time steps and with them the flip point. The simulator's timing resolution is coarser than the noise it would measure, so the noise is taken from .noise as described.
+
+These sources are the plan's budget, not simulated, and every run says so in its log: the DCO's phase noise (-118 dBc/Hz at 1 MHz), the dividers and buffer (0.15 ps, placed at the output), the reference profile (-135 dBc/Hz at 10 kHz, -150 dBc/Hz at 100 kHz, -155 dBc/Hz to 62.5 MHz) and the restart phase (±500 ps).
+
+### Fits at each corner
+
+All figures are from the schematic's block runs in `signoff sim signoff/pll.toml model --corner C -j 1 --out /tmp/work/mbench/C`.
+
+| Fit | tt | ss | ff |
+|---|---|---|---|
+| Coarse bits, fine units | 8, 64 | 8, 64 | 8, 64 |
+| Start-up code, lock bias code | 10, 11 | 10, 11 | 10, 11 |
+| Band at mid fine code, code 0 to 255 (GHz) | 4.3076 to 3.7036 | 4.1794 to 3.5609 | 4.4473 to 3.8457 |
+| Lock code, frequency at mid fine code (GHz) | 109, 3.99925 | 58, 3.99976 | 175, 3.99929 |
+| K_fine (kHz) | 125.64 | 128.14 | 132.67 |
+| Coarse step at the lock code (MHz) | 2.411 | 2.838 | 1.959 |
+| Coarse-to-fine ratio (LSB) | 19.19 | 22.15 | 14.77 |
+| Drift at -40 °C and 125 °C from the corner (MHz) | -26.85, +26.63 | -40.14, 0 | 0, +49.88 |
+| Detector offset (ps) | -5.40 | -6.55 | -2.69 |
+| Detector noise (fs rms) | 28.4 | 49.6 | 16.2 |
+| Latency (reference cycles) | 1 | 1 | 1 |
+
+On bias_gen the DCO speeds up with temperature, and its amplitude rises with the bias current (1.27 V at -40 °C and 1.54 V at 125 °C at tt). At a fixed bias current the first cut moved the other way, by -44 MHz over the range. The frequency also rises with the bias code, by 11.5 MHz at coarse code 0 and 8.9 MHz at code 255 from code 10 to 11 at tt, which is why the tuning runs use the code that the loop locks at.
+
+## Rows at each corner
+
+The runs are those of the fits above. Every figure is from the model, fitted from the schematic's block runs.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_us | at most 15 | 12.02 | 11.39 | 12.14 |
+| start-up, search, acquisition (us) | | 1.224, 4.096, 2.048 | 1.224, 4.096, 1.536 | 1.224, 4.096, 1.792 |
+| gain measurement, ladder, lock detect (us) | | 2.088, 1.536, 1.024 | 1.976, 1.536, 1.024 | 1.952, 1.536, 1.536 |
+| measured K_fine (kHz) | | 125.13 | 126.01 | 132.49 |
+| tracking registers Kp, Ki | | 8184, 63 | 8126, 63 | 7729, 60 |
+| sigma at the detector (ps) | | 0.386 | 0.389 | 0.386 |
+| bandwidth_mhz | 1 to 4 | 1.609 | 1.620 | 1.606 |
+| peaking_db | at most 1.5 | 0.721 | 0.722 | 0.728 |
+| bandwidth at half and 1.5 times sigma (MHz) | | 3.497, 1.084 | 3.523, 1.091 | 3.486, 1.083 |
+| peaking at half and 1.5 times sigma (dB) | | 0.410, 0.993 | 0.411, 0.994 | 0.414, 1.002 |
+| jitter_ps | at most 2.5 (tt) | 0.212 | 0.212 | 0.213 |
+| drift_hold | 1 | 1 | 1 | 1 |
+| drift_hit_ps, re-centrings in the ramp | | 14.45, 42 | 15.81, 25 | 12.00, 45 |
+| largest re-centring hit with 1.6 MHz of step error (ps) | | 16.17 | 17.25 | 13.51 |
+| CPU of the whole bench (s, one core) | | 381 | 340 | 281 |
+
+| Jitter source at tt | ps rms | Share of the variance |
+|---|---|---|
+| Reference | 0.081 | 14.7 % |
+| DCO | 0.082 | 15.2 % |
+| Modulator | 0.074 | 12.2 % |
+| Limit cycle | 0.058 | 7.6 % |
+| Detector | 0.006 | 0.1 % |
+| Dividers | 0 (placed with the buffer) | 0 % |
+| Buffer | 0.150 | 50.2 % |
+
+The shares at ss and ff lie within one point of these. The tracking gear of 15.6 kHz keeps the bandwidth inside the row for sigma from half to 1.5 times its value at every corner, with 1.08 MHz as the closest approach to the lower limit.
+
+## Loop changes the model asks for
+
+The bench models the loop with three changes from the plan, which the logic has to follow.
+
+**Re-centring levels.** With the plan's levels of 16 and 48 LSB, a jump of the coarse-to-fine ratio plus 1.6 MHz of step error lands past the opposite level when it exceeds 32 LSB, and the coarse code toggles. The fitted ss corner has 22.15 + 12.5 = 34.6 LSB and gives 10 coarse moves in a 2500-cycle re-centring run, and the plan's numbers give 34.5 LSB and 8 moves. The levels are now 8 and 56 LSB, 48 apart. One move is made at every corner, the margin is 13.3 LSB at ss, and the hit and the drift ramp stay as in the tables above. The plan's 5.3 MHz step and 200 kHz LSB leave 13.5 LSB.
+
+**Settle test.** The plan's test, a balanced 64-cycle window, can end a gear while the integrator is still ringing after the slew from the restart phase. With the fitted tt parameters, residuals within ±16 LSB and restart phases within ±500 ps, acquisition ended after at most 1.536 us with the integrator up to 8.8 LSB from its lock level, which would bias the gain measurement that follows. The test now also asks that the integrator's integer part move by at most one LSB across the window, and it is made every 32 cycles on the last 64. Acquisition then takes at most 2.304 us with the integrator within 2.0 LSB at every corner. The plan's 1.5 us for acquisition is not reached with Ki = Kp/16 from a 500 ps restart, because the slew winds the integrator up.
+
+**Band search windows.** The first cut's fine bank spans only about 8 MHz (K_fine 126 to 133 kHz), and a 64-cycle count resolves 3.9 MHz, so a search of 64-cycle windows can leave the lock code up to 4 MHz off, at the edge of the fine range. The search now counts 128 cycles at the secant's code and 256 cycles at the next one, which leaves at most 1.65 MHz over 40 seeds in the known-answer test. The search then takes 4.1 us against the plan's 3.5 us.
+
+With these changes the sequence takes 11.4 to 12.1 us of the 15 us limit.
+
+## A late detector decision
+
+The patch `tests/faults/retime_other_edge.patch` clocks the retiming flop on the rising reference edge. The latency run measures 2 cycles with it (`signoff sim signoff/pll.toml model --corner tt` on a patched copy of the tree). The model rows move but stay inside their limits, because one cycle is only 4.6° of phase at 1.6 MHz:
+
+| Figure at tt | As built | With the late decision |
+|---|---|---|
+| Latency (cycles) | 1 | 2 |
+| bandwidth_mhz | 1.609 | 1.758 |
+| peaking_db | 0.721 | 0.753 |
+| lock_us | 12.02 | 13.05 |
+| Largest re-centring hit (ps) | 16.17 | 22.07 |
+| Detector offset (ps) | -5.40 | +3.64 |
+
+The measured latency itself shows the fault at once, so a row that holds the latency at the one cycle of the design would fail it at every corner.
 
 ## What the model leaves out
 
-The time-domain loop has an ideal reference apart from the applied phase step, and carries no divider or buffer noise. The fine units match exactly, and the coarse steps differ from the law only by the table of step errors. The bank's code holds for a whole divider period, although it changes at the reference edge. The detector is an ideal sign with Gaussian noise and offset, with no metastability. Supply noise, spurs and loss-of-lock detection are not modelled.
+The time-domain loop has an ideal reference apart from the applied phase step, and carries no divider or buffer noise. The fine units match exactly, and the coarse steps differ from the law only by the table of step errors, so the band search sees a tuning law that is linear in code. The bank's code holds for a whole divider period, although it changes at the reference edge. The detector is an ideal sign with Gaussian noise and offset, with no metastability. Supply noise, spurs and loss-of-lock detection are not modelled.
 
-## Running the model
+## Running the model alone
 
 You run the model with a JSON parameter file:
 
@@ -74,58 +182,34 @@ You run the model with a JSON parameter file:
 python3 -m pll.model --params tests/cases/model_tt.json [--ramp] [--seed N]
 ```
 
-It prints `name = number` lines on stdout and its progress on stderr. A parameter outside its domain, a missing or garbled file, or a step that cannot finish stops the run with a message and no figures. `--ramp` adds a drift ramp from -40 to 125 °C and back at 40 Hz a cycle, which takes about 20 s.
+It prints `name = number` lines on stdout and its progress on stderr. A parameter outside its domain, a missing or garbled file, or a step that cannot finish stops the run with a message and no figures. `--ramp` adds the drift ramp, which takes about 15 s. `make model` runs this case, which holds the plan's numbers at tt and the plan's levels and settle test, not a fit.
 
 | Key | Meaning |
 |---|---|
-| `tuning` | either `frequency_hz`, `coarse`, `fine`, `coarse_step_hz` and `fine_lsb_hz` at one point, or `fit_file`, a JSON file with the law's a, b and d (as the closed-loop bench writes it), relative to the parameter file |
-| `coarse_step_error_hz` | optional, the extra frequency drop of each coarse step over the law (127 entries) |
+| `tuning` | either `frequency_hz`, `coarse`, `fine`, `coarse_step_hz` and `fine_lsb_hz` at one point, or `fit_file`, a JSON file with the law's a, b and d (as the bench writes it), relative to the parameter file |
+| `coarse_step_error_hz` | optional, the extra frequency drop of each coarse step over the law, one entry a step |
 | `detector` | `offset_s` (the time error at which the sign balances) and `noise_s` |
 | `latency_cycles` | from decision to bank update, at least 1 |
-| `gears` | `kp` and `ki` as register values and `dwell` in cycles, tracking last |
-| `recentre_dwell` | cycles in gears 0, 1 and 2 after a re-centring |
+| `gears` | `kp_hz`, `ki_shift` (Ki is Kp shifted right) and `dwell` in cycles, tracking last |
+| `reset_k_fine_hz` | the fine LSB that the registers assume until the gain measurement, optionally overridden by `gain_k_fine_hz` |
+| `recentre_levels`, `recentre_dwell` | the fine levels that start a re-centring, and the cycles in gears 0, 1 and 2 after it |
 | `recentre_residual_hz` | the step error assumed at a re-centring for `recentre_hit_ps` |
+| `settle` | optional, `check_cycles` and `still_lsb` of the settle test, by default a 64-cycle check without the integrator |
+| `drift` | `temperature_c` and `offset_hz`, the DCO's offset from the law |
 | `noise` | reference profile points, DCO phase noise at one offset, divider and buffer rms |
-| `startup`, `search`, `restart_phase_s` | the cold-start sequence |
+| `startup`, `search`, `restart_phase_s` | the cold-start sequence. `search` has `window_cycles`, `refinements` and `growth`, the factor by which each window after the band ends is longer than the one before |
 
-## Results at tt from the plan's numbers
+### Results at tt from the plan's numbers
 
-These figures come from the model with the plan's numbers, not from fits to the block benches, in the run `python3 -m pll.model --params tests/cases/model_tt.json --ramp` (seed 1). The jitter figures are estimates from the plan's noise numbers, not from simulated sensitivities and device noise.
+The run `python3 -m pll.model --params tests/cases/model_tt.json --ramp` (seed 1) gives these figures from the model with the plan's numbers, not from fits. The jitter figures are estimates from the plan's noise numbers.
 
 | Figure | Value |
 |---|---|
 | Sampled reference, 10 kHz to 62.5 MHz (floor to 62.5 MHz) | 0.360 ps |
 | Sigma at the detector | 0.399 ps |
-| Tracking bandwidth, -3 dB with one cycle of latency | 1.55 MHz |
-| Peaking | 0.75 dB |
-| Bandwidth and peaking at half sigma | 3.34 MHz, 0.43 dB |
-| Bandwidth and peaking at 1.5 times sigma | 1.05 MHz, 1.03 dB |
-| Output jitter, 10 kHz to 62.5 MHz | 0.231 ps |
-| Start-up, search, acquisition | 1.224, 2.56, 2.048 us |
-| Gain measurement, gear ladder, lock detect | 1.28, 1.536, 0.512 us |
-| Lock from cold start | 9.16 us |
-| Measured K_fine (law 200 kHz) | 194.25 kHz |
-| Largest re-centring hit with a 1.6 MHz step error | 11.1 ps |
-| Drift ramp: re-centrings, largest time error, integrator at a rail | 20, 9.1 ps, never |
-
-| Source | ps rms | Share of the variance |
-|---|---|---|
-| Reference | 0.080 | 12.0 % |
-| DCO | 0.084 | 13.2 % |
-| Modulator | 0.118 | 25.9 % |
-| Limit cycle | 0.059 | 6.6 % |
-| Detector | 0.010 | 0.2 % |
-| Dividers | 0 (placed with the buffer) | 0 % |
-| Buffer | 0.150 | 42.1 % |
-
-## Where the results differ from the plan
-
-Sigma is 0.40 ps rather than about 0.3 ps, because the reference's floor folds together with its 20 dB a decade tail. The tracking gear of 15.6 kHz therefore gives 1.55 MHz, and at 1.5 times sigma the bandwidth is 1.05 MHz, close to the specification's 1 MHz limit. The final tracking gain should be set from the fitted sigma at each corner, as the plan intends.
-
-The output jitter is lower than the plan's 0.33 ps because the reference reaches the output only through H, while the plan's table counts the floor over the whole band. The modulator's 0.12 ps is larger than the plan's 0.07 ps because the model takes its residue as uniform over one LSB.
-
-Acquisition takes four windows (2.05 us against 1.5 us). With Ki = Kp/16 the 2 MHz gear overshoots after slewing 500 ps, and the first balanced window is the fourth.
-
-The gain measurement takes 1.28 us from code 32. Away from the centre the step back is clipped at the near rail and lasts longer. From code 10 it is 48 cycles out and 259 back, or 2.46 us (`pytest tests/test_model.py -s`, gain measurement tests).
-
-A coarse step 1.6 MHz larger than nominal spans 34.5 LSB, more than the 32 LSB between the re-centring thresholds. Each jump then lands beyond the opposite threshold and the coarse code toggles, with 8 moves in 2500 cycles of the re-centring run. The phase hit stays near 11 ps. The thresholds must lie further apart than the largest step, or the fine range must grow.
+| Bandwidth and peaking | 1.60 MHz, 0.73 dB |
+| Output jitter | 0.231 ps |
+| Start-up, search, acquisition, gain, ladder, lock detect | 1.224, 2.560, 2.048, 1.280, 1.536, 1.536 us |
+| Lock from cold start | 10.18 us |
+| Coarse moves in a re-centring with 1.6 MHz of step error, levels 16 and 48 | 8 |
+| Drift ramp: re-centrings, largest time error, LOCK | 20, 9.2 ps, held |
