@@ -157,18 +157,15 @@ With these changes the sequence takes 11.4 to 12.1 us of the 15 us limit.
 
 ## A late detector decision
 
-The patch `tests/faults/retime_other_edge.patch` clocks the retiming flop on the rising reference edge. The latency run measures 2 cycles with it (`signoff sim signoff/pll.toml model --corner tt` on a patched copy of the tree). The model rows move but stay inside their limits, because one cycle is only 4.6° of phase at 1.6 MHz:
+The patch `tests/faults/retime_other_edge.patch` clocks the retiming flop on the rising reference edge, so the logic reads each decision one cycle later. On a patched copy of the tree, the latency run measures 2 cycles (`signoff sim signoff/pll.toml model --corner C`). The model rows move but stay inside their limits, because one cycle is only 4.6° of phase at 1.6 MHz:
 
-| Figure at tt | As built | With the late decision |
-|---|---|---|
-| Latency (cycles) | 1 | 2 |
-| bandwidth_mhz | 1.609 | 1.758 |
-| peaking_db | 0.721 | 0.753 |
-| lock_us | 12.02 | 13.05 |
-| Largest re-centring hit (ps) | 16.17 | 22.07 |
-| Detector offset (ps) | -5.40 | +3.64 |
+| Corner | Latency (cycles) | bandwidth_mhz | peaking_db | lock_us | Largest re-centring hit (ps) | Detector offset (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1 to 2 | 1.609 to 1.771 | 0.721 to 0.744 | 12.02 to 12.58 | 16.17 to 22.81 | -5.40 to -4.25 |
+| ss | 1 to 2 | 1.620 to 1.748 | 0.722 to 0.756 | 11.39 to 13.19 | 17.25 to 22.79 | -6.55 to -4.20 |
+| ff | 1 to 2 | 1.606 to 1.749 | 0.728 to 0.751 | 12.14 to 12.17 | 13.51 to 20.43 | -2.69 to -1.98 |
 
-The measured latency itself shows the fault at once, so a row that holds the latency at the one cycle of the design would fail it at every corner.
+Each entry reads from the tree as built to the patched one. The flop's clock pin adds load on REFB, which moves the offset. The measured latency itself shows the fault at once, so a row that holds the latency at the design's one cycle fails it at every corner.
 
 ## What the model leaves out
 
