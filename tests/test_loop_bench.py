@@ -1,0 +1,55 @@
+"""Model bench failure tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from pll import fit, model  # noqa: E402
+
+
+def run_main(monkeypatch, tmp_path, *args):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["loop.py", *args])
+    return loop.main()
+
+
+@pytest.mark.parametrize("error", [fit.FitError("no settled oscillation"), model.ModelError("latency_cycles must be at least 1")])
+def test_a_failed_fit_prints_no_figure(monkeypatch, tmp_path, capsys, error):
+    def failing(workdir):
+        raise error
+    monkeypatch.setattr(loop, "fit_all", failing)
+    assert run_main(monkeypatch, tmp_path, "model") == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert str(error) in err
+
+
+def dco_fit(d):
+    run = loop.DcoRun("dco_c100_f32_b11", 100, 32, 11, 27.0, 4.0e9, 1.4)
+    law = {"a": 4.0e9 ** -2 - 7e-23 * 100 - d * 32, "b": 7e-23, "d": d}
+    return loop.DcoFit(law, run, run, run, loop.DcoRun("dco_c101_f32_b11", 101, 32, 11, 27.0, 3.998e9, 1.4),
+                       10, 11, 1.3e5, 2e6, ([-40.0, 27.0], [-2e7, 0.0]), [])
+
+
+def widths():
+    return loop.Widths(8, 64, 4, [], [])
+
+
+@pytest.mark.parametrize("d, latency", [(-1.6e-24, 1), (1.6e-24, 0)])
+def test_a_law_or_latency_outside_its_domain_stops_the_model(tmp_path, d, latency):
+    detector = loop.DetectorFit(-5e-12, 3e-14, 5e-13, 1.4e-10, (), ())
+    with pytest.raises(model.ModelError):
+        loop.run_model(tmp_path, dco_fit(d), detector, latency, widths())
+
+
+def test_model_table_carries_the_measured_step(tmp_path):
+    table = loop.model_table(dco_fit(1.6e-24), loop.DetectorFit(-5e-12, 3e-14, 5e-13, 1.4e-10, (), ()), 1, widths())
+    assert table["coarse_codes"] == 256 and len(table["coarse_step_error_hz"]) == 255
+    law = model.TuningLaw(**dco_fit(1.6e-24).law)
+    step = float(law.frequency(100, 32) - law.frequency(101, 32))
+    assert table["coarse_step_error_hz"][100] == pytest.approx(2e6 - step, rel=1e-9)
+    assert table["drift"] == {"temperature_c": [-40.0, 27.0], "offset_hz": [-2e7, 0.0]}

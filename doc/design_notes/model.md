@@ -91,7 +91,7 @@ These sources are the plan's budget, not simulated, and every run says so in its
 
 ### Fits at each corner
 
-All figures are from the schematic's block runs in `signoff sim signoff/pll.toml model --corner C -j 1 --out /tmp/work/mbench/C`.
+All figures are from the schematic's block runs in `signoff sim signoff/pll.toml model --corner C -j 1` (C is tt, ss or ff).
 
 | Fit | tt | ss | ff |
 |---|---|---|---|
@@ -103,7 +103,7 @@ All figures are from the schematic's block runs in `signoff sim signoff/pll.toml
 | Coarse step at the lock code (MHz) | 2.411 | 2.838 | 1.959 |
 | Coarse-to-fine ratio (LSB) | 19.19 | 22.15 | 14.77 |
 | Drift at -40 °C and 125 °C from the corner (MHz) | -26.85, +26.63 | -40.14, 0 | 0, +49.88 |
-| Detector offset (ps) | -5.40 | -6.55 | -2.69 |
+| Detector offset (ps) | -4.90 | -6.05 | -2.69 |
 | Detector noise (fs rms) | 28.4 | 49.6 | 16.2 |
 | Latency (reference cycles) | 1 | 1 | 1 |
 
@@ -115,21 +115,21 @@ The runs are those of the fits above. Every figure is from the model, fitted fro
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_us | at most 15 | 12.02 | 11.39 | 12.14 |
-| start-up, search, acquisition (us) | | 1.224, 4.096, 2.048 | 1.224, 4.096, 1.536 | 1.224, 4.096, 1.792 |
-| gain measurement, ladder, lock detect (us) | | 2.088, 1.536, 1.024 | 1.976, 1.536, 1.024 | 1.952, 1.536, 1.536 |
-| measured K_fine (kHz) | | 125.13 | 126.01 | 132.49 |
-| tracking registers Kp, Ki | | 8184, 63 | 8126, 63 | 7729, 60 |
+| lock_us | at most 15 | 11.25 | 11.15 | 12.14 |
+| start-up, search, acquisition (us) | | 1.224, 4.096, 1.792 | 1.224, 4.096, 1.792 | 1.224, 4.096, 1.792 |
+| gain measurement, ladder, lock detect (us) | | 2.088, 1.536, 0.512 | 1.992, 1.536, 0.512 | 1.952, 1.536, 1.536 |
+| measured K_fine (kHz) | | 125.13 | 124.63 | 132.49 |
+| tracking registers Kp, Ki | | 8184, 63 | 8217, 64 | 7729, 60 |
 | sigma at the detector (ps) | | 0.386 | 0.389 | 0.386 |
-| bandwidth_mhz | 1 to 4 | 1.609 | 1.620 | 1.606 |
-| peaking_db | at most 1.5 | 0.721 | 0.722 | 0.728 |
-| bandwidth at half and 1.5 times sigma (MHz) | | 3.497, 1.084 | 3.523, 1.091 | 3.486, 1.083 |
-| peaking at half and 1.5 times sigma (dB) | | 0.410, 0.993 | 0.411, 0.994 | 0.414, 1.002 |
+| bandwidth_mhz | 1 to 4 | 1.609 | 1.639 | 1.606 |
+| peaking_db | at most 1.5 | 0.721 | 0.718 | 0.728 |
+| bandwidth at half and 1.5 times sigma (MHz) | | 3.497, 1.084 | 3.573, 1.103 | 3.486, 1.083 |
+| peaking at half and 1.5 times sigma (dB) | | 0.410, 0.993 | 0.409, 0.989 | 0.414, 1.002 |
 | jitter_ps | at most 2.5 (tt) | 0.212 | 0.212 | 0.213 |
 | drift_hold | 1 | 1 | 1 | 1 |
-| drift_hit_ps, re-centrings in the ramp | | 14.45, 42 | 15.81, 25 | 12.00, 45 |
-| largest re-centring hit with 1.6 MHz of step error (ps) | | 16.17 | 17.25 | 13.51 |
-| CPU of the whole bench (s, one core) | | 381 | 340 | 281 |
+| drift_hit_ps, re-centrings in the ramp | | 13.97, 42 | 15.42, 25 | 12.00, 45 |
+| largest re-centring hit with 1.6 MHz of step error (ps) | | 15.90 | 16.83 | 13.51 |
+| CPU of the whole bench (s, one core) | | 297 | 251 | 306 |
 
 | Jitter source at tt | ps rms | Share of the variance |
 |---|---|---|
@@ -149,11 +149,13 @@ The bench models the loop with three changes from the plan, which the logic has 
 
 **Re-centring levels.** With the plan's levels of 16 and 48 LSB, a jump of the coarse-to-fine ratio plus 1.6 MHz of step error lands past the opposite level when it exceeds 32 LSB, and the coarse code toggles. The fitted ss corner has 22.15 + 12.5 = 34.6 LSB and gives 10 coarse moves in a 2500-cycle re-centring run, and the plan's numbers give 34.5 LSB and 8 moves. The levels are now 8 and 56 LSB, 48 apart. One move is made at every corner, the margin is 13.3 LSB at ss, and the hit and the drift ramp stay as in the tables above. The plan's 5.3 MHz step and 200 kHz LSB leave 13.5 LSB.
 
-**Settle test.** The plan's test, a balanced 64-cycle window, can end a gear while the integrator is still ringing after the slew from the restart phase. With the fitted tt parameters, residuals within ±16 LSB and restart phases within ±500 ps, acquisition ended after at most 1.536 us with the integrator up to 8.8 LSB from its lock level, which would bias the gain measurement that follows. The test now also asks that the integrator's integer part move by at most one LSB across the window, and it is made every 32 cycles on the last 64. Acquisition then takes at most 2.304 us with the integrator within 2.0 LSB at every corner. The plan's 1.5 us for acquisition is not reached with Ki = Kp/16 from a 500 ps restart, because the slew winds the integrator up.
+**Settle test.** The plan's test, a balanced 64-cycle window, can end a gear while the integrator is still ringing after the slew from the restart phase. With the fitted tt parameters, residuals within ±16 LSB and restart phases within ±500 ps, acquisition ended after at most 1.536 us with the integrator up to 8.8 LSB from its lock level, which would bias the gain measurement that follows. The test now also asks that the integrator's integer part move by at most one LSB across the window, and it is made every 32 cycles on the last 64. Acquisition then takes at most 2.816 us with the integrator within 2.0 LSB at every corner. The plan's 1.5 us for acquisition is not reached with Ki = Kp/16 from a 500 ps restart, because the slew winds the integrator up.
 
 **Band search windows.** The first cut's fine bank spans only about 8 MHz (K_fine 126 to 133 kHz), and a 64-cycle count resolves 3.9 MHz, so a search of 64-cycle windows can leave the lock code up to 4 MHz off, at the edge of the fine range. The search now counts 128 cycles at the secant's code and 256 cycles at the next one, which leaves at most 1.65 MHz over 40 seeds in the known-answer test. The search then takes 4.1 us against the plan's 3.5 us.
 
-With these changes the sequence takes 11.4 to 12.1 us of the 15 us limit.
+With these changes the sequence takes 11.2 to 12.1 us of the 15 us limit.
+
+The gears are 2 MHz, 500 kHz, 125 kHz and 15.625 kHz a sign, with Ki = Kp/16 in the three acquisition gears and Kp/128 in tracking, and the reset registers assume a K_fine of 140 kHz. The first-cut logic has Kp/256 in the high gear and Kp/128 in the others. With those ratios the tt sequence takes 12.34 us, and with Kp/64, Kp/32 and Kp/32 it takes 12.03 us (`python3 -m pll.model` on the tt run's parameters with `ki_shift` changed). Whichever ratios the logic settles on, the bench's gear table must carry the same.
 
 ## A late detector decision
 
@@ -161,8 +163,8 @@ The patch `tests/faults/retime_other_edge.patch` clocks the retiming flop on the
 
 | Corner | Latency (cycles) | bandwidth_mhz | peaking_db | lock_us | Largest re-centring hit (ps) | Detector offset (ps) |
 |---|---|---|---|---|---|---|
-| tt | 1 to 2 | 1.609 to 1.771 | 0.721 to 0.744 | 12.02 to 12.58 | 16.17 to 22.81 | -5.40 to -4.25 |
-| ss | 1 to 2 | 1.620 to 1.748 | 0.722 to 0.756 | 11.39 to 13.19 | 17.25 to 22.79 | -6.55 to -4.20 |
+| tt | 1 to 2 | 1.609 to 1.771 | 0.721 to 0.744 | 11.25 to 12.58 | 15.90 to 22.81 | -4.90 to -4.25 |
+| ss | 1 to 2 | 1.639 to 1.748 | 0.718 to 0.756 | 11.15 to 13.19 | 16.83 to 22.79 | -6.05 to -4.20 |
 | ff | 1 to 2 | 1.606 to 1.749 | 0.728 to 0.751 | 12.14 to 12.17 | 13.51 to 20.43 | -2.69 to -1.98 |
 
 Each entry reads from the tree as built to the patched one. The flop's clock pin adds load on REFB, which moves the offset. The measured latency itself shows the fault at once, so a row that holds the latency at the design's one cycle fails it at every corner.
@@ -173,7 +175,7 @@ The time-domain loop has an ideal reference apart from the applied phase step, a
 
 ## Running the model alone
 
-You run the model with a JSON parameter file:
+The bench writes the parameters it fitted to `model.json` and the tuning law to `fit.json` in its run folder, so you can rerun the model alone on them. You run the model with a JSON parameter file:
 
 ```
 python3 -m pll.model --params tests/cases/model_tt.json [--ramp] [--seed N]
