@@ -135,3 +135,167 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - The sequencer disables clk_mux before any start-up or search step and enables it after
        LOCK.
      - *Pending* (sequencer and its logic bench).
+
+Review of the first loop
+------------------------
+
+The first cut, with every leaf as hand-written SPICE and the loop locking at tt, ss and ff in
+the two-run form, was read again from its netlists, benches, design notes and sign-off logs,
+with short ngspice runs of the DCO and bias_gen and Icarus runs of the logic outside the
+project. A second reading of the revised plan added the cases 27 to 31. Each row below gives
+the fix taken into the plan and the test or run that covers it, with its status on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 11
+     - The ten-cycle transistor run started 1.7 ns (21 % of a cycle) from lock, because the divider
+       restart's latency was not allowed for, so the detector gave one sign for nine cycles and
+       only the slew showed.
+     - high
+     - Delay the reference source by the restart latency measured at the corner, so the first divider edge
+       lands within 4 ps of the reference.
+     - ``loop`` bench prints the start error, the signs and the fine code's moves. *Pending* (warm start
+       in the logic and the loop bench's start).
+   * - 12
+     - The core ran at 0.025 mA/um (258 um at 6.5 mA) at its Colpitts ceiling, with gm_rp 4.45 at ss.
+     - high
+     - A coil of about 4 nH with C1, C2 and the banks scaled down, the core at 0.1 to 0.2 mA/um and the
+       tail sized for its headroom.
+     - ``dco`` bench prints the current density and gm_rp at every corner. *Pending*: a redesign at 0.11
+       mA/um met the band rows at tt and ff but did not start at ss (DCO design notes).
+   * - 13
+     - The coil's series resistance had no temperature coefficient, so Q = 10 held at 125 °C. With
+       aluminium's coefficient gm_rp falls to about 3.6 at ss.
+     - high
+     - Q = 10 at 27 °C with 3.9e-3/K on the series resistance, margin from the C1 and C2 share of the tank
+       and the larger coil.
+     - startup_margin at ss with the coefficient, and the slow and cold crossing. *Pending* with the
+       redesign.
+   * - 14
+     - Each coarse unit's rppd bias resistors added about 2.7 fF to a 4.5 fF unit, so on over off
+       capacitance was about 2 and the off resistors took a third of the tank's loss.
+     - medium
+     - MOS pull devices, on over off capacitance of at least 3, bank loss at code 0 under a tenth of the
+       tank's.
+     - ``dco`` bench prints the unit's ratio and the bank's share of the loss. *Pending* with the redesign
+       (3.07 to 3.41 and 0.01 to 0.03 % there).
+   * - 15
+     - The DCO drifts -0.34 MHz/K at a fixed code, -44 MHz over the junction range, against a fine range
+       of 10 MHz, so lock falls after 15 K of warming.
+     - high
+     - Re-centring in lock: one coarse step, the integrator moved by the measured coarse-to-fine ratio,
+       coarse bits retimed within 20 ps.
+     - Model ramp over the junction range at every corner (project row drift_hold), logic bench drift
+       case. *Pending* (sequencer and model bench).
+   * - 16
+     - A bias code step from 11 to 12 tied a 1.85 pF mirror gate at 0 V to the reference node, and the
+       tail collapsed for 8 to 10 ns.
+     - medium
+     - Every tail gate stays biased and the current is switched, and the logic waits 100 ns after a bias
+       change.
+     - ``dco`` bench steps the code from 11 to 12 in oscillation (project row bias_step_envelope).
+       *Pending* with the redesign (0.83 to 0.995 there).
+   * - 17
+     - Every block bench biased its block from an ideal 100 uA, while bias_gen gives 82 and 147 uA at -40
+       and 125 °C.
+     - medium
+     - Block benches take their bias from bias_gen at the corner.
+     - ``out`` bench *built* with bias_gen. ``dco`` and ``div`` benches *pending* with the redesign.
+   * - 18
+     - The 50 fF spine was a 10.6 fF cap_cmim, the detector bench was driven by ideal-edged inverters, and
+       the divider bench stopped at 3.6 GHz.
+     - medium
+     - Each bench loads its block with its real next stage and drives it from its real source.
+     - Spine of 50 fF in the ``loop`` and ``out`` benches *built*. The detector driven by tspc_div16's
+       output stage and the divider bench from 3.5 GHz at the tap amplitude are *pending*.
+   * - 19
+     - LOCK was cleared only by a rail or 512 equal signs, so a slipping loop kept LOCK high.
+     - high
+     - Lock and loss of lock from the latched divider state count since lock, in tracking only.
+     - Logic bench with a wrapping detector and tracking steps of 2, 6 and 20 MHz. *Pending* (sequencer).
+   * - 20
+     - The rail test looked at one cycle's control word, so some targets locked with a loss-of-lock flag
+       and others hung in gear 0.
+     - high
+     - Rail test on the integrator over a window, LOCK only in tracking, a ladder time-out with its flag.
+     - Logic bench targets at fine codes 4, 8, 16, 48, 56 and 60. *Pending* (sequencer).
+   * - 21
+     - A write to MANUAL in lock wrapped the gear counter through the 2 MHz gear with LOCK still high.
+     - medium
+     - MANUAL and GEARS writes take effect at the next sequence.
+     - Logic bench register writes in lock. *Pending* (sequencer).
+   * - 22
+     - The gains were never scaled by K_fine, and the preset dropped the gain parameters.
+     - medium
+     - The preset carries the gains scaled by the corner's fitted K_fine.
+     - ``loop`` bench prints the gains it loaded. *Pending* (loop bench repair).
+   * - 23
+     - Reset was released on the logic clock's edge with no synchroniser.
+     - medium
+     - Two-flop synchroniser, asynchronous assert and synchronous release.
+     - Reset bench case of a release near the clock edge. *Pending* (sequencer).
+   * - 24
+     - The netlist had one cycle from sampling to bank update, the RTL bench and the documents two.
+     - medium
+     - One latency number everywhere.
+     - The model's latency is measured on the netlist and model_agreement checks it. *Pending* (model
+       bench).
+   * - 25
+     - At the last gear shift the integrator entered tracking up to 0.22 LSB off, and the time error
+       reached 2.89 ps.
+     - low
+     - Load the integrator with the window's mean at each shift.
+     - Logic bench, largest time error after the last shift. *Pending* (sequencer).
+   * - 26
+     - The logic bench never wrapped its detector, never read back a register, read an unknown detector
+       output as early and had no failing calibration.
+     - medium
+     - Add these cases.
+     - Logic bench and reset bench. *Pending* (sequencer).
+   * - 27
+     - In lock the Johnson bit that makes DIV toggles inside the kit flop's window, so the latched count
+       reads 16N ± 1 and K_fine can read 8.3 times high.
+     - high
+     - State latched mid-state, lock from the cumulative count since lock, K_fine from two successive
+       state moves.
+     - ``div`` bench prints the latch margin in lock at ss and ff; logic bench lock phases at 0, 30, 250
+       and 470 ps. *Pending*.
+   * - 28
+     - A re-centring leaves up to 1.6 MHz of residual at a major carry, which the 125 kHz gear cannot
+       absorb.
+     - high
+     - A short ladder after each re-centring, the ratio learned for each code.
+     - Logic bench re-centring at the 63/64 carry with +3 sigma DNL and a 10 % ratio error. The model
+       shows the coarse code toggling with thresholds at 16 and 48 (pending row
+       recentre_hysteresis). *Pending*.
+   * - 29
+     - Scaled to a 4 nH coil, 255 units need MIMs below the kit's smallest, and an off switch node exceeds
+       1.6 V or forward-biases its junction.
+     - high
+     - 7-bit bank of 127 units at about 5.3 MHz, off nodes near VDD/2, off capacitance counted with plate
+       parasitics and the pull device.
+     - ``dco`` bench at ff prints the gate amplitude and the largest device voltage. *Pending*: the
+       redesign puts 2.18 to 2.34 V on an off switch at tt and ff.
+   * - 30
+     - At ss the coil's Q is about 6.3 at the band bottom, the source node's conductance costs about 0.5
+       of gm_rp each 2.5 mS, and more bias current lowers the margin.
+     - high
+     - Source-node conductance budget, gm sized for its optimum at 125 °C, default code below the optimum
+       at ss.
+     - ``dco`` bench at ss prints gm_rp at codes 8, 10, 12 and 15 with the tail's VDS. *Pending* with the
+       redesign.
+   * - 31
+     - The ten transistor cycles could not show a correction in the tracking gears, so a reversed loop
+       passed as often as a correct one, and the logic could not start closed in a chosen gear.
+     - medium
+     - Warm start in a chosen gear, ten cycles in the 2 MHz gear from within 4 ps, judged by the slope
+       change at each reversal.
+     - ``loop`` bench at every corner and one recorded run with the fine bank reversed. *Pending* (warm
+       start).
