@@ -89,6 +89,7 @@ def main(argv=None):
     print(f"pn_tap_dc_step_mrad_pc = {details['tap_dc_step'] * 1e-9:.2f}")
     for name, offset in REPORT_OFFSETS.items():
         print(f"pn_{name}_dbc = {result.density(offset)[0]:.2f}")
+    print(f"pn_1mhz_harmonic_dbc = {result.harmonic_density(1e6)[0]:.2f}")
     for group, share in sorted(result.shares(1e6).items()):
         print(f"pn_share_{group}_pct = {share:.2f}")
 

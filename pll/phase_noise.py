@@ -382,6 +382,11 @@ class PhaseNoise:
             raise PhaseNoiseError(f"no source in group {group!r}")
         return density_dbc(self._rate(names, offset), offset)
 
+    def harmonic_density(self, offset):
+        """L(f) in dBc/Hz from noise near the carrier and its harmonics alone, the 1/f^2 part."""
+        offset = np.atleast_1d(np.asarray(offset, dtype=float))
+        return density_dbc(np.full(offset.shape, sum(self.harmonic.values())), offset)
+
     def shares(self, offset):
         """Each group's share of L at one offset, in percent."""
         total = self._rate(list(self.groups), offset)[0]

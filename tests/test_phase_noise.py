@@ -288,6 +288,12 @@ def test_density_interpolates_between_and_beyond_the_offsets():
     assert below[1] - below[0] == pytest.approx(-30, abs=0.1)
 
 
+def test_harmonic_density_keeps_the_folded_noise_only():
+    r = result()
+    assert r.harmonic_density([1e6])[0] == pytest.approx(pn.density_dbc(1e-3, 1e6), abs=1e-9)
+    assert r.harmonic_density([1e6])[0] < r.density([1e6])[0]
+
+
 def test_shares_add_up_and_name_the_groups():
     shares = result().shares(1e6)
     assert set(shares) == {"tail", "coil"}
