@@ -1,0 +1,225 @@
+# DCO phase noise
+
+The pn bench estimates the phase noise of the DCO from its impulse sensitivity function (ISF)
+and the noise of its devices at the bias points of one cycle. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so every figure here is an estimate from
+simulated sensitivities and device noise, taken on the schematic. The bench runs the DCO at the
+default bias code 10, biased from bias_gen, with cml_div2 and clk_mux on its taps as in the PLL.
+The routines are in `pll/phase_noise.py` and the bench is `benches/pn.py`.
+
+## Running the bench
+
+Run `make build` first, then one corner with
+
+```
+signoff sim signoff/pll.toml pn --corner tt
+```
+
+You can also run the script itself, which can draw L(f) by source:
+
+```
+python3 benches/pn.py [FOLDER] [--jobs 2] [--plot FILE] [--step-ps 5]
+```
+
+With `--jobs 2` two ngspice runs go at once, which halves your wait and leaves the CPU time as it
+is. The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| pn_1mhz_dbc | L(f) at 1 MHz, the specification's phase-noise row |
+| pn_100khz_dbc, pn_10mhz_dbc | L(f) at 100 kHz and 10 MHz |
+| pn_1mhz_harmonic_dbc | the part of L(1 MHz) from noise near the carrier and its harmonics (the 1/f^2 part) |
+| pn_share_GROUP_pct | each group's share of L(1 MHz) |
+| pn_f_ghz, pn_coarse_code, pn_fine_code | oscillation frequency and codes of the run |
+| pn_kick_linearity_pct | a kick at twice the charge against a single kick at the same phase |
+| pn_tap_dc_kick_mrad_pc, pn_tap_dc_step_mrad_pc | dc term of the tap ISF from the kicks and from the common-mode step |
+
+The groups are core (the pair whose gates sit on the tank), tail (the rest of colpitts_core: the
+tail DAC with its mirror reference and gate switches), coil, banks (coarse and fine), bias
+(bias_gen) and loads (cml_div2, clk_mux and the current mirror on bias_gen's spare output).
+
+## Method
+
+### Tuning
+
+Three transients of 5 ns find the coarse code nearest 4 GHz with the fine code at mid-range,
+where the loop keeps it by re-centring. The first two run at a quarter and three quarters of the
+coarse range, the third at the code that 1/f^2 linear in the code gives, and one secant step from
+there sets the code. The frequency of a short run lies about 0.2 % above the one the DCO settles
+to, because the tail's mirror node takes some tens of nanoseconds to settle, so the run ends 5 to
+8 MHz below 4 GHz.
+
+### Impulse sensitivity
+
+The ISF h(θ) is the lasting phase shift per unit charge injected into a node at phase θ, in
+rad/C. Every noise current of the DCO reaches the oscillation through four ports, the gates GP
+and GN and the source taps SP and SN, so the ISF is measured at these alone. One transient
+carries 20 kicks into GP (20 fC each) and 20 into SP (40 fC each), 4 periods apart and stepping
+1/20 of a cycle, then a kick into GP at twice the charge, 4 periods after the last single one.
+Each kick is a 10 ps triangle of current. A second transient without charge (the same sources at
+zero, so the time steps match) is the reference. The phase is read at every zero crossing of
+V(GP) - V(GN), refined on a cubic through four samples:
+
+```
+phi(t_k) = -2 pi f0 (t_k,kicked - t_k,reference)
+```
+
+A kick also moves the amplitude, which relaxes over about 1 ns and pulls the phase as it goes.
+Between kicks the phase less this pull is constant,
+
+```
+phi(t) - a dA(t) - b dA'(t) = c_j          for t between kicks j and j+1
+h(theta_j) = (c_j - c_(j-1)) / q_j
+```
+
+where dA is the fundamental's amplitude against the reference and a, b are fitted over all kicks
+to the drift inside each window. The kick phase θ is taken on the kicked run, after the rising
+crossing of V(GP) - V(GN) that precedes it. A Fourier series of six harmonics is fitted to the 20
+samples of each port. GN and SN take the ISF of GP and SP half a cycle on, and the bench checks
+that each pair's waveforms agree within 5 % of the swing half a cycle apart.
+
+The dc term of the tap ISF sets how low-frequency noise at the taps moves the frequency, and the
+kicks underestimate it, because nodes such as the tail's mirror node settle far slower than the
+1 ns windows between kicks. After the kicks, 50 uA is stepped into both taps,
+and the drift rate of the phase 4 to 8 ns later gives the dc term, h_dc = (dω/dI)/2. It replaces
+the kick value in the baseband terms below and leaves the harmonic terms as they are.
+
+### Device noise
+
+The reference run writes every node over three periods near its end. At 12 phases spread evenly
+over one cycle, a noise deck holds every node at its voltage at that phase through a 1 GH
+inductor, which is open at every noise frequency, so each device's noise flows through the real
+network. The four ports are shorted to ground at those frequencies by 1 F, and the current in
+each short is a noise output. Of nodes joined by inductors, such as the coil's inner nodes, only
+one is held, because two would short through the coil at DC. `.noise` summaries then give each
+device's contribution, with its flicker parts apart, at 10 kHz to 100 MHz (one point a decade)
+and at f0, 2 f0 and 3 f0. For each pair of ports, three outputs (each port and their sum) give
+each device's current into both ports, a_P and a_N, and their correlation ρ.
+
+### Conversion
+
+For each device and port pair the effective sensitivity over the cycle is
+
+```
+x(θ) = a_P(θ) h_P(θ) + ρ a_N(θ) h_P(θ + 1/2),    y(θ) = sqrt(1 - ρ^2) a_N(θ) h_P(θ + 1/2)
+```
+
+with the currents and h taken at the frequency in question. The phase noise sums over devices and
+pairs:
+
+```
+S_φ(f) = [ <x_w>^2 + <y_w>^2 + <x_fl>^2 + <y_fl>^2 + 2 Σ_{n=1..3} (|X_n|^2 + |Y_n|^2) ] / (2 π f)^2
+L(f)   = S_φ(f) / 2
+```
+
+where <.> is the mean over the cycle, w and fl are the white and flicker parts at the offset f,
+and X_n, Y_n are the n-th Fourier coefficients of x and y built from the currents at n f0. For one
+white source i_n^2 on one node, with Γ = h q_max, this is L = Γ_rms^2 i_n^2 / (2 q_max^2 Δω^2),
+and flicker folds through Γ_dc alone. The library's tests check both against the closed forms,
+including Leeson's L(f) for an LC tank whose only noise is its parallel resistance.
+
+## Results
+
+Schematic, default bias code 10, from `signoff sim signoff/pll.toml pn --corner C`:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| coarse, fine code | 106, 32 | 56, 32 | 171, 32 |
+| oscillation (GHz) | 3.9920 | 3.9954 | 3.9931 |
+| L at 100 kHz (dBc/Hz) | -60.44 | -62.47 | -60.48 |
+| L at 1 MHz (dBc/Hz), row limit -108 | -87.91 | -90.07 | -87.94 |
+| L at 10 MHz (dBc/Hz) | -116.58 | -121.46 | -115.28 |
+| 1/f^2 part of L at 1 MHz (dBc/Hz) | -119.67 | -118.24 | -120.85 |
+| share of bias at 1 MHz (%) | 96.48 | 95.94 | 96.76 |
+| share of tail (%) | 3.47 | 3.95 | 3.20 |
+| share of core (%) | 0.03 | 0.06 | 0.02 |
+| share of coil (%) | 0.02 | 0.04 | 0.01 |
+| share of banks (%) | 0.01 | 0.02 | 0.00 |
+| share of loads (%) | 0.00 | 0.00 | 0.00 |
+| ISF rms at GP, SP (mrad/pC) | 370, 130 | 387, 136 | 374, 122 |
+| tap dc from kicks, step (mrad/pC) | -32.5, -40.4 | -22.5, -26.0 | -35.0, -43.3 |
+| kick at twice the charge (%) | -2.5 | -1.4 | -4.0 |
+| mirror mismatch GP/GN, SP/SN (%) | 0.13, 0.17 | 0.08, 0.10 | 0.11, 0.16 |
+| ngspice CPU (s) | 366 | 340 | 302 |
+
+The tail's share is almost all its mirror reference and the switch that passes the reference to
+the DAC's largest bit, which belong to the bias path. The CPU times were taken while other
+simulations shared the machine. The run that drew the figure below took 261 s at tt, of which the
+three tuning runs took 36 s, the kicked and reference runs 188 s and the 144 noise analyses 36 s.
+
+The figure `doc/phase_noise_tt.png` shows L(f) by group at tt, from the schematic, made by
+`python3 benches/pn.py --plot doc/phase_noise_tt.png`, whose figures match the tt row above.
+
+The time step of 5 ps (50 steps a cycle) was checked once against 2.5 ps at tt
+(`python3 benches/pn.py --step-ps 2.5`). The chosen code moved from 106 to 108 with the
+integration error of the trap method, the ISF rms values moved by under 0.7 %, the tap dc from the
+step by 0.3 %, and L at 100 kHz, 1 MHz and 10 MHz and every share agreed to 0.01 dB and 0.01 %.
+
+## The bias reference sets the phase noise
+
+The phase-noise row fails at every corner by about 20 dB. The flicker noise of bias_gen's beta
+multiplier (chiefly its 5 by 0.5 um PMOS pair), of the tail's mirror reference and of its gate
+switch reaches the tail DAC unfiltered. The tail mirrors the nominal 100 uA reference 65 times, so
+at 1 MHz each tap carries about 4 nA/sqrt(Hz) of flicker current, and the two taps carry it in
+phase. That current moves the frequency through the tap's dc sensitivity of about -40 mrad/pC, the
+same as 13 MHz of pull for 1 mA more tail current in each half. Two 40 ns transients of the same
+testbench at coarse 128 and fine 32, at bias codes 10 and 11, agree: the frequency rose by 10.5 MHz
+for 0.65 mA more a half at tt. Without the bias path the DCO would be set by its thermal noise,
+whose 1/f^2 part is -118 to -121 dBc/Hz at 1 MHz across the corners.
+
+The row stays unmet until the design changes. These would close it, in order of effect:
+
+- a low-pass filter of rppd and cap_cmim in the tail's gate line, with its corner well below
+  1 MHz, so that the reference's noise at 1 MHz falls by at least 25 dB;
+- larger bias devices in bias_gen and in the mirror reference, since their flicker falls with
+  area;
+- a tap whose frequency moves less with the tail current, which is the redesign's concern.
+
+## Limits of the estimate
+
+- The ISF is measured at the four ports. A source inside a cell reaches them through its network
+  frozen at each phase, so a cell that switches within the cycle, such as the divider, is
+  linearised about its state at each of the 12 phases.
+- A device that reaches both the gates and the taps is counted as two independent sources, since
+  the bench does not measure the correlation between the pairs. In the run at 2.5 ps only the
+  series resistance of the two C1 capacitors reached both within a factor of ten, at 0.0002 % of
+  L(1 MHz).
+- The harmonic terms stop at the third harmonic, and the 12 phases alias harmonics above the
+  sixth.
+- L(f) between the computed offsets is interpolated on log scales, and held white above 100 MHz.
+
+## Problems met while building the bench
+
+### The noise deck listed two nodes
+The operating point that lists the nodes came from a tuning run that saved only V(GP) and V(GN),
+so the noise deck held two nodes and every other node found its own DC point. The first tuning
+run now saves every vector.
+
+### The held coil shorted the noise deck
+Holding both ends of a coil winding at different voltages left the operating point singular,
+because an inductor is a short at DC. Only one node of each group joined by inductors is held.
+
+### The pull fit drifted on a lossless tank
+On an ideal LC tank the amplitude keeps each kick's change, so the window means cannot tell a
+pull from a shift, and the fit split them arbitrarily (5 % errors in the test). The pull
+coefficients are now fitted to the drift inside each window, with a small ridge term that keeps
+them at zero where the amplitude does not move.
+
+### Kick phases read on the reference were off
+Earlier kicks move the oscillation, so the phase of a kick read on the reference was off by the
+sum of the shifts before it, which gave errors of a few percent in the ideal-tank test. The phase
+is read on the kicked run.
+
+### The kicks missed the slow part of the tap sensitivity
+The dc term of the tap ISF from the kicks came out 16 to 24 % below the pull that a step of
+current into both taps gives, because the tail's mirror node settles over some tens of
+nanoseconds. The step is now part of the bench, and its value serves the baseband.
+
+## Use from the model bench
+
+`phase_noise.measure(folder, jobs=1, log=progress)` runs the whole measurement at the corner that
+`$SIGNOFF_HEADER` or `SIGNOFF_CORNER` sets and returns a `PhaseNoise`. Pass a progress function
+that writes to stderr, so that its lines stay out of your bench's figures. `density(f, group=None)`
+gives L(f) in dBc/Hz at any offsets, of the whole DCO or one group, `harmonic_density(f)` the 1/f^2
+part, `shares(f)` each group's share in percent, and `details` the codes, frequency, ISFs and
+checks. It takes 4.5 to 6 minutes of ngspice CPU a corner, which the model bench must allow for.
