@@ -60,16 +60,20 @@ def damped_tank(t, amplitude, kicks, kappa, tau):
 # Crossings and amplitude
 
 def test_zero_crossings_of_a_distorted_sine():
+    def wave(t):
+        x = 2 * np.pi * F0 * t
+        return np.sin(x) + 0.2 * np.sin(2 * x + 0.4)
+
     t = grid(10)
-    x = 2 * np.pi * F0 * t
-    v = np.sin(x) + 0.2 * np.sin(2 * x + 0.4)
-    times, sense = pn.zero_crossings(t, v)
-    fine = np.linspace(0, t[-1], 2_000_001)
-    ref = fine[np.flatnonzero(np.diff(np.signbit(np.sin(2 * np.pi * F0 * fine) + 0.2 * np.sin(4 * np.pi * F0 * fine + 0.4))))]
-    assert times.size == ref.size - 1 or times.size == ref.size - 2 or times.size == ref.size
-    for time in times:
-        assert np.min(np.abs(ref - time)) < 1e-4 * PERIOD
-    assert set(sense) == {-1, 1}
+    times, sense = pn.zero_crossings(t, wave(t))
+
+    # Crossings of the same wave on a grid 40000 times finer
+    fine = np.linspace(t[1], t[-3], 2_000_001)
+    exact = fine[np.flatnonzero(np.diff(np.signbit(wave(fine))))]
+    assert times.size == exact.size
+    assert times == pytest.approx(exact, abs=1e-4 * PERIOD)
+    slope = np.sign(wave(exact + 1e-15) - wave(exact - 1e-15))
+    assert np.array_equal(sense, slope)
 
 
 def test_fundamental_amplitude_ignores_harmonics_and_offset():

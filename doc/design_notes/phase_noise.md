@@ -167,6 +167,12 @@ testbench at coarse 128 and fine 32, at bias codes 10 and 11, agree: the frequen
 for 0.65 mA more a half at tt. Without the bias path the DCO would be set by its thermal noise,
 whose 1/f^2 part is -118 to -121 dBc/Hz at 1 MHz across the corners.
 
+The redesign described in the DCO design notes (4 nH coil, 7-bit retimed bank) was run through
+the same bench at tt with its cells in place of the first cut's (`python3 benches/pn.py --jobs 2`,
+schematic). It locked at coarse 52 and 4.0004 GHz and gave -101.16 dBc/Hz at 1 MHz, with bias at
+97.8 % and a tap dc of -9.4 mrad/pC, a quarter of the first cut's. It narrows the gap to about
+7 dB and does not close it.
+
 The row stays unmet until the design changes. These would close it, in order of effect:
 
 - a low-pass filter of rppd and cap_cmim in the tail's gate line, with its corner well below
