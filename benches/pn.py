@@ -69,7 +69,7 @@ def main(argv=None):
 
     try:
         result = phase_noise.measure(workdir, jobs=args.jobs, log=progress, time_step=args.step_ps * 1e-12)
-    except (spice.SimulationError, phase_noise.PhaseNoiseError, OSError) as error:
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"pn: FAIL: {error}", file=sys.stderr)
         return 1
     details = result.details

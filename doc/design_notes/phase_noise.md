@@ -40,6 +40,10 @@ tail DAC with its mirror reference and gate switches), coil, banks (coarse and f
 
 ## Method
 
+The kicks, the current step and the elements that hold nodes in the noise deck belong to the
+testbench, which drives the DCO with them the way a noise current would. None of them is part of
+the design.
+
 ### Tuning
 
 Three transients of 5 ns find the coarse code nearest 4 GHz with the fine code at mid-range,
