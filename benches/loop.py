@@ -98,6 +98,8 @@ def build_logic(workdir, fit):
                f"-Ppll_logic_cosim.PRESET_GEAR={PRESET_GEAR}",
                "-Ppll_logic_cosim.PRESET_RESTART=1",
                "-Ppll_logic_cosim.PRELOAD=1",
+               f"-Ppll_logic_cosim.K_FINE={round(fit['f_fine_lsb'])}",
+               f"-Ppll_logic_cosim.RATIO={round(fit['b'] / fit['d'] * 256)}",
                *sources, str(wrapper)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

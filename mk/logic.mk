@@ -12,8 +12,10 @@ PRESET_GEAR ?= 0
 PRESET_HOLD ?= 0
 PRESET_RESTART ?= 0
 PRESET_DWELL ?= 64
+PRESET_K_FINE ?= 125000
+PRESET_RATIO ?= 5120
 
-# Gains in fine LSB with 16 fractional bits, empty for the register reset values
+# Gains in Hz, empty for the register reset values
 PRESET_KP0 ?=
 PRESET_KI0 ?=
 PRESET_KP1 ?=
@@ -30,6 +32,8 @@ LOGIC_COSIM_PARAMETERS := \
   -Ppll_logic_cosim.PRESET_HOLD=$(PRESET_HOLD) \
   -Ppll_logic_cosim.PRESET_RESTART=$(PRESET_RESTART) \
   -Ppll_logic_cosim.DWELL=$(PRESET_DWELL) \
+  -Ppll_logic_cosim.K_FINE=$(PRESET_K_FINE) \
+  -Ppll_logic_cosim.RATIO=$(PRESET_RATIO) \
   $(foreach gain,KP0 KI0 KP1 KI1 KP2 KI2 KP3 KI3,$(if $(PRESET_$(gain)),-Ppll_logic_cosim.$(gain)=$(PRESET_$(gain))))
 
 .PHONY: logic logic-bench logic-reset logic-benches logic-force
@@ -46,20 +50,13 @@ logic-force:
 $(LOGIC_BUILD)/pll_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/pll_logic_cosim.sv $(LOGIC_BUILD)/cosim.parameters
 	$(IVERILOG) -g2012 -Wall -s pll_logic_cosim $(LOGIC_COSIM_PARAMETERS) -o $@ $(LOGIC_RTL) rtl/sim/pll_logic_cosim.sv
 
-$(LOGIC_BUILD)/tb_pll_logic.vvp: $(LOGIC_RTL) tests/logic/tb_pll_logic.sv
-	@mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_pll_logic -o $@ $(LOGIC_RTL) tests/logic/tb_pll_logic.sv
-
 $(LOGIC_BUILD)/tb_pll_logic_reset.vvp: $(LOGIC_RTL) tests/logic/tb_pll_logic_reset.sv
 	@mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s tb_pll_logic_reset -o $@ $(LOGIC_RTL) tests/logic/tb_pll_logic_reset.sv
 
-logic-bench: $(LOGIC_BUILD)/tb_pll_logic.vvp
-	$(VVP) -n $<
-
 logic-reset: $(LOGIC_BUILD)/tb_pll_logic_reset.vvp
 	$(VVP) -n $<
 
-# Both benches from source, as signoff runs them
-logic-benches:
+# The cases around the plant and the reset bench, as signoff runs them
+logic-bench logic-benches:
 	$(PYTHON) benches/logic.py

@@ -1,94 +1,88 @@
 `timescale 1ns/1ps
 
 // Lock and loss-of-lock detector
-module lock_detector (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        run,
-  input  logic        early,
-  input  logic [6:0]  level,
-  input  logic        at_rail,
-  input  logic [6:0]  sign_bound,
-  input  logic [11:0] run_limit,
-  output logic        lock,
-  output logic        lost,
-  output logic        settled
+module lock_detector
+  import pll_logic_pkg::*;
+(
+  input  logic                     clk,
+  input  logic                     rst_n,
+  input  logic                     tracking,
+  input  logic                     window_end,
+  input  logic                     balanced,
+  input  logic                     still,
+  input  logic                     count_ok,
+  input  logic                     state_check,
+  input  logic                     early,
+  input  logic [11:0]              run_limit,
+  input  logic signed [4:0]        step,
+  input  logic [CONTROL_WIDTH-1:0] integrator,
+  output logic                     lock,
+  output logic                     lost
 );
 
-  localparam int WINDOW = 64;
+  localparam int RAIL_BITS = $clog2(WINDOW) + 1;
 
-  logic [5:0]        window_count;
-  logic signed [7:0] balance;
-  logic signed [7:0] balance_next;
-  logic [6:0]        window_level;
-  logic [11:0]       run_length;
-  logic [11:0]       run_length_next;
-  logic              last_early;
-  logic              window_end;
-  logic              balanced;
-  logic              still;
-  logic              losing;
+  logic signed [11:0]     slip;
+  logic signed [11:0]     slip_next;
+  logic [RAIL_BITS-1:0]   rail_cycles;
+  logic                   at_rail;
+  logic                   slipped;
+  logic                   railed;
+  logic [11:0]            run_length;
+  logic                   last_early;
+  logic                   stuck;
 
-  // Measure the window
+  // Count state moves since lock against 16 a cycle
+  // The sum is kept from the moment of lock, so a slow slip that a single
+  // window would round away still adds up to two counts.
   always_comb begin
-    balance_next = balance + (early ? 8'sd1 : -8'sd1);
-    window_end = (window_count == 6'(WINDOW - 1));
-    balanced = (balance_next < 0 ? -balance_next : balance_next) <= $signed({1'b0, sign_bound});
-    still = (level > window_level ? level - window_level : window_level - level) <= 7'd1;
+    slip_next = slip + 12'(step);
+    if (slip_next > 12'sd1000)
+      slip_next = 12'sd1000;
+    else if (slip_next < -12'sd1000)
+      slip_next = -12'sd1000;
+    slipped = state_check && ((slip_next >= 12'sd2) || (slip_next <= -12'sd2));
   end
 
   // Count equal signs in a row
-  always_comb begin
-    if (early != last_early)
-      run_length_next = 12'd1;
-    else if (run_length != '1)
-      run_length_next = run_length + 12'd1;
-    else
-      run_length_next = run_length;
-    losing = lock && (at_rail || run_length_next >= run_limit);
-  end
+  // A stopped divider holds the state still, which reads as lock, so a dead
+  // DCO shows only as a detector that never reverses.
+  assign stuck = (early == last_early) && (run_length >= run_limit - 12'd1);
 
-  // Update the window and LOCK
+  // Watch the integrator for a whole window at a rail
+  assign at_rail = (integrator == '0) || (integrator == CONTROL_FULL);
+  assign railed = at_rail && (rail_cycles == RAIL_BITS'(WINDOW - 1));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_count <= '0;
-      balance <= '0;
-      window_level <= '0;
+      lock <= 1'b0;
+      lost <= 1'b0;
+      slip <= '0;
+      rail_cycles <= '0;
       run_length <= '0;
       last_early <= 1'b0;
+    end else if (!tracking) begin
       lock <= 1'b0;
       lost <= 1'b0;
-      settled <= 1'b0;
-    end else if (!run) begin
-      window_count <= '0;
-      balance <= '0;
-      window_level <= level;
+      slip <= '0;
+      rail_cycles <= '0;
       run_length <= '0;
       last_early <= early;
-      lock <= 1'b0;
-      lost <= 1'b0;
-      settled <= 1'b0;
     end else begin
-      run_length <= run_length_next;
+      lost <= 1'b0;
+      rail_cycles <= at_rail ? (railed ? '0 : rail_cycles + 1'b1) : '0;
       last_early <= early;
-      lost <= losing;
-      settled <= window_end && balanced;
+      run_length <= (early != last_early || stuck) ? 12'd1 : run_length + 12'd1;
 
-      // Drop lock and restart the window on loss
-      if (losing) begin
+      if (railed || (lock && (slipped || stuck))) begin
         lock <= 1'b0;
-        window_count <= '0;
-        balance <= '0;
-        window_level <= level;
-      end else if (window_end) begin
-        if (balanced && still)
-          lock <= 1'b1;
-        window_count <= '0;
-        balance <= '0;
-        window_level <= level;
-      end else begin
-        window_count <= window_count + 6'd1;
-        balance <= balance_next;
+        lost <= 1'b1;
+        slip <= '0;
+      end else if (lock) begin
+        slip <= slip_next;
+      end else if (window_end && balanced && still && (count_ok || !state_check)) begin
+        lock <= 1'b1;
+        slip <= '0;
       end
     end
   end

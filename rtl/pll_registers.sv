@@ -4,13 +4,17 @@
 module pll_registers
   import pll_logic_pkg::*;
 #(
-  parameter logic [7:0] COARSE_RESET = MANUAL_COARSE_RESET,
-  parameter logic [6:0] FINE_RESET = MANUAL_FINE_RESET,
-  parameter logic       ENABLE_RESET = 1'b0,
-  parameter logic [1:0] MODE_RESET = MODE_AUTOMATIC,
-  parameter logic       RESTART_ON_START_RESET = 1'b0,
-  parameter logic [1:0] GEAR_RESET = 2'd0,
-  parameter logic       HOLD_RESET = 1'b0
+  parameter logic [7:0]                         COARSE_RESET = MANUAL_COARSE_RESET,
+  parameter logic [6:0]                         FINE_RESET = MANUAL_FINE_RESET,
+  parameter logic                               ENABLE_RESET = 1'b0,
+  parameter logic [1:0]                         MODE_RESET = MODE_AUTOMATIC,
+  parameter logic                               RESTART_RESET = 1'b0,
+  parameter logic [1:0]                         GEAR_RESET = 2'd0,
+  parameter logic                               HOLD_RESET = 1'b0,
+  parameter logic [15:0]                        DWELL_RESET_VALUE = DWELL_RESET,
+  parameter logic                               STATE_CHECK_RESET = 1'b1,
+  parameter logic [K_FINE_WIDTH-1:0]            K_FINE_RESET = K_FINE_NOMINAL,
+  parameter logic [2*GEARS*GAIN_WIDTH-1:0] GAINS_RESET = '0
 ) (
   input  logic                                clk,
   input  logic                                rst_n,
@@ -25,7 +29,8 @@ module pll_registers
   output logic                                auto_relock,
   output logic                                output_enable,
   output logic                                output_select,
-  output logic                                restart_on_start,
+  output logic                                warm_restart,
+  output logic                                warm_measure,
   output logic [3:0]                          bias_code,
   output logic [3:0]                          bias_margin,
   output logic [7:0]                          manual_coarse,
@@ -34,26 +39,35 @@ module pll_registers
   output logic                                manual_hold,
   output logic [15:0]                         dwell,
   output logic [6:0]                          sign_bound,
+  output logic                                state_check,
   output logic [11:0]                         run_limit,
-  output logic [GEARS-1:0][GAIN_WIDTH-1:0]    kp,
-  output logic [GEARS-1:0][GAIN_WIDTH-1:0]    ki,
+  output logic [K_FINE_WIDTH-1:0]             k_fine_set,
+  output logic [2*GEARS-1:0][GAIN_WIDTH-1:0]  gains_hz,
 
   input  logic [3:0]                          status_state,
   input  logic                                status_lock,
   input  logic                                loss_event,
-  input  logic [4:0]                          status_calibration,
+  input  logic [CAUSES-1:0]                   status_causes,
   input  logic [1:0]                          status_gear,
   input  logic [3:0]                          status_bias,
+  input  logic                                status_out_enable,
+  input  logic                                status_out_select,
+  input  logic                                status_recentring,
   input  logic [7:0]                          status_coarse,
   input  logic [6:0]                          status_fine,
-  input  logic [19:0]                         status_k_fine,
-  input  logic [CONTROL_WIDTH-1:0]            status_integrator
+  input  logic [K_FINE_WIDTH-1:0]             status_k_fine,
+  input  logic [CONTROL_WIDTH-1:0]            status_integrator,
+  input  logic [7:0]                          status_search_code,
+  input  logic signed [COUNT_WIDTH-1:0]       status_search_count,
+  input  logic [15:0]                         status_recentres,
+  input  logic [2*GEARS-1:0][GAIN_WIDTH-1:0]  status_gains
 );
 
   logic loss_of_lock;
-  logic write_status;
+  logic calibration_failed;
 
-  assign write_status = we && (addr == ADDR_STATUS);
+  assign calibration_failed = status_causes[CAUSE_NO_OSCILLATION] || status_causes[CAUSE_BAND_RANGE]
+                              || status_causes[CAUSE_GAIN_RANGE] || status_causes[CAUSE_LADDER_TIMEOUT];
 
   // Write the control registers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -63,18 +77,20 @@ module pll_registers
       auto_relock <= 1'b0;
       output_enable <= 1'b0;
       output_select <= 1'b0;
-      restart_on_start <= RESTART_ON_START_RESET;
+      warm_restart <= RESTART_RESET;
+      warm_measure <= 1'b0;
       bias_code <= BIAS_CODE_RESET;
       bias_margin <= BIAS_MARGIN_RESET;
       manual_coarse <= COARSE_RESET;
       manual_fine <= FINE_RESET;
       manual_gear <= GEAR_RESET;
       manual_hold <= HOLD_RESET;
-      dwell <= DWELL_RESET;
+      dwell <= DWELL_RESET_VALUE;
       sign_bound <= SIGN_BOUND_RESET;
+      state_check <= STATE_CHECK_RESET;
       run_limit <= RUN_LIMIT_RESET;
-      kp <= {KP_RESET_3, KP_RESET_2, KP_RESET_1, KP_RESET_0};
-      ki <= {KI_RESET_3, KI_RESET_2, KI_RESET_1, KI_RESET_0};
+      k_fine_set <= K_FINE_RESET;
+      gains_hz <= GAINS_RESET;
     end else if (we) begin
       case (addr)
         ADDR_CTRL: begin
@@ -83,7 +99,8 @@ module pll_registers
           auto_relock <= wdata[3];
           output_enable <= wdata[4];
           output_select <= wdata[5];
-          restart_on_start <= wdata[6];
+          warm_restart <= wdata[6];
+          warm_measure <= wdata[7];
         end
         ADDR_BIAS: begin
           bias_code <= wdata[3:0];
@@ -98,15 +115,14 @@ module pll_registers
         ADDR_DWELL: dwell <= wdata[15:0];
         ADDR_LOCKDET: begin
           sign_bound <= wdata[6:0];
+          state_check <= wdata[8];
           run_limit <= wdata[27:16];
         end
+        ADDR_KFINE_SET: k_fine_set <= wdata[K_FINE_WIDTH-1:0];
         default: begin
-          for (int gear = 0; gear < GEARS; gear++) begin
-            if (addr == ADDR_GEARS + ADDRESS_WIDTH'(2 * gear))
-              kp[gear] <= wdata[GAIN_WIDTH-1:0];
-            if (addr == ADDR_GEARS + ADDRESS_WIDTH'(2 * gear + 1))
-              ki[gear] <= wdata[GAIN_WIDTH-1:0];
-          end
+          for (int index = 0; index < 2 * GEARS; index++)
+            if (addr == ADDR_GEARS + ADDRESS_WIDTH'(index))
+              gains_hz[index] <= wdata[GAIN_WIDTH-1:0];
         end
       endcase
     end
@@ -118,7 +134,7 @@ module pll_registers
       loss_of_lock <= 1'b0;
     else if (loss_event)
       loss_of_lock <= 1'b1;
-    else if (write_status && wdata[5])
+    else if (we && addr == ADDR_STATUS && wdata[5])
       loss_of_lock <= 1'b0;
   end
 
@@ -126,7 +142,8 @@ module pll_registers
   always_comb begin
     rdata = '0;
     case (addr)
-      ADDR_CTRL: rdata[6:0] = {restart_on_start, output_select, output_enable, auto_relock, mode, enable};
+      ADDR_CTRL: rdata[7:0] = {warm_measure, warm_restart, output_select, output_enable, auto_relock,
+                               mode, enable};
       ADDR_BIAS: rdata[7:0] = {bias_margin, bias_code};
       ADDR_MANUAL: begin
         rdata[7:0] = manual_coarse;
@@ -137,28 +154,39 @@ module pll_registers
       ADDR_DWELL: rdata[15:0] = dwell;
       ADDR_LOCKDET: begin
         rdata[6:0] = sign_bound;
+        rdata[8] = state_check;
         rdata[27:16] = run_limit;
       end
+      ADDR_KFINE_SET: rdata[K_FINE_WIDTH-1:0] = k_fine_set;
       ADDR_STATUS: begin
         rdata[3:0] = status_state;
         rdata[4] = status_lock;
         rdata[5] = loss_of_lock;
-        rdata[10:6] = status_calibration;
+        rdata[6] = calibration_failed;
+        rdata[11:7] = status_causes;
         rdata[13:12] = status_gear;
         rdata[19:16] = status_bias;
+        rdata[20] = status_out_enable;
+        rdata[21] = status_out_select;
+        rdata[22] = status_recentring;
       end
       ADDR_CODES: begin
         rdata[7:0] = status_coarse;
         rdata[14:8] = status_fine;
       end
-      ADDR_KFINE: rdata[19:0] = status_k_fine;
+      ADDR_KFINE: rdata[K_FINE_WIDTH-1:0] = status_k_fine;
       ADDR_INTEGRATOR: rdata[CONTROL_WIDTH-1:0] = status_integrator;
+      ADDR_SEARCH: begin
+        rdata[7:0] = status_search_code;
+        rdata[31:16] = 16'(status_search_count);
+      end
+      ADDR_RECENTRES: rdata[15:0] = status_recentres;
       default: begin
-        for (int gear = 0; gear < GEARS; gear++) begin
-          if (addr == ADDR_GEARS + ADDRESS_WIDTH'(2 * gear))
-            rdata[GAIN_WIDTH-1:0] = kp[gear];
-          if (addr == ADDR_GEARS + ADDRESS_WIDTH'(2 * gear + 1))
-            rdata[GAIN_WIDTH-1:0] = ki[gear];
+        for (int index = 0; index < 2 * GEARS; index++) begin
+          if (addr == ADDR_GEARS + ADDRESS_WIDTH'(index))
+            rdata[GAIN_WIDTH-1:0] = gains_hz[index];
+          if (addr == ADDR_SCALED + ADDRESS_WIDTH'(index))
+            rdata[GAIN_WIDTH-1:0] = status_gains[index];
         end
       end
     endcase

@@ -4,7 +4,7 @@
 module tb_pll_logic_reset;
   import pll_logic_pkg::*;
 
-  localparam int OUTPUT_BITS = DATA_WIDTH + 8 + FINE_UNITS + 4 + 1 + 1;
+  localparam int OUTPUT_BITS = DATA_WIDTH + COARSE_BITS + FINE_UNITS + 4 + 1 + 1 + 1 + 1;
 
   logic                     clk = 1'b0;
   logic                     rst_n = 1'b1;
@@ -14,11 +14,13 @@ module tb_pll_logic_reset;
   logic [DATA_WIDTH-1:0]    wdata = '0;
   logic                     we = 1'b0;
   logic [DATA_WIDTH-1:0]    rdata;
-  logic [7:0]               coarse;
+  logic [COARSE_BITS-1:0]   coarse;
   logic [FINE_UNITS-1:0]    fine;
   logic [3:0]               bias;
   logic                     restart;
   logic                     lock;
+  logic                     out_enable;
+  logic                     out_select;
 
   logic [OUTPUT_BITS-1:0]   outputs;
   logic [OUTPUT_BITS-1:0]   unknown = '0;
@@ -29,10 +31,10 @@ module tb_pll_logic_reset;
   pll_logic dut (
     .clk, .rst_n, .early, .divider_state,
     .addr, .wdata, .we, .rdata,
-    .coarse, .fine, .bias, .restart, .lock
+    .coarse, .fine, .bias, .restart, .lock, .out_enable, .out_select
   );
 
-  assign outputs = {rdata, coarse, fine, bias, restart, lock};
+  assign outputs = {rdata, coarse, fine, bias, restart, lock, out_enable, out_select};
 
   // Mark every output bit that is ever x or z
   task automatic sample();
@@ -51,6 +53,15 @@ module tb_pll_logic_reset;
     sample();
   endtask
 
+  task automatic run_random(input int cycles);
+    repeat (cycles) begin
+      @(negedge clk);
+      early = $random(seed);
+      divider_state = $random(seed);
+      sample();
+    end
+  endtask
+
   initial begin
     // Assert reset before the first clock edge
     #1 rst_n = 1'b0;
@@ -61,8 +72,9 @@ module tb_pll_logic_reset;
       sample();
     end
 
-    // Release and idle
-    rst_n = 1'b1;
+    // Release 5 ps before a clock edge, inside the flops' window
+    @(posedge clk);
+    #3.995 rst_n = 1'b1;
     repeat (64) begin
       @(negedge clk);
       sample();
@@ -76,26 +88,24 @@ module tb_pll_logic_reset;
       #1 sample();
     end
 
-    // Run the loop from preset codes with a random detector
-    write_register(ADDR_CTRL, {29'd0, MODE_PRESET, 1'b1});
-    repeat (1000) begin
-      @(negedge clk);
-      early = $random(seed);
-      divider_state = $random(seed);
-      sample();
-    end
-
-    // Manual mode, then idle again
-    write_register(ADDR_CTRL, {29'd0, MODE_MANUAL, 1'b1});
-    repeat (16) begin
-      @(negedge clk);
-      sample();
-    end
+    // Cold start, warm start and manual mode with a random detector and state
+    write_register(ADDR_CTRL, 32'h19);
+    run_random(3000);
     write_register(ADDR_CTRL, 32'd0);
-    repeat (16) begin
-      @(negedge clk);
-      sample();
-    end
+    write_register(ADDR_CTRL, {29'd0, MODE_WARM, 1'b1});
+    run_random(1000);
+    write_register(ADDR_CTRL, {27'd0, 1'b1, 1'b1, MODE_MANUAL, 1'b1});
+    run_random(16);
+
+    // Reset in the middle of a sequence, released 5 ps after an edge
+    write_register(ADDR_CTRL, 32'h1);
+    run_random(200);
+    @(posedge clk);
+    #1 rst_n = 1'b0;
+    @(posedge clk);
+    #0.005 rst_n = 1'b1;
+    run_random(64);
+    $display("reset: asserted and released mid-sequence, %0d unknown bits", $countones(unknown));
 
     // Report each unknown bit
     for (int i = 0; i < OUTPUT_BITS; i++)

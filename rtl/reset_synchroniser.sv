@@ -1,0 +1,23 @@
+`timescale 1ns/1ps
+
+// Reset synchroniser
+module reset_synchroniser (
+  input  logic clk,
+  input  logic rst_n,
+  output logic synced_n
+);
+
+  logic first_n;
+
+  // Assert at once, release on the second clock edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      first_n <= 1'b0;
+      synced_n <= 1'b0;
+    end else begin
+      first_n <= 1'b1;
+      synced_n <= first_n;
+    end
+  end
+
+endmodule
