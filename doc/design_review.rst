@@ -26,8 +26,11 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - high
      - Frequency decisions use the difference of the Johnson state latched at reference edges,
        a count of 2 GHz cycles that cannot wrap.
-     - Logic bench with the named case and searches at each corner's frequency table.
-       *Pending* (band search and its bench come with the sequencer).
+     - Logic bench cases ``search_named_case`` (code 64 at +149 MHz, every window count within
+       one count of the plant) and ``search_targets`` (tt, ss and ff steps, targets at codes 1,
+       32, 60, 80 and 100, each ending at the target's code with the target in the middle half
+       of the fine range). The start-up band admits no target beyond about code 108 at tt.
+       *Built*.
    * - 2
      - The gain measurement stepped the fine code by its full range from lock. From code 32 only
        32 units remain, so the wrap takes 4.2 us and leaves the phase 4 ns off. The sequence
@@ -35,8 +38,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - high
      - Step by the distance to the farther rail, time one 500 ps state step, step back for as
        long. K_fine comes from the step applied. Worst case 11.5 us.
-     - Logic bench at lock codes 10, 32 and 54, and the model's step durations at every corner.
-       *Pending* (gain measurement).
+     - Logic bench case ``gain_lock_codes`` (lock codes 10, 32 and 54 from a warm start with
+       the measurement, K_fine within 10 % and under 20 ps at the next shift), *built*. The
+       model's step durations at every corner are *pending* (model).
    * - 3
      - The start-up check accepted any divider edges. A dead DCO leaves the AC-coupled CML
        divider free to run, and a late start at code 15 plus margin wrapped to code 0.
@@ -45,8 +49,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        CML divider has a static input offset. Bias code plus margin saturates at 15 with a flag.
        Loss of lock returns to the start-up check.
      - ``div`` bench rest test, no output edge in 100 ns with the taps at rest (rows
-       divider_rest_cml and divider_rest_tspc, at every corner). The logic cases are *pending*
-       (sequencer).
+       divider_rest_cml and divider_rest_tspc, at every corner). Logic bench cases
+       ``dead_dco_free_divider``, ``start_at_code_15``, ``dead_past_optimum`` and
+       ``dco_dies_after_lock``, *built*.
    * - 4
      - G_m R_P was taken at 4 GHz. At the bottom of the band at ss, with fixed coil series
        resistance, R_P is 199 ohm and the margin is 4.04 before gds, gmb and bank loss.
@@ -69,14 +74,15 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        and the integrator ends biased.
      - medium
      - High gear 2.0 MHz, ladder 2.0 MHz, 500 kHz, 125 kHz, 15.6 kHz.
-     - Logic bench with residuals of 10 and 16 LSB. *Pending* (acquisition cases come with the
-       sequencer). The gear values are in the logic now.
+     - Logic bench case ``acquisition_residuals`` (residuals of ±10 and ±16 LSB with the
+       restart 400 ps early or late), *built*.
    * - 7
      - Ki = Kp/64 at 25 kHz falls below one step of an 8-bit fraction, so the integral path is
        absent or rounded.
      - medium
      - Integrator and gains carry 16 fractional bits. The modulator takes the top 8.
-     - Logic bench asserts a non-zero Ki in every gear.
+     - Logic bench case ``ki_nonzero`` (every scaled Ki non-zero for K_fine from 100 to
+       400 kHz), *built*.
    * - 8
      - An output-select write in lock switches clk_mux at a corner-dependent point and can send
        a runt pulse to the spine.
@@ -120,18 +126,20 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        a gain step comes early in one direction, and K_fine reads up to nine times high.
      - high
      - Time the interval between the first and second state changes and test both directions.
-     - *Pending* (gain measurement).
+     - Logic bench case ``gain_lock_phase`` (the latch 0, 30, 250 and 470 ps after a state
+       change, steps to both rails), *built*.
    * - R4
      - The gain step's return cannot cancel its outward step unless the fine code is centred,
        leaving up to 407 ps of phase.
      - high
-     - After the measurement, restore the code, restart the divider and repeat the high-gear
-       acquisition.
-     - *Pending* (gain measurement and gear ladder).
+     - Hold the mirrored code until the excursion in LSB-cycles has returned, then close the loop
+       in the high gear.
+     - Logic bench case ``gain_lock_codes`` (time error at the next shift), *built*.
    * - R5
      - An automatic relock leaves the output on while the start-up check holds coarse code 0,
        which sends up to 4.6 GHz to the cores.
      - high
      - The sequencer disables clk_mux before any start-up or search step and enables it after
        LOCK.
-     - *Pending* (sequencer and its logic bench).
+     - Logic bench cases ``cold_start_lock`` (no output before LOCK) and ``output_select``,
+       *built*. The loop decks drive EN and SEL themselves.

@@ -15,9 +15,9 @@ IMAGE = "pll_logic_cosim.vvp"
 
 # Preset of the smoke deck, given in full so that no make variable of the caller leaks in
 PRESET = {"PRESET_COARSE": 128, "PRESET_FINE": 32, "PRESET_GEAR": 0, "PRESET_HOLD": 0,
-          "PRESET_RESTART": 0, "PRESET_DWELL": 64}
+          "PRESET_RESTART": 0, "PRESET_DWELL": 64, "PRESET_K_FINE": 125000, "PRESET_RATIO": 5120}
 
-# Gear 0 proportional step at the reset gains, in fine units
+# Gear 0 proportional step, 2 MHz over the 125 kHz fine step less the integrator's share, in fine units
 PROPORTIONAL_STEP = 14
 
 

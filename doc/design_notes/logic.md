@@ -1,11 +1,54 @@
 # Logic design notes
 
+The figures below come from the logic bench (`python3 benches/logic.py`), which runs the RTL in
+Icarus around the phase-domain plant at the tt tuning (5.3 MHz coarse step, 200 kHz fine step)
+unless a case says otherwise. The bench's case that showed each failure is named with it.
+
 ## The gear ladder wound up the integrator
 With a fixed dwell and Ki = Kp/16 in the high gear, slewing a 300 ps error wound the integrator 8 LSB
 past its target. The ladder shifted anyway and left the tracking gear an error of 5 LSB that it could
 not pull in, and the time error grew to 3.9 ns. A gear is now left only after its dwell and a
-balanced 64-cycle window, and Ki is Kp/256 in the high gear and Kp/128 in the others. The logic
-bench passes residuals of ±16 LSB with ±500 ps of phase.
+balanced 64-cycle window.
+
+## Acquisition railed after the restart
+With Ki = Kp/32 in the high gear, a residual of +16 LSB after the search (160 kHz fine step) and the
+divider restarting 400 ps late, the integrator sat at its rail for 24 cycles and left acquisition at
+53.4 LSB against a target of 48.0 (`acquisition_residuals`). The window that ended acquisition had
+balanced signs only because the phase slewed through zero in its middle. The integrator is now
+preset from the search's last window, its integral path waits for the first sign reversal after the
+restart, gear 0 has Ki = Kp/64, and acquisition ends only when a window's mean control word lies
+within 1 LSB of the previous window's. The same case now ends at 48.8 LSB with no cycle at a rail.
+
+## A mean load threw away a re-centring
+A warm start in gear 0 with the target at fine code 4 never locked and raised no flag
+(`rail_targets`). The shift into tracking loaded the window mean on the same edge at which the first
+re-centring fired, so the coarse code stepped while the load discarded the integrator's jump of
+26.5 LSB. The short ladder could not take up the rest, and the time error ran away in tracking,
+where loss of lock counts only after a first LOCK. Re-centring now waits while a load is pending,
+and a first LOCK that does not come within 16 windows of entering tracking ends in
+`LADDER_TIMEOUT`. The case now locks at coarse code 58.
+
+## A one-sided window is no loss of lock
+A stopped divider holds the latched state still, which reads as exactly 16 counts a cycle, so a dead
+DCO cannot be seen in the count. Dropping LOCK on a window of 56 equal signs or more caught it, but
+it also dropped LOCK after every re-centring (`recentre_carry`): the tracking gear pulls a residual
+offset of about 0.7 ps for more than 64 cycles with nearly all signs one way. LOCK now falls on a run
+of 512 equal signs (`LOCKDET.RUN_LIMIT`), which the dead DCO gives after 513 cycles
+(`dco_dies_after_lock`) and normal tracking never does.
+
+## The mean of a slewing window is no frequency
+A warm start in the 500 kHz gear at the first cut's tuning (the loop bench's preset at tt, with the
+state inputs held, run as a cocotb check outside the bench) shifted to gear 2 with the integrator
+1.5 LSB off, because the first window contained the slew from a 60 ps start. Gear 2 needed 200
+cycles to pull it in, and LOCK did not come within the settling run's 320 cycles. The integrator is
+now loaded with the window mean only when both halves of the window balance within half the sign
+bound. LOCK then came at cycle 262.
+
+## Start-up band at the slow corner
+The count limits of 56 to 74 divided cycles over 64 reference cycles put the slow corner's lowest
+band edge (about 3.51 GHz, 56.1 cycles) on the limit. They are 54 and 76 (3.375 to 4.75 GHz). A
+divider running free at 110 MHz still reads 56 cycles at both ends of the coarse range and is
+refused because the count does not fall.
 
 ## Package constants in port connections
 Icarus turned package constants written inside port-connection expressions into implicit wires.
