@@ -17,7 +17,7 @@ IMAGE = "pll_logic_cosim.vvp"
 PRESET = {"PRESET_COARSE": 128, "PRESET_FINE": 32, "PRESET_GEAR": 0, "PRESET_HOLD": 0,
           "PRESET_RESTART": 0, "PRESET_DWELL": 64, "PRESET_K_FINE": 125000, "PRESET_RATIO": 5120}
 
-# Gear 0 proportional step, 2 MHz over the 125 kHz fine step less the integrator's share, in fine units
+# Smallest gear 0 proportional step the checks accept, in fine units (2 MHz over 125 kHz is 16)
 PROPORTIONAL_STEP = 14
 
 
