@@ -537,11 +537,14 @@ async def acquisition_residuals(dut):
         await bench.run_until(lambda: bench.state in (ACQUIRE, FAIL), 1500)
         start = len(bench.records["state"])
         await bench.run_until(lambda: bench.state != ACQUIRE, 1200)
-        code = bench.records["coarse"][-1]
-        level = lock_level(law, code)
         integrators = bench.records["integrator"][start:]
         railed = sum(1 for value in integrators if value <= 0 or value >= 64)
-        loaded = integrators[-1]
+
+        # The window mean reaches the integrator two edges after the decision
+        await bench.cycles(3)
+        code = bench.records["coarse"][-1]
+        level = lock_level(law, code)
+        loaded = bench.records["integrator"][-1]
         log(f"  residual {residual:+d} LSB, restart {phase_ps:+d} ps: code {code}, target level "
             f"{level:.2f}, integrator {loaded:.2f} at the end, {railed} cycles at a rail")
         bench.check(abs(code - 59) <= 1, f"residual {residual}: search ended at code {code}")

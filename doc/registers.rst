@@ -60,7 +60,7 @@ the states below and ends in tracking with LOCK high, or in the calibration
 failure state with its cause in ``STATUS``. The cycle counts are from the
 ``cold_start_lock`` case of the logic bench (RTL with the model plant at the tt
 tuning, 5.3 MHz coarse step and 200 kHz fine step), which locked after
-10.7 us.
+9.6 us.
 
 ============== ======= ================================================================
 State          Cycles  What the logic does
@@ -69,8 +69,8 @@ State          Cycles  What the logic does
 2 band search  443     Regula falsi on window counts, then one long window
 3 acquisition  131     Restart, high gear until the window mean settles
 4 gain         211     Measures K_fine and scales the gains
-5 gear ladder  198     2.0 MHz, 500 kHz and 125 kHz gears
-6 tracking     195     15.6 kHz gear until the first LOCK
+5 gear ladder  237     2.0 MHz, 500 kHz and 125 kHz gears
+6 tracking     17      15.6 kHz gear until the first LOCK
 ============== ======= ================================================================
 
 **Start-up.** The bias code starts at ``BIAS.CODE``. After a wait of 13 cycles
@@ -96,10 +96,11 @@ the fine range at the last code, ends in ``BAND_RANGE``.
 
 **Acquisition.** The divider is restarted and the loop closes in gear 0 with
 the preset integrator. The integral path is held until the detector first
-reverses, so the slew of the restart's phase error cannot wind it up. The loop
-leaves gear 0 after ``DWELL`` cycles, at the end of a balanced window whose
-mean control word lies within 1 LSB of the previous window's. The integrator
-is loaded with that mean.
+reverses, or for 128 cycles at most, so the slew of the restart's phase error
+cannot wind it up. The loop leaves gear 0 after ``DWELL`` cycles on a steady
+window (below) whose mean control word lies within 1 LSB of the mean of the
+window before it, which shares no cycle. The integrator is loaded with that
+mean.
 
 **Gain measurement.** The loop opens and the fine code steps from its level L
 to the farther rail (64 when L is 32 or less, else 0). The logic counts the
@@ -115,21 +116,23 @@ returned within half a step, and the loop closes again at L. A second move that
 does not come within 255 cycles, or a K_fine outside 100 to 400 kHz, ends in
 ``GAIN_RANGE``. K_fine replaces the value in use and the gains are scaled by it.
 
-**Gear ladder.** Each gear runs for at least ``DWELL`` cycles and shifts at the
-end of a 64-cycle window whose detector signs balance within
-``LOCKDET.SIGN_BOUND``. When both halves of that window balance within half the
-bound, the integrator is loaded with the window's mean control word. A window
+**Gear ladder.** Each gear runs for at least ``DWELL`` cycles and shifts on a
+steady window, loading the integrator with the window's mean control word. A
+gear that does not shift within 1024 cycles ends in ``LADDER_TIMEOUT``.
+
+**Windows.** The ladder and the lock detector judge the last 64 cycles, every
+16 cycles. A window is balanced when its early-minus-late count lies within
+``LOCKDET.SIGN_BOUND``, and steady when each of its halves does too. A window
 whose phase slewed through zero balances only as a whole, and its mean is then
-no measure of the frequency, so the integrator is kept. A gear that does not
-shift within 16 windows ends in ``LADDER_TIMEOUT``.
+no measure of the frequency.
 
 Tracking and lock
 -----------------
 
-In tracking (gear 3) the lock detector looks at 64-cycle windows. LOCK is
-asserted at the end of a window in which the signs balance within
-``SIGN_BOUND``, the integer part of the integrator has moved by at most 1 LSB
-and the latched state has moved within one count of 16 a cycle. From then on
+In tracking (gear 3) LOCK is asserted on a balanced window in which the
+integer part of the integrator has moved by at most 1 LSB and the latched state
+has moved within one count of 16 a cycle. The first such window after the
+shift may reach back into gear 2. From then on
 the state moves are summed against 16 a cycle. LOCK falls when that sum
 reaches two counts either way, when the integrator stays at a rail for a whole
 window, or when ``LOCKDET.RUN_LIMIT`` equal signs follow each other. The sum
@@ -140,7 +143,7 @@ dead DCO shows only as a detector that never reverses. Loss of lock sets the
 sticky ``LOSS_OF_LOCK`` flag, which you clear by writing 1 to it. With
 ``AUTO_RELOCK`` set, the logic returns to the start-up check. Otherwise it
 stays in tracking and LOCK can return. If the first LOCK does not come within
-16 windows of entering tracking, the sequence ends in ``LADDER_TIMEOUT``.
+1024 cycles of entering tracking, the sequence ends in ``LADDER_TIMEOUT``.
 
 **Re-centring.** When the integrator passes three quarters of the fine range
 and the coarse code can rise, the coarse code rises by one and the integrator
@@ -169,8 +172,9 @@ the search and the gain measurement. To use it:
 
 If ``GEARS`` or ``KFINE_SET`` changed since the gains were last scaled, the
 logic first spends about 60 cycles in state 9 scaling them, with the banks at
-the ``MANUAL`` codes. The ladder then runs from the start gear. With ``HOLD``
-set the loop stays in the start gear, without LOCK unless that gear is 3.
+the ``MANUAL`` codes. The ladder then runs from the start gear, with the
+integral path held as in acquisition. With ``HOLD`` set the loop stays in the
+start gear, without LOCK unless that gear is 3.
 
 Writes to ``MANUAL``, ``DWELL``, ``GEARS`` and ``KFINE_SET`` while a sequence
 runs take effect when the next sequence starts, never in the middle of one.
@@ -246,7 +250,7 @@ CTRL (0x00)
 Bits  Field        Reset Description
 ===== ============ ===== =======================================================
 0     ENABLE       0     Starts the selected mode, 0 returns to idle
-2:1   MODE         0     0 cold start, 1 warm start, 2 manual
+2:1   MODE         0     0 cold start, 1 warm start, 2 manual, 3 idle
 3     AUTO_RELOCK  0     Return to the start-up check after loss of lock
 4     OUT_EN       0     Output enable
 5     OUT_SEL      0     Output select, 0 for 4 GHz and 1 for 2 GHz

@@ -92,6 +92,9 @@ package pll_logic_pkg;
   localparam int COUNT_WIDTH = 14;
   localparam longint STATE_COUNT_HZ = 250000000;
 
+  // Acquisition
+  localparam int INTEGRAL_HOLD_CYCLES = 128;
+
   // Gain measurement
   localparam int GAIN_TIMEOUT = 255;
 
@@ -99,7 +102,9 @@ package pll_logic_pkg;
   localparam int GEARS = 4;
   localparam int TRACKING_GEAR = GEARS - 1;
   localparam int WINDOW = 64;
-  localparam int LADDER_TIMEOUT_WINDOWS = 16;
+
+  // Window decisions come every WINDOW/4 cycles, so the time-out counts quarters
+  localparam int LADDER_TIMEOUT_WINDOWS = 64;
   localparam int RECENTRE_KI_SHIFT = 4;
   localparam int RECENTRE_DWELL_0 = 32;
   localparam int RECENTRE_DWELL_1 = 64;

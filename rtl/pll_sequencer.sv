@@ -11,6 +11,7 @@ module pll_sequencer
   parameter logic [RATIO_WIDTH-1:0]       RATIO_RESET = RATIO_NOMINAL,
   parameter logic                         WARM_RESET = 1'b0,
   parameter logic [1:0]                   GEAR_RESET = 2'd0,
+  parameter logic                         HOLD_RESET = 1'b0,
   parameter logic                         RESTART_RESET = 1'b0,
   parameter logic [15:0]                  DWELL_RESET_VALUE = DWELL_RESET,
   parameter logic [2*GEARS*GAIN_WIDTH-1:0] GAINS_RESET = '0
@@ -120,7 +121,7 @@ module pll_sequencer
   logic [1:0]                           active_mode;
   logic                                 closing;
   logic [15:0]                          timer;
-  logic [4:0]                           windows;
+  logic [6:0]                           windows;
   logic [1:0]                           gear;
   logic                                 last_early;
 
@@ -334,7 +335,7 @@ module pll_sequencer
       open_code <= FINE_RESET;
       filter_load <= 1'b0;
       filter_value <= '0;
-      integral_enable <= 1'b1;
+      integral_enable <= !WARM_RESET;
       window_clear <= 1'b0;
       output_allowed <= 1'b0;
       timer <= '0;
@@ -346,7 +347,7 @@ module pll_sequencer
       start_coarse <= COARSE_RESET;
       start_fine <= FINE_RESET;
       start_gear <= GEAR_RESET;
-      start_hold <= 1'b0;
+      start_hold <= WARM_RESET && HOLD_RESET;
       start_measure <= 1'b0;
       start_dwell <= DWELL_RESET_VALUE;
       scaled_hz <= GAINS_RESET;
@@ -414,6 +415,12 @@ module pll_sequencer
       if (timer != '1)
         timer <= timer + 16'd1;
 
+      // Hold the integral path after the restart until the first sign
+      // reversal, so that the slew of the restart's phase error cannot wind it
+      // up, but no longer than a slew of 500 ps takes in the high gear
+      if (closed && (early != last_early || timer >= 16'(INTEGRAL_HOLD_CYCLES)))
+        integral_enable <= 1'b1;
+
       // Leave any sequence when it is disabled or its mode changes
       if (state != STATE_IDLE && (!enable || mode != active_mode)) begin
         state <= STATE_IDLE;
@@ -454,7 +461,7 @@ module pll_sequencer
                 end
                 MODE_WARM: state <= STATE_SCALE;
                 MODE_MANUAL: state <= STATE_MANUAL;
-                default: state <= STATE_FAIL;
+                default: state <= STATE_IDLE;
               endcase
             end
           end
@@ -478,7 +485,7 @@ module pll_sequencer
               filter_load <= 1'b1;
               filter_value <= CONTROL_WIDTH'(start_fine) << FRACTION_BITS;
               closing <= 1'b1;
-              integral_enable <= 1'b1;
+              integral_enable <= 1'b0;
               restart <= warm_restart;
               gear <= start_measure ? 2'd0 : start_gear;
               timer <= '0;
@@ -670,22 +677,18 @@ module pll_sequencer
             endcase
           end
 
-          // High gear until its dwell has passed and a window balances
-          // The integral path waits for the first sign reversal after the
-          // restart, so the slew of the restart's phase error cannot wind it up.
+          // High gear until its dwell has passed and the window mean settles
           STATE_ACQUIRE: begin
-            if (closed && early != last_early)
-              integral_enable <= 1'b1;
             if (window_end && closed) begin
-              windows <= windows + 5'd1;
-              if (timer >= start_dwell && balanced && settled) begin
+              windows <= windows + 7'd1;
+              if (timer >= start_dwell && balanced && steady && settled) begin
                 filter_load <= 1'b1;
                 filter_value <= window_mean;
                 closed <= 1'b0;
                 open_code <= 7'((window_mean + (CONTROL_WIDTH'(1) << (FRACTION_BITS - 1))) >> FRACTION_BITS);
                 state <= STATE_GAIN;
                 phase <= STEP_WAIT;
-              end else if (windows >= 5'(LADDER_TIMEOUT_WINDOWS - 1)) begin
+              end else if (windows >= 7'(LADDER_TIMEOUT_WINDOWS - 1)) begin
                 causes[CAUSE_LADDER_TIMEOUT] <= 1'b1;
                 closed <= 1'b0;
                 state <= STATE_FAIL;
@@ -768,7 +771,6 @@ module pll_sequencer
                   gear <= 2'd0;
                   timer <= '0;
                   windows <= '0;
-                  window_clear <= 1'b1;
                   state <= STATE_LADDER;
                   phase <= STEP_WAIT;
                 end
@@ -781,17 +783,16 @@ module pll_sequencer
           // the window's mean into the integrator
           STATE_LADDER: begin
             if (window_end && closed && !start_hold) begin
-              windows <= windows + 5'd1;
-              if (timer >= start_dwell && balanced) begin
-                filter_load <= steady;
+              windows <= windows + 7'd1;
+              if (timer >= start_dwell && balanced && steady) begin
+                filter_load <= 1'b1;
                 filter_value <= window_mean;
                 gear <= gear + 2'd1;
                 timer <= '0;
                 windows <= '0;
-                window_clear <= 1'b1;
                 if (gear + 2'd1 == 2'(TRACKING_GEAR))
                   state <= STATE_TRACK;
-              end else if (windows >= 5'(LADDER_TIMEOUT_WINDOWS - 1)) begin
+              end else if (windows >= 7'(LADDER_TIMEOUT_WINDOWS - 1)) begin
                 causes[CAUSE_LADDER_TIMEOUT] <= 1'b1;
                 closed <= 1'b0;
                 state <= STATE_FAIL;
@@ -806,8 +807,8 @@ module pll_sequencer
 
             // Give up if the first LOCK does not come within the ladder's time-out
             if (window_end && closed && !lock && !output_allowed) begin
-              windows <= windows + 5'd1;
-              if (windows >= 5'(LADDER_TIMEOUT_WINDOWS - 1)) begin
+              windows <= windows + 7'd1;
+              if (windows >= 7'(LADDER_TIMEOUT_WINDOWS - 1)) begin
                 causes[CAUSE_LADDER_TIMEOUT] <= 1'b1;
                 closed <= 1'b0;
                 recentring <= 1'b0;

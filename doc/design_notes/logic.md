@@ -16,8 +16,9 @@ divider restarting 400 ps late, the integrator sat at its rail for 24 cycles and
 53.4 LSB against a target of 48.0 (`acquisition_residuals`). The window that ended acquisition had
 balanced signs only because the phase slewed through zero in its middle. The integrator is now
 preset from the search's last window, its integral path waits for the first sign reversal after the
-restart, gear 0 has Ki = Kp/64, and acquisition ends only when a window's mean control word lies
-within 1 LSB of the previous window's. The same case now ends at 48.8 LSB with no cycle at a rail.
+restart, gear 0 has Ki = Kp/64, and acquisition ends only on a steady window whose mean control word
+lies within 1 LSB of the window before it. The same case now loads 48.2 LSB with no cycle at a
+rail.
 
 ## A mean load threw away a re-centring
 A warm start in gear 0 with the target at fine code 4 never locked and raised no flag
@@ -36,13 +37,18 @@ offset of about 0.7 ps for more than 64 cycles with nearly all signs one way. LO
 of 512 equal signs (`LOCKDET.RUN_LIMIT`), which the dead DCO gives after 513 cycles
 (`dco_dies_after_lock`) and normal tracking never does.
 
-## The mean of a slewing window is no frequency
-A warm start in the 500 kHz gear at the first cut's tuning (the loop bench's preset at tt, with the
-state inputs held, run as a cocotb check outside the bench) shifted to gear 2 with the integrator
-1.5 LSB off, because the first window contained the slew from a 60 ps start. Gear 2 needed 200
-cycles to pull it in, and LOCK did not come within the settling run's 320 cycles. The integrator is
-now loaded with the window mean only when both halves of the window balance within half the sign
-bound. LOCK then came at cycle 262.
+## The loop bench's settling run ended before LOCK
+The first loop bench run at tt with the sequencer (`signoff sim signoff/pll.toml loop --corner tt`,
+behavioural DCO and dividers fitted to the schematic) printed `locked = 0`. The warm start in the
+500 kHz gear slewed about 90 ps, wound up the integrator and overshot, so gear 1 shifted only at
+cycle 192 and tracking began near cycle 250. LOCK, which now comes in tracking only, had not risen
+by the end of the 320 cycles. The same start was then run in cocotb at the first cut's fitted tuning
+with the state inputs held as in that deck. Three changes brought LOCK from no lock within 320
+cycles to cycle 242 to 258 for starts of ±100 ps: the windows slide by 16 cycles, the integral
+path is held from a warm start to the first reversal, and a gear shifts only on a steady window,
+whose halves both balance. A window that slewed through zero balances only as a whole, and its mean
+had left the integrator 1.5 LSB off at the shift into gear 2. A start 150 ps away still locks too
+late for that run.
 
 ## Start-up band at the slow corner
 The count limits of 56 to 74 divided cycles over 64 reference cycles put the slow corner's lowest
