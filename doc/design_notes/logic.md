@@ -48,7 +48,13 @@ cycles to cycle 242 to 258 for starts of ±100 ps: the windows slide by 16 cycle
 path is held from a warm start to the first reversal, and a gear shifts only on a steady window,
 whose halves both balance. A window that slewed through zero balances only as a whole, and its mean
 had left the integrator 1.5 LSB off at the shift into gear 2. A start 150 ps away still locks too
-late for that run.
+late for that run. The loop bench rerun at tt then printed `locked = 1`, with LOCK high from cycle
+259 of the settling run.
+
+The reset synchroniser releases the logic one edge later than before, and the warm start held in the
+wrapper's reset values holds `restart` until then, so the divider restarts one cycle later. The
+ten-cycle transistor run of that rerun counted 8 divided cycles of 32 after the restart, which is
+the fewest its check accepts.
 
 ## Start-up band at the slow corner
 The count limits of 56 to 74 divided cycles over 64 reference cycles put the slow corner's lowest
