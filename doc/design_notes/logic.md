@@ -54,8 +54,7 @@ late for that run. The loop bench rerun at tt then printed `locked = 1`, with LO
 The reset synchroniser releases the logic one edge later than before, and the warm start held in the
 wrapper's reset values holds `restart` until then, so the divider restarts one cycle later. The
 ten-cycle transistor run of that rerun counted 8 divided cycles after the restart, each of 32 DCO
-cycles, which is
-the fewest its check accepts.
+cycles, which is the fewest its check accepts.
 
 ## Start-up band at the slow corner
 The count limits of 56 to 74 divided cycles over 64 reference cycles put the slow corner's lowest
