@@ -26,16 +26,18 @@ A warm start in gear 0 with the target at fine code 4 never locked and raised no
 re-centring fired, so the coarse code stepped while the load discarded the integrator's jump of
 26.5 LSB. The short ladder could not take up the rest, and the time error ran away in tracking,
 where loss of lock counts only after a first LOCK. Re-centring now waits while a load is pending,
-and a first LOCK that does not come within 16 windows of entering tracking ends in
-`LADDER_TIMEOUT`. The case now locks at coarse code 58.
+and a first LOCK that does not come within 1024 cycles of entering tracking ends in
+`LADDER_TIMEOUT`. Since gear shifts wait for a steady window, the targets at fine codes 4 and 60 end
+in `LADDER_TIMEOUT` in gear 0, whose control word clips at the rail on every cycle of one sign, and
+the targets at 8 to 56 lock, re-centring in tracking where needed.
 
 ## A one-sided window is no loss of lock
 A stopped divider holds the latched state still, which reads as exactly 16 counts a cycle, so a dead
 DCO cannot be seen in the count. Dropping LOCK on a window of 56 equal signs or more caught it, but
 it also dropped LOCK after every re-centring (`recentre_carry`): the tracking gear pulls a residual
 offset of about 0.7 ps for more than 64 cycles with nearly all signs one way. LOCK now falls on a run
-of 512 equal signs (`LOCKDET.RUN_LIMIT`), which the dead DCO gives after 513 cycles
-(`dco_dies_after_lock`) and normal tracking never does.
+of 512 equal signs (`LOCKDET.RUN_LIMIT`). LOCK falls 512 cycles after the DCO dies
+(`dco_dies_after_lock`), and no other case of the bench gives such a run.
 
 ## The loop bench's settling run ended before LOCK
 The first loop bench run at tt with the sequencer (`signoff sim signoff/pll.toml loop --corner tt`,
