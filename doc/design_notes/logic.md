@@ -37,7 +37,7 @@ DCO cannot be seen in the count. Dropping LOCK on a window of 56 equal signs or 
 it also dropped LOCK after every re-centring (`recentre_carry`): the tracking gear pulls a residual
 offset of about 0.7 ps for more than 64 cycles with nearly all signs one way. LOCK now falls on a run
 of 512 equal signs (`LOCKDET.RUN_LIMIT`). LOCK falls 512 cycles after the DCO dies
-(`dco_dies_after_lock`), and no other case of the bench gives such a run.
+(`dco_dies_after_lock`).
 
 ## The loop bench's settling run ended before LOCK
 The first loop bench run at tt with the sequencer (`signoff sim signoff/pll.toml loop --corner tt`,
