@@ -26,8 +26,11 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - high
      - Frequency decisions use the difference of the Johnson state latched at reference edges,
        a count of 2 GHz cycles that cannot wrap.
-     - Logic bench with the named case and searches at each corner's frequency table.
-       *Pending* (band search and its bench come with the sequencer).
+     - Logic bench cases ``search_named_case`` (code 64 at +149 MHz, every window count within
+       one count of the plant) and ``search_targets`` (tt, ss and ff steps, targets at codes 1,
+       32, 60, 80 and 100, each ending at the target's code with the target in the middle half
+       of the fine range). The start-up band admits no target beyond about code 108 at tt.
+       *Built*.
    * - 2
      - The gain measurement stepped the fine code by its full range from lock. From code 32 only
        32 units remain, so the wrap takes 4.2 us and leaves the phase 4 ns off. The sequence
@@ -35,8 +38,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - high
      - Step by the distance to the farther rail, time one 500 ps state step, step back for as
        long. K_fine comes from the step applied. Worst case 11.5 us.
-     - Logic bench at lock codes 10, 32 and 54, and the model's step durations at every corner.
-       *Pending* (gain measurement).
+     - Logic bench case ``gain_lock_codes`` (lock codes 10, 32 and 54 from a warm start with
+       the measurement, K_fine within 10 % and under 20 ps at the next shift), *built*. The
+       model's step durations at every corner are *pending* (model).
    * - 3
      - The start-up check accepted any divider edges. A dead DCO leaves the AC-coupled CML
        divider free to run, and a late start at code 15 plus margin wrapped to code 0.
@@ -45,8 +49,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        CML divider has a static input offset. Bias code plus margin saturates at 15 with a flag.
        Loss of lock returns to the start-up check.
      - ``div`` bench rest test, no output edge in 100 ns with the taps at rest (rows
-       divider_rest_cml and divider_rest_tspc, at every corner). The logic cases are *pending*
-       (sequencer).
+       divider_rest_cml and divider_rest_tspc, at every corner). Logic bench cases
+       ``dead_dco_free_divider``, ``start_at_code_15``, ``dead_past_optimum`` and
+       ``dco_dies_after_lock``, *built*.
    * - 4
      - G_m R_P was taken at 4 GHz. At the bottom of the band at ss, with fixed coil series
        resistance, R_P is 199 ohm and the margin is 4.04 before gds, gmb and bank loss.
@@ -69,14 +74,15 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        and the integrator ends biased.
      - medium
      - High gear 2.0 MHz, ladder 2.0 MHz, 500 kHz, 125 kHz, 15.6 kHz.
-     - Logic bench with residuals of 10 and 16 LSB. *Pending* (acquisition cases come with the
-       sequencer). The gear values are in the logic now.
+     - Logic bench case ``acquisition_residuals`` (residuals of ±10 and ±16 LSB with the
+       restart 400 ps early or late), *built*.
    * - 7
      - Ki = Kp/64 at 25 kHz falls below one step of an 8-bit fraction, so the integral path is
        absent or rounded.
      - medium
      - Integrator and gains carry 16 fractional bits. The modulator takes the top 8.
-     - Logic bench asserts a non-zero Ki in every gear.
+     - Logic bench case ``ki_nonzero`` (every scaled Ki non-zero for K_fine from 100 to
+       400 kHz), *built*.
    * - 8
      - An output-select write in lock switches clk_mux at a corner-dependent point and can send
        a runt pulse to the spine.
@@ -120,21 +126,25 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        a gain step comes early in one direction, and K_fine reads up to nine times high.
      - high
      - Time the interval between the first and second state changes and test both directions.
-     - *Pending* (gain measurement).
+     - Logic bench case ``gain_lock_phase`` (the latch 0, 30, 250 and 470 ps after a state
+       change, steps to both rails), *built*.
    * - R4
      - The gain step's return cannot cancel its outward step unless the fine code is centred,
        leaving up to 407 ps of phase.
      - high
      - After the measurement, restore the code, restart the divider and repeat the high-gear
        acquisition.
-     - *Pending* (gain measurement and gear ladder).
+     - Built another way: the mirrored code is held until the excursion in LSB-cycles has
+       returned, then the loop closes in the high gear. Logic bench case ``gain_lock_codes``
+       (time error at the next shift), *built*.
    * - R5
      - An automatic relock leaves the output on while the start-up check holds coarse code 0,
        which sends up to 4.6 GHz to the cores.
      - high
      - The sequencer disables clk_mux before any start-up or search step and enables it after
        LOCK.
-     - *Pending* (sequencer and its logic bench).
+     - Logic bench cases ``cold_start_lock`` (no output before LOCK) and ``output_select``,
+       *built*. The loop decks drive EN and SEL themselves.
 
 Review of the first loop
 ------------------------
@@ -192,8 +202,8 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - high
      - Re-centring in lock: one coarse step, the integrator moved by the measured coarse-to-fine ratio,
        coarse bits retimed within 20 ps.
-     - Model ramp over the junction range at every corner (project row drift_hold), logic bench drift
-       case. *Pending* (sequencer and model bench).
+     - Logic bench case ``drift_recentres``, *built*. The model's ramp over the junction range at
+       every corner (project row drift_hold) is *pending* (model bench).
    * - 16
      - A bias code step from 11 to 12 tied a 1.85 pF mirror gate at 0 V to the reference node, and the
        tail collapsed for 8 to 10 ns.
@@ -219,18 +229,19 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - LOCK was cleared only by a rail or 512 equal signs, so a slipping loop kept LOCK high.
      - high
      - Lock and loss of lock from the latched divider state count since lock, in tracking only.
-     - Logic bench with a wrapping detector and tracking steps of 2, 6 and 20 MHz. *Pending* (sequencer).
+     - Logic bench cases ``tracking_steps`` (2, 6 and 20 MHz) and ``wrapping_detector``, *built*.
    * - 20
      - The rail test looked at one cycle's control word, so some targets locked with a loss-of-lock flag
        and others hung in gear 0.
      - high
      - Rail test on the integrator over a window, LOCK only in tracking, a ladder time-out with its flag.
-     - Logic bench targets at fine codes 4, 8, 16, 48, 56 and 60. *Pending* (sequencer).
+     - Logic bench case ``rail_targets``, *built*: targets at fine codes 8 to 56 lock, and 4 and 60
+       end in the ladder time-out flag.
    * - 21
      - A write to MANUAL in lock wrapped the gear counter through the 2 MHz gear with LOCK still high.
      - medium
      - MANUAL and GEARS writes take effect at the next sequence.
-     - Logic bench register writes in lock. *Pending* (sequencer).
+     - Logic bench case ``register_writes_in_lock``, *built*.
    * - 22
      - The gains were never scaled by K_fine, and the preset dropped the gain parameters.
      - medium
@@ -240,41 +251,42 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - Reset was released on the logic clock's edge with no synchroniser.
      - medium
      - Two-flop synchroniser, asynchronous assert and synchronous release.
-     - Reset bench case of a release near the clock edge. *Pending* (sequencer).
+     - Logic bench case ``reset_release_near_edge`` and the reset bench, *built*.
    * - 24
      - The netlist had one cycle from sampling to bank update, the RTL bench and the documents two.
      - medium
      - One latency number everywhere.
-     - The model's latency is measured on the netlist and model_agreement checks it. *Pending* (model
-       bench).
+     - Logic bench case ``latency``, *built*. The model's latency measured on the netlist and
+       model_agreement are *pending* (model bench).
    * - 25
      - At the last gear shift the integrator entered tracking up to 0.22 LSB off, and the time error
        reached 2.89 ps.
      - low
      - Load the integrator with the window's mean at each shift.
-     - Logic bench, largest time error after the last shift. *Pending* (sequencer).
+     - Logic bench case ``cold_start_lock`` (0.40 ps peak after the last shift), *built*.
    * - 26
      - The logic bench never wrapped its detector, never read back a register, read an unknown detector
        output as early and had no failing calibration.
      - medium
      - Add these cases.
-     - Logic bench and reset bench. *Pending* (sequencer).
+     - Logic bench cases ``wrapping_detector``, ``register_readback``, ``unknown_detector``,
+       ``dead_dco_free_divider``, ``band_out_of_range`` and ``gain_out_of_range``, *built*.
    * - 27
      - In lock the Johnson bit that makes DIV toggles inside the kit flop's window, so the latched count
        reads 16N ± 1 and K_fine can read 8.3 times high.
      - high
      - State latched mid-state, lock from the cumulative count since lock, K_fine from two successive
        state moves.
-     - ``div`` bench prints the latch margin in lock at ss and ff; logic bench lock phases at 0, 30, 250
-       and 470 ps. *Pending*.
+     - Logic bench case ``gain_lock_phase`` (lock phases 0, 30, 250 and 470 ps), *built*. The
+       ``div`` bench's latch margin in lock at ss and ff is *pending*.
    * - 28
      - A re-centring leaves up to 1.6 MHz of residual at a major carry, which the 125 kHz gear cannot
        absorb.
      - high
      - A short ladder after each re-centring, the ratio learned for each code.
-     - Logic bench re-centring at the 63/64 carry with +3 sigma DNL and a 10 % ratio error. The model
-       shows the coarse code toggling with thresholds at 16 and 48 (pending row
-       recentre_hysteresis). *Pending*.
+     - Logic bench case ``recentre_carry``, *built*, with a guard that holds a re-centring which
+       would undo the previous one until the integrator is an eighth of its range past the
+       threshold. The model's peak phase hit is *pending* (model bench).
    * - 29
      - Scaled to a 4 nH coil, 255 units need MIMs below the kit's smallest, and an off switch node exceeds
        1.6 V or forward-biases its junction.
@@ -297,5 +309,5 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - medium
      - Warm start in a chosen gear, ten cycles in the 2 MHz gear from within 4 ps, judged by the slope
        change at each reversal.
-     - ``loop`` bench at every corner and one recorded run with the fine bank reversed. *Pending* (warm
-       start).
+     - Warm start in the logic (case ``warm_start_gear``), *built*. The ``loop`` bench's start in
+       the 2 MHz gear and the reversed run are *pending*.
