@@ -936,7 +936,9 @@ def closed_loop(workdir, widths, dco, args):
     """The loop bench's runs after the model: settling and ten transistor cycles."""
     preset = fit_loop_preset(workdir, widths, dco)
     compile_logic(workdir, {"PRESET_COARSE": preset.coarse, "PRESET_FINE": preset.fine,
-                            "PRESET_GEAR": PRESET_GEAR, "PRESET_RESTART": 1, "PRELOAD": 1})
+                            "PRESET_GEAR": PRESET_GEAR, "PRESET_RESTART": 1, "PRELOAD": 1,
+                            "K_FINE": round(preset.f_fine_lsb),
+                            "RATIO": round(preset.b / preset.d * 256)})
     if args.cpu_probe:
         return [("probe_cpu_s_per_ns", cpu_probe(workdir, widths, args.cpu_probe))]
     settling = settling_run(workdir, preset, widths)

@@ -26,8 +26,11 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - high
      - Frequency decisions use the difference of the Johnson state latched at reference edges,
        a count of 2 GHz cycles that cannot wrap.
-     - Logic bench with the named case and searches at each corner's frequency table.
-       *Pending* (band search and its bench come with the sequencer).
+     - Logic bench cases ``search_named_case`` (code 64 at +149 MHz, every window count within
+       one count of the plant) and ``search_targets`` (tt, ss and ff steps, targets at codes 1,
+       32, 60, 80 and 100, each ending at the target's code with the target in the middle half
+       of the fine range). The start-up band admits no target beyond about code 108 at tt.
+       *Built*.
    * - 2
      - The gain measurement stepped the fine code by its full range from lock. From code 32 only
        32 units remain, so the wrap takes 4.2 us and leaves the phase 4 ns off. The sequence
@@ -35,8 +38,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - high
      - Step by the distance to the farther rail, time one 500 ps state step, step back for as
        long. K_fine comes from the step applied. Worst case 11.5 us.
-     - Logic bench at lock codes 10, 32 and 54, and the model's step durations at every corner.
-       *Pending* (gain measurement).
+     - Logic bench case ``gain_lock_codes`` (lock codes 10, 32 and 54 from a warm start with
+       the measurement, K_fine within 10 % and under 20 ps at the next shift), *built*. The
+       model's step durations at every corner are *pending* (model).
    * - 3
      - The start-up check accepted any divider edges. A dead DCO leaves the AC-coupled CML
        divider free to run, and a late start at code 15 plus margin wrapped to code 0.
@@ -45,8 +49,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        CML divider has a static input offset. Bias code plus margin saturates at 15 with a flag.
        Loss of lock returns to the start-up check.
      - ``div`` bench rest test, no output edge in 100 ns with the taps at rest (rows
-       divider_rest_cml and divider_rest_tspc, at every corner). The logic cases are *pending*
-       (sequencer).
+       divider_rest_cml and divider_rest_tspc, at every corner). Logic bench cases
+       ``dead_dco_free_divider``, ``start_at_code_15``, ``dead_past_optimum`` and
+       ``dco_dies_after_lock``, *built*.
    * - 4
      - G_m R_P was taken at 4 GHz. At the bottom of the band at ss, with fixed coil series
        resistance, R_P is 199 ohm and the margin is 4.04 before gds, gmb and bank loss.
@@ -69,14 +74,15 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        and the integrator ends biased.
      - medium
      - High gear 2.0 MHz, ladder 2.0 MHz, 500 kHz, 125 kHz, 15.6 kHz.
-     - Logic bench with residuals of 10 and 16 LSB. *Pending* (acquisition cases come with the
-       sequencer). The gear values are in the logic now.
+     - Logic bench case ``acquisition_residuals`` (residuals of ±10 and ±16 LSB with the
+       restart 400 ps early or late), *built*.
    * - 7
      - Ki = Kp/64 at 25 kHz falls below one step of an 8-bit fraction, so the integral path is
        absent or rounded.
      - medium
      - Integrator and gains carry 16 fractional bits. The modulator takes the top 8.
-     - Logic bench asserts a non-zero Ki in every gear.
+     - Logic bench case ``ki_nonzero`` (every scaled Ki non-zero for K_fine from 100 to
+       400 kHz), *built*.
    * - 8
      - An output-select write in lock switches clk_mux at a corner-dependent point and can send
        a runt pulse to the spine.
@@ -120,18 +126,188 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
        a gain step comes early in one direction, and K_fine reads up to nine times high.
      - high
      - Time the interval between the first and second state changes and test both directions.
-     - *Pending* (gain measurement).
+     - Logic bench case ``gain_lock_phase`` (the latch 0, 30, 250 and 470 ps after a state
+       change, steps to both rails), *built*.
    * - R4
      - The gain step's return cannot cancel its outward step unless the fine code is centred,
        leaving up to 407 ps of phase.
      - high
      - After the measurement, restore the code, restart the divider and repeat the high-gear
        acquisition.
-     - *Pending* (gain measurement and gear ladder).
+     - Built another way: the mirrored code is held until the excursion in LSB-cycles has
+       returned, then the loop closes in the high gear. Logic bench case ``gain_lock_codes``
+       (time error at the next shift), *built*.
    * - R5
      - An automatic relock leaves the output on while the start-up check holds coarse code 0,
        which sends up to 4.6 GHz to the cores.
      - high
      - The sequencer disables clk_mux before any start-up or search step and enables it after
        LOCK.
-     - *Pending* (sequencer and its logic bench).
+     - Logic bench cases ``cold_start_lock`` (no output before LOCK) and ``output_select``,
+       *built*. The loop decks drive EN and SEL themselves.
+
+Review of the first loop
+------------------------
+
+The first cut, with every leaf as hand-written SPICE and the loop locking at tt, ss and ff in
+the two-run form, was read again from its netlists, benches, design notes and sign-off logs,
+with short ngspice runs of the DCO and bias_gen and Icarus runs of the logic outside the
+project. A second reading of the revised plan added the cases 27 to 31. Each row below gives
+the fix taken into the plan and the test or run that covers it, with its status on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 11
+     - The ten-cycle transistor run started 1.7 ns (21 % of a cycle) from lock, because the divider
+       restart's latency was not allowed for, so the detector gave one sign for nine cycles and
+       only the slew showed.
+     - high
+     - Delay the reference source by the restart latency measured at the corner, so the first divider edge
+       lands within 4 ps of the reference.
+     - ``loop`` bench prints the start error, the signs and the fine code's moves. *Pending* (warm start
+       in the logic and the loop bench's start).
+   * - 12
+     - The core ran at 0.025 mA/um (258 um at 6.5 mA) at its Colpitts ceiling, with gm_rp 4.45 at ss.
+     - high
+     - A coil of about 4 nH with C1, C2 and the banks scaled down, the core at 0.1 to 0.2 mA/um and the
+       tail sized for its headroom.
+     - ``dco`` bench prints the current density and gm_rp at every corner. *Pending*: a redesign at 0.11
+       mA/um met the band rows at tt and ff but did not start at ss (DCO design notes).
+   * - 13
+     - The coil's series resistance had no temperature coefficient, so Q = 10 held at 125 °C. With
+       aluminium's coefficient gm_rp falls to about 3.6 at ss.
+     - high
+     - Q = 10 at 27 °C with 3.9e-3/K on the series resistance, margin from the C1 and C2 share of the tank
+       and the larger coil.
+     - startup_margin at ss with the coefficient, and the slow and cold crossing. *Pending* with the
+       redesign.
+   * - 14
+     - Each coarse unit's rppd bias resistors added about 2.7 fF to a 4.5 fF unit, so on over off
+       capacitance was about 2 and the off resistors took a third of the tank's loss.
+     - medium
+     - MOS pull devices, on over off capacitance of at least 3, bank loss at code 0 under a tenth of the
+       tank's.
+     - ``dco`` bench prints the unit's ratio and the bank's share of the loss. *Pending* with the redesign
+       (3.07 to 3.41 and 0.01 to 0.03 % there).
+   * - 15
+     - The DCO drifts -0.34 MHz/K at a fixed code, -44 MHz over the junction range, against a fine range
+       of 10 MHz, so lock falls after 15 K of warming.
+     - high
+     - Re-centring in lock: one coarse step, the integrator moved by the measured coarse-to-fine ratio,
+       coarse bits retimed within 20 ps.
+     - Logic bench case ``drift_recentres``, *built*. The model's ramp over the junction range at
+       every corner (project row drift_hold) is *pending* (model bench).
+   * - 16
+     - A bias code step from 11 to 12 tied a 1.85 pF mirror gate at 0 V to the reference node, and the
+       tail collapsed for 8 to 10 ns.
+     - medium
+     - Every tail gate stays biased and the current is switched, and the logic waits 100 ns after a bias
+       change.
+     - ``dco`` bench steps the code from 11 to 12 in oscillation (project row bias_step_envelope).
+       *Pending* with the redesign (0.83 to 0.995 there).
+   * - 17
+     - Every block bench biased its block from an ideal 100 uA, while bias_gen gives 82 and 147 uA at -40
+       and 125 °C.
+     - medium
+     - Block benches take their bias from bias_gen at the corner.
+     - ``out`` bench *built* with bias_gen. ``dco`` and ``div`` benches *pending* with the redesign.
+   * - 18
+     - The 50 fF spine was a 10.6 fF cap_cmim, the detector bench was driven by ideal-edged inverters, and
+       the divider bench stopped at 3.6 GHz.
+     - medium
+     - Each bench loads its block with its real next stage and drives it from its real source.
+     - Spine of 50 fF in the ``loop`` and ``out`` benches *built*. The detector driven by tspc_div16's
+       output stage and the divider bench from 3.5 GHz at the tap amplitude are *pending*.
+   * - 19
+     - LOCK was cleared only by a rail or 512 equal signs, so a slipping loop kept LOCK high.
+     - high
+     - Lock and loss of lock from the latched divider state count since lock, in tracking only.
+     - Logic bench cases ``tracking_steps`` (2, 6 and 20 MHz) and ``wrapping_detector``, *built*.
+   * - 20
+     - The rail test looked at one cycle's control word, so some targets locked with a loss-of-lock flag
+       and others hung in gear 0.
+     - high
+     - Rail test on the integrator over a window, LOCK only in tracking, a ladder time-out with its flag.
+     - Logic bench case ``rail_targets``, *built*: targets at fine codes 8 to 56 lock, and 4 and 60
+       end in the ladder time-out flag.
+   * - 21
+     - A write to MANUAL in lock wrapped the gear counter through the 2 MHz gear with LOCK still high.
+     - medium
+     - MANUAL and GEARS writes take effect at the next sequence.
+     - Logic bench case ``register_writes_in_lock``, *built*.
+   * - 22
+     - The gains were never scaled by K_fine, and the preset dropped the gain parameters.
+     - medium
+     - The preset carries the gains scaled by the corner's fitted K_fine.
+     - ``loop`` bench prints the gains it loaded. *Pending* (loop bench repair).
+   * - 23
+     - Reset was released on the logic clock's edge with no synchroniser.
+     - medium
+     - Two-flop synchroniser, asynchronous assert and synchronous release.
+     - Logic bench case ``reset_release_near_edge`` and the reset bench, *built*.
+   * - 24
+     - The netlist had one cycle from sampling to bank update, the RTL bench and the documents two.
+     - medium
+     - One latency number everywhere.
+     - Logic bench case ``latency``, *built*. The model's latency measured on the netlist and
+       model_agreement are *pending* (model bench).
+   * - 25
+     - At the last gear shift the integrator entered tracking up to 0.22 LSB off, and the time error
+       reached 2.89 ps.
+     - low
+     - Load the integrator with the window's mean at each shift.
+     - Logic bench case ``cold_start_lock`` (0.40 ps peak after the last shift), *built*.
+   * - 26
+     - The logic bench never wrapped its detector, never read back a register, read an unknown detector
+       output as early and had no failing calibration.
+     - medium
+     - Add these cases.
+     - Logic bench cases ``wrapping_detector``, ``register_readback``, ``unknown_detector``,
+       ``dead_dco_free_divider``, ``band_out_of_range`` and ``gain_out_of_range``, *built*.
+   * - 27
+     - In lock the Johnson bit that makes DIV toggles inside the kit flop's window, so the latched count
+       reads 16N ± 1 and K_fine can read 8.3 times high.
+     - high
+     - State latched mid-state, lock from the cumulative count since lock, K_fine from two successive
+       state moves.
+     - Logic bench case ``gain_lock_phase`` (lock phases 0, 30, 250 and 470 ps), *built*. The
+       ``div`` bench's latch margin in lock at ss and ff is *pending*.
+   * - 28
+     - A re-centring leaves up to 1.6 MHz of residual at a major carry, which the 125 kHz gear cannot
+       absorb.
+     - high
+     - A short ladder after each re-centring, the ratio learned for each code.
+     - Logic bench case ``recentre_carry``, *built*, with a guard that holds a re-centring which
+       would undo the previous one until the integrator is an eighth of its range past the
+       threshold. The model's peak phase hit is *pending* (model bench).
+   * - 29
+     - Scaled to a 4 nH coil, 255 units need MIMs below the kit's smallest, and an off switch node exceeds
+       1.6 V or forward-biases its junction.
+     - high
+     - 7-bit bank of 127 units at about 5.3 MHz, off nodes near VDD/2, off capacitance counted with plate
+       parasitics and the pull device.
+     - ``dco`` bench at ff prints the gate amplitude and the largest device voltage. *Pending*: the
+       redesign puts 2.18 to 2.34 V on an off switch at tt and ff.
+   * - 30
+     - At ss the coil's Q is about 6.3 at the band bottom, the source node's conductance costs about 0.5
+       of gm_rp each 2.5 mS, and more bias current lowers the margin.
+     - high
+     - Source-node conductance budget, gm sized for its optimum at 125 °C, default code below the optimum
+       at ss.
+     - ``dco`` bench at ss prints gm_rp at codes 8, 10, 12 and 15 with the tail's VDS. *Pending* with the
+       redesign.
+   * - 31
+     - The ten transistor cycles could not show a correction in the tracking gears, so a reversed loop
+       passed as often as a correct one, and the logic could not start closed in a chosen gear.
+     - medium
+     - Warm start in a chosen gear, ten cycles in the 2 MHz gear from within 4 ps, judged by the slope
+       change at each reversal.
+     - Warm start in the logic (case ``warm_start_gear``), *built*. The ``loop`` bench's start in
+       the 2 MHz gear and the reversed run are *pending*.
