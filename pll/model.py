@@ -126,24 +126,32 @@ class Gear:
 
 @dataclass(frozen=True)
 class GearPlan:
-    """Proportional gain in Hz a sign, the integral gain as a right shift of Kp, the dwell."""
+    """Proportional gain in Hz a sign, the integral gain in Hz or as a right shift of Kp, the dwell."""
 
     kp_hz: float
-    ki_shift: int
-    dwell: int
+    ki_shift: int = None
+    dwell: int = 0
+    ki_hz: float = None
 
     def __post_init__(self):
         _positive("gear kp_hz", self.kp_hz)
-        _integer("gear ki_shift", self.ki_shift, 0)
+        if (self.ki_shift is None) == (self.ki_hz is None):
+            raise ModelError("a gear needs exactly one of ki_shift and ki_hz")
+        if self.ki_shift is not None:
+            _integer("gear ki_shift", self.ki_shift, 0)
+        else:
+            _positive("gear ki_hz", self.ki_hz)
         _integer("gear dwell", self.dwell, 0)
 
     def registers(self, k_fine, fraction_bits):
-        """The register values for a fine LSB of k_fine Hz, as the logic computes them."""
-        kp = round(self.kp_hz / _positive("K_fine for the gains", k_fine) * 2 ** fraction_bits)
-        if kp < 1 or kp >> self.ki_shift < 1:
+        """The register values for a fine LSB of k_fine Hz, rounded to the nearest."""
+        scale = 2 ** fraction_bits / _positive("K_fine for the gains", k_fine)
+        kp = round(self.kp_hz * scale)
+        ki = kp >> self.ki_shift if self.ki_hz is None else round(self.ki_hz * scale)
+        if kp < 1 or ki < 1:
             raise ModelError(f"gear of {self.kp_hz:.6g} Hz rounds to a zero register at "
                              f"K_fine {k_fine:.6g} Hz")
-        return Gear(kp, kp >> self.ki_shift, self.dwell)
+        return Gear(kp, ki, self.dwell)
 
 
 @dataclass(frozen=True)
@@ -253,15 +261,26 @@ class Search:
 
 @dataclass(frozen=True)
 class Settle:
-    """How often a gear checks its last window, and how far its integrator may move across it."""
+    """How a gear judges its last window, checked every check_cycles cycles.
+
+    The signs must balance. Where asked, the integrator's integer part may move by at most
+    still_lsb across the window, each half must balance too, and the mean control word
+    may differ by at most mean_lsb from that of the window before it.
+    """
 
     check_cycles: int
     still_lsb: int = None
+    halves: bool = False
+    mean_lsb: float = None
 
     def __post_init__(self):
         _integer("settle check_cycles", self.check_cycles, 1)
         if self.still_lsb is not None:
             _integer("settle still_lsb", self.still_lsb, 0)
+        if not isinstance(self.halves, bool):
+            raise ModelError(f"settle halves must be true or false, got {self.halves!r}")
+        if self.mean_lsb is not None:
+            _positive("settle mean_lsb", self.mean_lsb)
 
 
 @dataclass(frozen=True)
@@ -291,6 +310,11 @@ class Parameters:
     coarse_step_error_hz: tuple = field(default=())
     gain_k_fine_hz: float = None
     settle: Settle = None
+    ladder_settle: Settle = None
+    recentre_undo_levels: tuple = ()
+    recentre_ki_shift: int = None
+    integral_hold_cycles: int = 0
+    acquisition_loads_mean: bool = False
     gears: tuple = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -320,11 +344,28 @@ class Parameters:
         _integer("sign_bound", self.sign_bound, 0)
         if self.settle is None:
             object.__setattr__(self, "settle", Settle(self.window_cycles))
-        if not isinstance(self.settle, Settle):
-            raise ModelError("settle must be a Settle test")
-        if self.window_cycles % self.settle.check_cycles:
-            raise ModelError(f"settle check_cycles {self.settle.check_cycles} must divide "
-                             f"the window of {self.window_cycles} cycles")
+        if self.ladder_settle is None:
+            object.__setattr__(self, "ladder_settle", self.settle)
+        for name in ("settle", "ladder_settle"):
+            test = getattr(self, name)
+            if not isinstance(test, Settle):
+                raise ModelError(f"{name} must be a Settle test")
+            if self.window_cycles % test.check_cycles or (test.halves and self.window_cycles % 2):
+                raise ModelError(f"{name} check_cycles {test.check_cycles} must divide "
+                                 f"the window of {self.window_cycles} cycles")
+        if self.recentre_undo_levels:
+            if len(self.recentre_undo_levels) != 2:
+                raise ModelError("recentre_undo_levels must give a low and a high fine level")
+            undo_low, undo_high = (_integer(f"recentre undo level {index}", level, 1)
+                                   for index, level in enumerate(self.recentre_undo_levels))
+            if not undo_low <= low < high <= undo_high < self.fine_units:
+                raise ModelError(f"recentre undo levels {undo_low} and {undo_high} must lie "
+                                 f"outside the levels {low} and {high}, inside the fine range")
+        if self.recentre_ki_shift is not None:
+            _integer("recentre_ki_shift", self.recentre_ki_shift, 0)
+        _integer("integral_hold_cycles", self.integral_hold_cycles, 0)
+        if not isinstance(self.acquisition_loads_mean, bool):
+            raise ModelError("acquisition_loads_mean must be true or false")
         if not isinstance(self.drift, Drift):
             raise ModelError("drift must be a Drift table")
         _not_negative("restart_phase_s", self.restart_phase_s)
@@ -422,16 +463,28 @@ def _fields(name, table, required, optional=()):
     return table
 
 
-def load_parameters(path):
-    """Parameters from a JSON file. A fit file named in it is read relative to it."""
+def read_table(path, what="parameter file"):
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"parameter file {path} not found")
+        raise ModelError(f"{what} {path} not found")
     try:
         table = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ModelError(f"parameter file {path} is not JSON: {error}") from None
-    return parameters_from_table(table, path.parent)
+        raise ModelError(f"{what} {path} is not JSON: {error}") from None
+    if not isinstance(table, dict):
+        raise ModelError(f"{what} {path} must hold an object")
+    return table
+
+
+def load_parameters(path, overlay=None):
+    """Parameters from a JSON file, its keys replaced by an overlay's where one is given.
+
+    A fit file named in it is read relative to the first file.
+    """
+    table = read_table(path)
+    if overlay is not None:
+        table.update(read_table(overlay, "overlay file"))
+    return parameters_from_table(table, Path(path).parent)
 
 
 def _list(name, value):
@@ -446,7 +499,8 @@ def parameters_from_table(table, folder=Path(".")):
                 "recentre_dwell", "recentre_levels", "window_cycles", "sign_bound", "drift",
                 "noise", "startup", "search", "restart_phase_s")
     optional = ("source", "timeout_windows", "recentre_residual_hz", "coarse_step_error_hz",
-                "gain_k_fine_hz", "settle")
+                "gain_k_fine_hz", "settle", "ladder_settle", "recentre_undo_levels",
+                "recentre_ki_shift", "integral_hold_cycles", "acquisition_loads_mean")
     _fields("parameter file", table, required, optional)
 
     # Read the tuning law from steps or from a fit file
@@ -472,17 +526,16 @@ def parameters_from_table(table, folder=Path(".")):
         "default_bias", "oscillating_bias", "highest_bias", "margin", "wait_s", "window_cycles")))
     search = Search(**_fields("search", table["search"], ("window_cycles", "refinements"),
                               ("growth",)))
-    gears = tuple(GearPlan(**_fields(f"gear {index}", gear, ("kp_hz", "ki_shift", "dwell")))
+    gears = tuple(GearPlan(**_fields(f"gear {index}", gear, ("kp_hz", "dwell"), ("ki_shift", "ki_hz")))
                   for index, gear in enumerate(_list("gears", table["gears"])))
     drift_table = _fields("drift", table["drift"], ("temperature_c", "offset_hz"))
     drift = Drift(tuple(_list("drift temperature_c", drift_table["temperature_c"])),
                   tuple(_list("drift offset_hz", drift_table["offset_hz"])))
-    for name in ("recentre_dwell", "recentre_levels", "coarse_step_error_hz"):
+    for name in ("recentre_dwell", "recentre_levels", "recentre_undo_levels", "coarse_step_error_hz"):
         if name in table:
             _list(name, table[name])
-    settle = None
-    if "settle" in table:
-        settle = Settle(**_fields("settle", table["settle"], ("check_cycles",), ("still_lsb",)))
+    tests = {name: Settle(**_fields(name, table[name], ("check_cycles",), ("still_lsb", "halves", "mean_lsb")))
+             for name in ("settle", "ladder_settle") if name in table}
 
     return Parameters(
         reference_hz=table["reference_hz"], division=table["division"], tuning=law,
@@ -497,7 +550,12 @@ def parameters_from_table(table, folder=Path(".")):
         timeout_windows=table.get("timeout_windows", 32),
         recentre_residual_hz=table.get("recentre_residual_hz", 0.0),
         coarse_step_error_hz=tuple(table.get("coarse_step_error_hz", ())),
-        gain_k_fine_hz=table.get("gain_k_fine_hz"), settle=settle)
+        gain_k_fine_hz=table.get("gain_k_fine_hz"), settle=tests.get("settle"),
+        ladder_settle=tests.get("ladder_settle"),
+        recentre_undo_levels=tuple(table.get("recentre_undo_levels", ())),
+        recentre_ki_shift=table.get("recentre_ki_shift"),
+        integral_hold_cycles=table.get("integral_hold_cycles", 0),
+        acquisition_loads_mean=table.get("acquisition_loads_mean", False))
 
 
 # Linearised loop
@@ -805,6 +863,9 @@ class LoopState:
     ladder: list = field(default_factory=list)
     pending: tuple = None
     recentres: int = 0
+    last_move: int = 0
+    hold: int = 0
+    last_sign: int = 0
 
 
 @dataclass
@@ -874,7 +935,14 @@ def learn_ratio(state):
 def recentre(params, state, integrator):
     """Past either re-centring level, step the coarse code and move the integrator."""
     full = params.full_scale
-    low, high = (level << params.fraction_bits for level in params.recentre_levels)
+    low, high = params.recentre_levels
+    if params.recentre_undo_levels:
+        # A move that would undo the last one waits for the wider level
+        if state.last_move > 0:
+            low = params.recentre_undo_levels[0]
+        elif state.last_move < 0:
+            high = params.recentre_undo_levels[1]
+    low, high = low << params.fraction_bits, high << params.fraction_bits
     if integrator > high and state.coarse < params.coarse_codes - 1:
         index, direction = state.coarse, 1
     elif integrator < low and state.coarse > 0:
@@ -882,6 +950,7 @@ def recentre(params, state, integrator):
     else:
         return integrator
     state.coarse += direction
+    state.last_move = direction
     integrator = clamp(integrator - direction * state.ratios[index], full)
     state.pending = (index, direction, integrator)
     state.ladder = [(gear, cycles) for gear, cycles in enumerate(params.recentre_dwell) if cycles]
@@ -899,8 +968,16 @@ def step(params, state, table, reference, offset, detector_noise, period_noise, 
     sign = 1 if early else -1
 
     # Filter as the logic does
+    in_ladder = bool(state.ladder)
     gear = ladder_gear(params, state)
     kp, ki = params.gears[gear].kp, params.gears[gear].ki
+    if in_ladder and params.recentre_ki_shift is not None:
+        ki = kp >> params.recentre_ki_shift
+    if state.hold:
+        # Hold the integral path until the first reversal or the end of the hold
+        ki = 0
+        state.hold = 0 if (state.last_sign and sign != state.last_sign) else state.hold - 1
+    state.last_sign = sign
     full = params.full_scale
     integrator = clamp(state.integrator + sign * ki, full)
     if recentring and gear == params.tracking and not state.ladder:
@@ -1157,28 +1234,43 @@ def last_cycles(first, second, size):
     return Trace(*joined)
 
 
-def settled(params, window):
-    """Signs balance and, where the settle test asks it, the integrator's LSB holds."""
-    if not balanced(window.early, params.sign_bound):
+def settled(params, history, test):
+    """The settle test on the last window of a history of cycles."""
+    size = params.window_cycles
+    window = Trace(*(values[-size:] for values in vars(history).values()))
+    if window.early.size < size or not balanced(window.early, params.sign_bound):
         return False
-    still = params.settle.still_lsb
-    if still is None:
-        return True
-    return abs(math.floor(window.integrator[-1]) - math.floor(window.integrator[0])) <= still
+    if test.halves and not (balanced(window.early[:size // 2], params.sign_bound)
+                            and balanced(window.early[size // 2:], params.sign_bound)):
+        return False
+    if test.still_lsb is not None:
+        moved = abs(math.floor(window.integrator[-1]) - math.floor(window.integrator[0]))
+        if moved > test.still_lsb:
+            return False
+    if test.mean_lsb is not None:
+        if history.control.size < 2 * size:
+            return False
+        change = abs(np.mean(history.control[-size:]) - np.mean(history.control[-2 * size:-size]))
+        if change > test.mean_lsb:
+            return False
+    return True
 
 
-def settle_gear(params, state, gear, dwell, rng, load_mean):
+def settle_gear(params, state, gear, dwell, rng, load_mean, test=None):
     """Checks in one gear until its dwell has passed and the last window has settled.
 
     Returns the time taken and the last window.
     """
-    size, step_cycles = params.window_cycles, params.settle.check_cycles
-    window, elapsed = None, 0
+    test = params.settle if test is None else test
+    size = params.window_cycles
+    keep = 2 * size if test.mean_lsb is not None else size
+    history, elapsed = None, 0
     while elapsed < params.timeout_windows * size:
-        window = last_cycles(window, simulate(params, step_cycles, state, gear, rng=rng,
-                                              recentring=False), size)
-        elapsed += step_cycles
-        if elapsed >= max(dwell, size) and settled(params, window):
+        history = last_cycles(history, simulate(params, test.check_cycles, state, gear, rng=rng,
+                                                recentring=False), keep)
+        elapsed += test.check_cycles
+        if elapsed >= max(dwell, size) and settled(params, history, test):
+            window = Trace(*(values[-size:] for values in vars(history).values()))
             if load_mean:
                 state.integrator = round(np.mean(window.control) * 2 ** params.fraction_bits)
             return elapsed * params.period, window
@@ -1189,8 +1281,11 @@ def acquisition_run(params, coarse, phase, rng):
     """Synchronous restart at a phase error, integrator at mid-range, the high gear."""
     middle = params.fine_units // 2
     state = LoopState(coarse, middle << params.fraction_bits, 0, phase,
-                      deque([(coarse, middle)] * params.latency_cycles), 0, initial_ratios(params))
-    duration, _ = settle_gear(params, state, 0, params.gears[0].dwell, rng, load_mean=False)
+                      deque([(coarse, middle)] * params.latency_cycles), 0, initial_ratios(params),
+                      hold=params.integral_hold_cycles)
+    duration, _ = settle_gear(params, state, 0, params.gears[0].dwell, rng,
+                              load_mean=params.acquisition_loads_mean)
+    state.hold = 0
     return duration, state
 
 
@@ -1255,7 +1350,8 @@ def gear_ladder(params, state, rng):
     """Each gear below tracking for its dwell and a balanced window, loading the window mean."""
     duration = 0.0
     for gear in range(params.tracking):
-        duration += settle_gear(params, state, gear, params.gears[gear].dwell, rng, load_mean=True)[0]
+        duration += settle_gear(params, state, gear, params.gears[gear].dwell, rng, load_mean=True,
+                                test=params.ladder_settle)[0]
     state.gear = params.tracking
     return duration
 
@@ -1400,10 +1496,12 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--ramp", action="store_true",
                         help="also hold lock over a drift ramp from -40 to 125 C and back")
+    parser.add_argument("--with", dest="overlay", metavar="JSON",
+                        help="a second parameter file whose keys replace those of the first")
     args = parser.parse_args(argv)
     try:
-        params = load_parameters(args.params)
-        log(f"parameters from {args.params}")
+        params = load_parameters(args.params, args.overlay)
+        log(f"parameters from {args.params}" + (f" with {args.overlay}" if args.overlay else ""))
         rows = figures(params, args.seed, args.ramp)
     except ModelError as error:
         print(f"model failed: {error}", file=sys.stderr)

@@ -756,14 +756,35 @@ def test_wider_recentre_levels_stop_the_hunting(tt):
 
 @pytest.mark.parametrize("still", [None, 1])
 def test_settle_test_with_and_without_a_still_integrator(tt, still):
-    params = replace(tt, settle=model.Settle(32, still))
+    test = model.Settle(32, still)
     window = trace_of(np.zeros(64), np.linspace(30.0, 32.5, 64))
     window.early[::2] = True
-    assert model.settled(params, window) == (still is None)
+    assert model.settled(tt, window, test) == (still is None)
     window.integrator[:] = np.linspace(30.2, 31.9, 64)
-    assert model.settled(params, window)
+    assert model.settled(tt, window, test)
     window.early[:] = True
-    assert not model.settled(params, window)
+    assert not model.settled(tt, window, test)
+
+
+@pytest.mark.parametrize("first_half_early", [True, False])
+def test_settle_halves_reject_a_slew_through_zero(tt, first_half_early):
+    window = trace_of(np.zeros(64), np.full(64, 32.0))
+    window.early[:32] = first_half_early
+    window.early[32:] = not first_half_early
+    assert model.settled(tt, window, model.Settle(16))
+    assert not model.settled(tt, window, model.Settle(16, halves=True))
+
+
+@pytest.mark.parametrize("change", [0.5, -0.5, 1.5, -1.5])
+def test_settle_mean_compares_the_window_before(tt, change):
+    history = trace_of(np.zeros(128), np.full(128, 32.0))
+    history.early[::2] = True
+    history.control[:64] = 32.0
+    history.control[64:] = 32.0 + change
+    test = model.Settle(16, mean_lsb=1.0)
+    assert model.settled(tt, history, test) == (abs(change) <= 1.0)
+    # Half the history is not enough to judge
+    assert not model.settled(tt, trace_of(np.zeros(64), np.full(64, 32.0)), test)
 
 
 def test_settle_check_must_divide_the_window(tt):
@@ -837,3 +858,75 @@ def test_search_duration_counts_each_window(tt):
 def test_gain_measurement_at_a_rail_fails(tt):
     with pytest.raises(model.ModelError):
         model.measure_gain(tt, gain_state(tt, 0))
+
+
+# The logic's variants
+
+def test_gear_with_an_integral_gain_in_hz():
+    gear = model.GearPlan(2e6, dwell=64, ki_hz=31250.0)
+    assert gear.registers(2e5, 16) == model.Gear(655360, 10240, 64)
+    assert gear.registers(1e5, 16) == model.Gear(1310720, 20480, 64)
+    for bad in ({"ki_shift": 4, "ki_hz": 31250.0}, {}, {"ki_hz": 0.0}, {"ki_hz": -1.0}):
+        with pytest.raises(model.ModelError):
+            model.GearPlan(2e6, dwell=64, **bad)
+
+
+def test_undo_levels_stop_the_hunting(tt):
+    # The plan's levels hunt with a 34.5 LSB step; waiting for an eighth before an undo does not
+    params = replace(tt, recentre_undo_levels=(8, 56))
+    for direction in (1, -1):
+        run = model.recentre_hit(params, direction, residual_hz=1.6e6)
+        moves = np.count_nonzero(np.diff(run.trace.coarse))
+        print(f"undo levels 8 and 56, direction {direction:+d}: {moves} moves, peak {run.hit / PS:.1f} ps")
+        assert moves == 1 and run.state.last_move == direction
+    with pytest.raises(model.ModelError):
+        replace(tt, recentre_undo_levels=(20, 56))
+    with pytest.raises(model.ModelError):
+        replace(tt, recentre_undo_levels=(8,))
+
+
+@pytest.mark.parametrize("phase", [500 * PS, -500 * PS])
+def test_integral_hold_keeps_the_integrator_through_the_slew(tt, phase):
+    params = quiet(replace(tt, integral_hold_cycles=128))
+    coarse, level = model.lock_codes(params)
+    state = model.LoopState(coarse, 32 << 16, 0, phase, model.deque([(coarse, 32)]), 0,
+                            model.initial_ratios(params), hold=128)
+    trace = model.simulate(params, 200, state, 0, recentring=False)
+    signs = np.where(trace.early, 1, -1)
+    turn = int(np.flatnonzero(signs != signs[0])[0])
+    print(f"first reversal at cycle {turn}")
+    assert 20 < turn < 128
+    assert np.all(trace.integrator[:turn + 1] == 32.0)
+    assert trace.integrator[turn + 2] != 32.0
+
+
+def test_new_keys_outside_their_domain_raise():
+    for change in (lambda t: t.update(integral_hold_cycles=-1),
+                   lambda t: t.update(recentre_ki_shift=1.5),
+                   lambda t: t.update(acquisition_loads_mean="yes"),
+                   lambda t: t.update(settle={"check_cycles": 24}),
+                   lambda t: t.update(ladder_settle={"check_cycles": 16, "mean_lsb": 0.0}),
+                   lambda t: t.update(settle={"check_cycles": 16, "halves": 1}),
+                   lambda t: t["gears"][0].update(ki_hz=31250.0)):
+        table = mutate(change)
+        with pytest.raises(model.ModelError):
+            model.parameters_from_table(table, CASE.parent)
+
+
+def test_overlay_replaces_keys_and_fails_when_garbled(tmp_path):
+    overlay = tmp_path / "overlay.json"
+    overlay.write_text(json.dumps({"recentre_levels": [8, 56], "latency_cycles": 2}))
+    params = model.load_parameters(CASE, overlay)
+    assert params.recentre_levels == (8, 56) and params.latency_cycles == 2
+    for text in ("{", "[1]", '{"latency_cycles": 0}'):
+        overlay.write_text(text)
+        with pytest.raises(model.ModelError):
+            model.load_parameters(CASE, overlay)
+    with pytest.raises(model.ModelError):
+        model.load_parameters(CASE, tmp_path / "absent.json")
+
+
+def test_logic_sequence_overlay_reads():
+    params = model.load_parameters(CASE, CASE.parent / "logic_sequence.json")
+    assert params.gears[0] == model.Gear(655360, 10240, 64)
+    assert params.recentre_undo_levels == (8, 56) and params.integral_hold_cycles == 128

@@ -157,6 +157,24 @@ With these changes the sequence takes 11.2 to 12.1 us of the 15 us limit.
 
 The gears are 2 MHz, 500 kHz, 125 kHz and 15.625 kHz a sign, with Ki = Kp/16 in the three acquisition gears and Kp/128 in tracking, and the reset registers assume a K_fine of 140 kHz. The first-cut logic has Kp/256 in the high gear and Kp/128 in the others. With those ratios the tt sequence takes 12.34 us, and with Kp/64, Kp/32 and Kp/32 it takes 12.03 us (`python3 -m pll.model` on the tt run's parameters with `ki_shift` changed). Whichever ratios the logic settles on, the bench's gear table must carry the same.
 
+### The sequence of the logic as written
+
+The logic in `rtl/` answers the same findings in its own way. It keeps the quarter and three-quarter levels and waits for an eighth of the range before a move that undoes the last one, holds the integral path after the restart until the first reversal (at most 128 cycles), judges its windows every 16 cycles with each half balanced, and ends acquisition when the window's mean control word is within one LSB of the window before it. Its gains are 2 MHz, 500 kHz, 125 kHz and 15.625 kHz with Ki of 31.25 kHz, 15.625 kHz, 3.906 kHz and 122 Hz, and its reset K_fine is 200 kHz. `tests/cases/logic_sequence.json` holds these choices, and the model runs them on a bench's fitted parameters with
+
+```
+python3 -m pll.model --params RUN/model.json --with tests/cases/logic_sequence.json --ramp
+```
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us | 13.69 | 12.05 | 12.78 |
+| acquisition (us) | 3.200 | 2.688 | 2.944 |
+| bandwidth_mhz, peaking_db | 1.624, 0.721 | 1.611, 0.729 | 1.619, 0.730 |
+| Coarse moves in a re-centring with 1.6 MHz of step error | 1 | 1 | 1 |
+| drift_hold, drift_hit_ps | 1, 14.02 | 1, 15.23 | 1, 11.56 |
+
+Every row holds with the logic's choices too. The model still runs its own band search from mid fine code, while the logic's search loads the integrator with the residual of its last count before acquisition, so the logic's acquisition should come out shorter than these figures.
+
 ## A late detector decision
 
 The patch `tests/faults/retime_other_edge.patch` clocks the retiming flop on the rising reference edge, so the logic reads each decision one cycle later. On a patched copy of the tree, the latency run measures 2 cycles (`signoff sim signoff/pll.toml model --corner C`). The model rows move but stay inside their limits, because one cycle is only 4.6° of phase at 1.6 MHz:
@@ -178,10 +196,10 @@ The time-domain loop has an ideal reference apart from the applied phase step, a
 The bench writes the parameters it fitted to `model.json` and the tuning law to `fit.json` in its run folder, so you can rerun the model alone on them. You run the model with a JSON parameter file:
 
 ```
-python3 -m pll.model --params tests/cases/model_tt.json [--ramp] [--seed N]
+python3 -m pll.model --params tests/cases/model_tt.json [--with FILE] [--ramp] [--seed N]
 ```
 
-It prints `name = number` lines on stdout and its progress on stderr. A parameter outside its domain, a missing or garbled file, or a step that cannot finish stops the run with a message and no figures. `--ramp` adds the drift ramp, which takes about 15 s. `make model` runs this case, which holds the plan's numbers at tt and the plan's levels and settle test, not a fit.
+It prints `name = number` lines on stdout and its progress on stderr. `--with FILE` replaces the keys of the parameter file by those of a second file. A parameter outside its domain, a missing or garbled file, or a step that cannot finish stops the run with a message and no figures. `--ramp` adds the drift ramp, which takes about 15 s. `make model` runs this case, which holds the plan's numbers at tt and the plan's levels and settle test, not a fit.
 
 | Key | Meaning |
 |---|---|
@@ -196,6 +214,7 @@ It prints `name = number` lines on stdout and its progress on stderr. A paramete
 | `settle` | optional, `check_cycles` and `still_lsb` of the settle test, by default a 64-cycle check without the integrator |
 | `drift` | `temperature_c` and `offset_hz`, the DCO's offset from the law |
 | `noise` | reference profile points, DCO phase noise at one offset, divider and buffer rms |
+| `ladder_settle`, `recentre_undo_levels`, `recentre_ki_shift`, `integral_hold_cycles`, `acquisition_loads_mean` | optional, the logic's variants: the ladder's own settle test (which may also ask `halves` and `mean_lsb`), the wider levels before a move that undoes the last one, Ki as Kp shifted right in the re-centring ladder, the integral hold after the restart, and loading the acquisition's window mean. A gear may give `ki_hz` in place of `ki_shift`. |
 | `startup`, `search`, `restart_phase_s` | the cold-start sequence. `search` has `window_cycles`, `refinements` and `growth`, the factor by which each window after the band ends is longer than the one before |
 
 ### Results at tt from the plan's numbers
