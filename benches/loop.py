@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pll import fit, measure, model, spice  # noqa: E402
+from pll import fit, measure, model, phase_noise, spice  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -66,9 +66,12 @@ FRACTION_BITS = 16
 MODULATOR_BITS = 8
 SEARCH = {"window_cycles": 64, "refinements": 1, "growth": 2}
 
+# DCO phase noise, sampled four times a decade for the model's profile
+NOISE_OFFSETS = np.geomspace(1e3, 62.5e6, 20)
+NOISE_POINT = 1e6
+
 # Noise sources that no bench simulates yet, at their budget values
 REFERENCE_PROFILE = [[1e4, -135], [1e5, -150], [1e6, -155], [62.5e6, -155]]
-DCO_NOISE = (-118.0, 1e6)
 BUFFER_NOISE = 0.15e-12
 RESTART_PHASE = 500e-12
 
@@ -602,9 +605,38 @@ def fit_latency(workdir, widths):
     return cycles
 
 
+# DCO noise fit
+
+@dataclass
+class DcoNoise:
+    profile: list
+    harmonic: float
+    total: float
+    shares: dict
+    details: dict
+
+
+def fit_dco_noise(workdir):
+    """The DCO's phase noise at the corner from its impulse sensitivity and device noise."""
+    result = phase_noise.measure(Path(workdir) / "pn", jobs=1, log=lambda text: log(f"pn: {text}"))
+    linearity = result.details["linearity_pct"]
+    if abs(linearity) > phase_noise.LINEARITY_LIMIT_PCT:
+        raise fit.FitError(f"a kick at twice the charge moved the phase {linearity:+.1f} % off twice "
+                           f"a single kick's shift, so the DCO's phase noise is not measured")
+    levels = result.density(NOISE_OFFSETS)
+    noise = DcoNoise([[float(f), float(level)] for f, level in zip(NOISE_OFFSETS, levels)],
+                     float(result.harmonic_density(NOISE_POINT)[0]), float(result.density(NOISE_POINT)[0]),
+                     result.shares(NOISE_POINT), result.details)
+    log(f"DCO phase noise at 1 MHz {noise.total:.2f} dBc/Hz, its 1/f^2 part {noise.harmonic:.2f} dBc/Hz, "
+        f"at coarse {noise.details['coarse']} and fine {noise.details['fine']} (runs in pn)")
+    for group, share in sorted(noise.shares.items(), key=lambda item: -item[1]):
+        log(f"DCO phase noise at 1 MHz from {group}: {share:.2f} %")
+    return noise
+
+
 # Model
 
-def model_table(dco, detector, latency, widths):
+def model_table(dco, detector, latency, widths, dco_noise):
     """The model's parameters at this corner, the tuning law in its own fit file."""
     errors = [0.0] * widths.top
     index = min(dco.lock.coarse, dco.neighbour.coarse)
@@ -635,7 +667,8 @@ def model_table(dco, detector, latency, widths):
         "settle": SETTLE,
         "drift": {"temperature_c": temperatures, "offset_hz": offsets},
         "noise": {"reference_carrier_hz": F_REF, "reference_dbc_hz": REFERENCE_PROFILE,
-                  "dco_dbc_hz": DCO_NOISE[0], "dco_offset_hz": DCO_NOISE[1],
+                  "dco_dbc_hz": dco_noise.harmonic, "dco_offset_hz": NOISE_POINT,
+                  "dco_profile_dbc_hz": dco_noise.profile,
                   "divider_s": 0.0, "buffer_s": BUFFER_NOISE},
         "startup": {"default_bias": DEFAULT_BIAS, "oscillating_bias": dco.oscillating_bias,
                     "highest_bias": HIGHEST_BIAS, "margin": BIAS_MARGIN, "wait_s": BIAS_WAIT,
@@ -645,7 +678,7 @@ def model_table(dco, detector, latency, widths):
     }
 
 
-def fit_rows(dco, detector, latency, widths):
+def fit_rows(dco, detector, latency, widths, dco_noise):
     temperatures, offsets = dco.drift
     rows = [("fit_coarse_bits", widths.coarse_bits),
             ("fit_fine_units", widths.fine_units),
@@ -660,20 +693,22 @@ def fit_rows(dco, detector, latency, widths):
              for temperature, offset in zip(temperatures, offsets)]
     rows += [("fit_detector_offset_ps", detector.offset * 1e12),
              ("fit_detector_noise_fs", detector.noise * 1e15),
-             ("fit_latency_cycles", latency)]
+             ("fit_latency_cycles", latency),
+             ("fit_pn_1mhz_dbc", dco_noise.total),
+             ("fit_pn_1mhz_harmonic_dbc", dco_noise.harmonic)]
+    rows += [(f"fit_pn_share_{group}_pct", share) for group, share in sorted(dco_noise.shares.items())]
     return rows
 
 
-def run_model(workdir, dco, detector, latency, widths):
+def run_model(workdir, dco, detector, latency, widths, dco_noise):
     """Write the fit files, read them back through the model's checks, run it."""
     fit_file = Path(workdir) / "fit.json"
     fit_file.write_text(json.dumps({**dco.law, "coarse": dco.lock.coarse, "bias": dco.lock_bias,
                                     "runs": [dco.lock.name, dco.empty.name, dco.full.name]}, indent=1))
     params_file = Path(workdir) / "model.json"
-    params_file.write_text(json.dumps(model_table(dco, detector, latency, widths), indent=1))
+    params_file.write_text(json.dumps(model_table(dco, detector, latency, widths, dco_noise), indent=1))
     params = model.load_parameters(params_file)
-    log(f"model parameters in {params_file}; the DCO's phase noise ({DCO_NOISE[0]:g} dBc/Hz at "
-        f"{DCO_NOISE[1] / 1e6:g} MHz), the dividers and buffer ({BUFFER_NOISE * 1e12:g} ps), the "
+    log(f"model parameters in {params_file}; the dividers and buffer ({BUFFER_NOISE * 1e12:g} ps), the "
         f"reference profile and the restart phase ({RESTART_PHASE * 1e12:g} ps) are budget "
         f"values, not simulated")
     return model.figures(params, SEED, ramp=True)
@@ -693,7 +728,8 @@ def fit_all(workdir):
             f"(run {run.name})")
     detector = fit_detector(workdir)
     latency = fit_latency(workdir, widths)
-    return widths, dco, detector, latency
+    dco_noise = fit_dco_noise(workdir)
+    return widths, dco, detector, latency, dco_noise
 
 
 # Closed-loop runs
@@ -978,12 +1014,13 @@ def main():
         f"work folder {workdir}")
 
     try:
-        widths, dco, detector, latency = fit_all(workdir)
-        rows = fit_rows(dco, detector, latency, widths)
-        rows += run_model(workdir, dco, detector, latency, widths)
+        widths, dco, detector, latency, dco_noise = fit_all(workdir)
+        rows = fit_rows(dco, detector, latency, widths, dco_noise)
+        rows += run_model(workdir, dco, detector, latency, widths, dco_noise)
         if args.bench == "loop":
             rows += closed_loop(workdir, widths, dco, args)
-    except (fit.FitError, model.ModelError, spice.SimulationError, BenchError, OSError) as error:
+    except (fit.FitError, model.ModelError, phase_noise.PhaseNoiseError, spice.SimulationError,
+            BenchError, OSError, ValueError) as error:
         print(f"{args.bench} bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -189,9 +189,27 @@ class Detector:
         _not_negative("detector noise_s", self.noise_s)
 
 
+def _profile(name, points):
+    """Points of a phase-noise profile, [Hz, dBc/Hz] with rising frequency."""
+    if len(points) < 1:
+        raise ModelError(f"{name} needs at least one point")
+    for index, point in enumerate(points):
+        if len(point) != 2:
+            raise ModelError(f"{name} point {index} must be [Hz, dBc/Hz]")
+        _positive(f"{name} point {index} frequency", point[0])
+        _finite(f"{name} point {index} level", point[1])
+    frequencies = [point[0] for point in points]
+    if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise ModelError(f"{name} frequencies must increase")
+
+
 @dataclass(frozen=True)
 class NoiseSources:
-    """Reference profile in dBc/Hz at its own carrier, DCO at the output carrier."""
+    """Reference profile in dBc/Hz at its own carrier, DCO at the output carrier.
+
+    The DCO is a 1/f^2 level at one offset, which the time-domain loop uses, and optionally
+    a whole profile, which the noise budget then uses in its place.
+    """
 
     reference_carrier_hz: float
     reference_dbc_hz: tuple
@@ -199,20 +217,13 @@ class NoiseSources:
     dco_offset_hz: float
     divider_s: float
     buffer_s: float
+    dco_profile_dbc_hz: tuple = ()
 
     def __post_init__(self):
         _positive("noise reference_carrier_hz", self.reference_carrier_hz)
-        points = self.reference_dbc_hz
-        if len(points) < 1:
-            raise ModelError("noise reference_dbc_hz needs at least one point")
-        for index, point in enumerate(points):
-            if len(point) != 2:
-                raise ModelError(f"noise reference_dbc_hz point {index} must be [Hz, dBc/Hz]")
-            _positive(f"reference point {index} frequency", point[0])
-            _finite(f"reference point {index} level", point[1])
-        frequencies = [point[0] for point in points]
-        if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
-            raise ModelError("noise reference_dbc_hz frequencies must increase")
+        _profile("noise reference_dbc_hz", self.reference_dbc_hz)
+        if self.dco_profile_dbc_hz:
+            _profile("noise dco_profile_dbc_hz", self.dco_profile_dbc_hz)
         _finite("noise dco_dbc_hz", self.dco_dbc_hz)
         _positive("noise dco_offset_hz", self.dco_offset_hz)
         _not_negative("noise divider_s", self.divider_s)
@@ -517,11 +528,11 @@ def parameters_from_table(table, folder=Path(".")):
     detector = Detector(**_fields("detector", table["detector"], ("offset_s", "noise_s")))
     noise_table = _fields("noise", table["noise"], ("reference_carrier_hz", "reference_dbc_hz",
                                                     "dco_dbc_hz", "dco_offset_hz", "divider_s",
-                                                    "buffer_s"))
-    _list("noise reference_dbc_hz", noise_table["reference_dbc_hz"])
-    noise = NoiseSources(**{**noise_table, "reference_dbc_hz": tuple(
-        tuple(point) if isinstance(point, list) else (point,)
-        for point in noise_table["reference_dbc_hz"])})
+                                                    "buffer_s"), ("dco_profile_dbc_hz",))
+    profiles = {name: tuple(tuple(point) if isinstance(point, list) else (point,)
+                            for point in _list(f"noise {name}", noise_table[name]))
+                for name in ("reference_dbc_hz", "dco_profile_dbc_hz") if name in noise_table}
+    noise = NoiseSources(**{**noise_table, **profiles})
     startup = Startup(**_fields("startup", table["startup"], (
         "default_bias", "oscillating_bias", "highest_bias", "margin", "wait_s", "window_cycles")))
     search = Search(**_fields("search", table["search"], ("window_cycles", "refinements"),
@@ -676,9 +687,9 @@ def phase_to_time_psd(dbc_hz, carrier):
     return 2 * 10 ** (np.asarray(dbc_hz, float) / 10) / (2 * np.pi * carrier) ** 2
 
 
-def reference_psd(frequency, noise):
-    """Reference profile, log-linear between its points, 20 dB a decade beyond the last."""
-    points = np.asarray(noise.reference_dbc_hz, float)
+def profile_psd(frequency, points, carrier):
+    """A profile, log-linear between its points, 20 dB a decade beyond the last, as time error."""
+    points = np.asarray(points, float)
     frequency = np.asarray(frequency, float)
     log_f = np.log10(np.maximum(frequency, 1e-30))
     if len(points) == 1:
@@ -691,27 +702,41 @@ def reference_psd(frequency, noise):
         level[before] = points[0, 1] + slope * (log_f[before] - np.log10(points[0, 0]))
     beyond = frequency > points[-1, 0]
     level[beyond] = points[-1, 1] - 20 * (log_f[beyond] - np.log10(points[-1, 0]))
-    return phase_to_time_psd(level, noise.reference_carrier_hz)
+    return phase_to_time_psd(level, carrier)
 
 
-def folded_reference_psd(frequency, noise, sample_hz, aliases=256):
-    """The reference as the detector samples it, every alias folded into the Nyquist band.
+def folded_psd(frequency, points, carrier, sample_hz, aliases=256):
+    """A profile as a once-a-cycle sampler sees it, every alias folded into the Nyquist band.
 
     The sum stops after a fixed count of aliases and adds the rest of the 1/f^2 tail as an
     integral, which is exact to well under 0.1 % once the aliases lie beyond the last point.
     """
     frequency = np.asarray(frequency, float)
-    total = reference_psd(frequency, noise)
+    total = profile_psd(frequency, points, carrier)
     for k in range(1, aliases + 1):
-        total = total + reference_psd(k * sample_hz - frequency, noise)
-        total = total + reference_psd(k * sample_hz + frequency, noise)
-    corner = noise.reference_bandwidth_hz
-    last = phase_to_time_psd(noise.reference_dbc_hz[-1][1], noise.reference_carrier_hz)
+        total = total + profile_psd(k * sample_hz - frequency, points, carrier)
+        total = total + profile_psd(k * sample_hz + frequency, points, carrier)
+    corner = points[-1][0]
+    last = phase_to_time_psd(points[-1][1], carrier)
     return total + 2 * last * corner ** 2 / (sample_hz ** 2 * (aliases + 0.5))
 
 
+def reference_psd(frequency, noise):
+    """Reference profile, log-linear between its points, 20 dB a decade beyond the last."""
+    return profile_psd(frequency, noise.reference_dbc_hz, noise.reference_carrier_hz)
+
+
+def folded_reference_psd(frequency, noise, sample_hz, aliases=256):
+    """The reference as the detector samples it, every alias folded into the Nyquist band."""
+    return folded_psd(frequency, noise.reference_dbc_hz, noise.reference_carrier_hz, sample_hz, aliases)
+
+
 def dco_psd(frequency, params):
-    """Free-running DCO, 1/f^2 in phase, as a random walk sampled once a reference cycle."""
+    """Free-running DCO sampled once a reference cycle: its profile folded where one is given,
+    else 1/f^2 in phase as a random walk."""
+    noise = params.noise
+    if noise.dco_profile_dbc_hz:
+        return folded_psd(frequency, noise.dco_profile_dbc_hz, params.target_hz, params.reference_hz)
     period_variance = dco_period_variance(params)
     sine = np.sin(np.pi * np.asarray(frequency, float) / params.reference_hz)
     return 2 * period_variance / params.reference_hz / (4 * sine ** 2)

@@ -39,15 +39,21 @@ def widths():
     return loop.Widths(8, 64, 4, [], [])
 
 
+def dco_noise():
+    return loop.DcoNoise([[1e3, -20.0], [1e6, -88.0], [62.5e6, -150.0]], -119.7, -88.0, {"bias": 96.5}, {})
+
+
 @pytest.mark.parametrize("d, latency", [(-1.6e-24, 1), (1.6e-24, 0)])
 def test_a_law_or_latency_outside_its_domain_stops_the_model(tmp_path, d, latency):
     detector = loop.DetectorFit(-5e-12, 3e-14, 5e-13, 1.4e-10, (), ())
     with pytest.raises(model.ModelError):
-        loop.run_model(tmp_path, dco_fit(d), detector, latency, widths())
+        loop.run_model(tmp_path, dco_fit(d), detector, latency, widths(), dco_noise())
 
 
 def test_model_table_carries_the_measured_step(tmp_path):
-    table = loop.model_table(dco_fit(1.6e-24), loop.DetectorFit(-5e-12, 3e-14, 5e-13, 1.4e-10, (), ()), 1, widths())
+    table = loop.model_table(dco_fit(1.6e-24), loop.DetectorFit(-5e-12, 3e-14, 5e-13, 1.4e-10, (), ()), 1, widths(),
+                             dco_noise())
+    assert table["noise"]["dco_profile_dbc_hz"][1] == [1e6, -88.0] and table["noise"]["dco_dbc_hz"] == -119.7
     assert table["coarse_codes"] == 256 and len(table["coarse_step_error_hz"]) == 255
     law = model.TuningLaw(**dco_fit(1.6e-24).law)
     step = float(law.frequency(100, 32) - law.frequency(101, 32))

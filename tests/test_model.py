@@ -930,3 +930,40 @@ def test_logic_sequence_overlay_reads():
     params = model.load_parameters(CASE, CASE.parent / "logic_sequence.json")
     assert params.gears[0] == model.Gear(655360, 10240, 64)
     assert params.recentre_undo_levels == (8, 56) and params.integral_hold_cycles == 128
+
+
+def test_dco_profile_of_inverse_square_matches_the_random_walk(tt):
+    profile = ((1e4, -78.0), (1e6, -118.0))
+    with_profile = replace(tt, noise=replace(tt.noise, dco_profile_dbc_hz=profile))
+    frequency = np.geomspace(1e4, 62.5e6, 200)
+    walk = model.dco_psd(frequency, tt)
+    folded = model.dco_psd(frequency, with_profile)
+    low = frequency < 5e6
+    print(f"largest difference below 5 MHz {np.max(np.abs(folded[low] / walk[low] - 1)) * 100:.2f} %")
+    assert folded[low] == pytest.approx(walk[low], rel=0.01)
+    # 10 dB more at every offset is ten times the variance
+    louder = replace(tt, noise=replace(tt.noise, dco_profile_dbc_hz=((1e4, -68.0), (1e6, -108.0))))
+    assert model.dco_psd(frequency, louder) == pytest.approx(10 * folded, rel=1e-9)
+
+
+def test_flicker_in_the_dco_profile_raises_its_share(tt):
+    flicker = replace(tt, noise=replace(tt.noise, dco_profile_dbc_hz=((1e4, -30.0), (1e5, -60.0), (1e6, -88.0),
+                                                                     (1e7, -116.0))))
+    plain = model.jitter_budget(tt)
+    loud = model.jitter_budget(flicker)
+    print(f"DCO {plain.rms('dco') / PS:.3f} ps alone, {loud.rms('dco') / PS:.3f} ps with flicker; "
+          f"sigma {plain.sigma / PS:.3f} and {loud.sigma / PS:.3f} ps")
+    assert loud.rms("dco") > 5 * plain.rms("dco")
+    assert loud.sigma > plain.sigma and loud.bandwidth_hz < plain.bandwidth_hz
+
+
+@pytest.mark.parametrize("profile", [[[1e6, -118]], [[1e6, -118], [1e5, -100]], [[1e6]], [[0.0, -118]],
+                                     [[1e6, "x"]]])
+def test_garbled_dco_profile_raises(profile):
+    table = tt_table()
+    table["noise"]["dco_profile_dbc_hz"] = profile
+    if profile == [[1e6, -118]]:
+        model.parameters_from_table(table, CASE.parent)
+        return
+    with pytest.raises(model.ModelError):
+        model.parameters_from_table(table, CASE.parent)
