@@ -786,18 +786,24 @@ def source_psds(frequency, params, loop, sigma):
     }
 
 
-def detector_variance(params, loop, sigma, low=1e3):
+def _disturbances(params, low):
+    """Grid and PSD of everything that reaches the sign through 1 - H."""
+    frequency = np.geomspace(low, params.reference_hz / 2, GRID_POINTS)
+    fs = params.reference_hz
+    psd = (folded_reference_psd(frequency, params.noise, fs) + dco_psd(frequency, params)
+           + modulator_psd(params)
+           + white_psd(params.detector.noise_s ** 2 + params.noise.divider_s ** 2, fs))
+    return frequency, psd
+
+
+def detector_variance(params, loop, sigma, low=1e3, disturbances=None):
     """Variance of the time error plus detector noise that the sign sees.
 
     v = (1 - H) (x_dco + x_modulator - x_reference + n) + (H / Kbb) q
     """
-    frequency = np.geomspace(low, params.reference_hz / 2, GRID_POINTS)
+    frequency, psd = _disturbances(params, low) if disturbances is None else disturbances
     transfer = jitter_transfer(frequency, loop, sigma)
-    fs = params.reference_hz
-    disturbances = (folded_reference_psd(frequency, params.noise, fs) + dco_psd(frequency, params)
-                    + modulator_psd(params)
-                    + white_psd(params.detector.noise_s ** 2 + params.noise.divider_s ** 2, fs))
-    psd = (np.abs(1 - transfer) ** 2 * disturbances
+    psd = (np.abs(1 - transfer) ** 2 * psd
            + np.abs(transfer) ** 2 / detector_gain(sigma) ** 2 * limit_cycle_psd(params))
     return integrate_psd(frequency, psd)
 
@@ -806,9 +812,10 @@ def detector_sigma(params, gear=None, iterations=100, tolerance=1e-6):
     """Self-consistent sigma at the detector: the loop's gain depends on it and it on the gain."""
     gear = params.tracking if gear is None else gear
     loop = linear_loop(params, gear)
+    disturbances = _disturbances(params, 1e3)
     sigma = 1e-12
     for _ in range(iterations):
-        updated = math.sqrt(detector_variance(params, loop, sigma))
+        updated = math.sqrt(detector_variance(params, loop, sigma, disturbances=disturbances))
         if abs(updated - sigma) <= tolerance * sigma:
             return updated
         sigma = updated
@@ -1490,6 +1497,15 @@ def figures(params, seed=1, ramp=False):
                  (f"peaking_sigma_{label}_db", peaking_db(loop, factor * budget.sigma))]
     rows += [(f"jitter_{name}_ps", budget.rms(name) * 1e12) for name in SOURCES]
     rows += [(f"share_{name}_pct", budget.share_pct(name)) for name in SOURCES]
+    if tuned.noise.dco_profile_dbc_hz:
+        # Judge the loop again with the DCO's 1/f^2 part alone, which shows what its flicker costs
+        harmonic = jitter_budget(replace(tuned, noise=replace(tuned.noise, dco_profile_dbc_hz=())))
+        log(f"with the DCO's 1/f^2 part alone: sigma {harmonic.sigma * 1e12:.3f} ps, bandwidth "
+            f"{harmonic.bandwidth_hz / 1e6:.3f} MHz, jitter {harmonic.total * 1e12:.3f} ps")
+        rows += [("harmonic_sigma_ps", harmonic.sigma * 1e12),
+                 ("harmonic_bandwidth_mhz", harmonic.bandwidth_hz / 1e6),
+                 ("harmonic_peaking_db", harmonic.peaking_db),
+                 ("harmonic_jitter_ps", harmonic.total * 1e12)]
     rows += [(f"{name}_us", value * 1e6) for name, value in start.durations.items()]
     rows += [("lock_us", start.total * 1e6),
              ("search_residual_mhz", start.search.residual_hz / 1e6),

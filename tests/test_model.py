@@ -967,3 +967,11 @@ def test_garbled_dco_profile_raises(profile):
         return
     with pytest.raises(model.ModelError):
         model.parameters_from_table(table, CASE.parent)
+
+
+def test_harmonic_rows_only_with_a_dco_profile(tt):
+    names = {name for name, _ in model.figures(tt)}
+    assert "harmonic_bandwidth_mhz" not in names
+    profile = replace(tt, noise=replace(tt.noise, dco_profile_dbc_hz=((1e4, -78.0), (1e6, -118.0))))
+    rows = dict(model.figures(profile))
+    assert rows["harmonic_bandwidth_mhz"] == pytest.approx(rows["bandwidth_mhz"], rel=0.01)

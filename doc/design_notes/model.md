@@ -84,14 +84,15 @@ The bench reads the bank widths from the ports of the dco and pll_logic levels, 
 | Detector offset | the detector level (reference buffers, StrongARM, retiming flop) driven by a copy of the Johnson counter's output stage, one DIV edge every 2 ns, swept over ±150 ps in 10 ps and then over ±5 ps in 0.5 ps | the flip point, referred to REFB and DIV at their pins |
 | Detector noise | .noise of the StrongARM at its balanced operating point and of the reference buffer at its trip, input-referred, the lowest point from 0.1 to 10 GHz | rms time noise: each density over a boxcar of the decision time (REFB to the latch's outputs split by half the supply, in the coarse sweep), divided by its edge's slew at the pin |
 | Latency | the detector level and the logic in d_cosim closed in gear 0, the divider's sign turned late at cycle 8 and early at cycle 16 | reference cycles from the turn to the fine code's jump at the bank |
+| DCO phase noise | the phase-noise library's measurement at the corner (charge kicks for the impulse sensitivity, .noise at the cycle's bias points, bias code 10, its own lock code at mid fine code) | L(f) sampled four times a decade from 1 kHz to 62.5 MHz as the DCO's profile in the noise budget, and its 1/f^2 part at 1 MHz for the time-domain loop |
 
 A seeded transient cannot measure the detector's noise here. With seeded noise sources of a few mV in series with the pins, the share of early decisions came out the same at every skew within ±200 fs of the noiseless flip point, because the sources' breakpoints move the time steps and with them the flip point. The simulator's timing resolution is coarser than the noise it would measure, so the noise is taken from .noise as described.
 
-These sources are the plan's budget, not simulated, and every run says so in its log: the DCO's phase noise (-118 dBc/Hz at 1 MHz), the dividers and buffer (0.15 ps, placed at the output), the reference profile (-135 dBc/Hz at 10 kHz, -150 dBc/Hz at 100 kHz, -155 dBc/Hz to 62.5 MHz) and the restart phase (±500 ps).
+These sources are the plan's budget, not simulated, and every run says so in its log: the dividers and buffer (0.15 ps, placed at the output), the reference profile (-135 dBc/Hz at 10 kHz, -150 dBc/Hz at 100 kHz, -155 dBc/Hz to 62.5 MHz) and the restart phase (±500 ps). The time-domain loop carries the DCO's 1/f^2 part only, so the cold start and the drift ramp do not see its flicker.
 
 ### Fits at each corner
 
-All figures are from the schematic's block runs in `signoff sim signoff/pll.toml model --corner C -j 1` (C is tt, ss or ff).
+All figures are from the schematic's block runs in `signoff sim signoff/pll.toml model --corner C -j 1` (C is tt, ss or ff), each run through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` of its corner.
 
 | Fit | tt | ss | ff |
 |---|---|---|---|
@@ -106,46 +107,51 @@ All figures are from the schematic's block runs in `signoff sim signoff/pll.toml
 | Detector offset (ps) | -4.90 | -6.05 | -2.69 |
 | Detector noise (fs rms) | 28.4 | 49.6 | 16.2 |
 | Latency (reference cycles) | 1 | 1 | 1 |
+| DCO phase noise at 1 MHz, its 1/f^2 part (dBc/Hz) | -87.91, -119.67 | -90.07, -118.24 | -87.94, -120.85 |
+| Shares of bias and tail at 1 MHz | 96.48 %, 3.47 % | 95.94 %, 3.95 % | 96.76 %, 3.20 % |
 
 On bias_gen the DCO speeds up with temperature, and its amplitude rises with the bias current (1.27 V at -40 °C and 1.54 V at 125 °C at tt). At a fixed bias current the first cut moved the other way, by -44 MHz over the range. The frequency also rises with the bias code, by 11.5 MHz at coarse code 0 and 8.9 MHz at code 255 from code 10 to 11 at tt, which is why the tuning runs use the code that the loop locks at.
 
 ## Rows at each corner
 
-The runs are those of the fits above. Every figure is from the model, fitted from the schematic's block runs.
+The runs are those of the fits above. Every figure is from the model, fitted from the schematic's block runs. The rows marked 1/f^2 alone come from the same parameter file with the DCO's profile left out (`python3 -m pll.model --params RUN/model.json`, whose `harmonic_` rows they are), and show the loop once the DCO's flicker is gone.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_us | at most 15 | 11.25 | 11.15 | 12.14 |
+| lock_us | at most 15 | 11.78 | 11.15 | 11.11 |
 | start-up, search, acquisition (us) | | 1.224, 4.096, 1.792 | 1.224, 4.096, 1.792 | 1.224, 4.096, 1.792 |
-| gain measurement, ladder, lock detect (us) | | 2.088, 1.536, 0.512 | 1.992, 1.536, 0.512 | 1.952, 1.536, 1.536 |
-| measured K_fine (kHz) | | 125.13 | 124.63 | 132.49 |
-| tracking registers Kp, Ki | | 8184, 63 | 8217, 64 | 7729, 60 |
-| sigma at the detector (ps) | | 0.386 | 0.389 | 0.386 |
-| bandwidth_mhz | 1 to 4 | 1.609 | 1.639 | 1.606 |
-| peaking_db | at most 1.5 | 0.721 | 0.718 | 0.728 |
-| bandwidth at half and 1.5 times sigma (MHz) | | 3.497, 1.084 | 3.573, 1.103 | 3.486, 1.083 |
-| peaking at half and 1.5 times sigma (dB) | | 0.410, 0.993 | 0.409, 0.989 | 0.414, 1.002 |
-| jitter_ps | at most 2.5 (tt) | 0.212 | 0.212 | 0.213 |
+| gain measurement, ladder, lock detect (us) | | 2.112, 1.536, 1.024 | 1.992, 1.536, 0.512 | 1.952, 1.536, 0.512 |
+| measured K_fine (kHz) | | 125.69 | 124.63 | 132.49 |
+| tracking registers Kp, Ki | | 8147, 63 | 8217, 64 | 7729, 60 |
+| sigma at the detector (ps) | | 883.2 | 321.4 | 861.9 |
+| bandwidth_mhz | 1 to 4 | 0.0145 | 0.0244 | 0.0147 |
+| peaking_db | at most 1.5 | 24.46 | 20.02 | 24.37 |
+| jitter_ps | at most 2.5 (tt) | 303.3 | 317.8 | 331.4 |
+| sigma, 1/f^2 alone (ps) | | 0.383 | 0.388 | 0.382 |
+| bandwidth and peaking, 1/f^2 alone (MHz, dB) | | 1.615, 0.722 | 1.641, 0.718 | 1.624, 0.721 |
+| jitter, 1/f^2 alone (ps) | | 0.206 | 0.212 | 0.205 |
 | drift_hold | 1 | 1 | 1 | 1 |
-| drift_hit_ps, re-centrings in the ramp | | 13.97, 42 | 15.42, 25 | 12.00, 45 |
-| largest re-centring hit with 1.6 MHz of step error (ps) | | 15.90 | 16.83 | 13.51 |
-| CPU of the whole bench (s, one core) | | 297 | 251 | 306 |
+| drift_hit_ps, re-centrings in the ramp | | 13.93, 42 | 15.46, 25 | 11.45, 45 |
+| largest re-centring hit with 1.6 MHz of step error (ps) | | 15.90 | 16.81 | 13.56 |
+| CPU of the whole bench (s, one core) | | 825 | 758 | 742 |
 
-| Jitter source at tt | ps rms | Share of the variance |
+The DCO's flicker, 96 % of it from the bias path, decides the loop. At tt it gives -60 dBc/Hz at 100 kHz, and the tracking gear of 15.6 kHz a sign cannot follow the frequency wander that this implies. The linearised loop's sigma then runs away until the detector's gain has fallen a thousandfold, and the bandwidth, peaking and jitter rows fail at every corner. At that sigma the linearisation no longer holds, so the failing figures show the direction, not the size. The DCO carries 99.8 % of the jitter's variance at every corner (303.0 ps at tt) and the limit cycle the rest (12.7 ps). With the 1/f^2 part alone the rows hold with margin, and the tracking gear keeps the bandwidth inside the row for sigma from half to 1.5 times its value (1.09 to 3.51 MHz at tt). The phase-noise row asks for -108 dBc/Hz at 1 MHz, and a DCO that meets it leaves the loop about 20 dB below the flicker it faces now.
+
+The bench took 742 to 825 s of CPU a corner on one core in these runs, of which the phase-noise measurement took 346 to 401 s and the model 36 to 43 s. The model's part now takes about 20 s, because its noise sums were taken out of the sigma iteration afterwards, without changing a figure.
+
+| Jitter source at tt, 1/f^2 alone | ps rms | Share of the variance |
 |---|---|---|
-| Reference | 0.081 | 14.7 % |
-| DCO | 0.082 | 15.2 % |
-| Modulator | 0.074 | 12.2 % |
-| Limit cycle | 0.058 | 7.6 % |
+| Reference | 0.081 | 15.5 % |
+| DCO | 0.068 | 10.8 % |
+| Modulator | 0.074 | 12.9 % |
+| Limit cycle | 0.058 | 7.9 % |
 | Detector | 0.006 | 0.1 % |
 | Dividers | 0 (placed with the buffer) | 0 % |
-| Buffer | 0.150 | 50.2 % |
-
-The shares at ss and ff lie within one point of these. The tracking gear of 15.6 kHz keeps the bandwidth inside the row for sigma from half to 1.5 times its value at every corner, with 1.08 MHz as the closest approach to the lower limit.
+| Buffer | 0.150 | 52.8 % |
 
 ## Loop changes the model asks for
 
-The bench models the loop with three changes from the plan, which the logic has to follow.
+The bench models the loop with three changes from the plan, which the logic has to follow. The figures from here to the end of the section on a late detector decision come from the bench's runs before the DCO's phase noise entered the model, with the DCO at the budget's -118 dBc/Hz at 1 MHz. They concern the sequence and the re-centring, which the time-domain loop runs with the DCO's 1/f^2 part alone in either case.
 
 **Re-centring levels.** With the plan's levels of 16 and 48 LSB, a jump of the coarse-to-fine ratio plus 1.6 MHz of step error lands past the opposite level when it exceeds 32 LSB, and the coarse code toggles. The fitted ss corner has 22.15 + 12.5 = 34.6 LSB and gives 10 coarse moves in a 2500-cycle re-centring run, and the plan's numbers give 34.5 LSB and 8 moves. The levels are now 8 and 56 LSB, 48 apart. One move is made at every corner, the margin is 13.3 LSB at ss, and the hit and the drift ramp stay as in the tables above. The plan's 5.3 MHz step and 200 kHz LSB leave 13.5 LSB.
 
@@ -153,9 +159,9 @@ The bench models the loop with three changes from the plan, which the logic has 
 
 **Band search windows.** The first cut's fine bank spans only about 8 MHz (K_fine 126 to 133 kHz), and a 64-cycle count resolves 3.9 MHz, so a search of 64-cycle windows can leave the lock code up to 4 MHz off, at the edge of the fine range. The search now counts 128 cycles at the secant's code and 256 cycles at the next one, which leaves at most 1.65 MHz over 40 seeds in the known-answer test. The search then takes 4.1 us against the plan's 3.5 us.
 
-With these changes the sequence takes 11.2 to 12.1 us of the 15 us limit.
+With these changes the sequence takes 11.2 to 12.1 us of the 15 us limit, and 11.1 to 11.8 us in the runs with the DCO's measured phase noise.
 
-The gears are 2 MHz, 500 kHz, 125 kHz and 15.625 kHz a sign, with Ki = Kp/16 in the three acquisition gears and Kp/128 in tracking, and the reset registers assume a K_fine of 140 kHz. The first-cut logic has Kp/256 in the high gear and Kp/128 in the others. With those ratios the tt sequence takes 12.34 us, and with Kp/64, Kp/32 and Kp/32 it takes 12.03 us (`python3 -m pll.model` on the tt run's parameters with `ki_shift` changed). Whichever ratios the logic settles on, the bench's gear table must carry the same.
+The bench's gears are 2 MHz, 500 kHz, 125 kHz and 15.625 kHz a sign, with Ki = Kp/16 in the three acquisition gears and Kp/128 in tracking, and its reset registers assume a K_fine of 140 kHz. The first cut of the logic had Kp/256 in the high gear and Kp/128 in the others. With those ratios the tt sequence takes 12.34 us, and with Kp/64, Kp/32 and Kp/32 it takes 12.03 us (`python3 -m pll.model` on the tt run's parameters with `ki_shift` changed). Whichever ratios the logic settles on, the bench's gear table must carry the same.
 
 ### The sequence of the logic as written
 
