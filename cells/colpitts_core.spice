@@ -14,32 +14,37 @@ XC2N SN VSS cap_cmim w=27.6u l=27.6u  $ matches XC2P
 * bias reference
 XM0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10.5u l=0.35u ng=2   $ 100 uA in 2 fingers, 2/13 of a tail unit
 
+* Tail gate filter. The flicker noise of bias_gen and of XM0 reaches the tail 65 times
+* over, so the gate line is filtered far below the 1 MHz offset of the phase-noise row.
+XRF IBIAS IBF VSS rppd w=0.5u l=760u b=0   $ about 400 kohm, no DC current
+XCF IBF VSS cap_cmim w=113u l=113u         $ 19 pF, with the tail gates a corner near 18 kHz
+
 * bit 0 inverter and gate switches
 XI0N B0N B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ static control, minimum drive
 XI0P B0N B0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     $ static control
-XS0N IBIAS B0 G0 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
-XS0P IBIAS B0N G0 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
+XS0N IBF B0 G0 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
+XS0P IBF B0N G0 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
 XS0D G0 B0N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds an unused bit off
 
 * bit 1 inverter and gate switches
 XI1N B1N B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ static control, minimum drive
 XI1P B1N B1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     $ static control
-XS1N IBIAS B1 G1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
-XS1P IBIAS B1N G1 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
+XS1N IBF B1 G1 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
+XS1P IBF B1N G1 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
 XS1D G1 B1N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds an unused bit off
 
 * bit 2 inverter and gate switches
 XI2N B2N B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ static control, minimum drive
 XI2P B2N B2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     $ static control
-XS2N IBIAS B2 G2 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
-XS2P IBIAS B2N G2 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
+XS2N IBF B2 G2 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
+XS2P IBF B2N G2 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
 XS2D G2 B2N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds an unused bit off
 
 * bit 3 inverter and gate switches
 XI3N B3N B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ static control, minimum drive
 XI3P B3N B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     $ static control
-XS3N IBIAS B3 G3 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
-XS3P IBIAS B3N G3 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
+XS3N IBF B3 G3 VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ passes the reference, no DC current
+XS3P IBF B3N G3 VDD sg13_lv_pmos w=1u l=0.13u ng=1    $ keeps the pass on at low VDD
 XS3D G3 B3N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ holds an unused bit off
 
 * tail DAC, 0.65 mA a unit and half

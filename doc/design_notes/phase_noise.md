@@ -159,9 +159,9 @@ The time step of 5 ps (50 steps a cycle) was checked once against 2.5 ps at tt
 integration error of the trap method, the ISF rms values moved by under 0.7 %, the tap dc from the
 step by 0.3 %, and L at 100 kHz, 1 MHz and 10 MHz and every share agreed to 0.01 dB and 0.01 %.
 
-## The bias reference sets the phase noise
+## The bias reference set the phase noise
 
-The phase-noise row fails at every corner by about 20 dB. The flicker noise of bias_gen's beta
+Without a filter the phase-noise row failed at every corner by about 20 dB. The flicker noise of bias_gen's beta
 multiplier (chiefly its 5 by 0.5 um PMOS pair), of the tail's mirror reference and of its gate
 switch reaches the tail DAC unfiltered. The tail mirrors the nominal 100 uA reference 65 times, so
 at 1 MHz each tap carries about 4 nA/sqrt(Hz) of flicker current, and the two taps carry it in
@@ -177,13 +177,26 @@ schematic). It locked at coarse 52 and 4.0004 GHz and gave -101.16 dBc/Hz at 1 M
 97.8 % and a tap dc of -9.4 mrad/pC, a quarter of the first cut's. It narrows the gap to about
 7 dB and does not close it.
 
-The row stays unmet until the design changes. These would close it, in order of effect:
+### The tail's gate line is filtered
 
-- a low-pass filter of rppd and cap_cmim in the tail's gate line, with its corner well below
-  1 MHz, so that the reference's noise at 1 MHz falls by at least 25 dB;
-- larger bias devices in bias_gen and in the mirror reference, since their flicker falls with
-  area;
-- a tap whose frequency moves less with the tail current, which is the redesign's concern.
+The tail's gate switches now take the reference through an rppd of about 400 kohm and a 19 pF
+cap_cmim to ground (XRF and XCF in the core), with a corner near 18 kHz, which leaves the DC bias
+as it was. Three sizes were run at tt with `signoff sim signoff/pll.toml pn --corner tt` (schematic):
+
+| Filter | L at 1 MHz (dBc/Hz) | bias share (%) | tail share (%) |
+|---|---|---|---|
+| none | -87.91 | 96.48 | 3.47 |
+| 200 kohm, 9.6 pF | -105.90 | 23.58 | 73.30 |
+| 400 kohm, 19 pF (kept) | -107.58 | 3.01 | 92.39 |
+| 800 kohm, 19 pF | -107.86 | 0.80 | 94.26 |
+
+With the kept filter the same bench gives -107.77 dBc/Hz at ss and -109.05 at ff, so the row is met
+at ff and missed by 0.2 to 0.4 dB at tt and ss. Doubling the resistor took the bias share under
+1 % and moved L by only 0.3 dB, so what is left is the flicker noise of the tail DAC's own
+devices (0.35 um long), which no filter on the gate line can reach. The dco bench at ss is
+unchanged by the filter (gm_rp 4.45, band rows as before). The next step is a longer tail device,
+since flicker falls with gate area, which belongs to the DCO's redesign. A short-channel tail, as
+a cross-driven tail would use, raises this term.
 
 ## Limits of the estimate
 
