@@ -2,6 +2,31 @@
 * Leaf cells, the detector level, kit cells for the state latches, and the estimated wire load
 * of each net between blocks (2 fF plus 0.2 fF/um of route, lengths in the comments).
 
+* Johnson state latches
+* In lock one state bit changes within tens of picoseconds of the reference edge, inside the
+* flop's setup and hold window. The latches are therefore clocked by the logic clock delayed
+* by two buffers, about 170 ps after the detector's clock at tt, which puts their edge near the
+* middle of a state at every corner. A delay gate in place of the first buffer left 33 ps of
+* hold margin at ss.
+
+.subckt pll_state_latch VDD VSS REFL RSTB S0 S1 S2 S3 S4 S5 S6 S7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
+
+* delayed clock, route 50 um
+XDLY REFD REFL VDD VSS sg13g2_buf_1
+XCKBUF LCLK REFD VDD VSS sg13g2_buf_4
+CW_LCLK LCLK VSS 12f
+
+* latches
+XL0 Q0 QN0 LCLK S0 RSTB VDD VSS sg13g2_dfrbp_1
+XL1 Q1 QN1 LCLK S1 RSTB VDD VSS sg13g2_dfrbp_1
+XL2 Q2 QN2 LCLK S2 RSTB VDD VSS sg13g2_dfrbp_1
+XL3 Q3 QN3 LCLK S3 RSTB VDD VSS sg13g2_dfrbp_1
+XL4 Q4 QN4 LCLK S4 RSTB VDD VSS sg13g2_dfrbp_1
+XL5 Q5 QN5 LCLK S5 RSTB VDD VSS sg13g2_dfrbp_1
+XL6 Q6 QN6 LCLK S6 RSTB VDD VSS sg13g2_dfrbp_1
+XL7 Q7 QN7 LCLK S7 RSTB VDD VSS sg13g2_dfrbp_1
+.ends pll_state_latch
+
 .subckt pll_analog VDD VSS REF EN RSTB RESTART SEL OUT_EN B0 B1 B2 B3
 + C0 C1 C2 C3 C4 C5 C6 C7
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63
@@ -32,15 +57,16 @@ CW_DIV DIV VSS 8f
 CW_DIVB DIVB VSS 8f
 * routes 30 um
 
-* divider state latches
-XL0 Q0 QN0 REFL S0 RSTB VDD VSS sg13g2_dfrbp_1
-XL1 Q1 QN1 REFL S1 RSTB VDD VSS sg13g2_dfrbp_1
-XL2 Q2 QN2 REFL S2 RSTB VDD VSS sg13g2_dfrbp_1
-XL3 Q3 QN3 REFL S3 RSTB VDD VSS sg13g2_dfrbp_1
-XL4 Q4 QN4 REFL S4 RSTB VDD VSS sg13g2_dfrbp_1
-XL5 Q5 QN5 REFL S5 RSTB VDD VSS sg13g2_dfrbp_1
-XL6 Q6 QN6 REFL S6 RSTB VDD VSS sg13g2_dfrbp_1
-XL7 Q7 QN7 REFL S7 RSTB VDD VSS sg13g2_dfrbp_1
+* divider state latches, routes 50 um
+XSTATE VDD VSS REFL RSTB S0 S1 S2 S3 S4 S5 S6 S7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 pll_state_latch
+CW_S0 S0 VSS 12f
+CW_S1 S1 VSS 12f
+CW_S2 S2 VSS 12f
+CW_S3 S3 VSS 12f
+CW_S4 S4 VSS 12f
+CW_S5 S5 VSS 12f
+CW_S6 S6 VSS 12f
+CW_S7 S7 VSS 12f
 
 * output path
 XMUX VDD VSS SP SN D2P D2N SEL OUT_EN MXP MXN I_MUX clk_mux
