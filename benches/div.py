@@ -62,8 +62,8 @@ WIRE_STATE = 12e-15
 WIRE_MUX = 6e-15
 WIRE_BIAS = 12e-15
 
-NEEDED_CELLS = ["cml_div2", "tspc_div16", "bias_gen", "clk_mux", "strongarm"]
-DCO_CELLS = ["colpitts_core", "coarse_bank", "fine_bank"]
+NEEDED_CELLS = ["cml_div2", "tspc_div16", "bias_gen", "clk_mux", "strongarm",
+                "colpitts_core", "coarse_bank", "fine_bank"]
 
 # Johnson states S0..S7 as bit strings, all zeros first
 LEGAL = ["1" * k + "0" * (8 - k) for k in range(8)] + ["0" * k + "1" * (8 - k) for k in range(8)]
@@ -229,11 +229,11 @@ def dco_pins(ports, bias):
 
 # Decks
 
-def needed_cells(dco):
+def needed_cells():
     """Fail early when the leaf netlist lacks a cell that this bench instantiates."""
     text = spice.netlist(WORKDIR).read_text()
     names = {m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
-    missing = [cell for cell in NEEDED_CELLS + (DCO_CELLS if dco else []) if cell not in names]
+    missing = [cell for cell in NEEDED_CELLS if cell not in names]
     if missing:
         raise BenchError(f"the leaf netlist lacks {', '.join(missing)}; "
                          f"the div bench's cell list must name them")
@@ -315,7 +315,7 @@ def deck(stop, step, source, latches=False, reference=None, restart=None, initia
     if initial:
         lines.append(initial)
 
-    # Probes, the latch clock and outputs only where the latches are present
+    # Probes, with a spare probe in the latch columns where the latches are absent
     probes = ["v(tapp)", "v(tapn)", "v(d2p)", "v(d2n)", "v(div)", "v(divb)", "v(x16.ck)"] + \
         [f"v(s{k})" for k in range(8)] + \
         ["i(vdd2)", "i(vdd16)", "@n.x2.xm1.nsg13_lv_nmos[ids]", "v(restart)", "v(refsrc)",
@@ -604,7 +604,7 @@ def main():
     progress(f"corner {spice.corner_name()}, {vdd} V, runs in {WORKDIR}")
 
     try:
-        needed_cells(dco=True)
+        needed_cells()
 
         # Tap level and amplitude from the DCO
         level, amplitude, dco_frequency = tap_case(vdd)
