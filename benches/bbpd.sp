@@ -1,113 +1,183 @@
 BBPD flip point
-.param skew=0 history=500p
-.param period=8n edge=30p
+.param skewlate=0 skewearly=0
+.param tone=3.8n ttwo=8.8n delay=82p
+.param high=700p short=500p edge=30p
 
 * supplies
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* reference through an rppd source impedance and the kit buffer
-VREF refsrc 0 PULSE(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
-XRREF refsrc refin vss rppd w=0.5u l=1u b=0
-XBUF clk refin vdd vss sg13g2_buf_4
+* reference buffers, detector and retiming flop as built
+.include $ROOT/design/detector.spice
 
-* wire loads of 50 um (CLK) and 100 um (DIV, DIVB) of estimated route
-CCLK clk 0 12f
+* CML divider outputs at 2 GHz through the CML load's impedance, routes 30 um
+* The clock runs only around the counter's three moves. Each source in series starts or
+* cancels the sine on a whole period, because the counter's switching sets the run time
+* and DIV is static in between.
+VCKP1 ckp ckp1 SIN({vdd-0.2} 0.2 2G 2.5n 0 0)
+VCKP2 ckp1 ckp2 SIN(0 -0.2 2G 4n 0 0)
+VCKP3 ckp2 ckp3 SIN(0 0.2 2G 5n 0 0)
+VCKP4 ckp3 ckp4 SIN(0 -0.2 2G 6.5n 0 0)
+VCKP5 ckp4 ckp5 SIN(0 0.2 2G 7.5n 0 0)
+VCKP6 ckp5 0 SIN(0 -0.2 2G 9n 0 0)
+VCKN1 ckn ckn1 SIN({vdd-0.2} -0.2 2G 2.5n 0 0)
+VCKN2 ckn1 ckn2 SIN(0 0.2 2G 4n 0 0)
+VCKN3 ckn2 ckn3 SIN(0 -0.2 2G 5n 0 0)
+VCKN4 ckn3 ckn4 SIN(0 0.2 2G 6.5n 0 0)
+VCKN5 ckn4 ckn5 SIN(0 -0.2 2G 7.5n 0 0)
+VCKN6 ckn5 0 SIN(0 0.2 2G 9n 0 0)
+XRCKP ckp d2p vss rppd w=0.5u l=1u b=0
+XRCKN ckn d2n vss rppd w=0.5u l=1u b=0
+CD2P d2p 0 8f
+CD2N d2n 0 8f
 
-* divider outputs from kit inverters
-* The first DIV edge sets the previous decision (late for a positive history), the second is the one tested.
-VDIV divsrc 0 PWL(0 {vdd} {1n+history} {vdd} {1n+history+edge} 0 {1n+period/2} 0 {1n+period/2+edge} {vdd}
-+ {1n+period+skew} {vdd} {1n+period+skew+edge} 0)
-VDIVB divbsrc 0 PWL(0 0 {1n+history} 0 {1n+history+edge} {vdd} {1n+period/2} {vdd} {1n+period/2+edge} 0
-+ {1n+period+skew} 0 {1n+period+skew+edge} {vdd})
-XINVP div divsrc vdd vss sg13g2_inv_2
-XINVN divb divbsrc vdd vss sg13g2_inv_2
+* restart from a kit buffer
+* Held from the start, released for one count, then asserted and released again, so that DIV
+* rises at TONE, falls and rises again at TTWO, each time one clock after a release.
+VRS rsrc 0 PWL(0 {vdd} 3.15n {vdd} 3.18n 0 5.6n 0 5.63n {vdd} 8.15n {vdd} 8.18n 0)
+XBRS restart rsrc vdd vss sg13g2_buf_4
 
-CDIV div 0 22f
-CDIVB divb 0 22f
+* divider, its own output stage driving the detector through 30 um routes, state routes 50 um
+XDIV vdd vss d2p d2n restart div divb s0 s1 s2 s3 s4 s5 s6 s7 tspc_div16
+CDIV div 0 8f
+CDIVB divb 0 8f
+CS0 s0 0 12f
+CS1 s1 0 12f
+CS2 s2 0 12f
+CS3 s3 0 12f
+CS4 s4 0 12f
+CS5 s5 0 12f
+CS6 s6 0 12f
+CS7 s7 0 12f
 
-* detector
-XDUT vdd vss clk div divb outp outn strongarm
-COUTP outp 0 2f
-COUTN outn 0 2f
+* counter at state 0 and the detector's SR latch at late from the start
+.ic v(xdet.pdp)=0 v(xdet.pdn)={vdd}
+.ic v(xdiv.n0)=0 v(xdiv.f0y)={vdd} v(xdiv.n1)={vdd} v(xdiv.f1y)=0 v(xdiv.n2)=0 v(xdiv.f2y)={vdd}
++ v(xdiv.n3)={vdd} v(xdiv.f3y)=0 v(xdiv.n4)=0 v(xdiv.f4y)={vdd} v(xdiv.n5)={vdd} v(xdiv.f5y)=0
++ v(xdiv.n6)=0 v(xdiv.f6y)={vdd} v(xdiv.n7)={vdd} v(xdiv.f7y)=0
 
-* retiming flop on the falling reference edge
-* Clocking on the falling edge gives the decision half a cycle of setup and hold, so the
-* logic reads it at the next rising edge, one reference cycle after the sampling edge.
-XINVC clkb clk vdd vss sg13g2_inv_1
-XFLOP q qb clkb outp vdd vdd vss sg13g2_dfrbp_1
-CQ q 0 4f
+* reference through an rppd source impedance into the detector level
+* Four edges: a late decision with DIV low, the first tested edge at TONE, an early decision
+* with DIV high, and the second tested edge at TTWO. Positive skew puts DIV after CLK. Each
+* tested edge follows 3 ns of reset, because a reset of 1 ns moved the flip point by about
+* 1 ps against the 4 ns of the loop.
+VREF refsrc 0 PWL(0 0 0.2n 0 {0.2n+edge} {vdd} {0.2n+short} {vdd} {0.2n+short+edge} 0
++ {tone-skewlate-delay-edge/2} 0 {tone-skewlate-delay+edge/2} {vdd}
++ {tone-skewlate-delay+high} {vdd} {tone-skewlate-delay+high+edge} 0
++ {tone+1.2n} 0 {tone+1.2n+edge} {vdd} {tone+1.2n+short} {vdd} {tone+1.2n+short+edge} 0
++ {ttwo-skewearly-delay-edge/2} 0 {ttwo-skewearly-delay+edge/2} {vdd}
++ {ttwo-skewearly-delay+high} {vdd} {ttwo-skewearly-delay+high+edge} 0)
+XRREF refsrc ref vss rppd w=0.5u l=1u b=0
+XRSTB rstb vdd vss sg13g2_tiehi
+XDET vdd vss ref div divb rstb refl early pll_detector
 
 .option method=trap reltol=1e-4
 .control
 set step = 10p
+set stop = 9.9n
 set worst = 0
 set retimed = 1
-set lo = -100e-12
-set hi = 100e-12
-set steps = 11
+set steps = 7
 
-* bisect after each previous decision
-* Vectors die with their plot at every tran, so the search keeps its state in variables.
-* The flop is read after the falling edge, as the logic sees it, so a slow decision near the
-* flip point still counts. The second search starts from a 10 ps bracket around the first flip point.
-foreach before 0 1
-  if $before = 0
-    alterparam history = 500p
+* place the tested edges on DIV
+* The first run finds when DIV rises and how long the reference takes to reach the detector,
+* so the searches below start with the reference edges on the DIV edges at the pins.
+tran $step $stop 0 20p
+meas tran supply find v(vdd) at=0.1n
+let half = supply / 2
+meas tran tdivone when v(div)=$&half rise=1
+meas tran tdivtwo when v(div)=$&half rise=2
+meas tran tsource when v(refsrc)=$&half rise=1
+meas tran tbuffer when v(xdet.refb)=$&half rise=1
+let delay = tbuffer - tsource
+set tone = "$&tdivone"
+set ttwo = "$&tdivtwo"
+set delay = "$&delay"
+alterparam tone = $tone
+alterparam ttwo = $ttwo
+alterparam delay = $delay
+
+* bisect both orders of the previous decision together
+* Vectors die with their plot at every tran, so the searches keep their state in variables.
+* EARLY is the retiming flop, read after the reference's falling edge as the logic reads it,
+* so a slow decision near the flip point still counts.
+set lolate = -16e-12
+set hilate = 16e-12
+set loearly = -16e-12
+set hiearly = 16e-12
+let count = 0
+set count = 0
+while $count < $steps
+  let midlate = ($lolate + $hilate) / 2
+  let midearly = ($loearly + $hiearly) / 2
+  set midlate = "$&midlate"
+  set midearly = "$&midearly"
+  alterparam skewlate = $midlate
+  alterparam skewearly = $midearly
+  reset
+  tran $step $stop 0 20p
+  meas tran supply find v(vdd) at=0.1n
+  let half = supply / 2
+  let heldone = $tone + 0.6e-9
+  let readone = $tone + 1.05e-9
+  let heldtwo = $ttwo + 0.6e-9
+  let readtwo = $ttwo + 1.05e-9
+  meas tran latebefore find v(early) at=$&heldone
+  meas tran latedecision find v(early) at=$&readone
+  meas tran earlybefore find v(early) at=$&heldtwo
+  meas tran earlydecision find v(early) at=$&readtwo
+  meas tran tclkone when v(xdet.refb)=$&half rise=2
+  meas tran tclktwo when v(xdet.refb)=$&half rise=4
+  meas tran tdivone when v(div)=$&half rise=1
+  meas tran tdivtwo when v(div)=$&half rise=2
+  let pinslate = tdivone - tclkone - $midlate
+  let pinsearly = tdivtwo - tclktwo - $midearly
+  set pinslate = "$&pinslate"
+  set pinsearly = "$&pinsearly"
+
+  * EARLY must hold the previous decision until the falling edge
+  if latebefore gt half
+    set retimed = 0
+  end
+  if earlybefore lt half
+    set retimed = 0
+  end
+  if latedecision gt half
+    set lolate = $midlate
   else
-    alterparam history = -500p
+    set hilate = $midlate
   end
-  set low = $lo
-  set high = $hi
-  let count = 0
-  set count = 0
-  while $count < $steps
-    let mid = ($lo + $hi) / 2
-    set mid = "$&mid"
-    alterparam skew = $mid
-    reset
-    tran $step 13.5n
-    meas tran held find v(q) at=12.9n
-    meas tran decision find v(q) at=13.5n
-    meas tran supply find v(vdd) at=0.5n
-    let half = supply / 2
-    meas tran tclk when v(clk)=$&half rise=2
-    meas tran tdiv when v(div)=$&half rise=2
-    let pins = tdiv - tclk - $mid
-    set pins = "$&pins"
-
-    * Q must hold the previous decision until the falling edge
-    if (held gt half) ne $before
-      set retimed = 0
-    end
-    if decision gt half
-      set lo = $mid
-    else
-      set hi = $mid
-    end
-    let next = $count + 1
-    set count = "$&next"
+  if earlydecision gt half
+    set loearly = $midearly
+  else
+    set hiearly = $midearly
   end
+  let next = $count + 1
+  set count = "$&next"
+end
 
-  * reject a flip point at the end of the bracket
-  let inside = ($lo - $low gt 1e-14) & ($high - $hi gt 1e-14)
+* reject a flip point at the end of the bracket, and refer each to the pins
+foreach order 0 1
+  if $order = 0
+    let low = $lolate
+    let high = $hilate
+    let pins = $pinslate
+  else
+    let low = $loearly
+    let high = $hiearly
+    let pins = $pinsearly
+  end
+  let inside = (low + 16e-12 gt 1e-14) & (16e-12 - high gt 1e-14)
   if inside = 0
     echo "error: no flip point inside the search bracket"
     quit 1
   end
-
-  * refer the flip point to the pins
-  let offset = (($lo + $hi) / 2 + $pins) * 1e12
+  let offset = ((low + high) / 2 + pins) * 1e12
   echo "flip_ps = $&offset"
   if abs(offset) gt $worst
     let worst = abs(offset)
     set worst = "$&worst"
   end
-  let lo = ($lo + $hi) / 2 - 5e-12
-  let hi = lo + 10e-12
-  set lo = "$&lo"
-  set hi = "$&hi"
-  set steps = 7
 end
 echo "static_error_ps = $worst"
 echo "retimed = $retimed"
