@@ -207,14 +207,15 @@ the fix taken into the plan and the test or run that covers it, with its status 
        and 125 °C.
      - medium
      - Block benches take their bias from bias_gen at the corner.
-     - ``out`` bench *built* with bias_gen. ``dco`` and ``div`` benches *pending* with the redesign.
+     - ``out`` and ``div`` benches *built* with bias_gen. ``dco`` bench *pending* with the redesign.
    * - 18
      - The 50 fF spine was a 10.6 fF cap_cmim, the detector bench was driven by ideal-edged inverters, and
        the divider bench stopped at 3.6 GHz.
      - medium
      - Each bench loads its block with its real next stage and drives it from its real source.
-     - Spine of 50 fF in the ``loop`` and ``out`` benches *built*. The detector driven by tspc_div16's
-       output stage and the divider bench from 3.5 GHz at the tap amplitude are *pending*.
+     - Spine of 50 fF in the ``loop`` and ``out`` benches, the ``bbpd`` deck driven by tspc_div16's
+       own outputs (20 samples, 4.75 ps worst), and the ``div`` bench from 3.5 to 4.6 GHz at the
+       tap amplitude of a DCO run in the same bench, with its input floor, *built*.
    * - 19
      - LOCK was cleared only by a rail or 512 equal signs, so a slipping loop kept LOCK high.
      - high
@@ -265,8 +266,8 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - high
      - State latched mid-state, lock from the cumulative count since lock, K_fine from two successive
        state moves.
-     - ``div`` bench prints the latch margin in lock at ss and ff; logic bench lock phases at 0, 30, 250
-       and 470 ps. *Pending*.
+     - ``div`` bench prints the latch margin in lock at every corner, *built* (96 ps worst, at ff);
+       logic bench lock phases at 0, 30, 250 and 470 ps *pending*.
    * - 28
      - A re-centring leaves up to 1.6 MHz of residual at a major carry, which the 125 kHz gear cannot
        absorb.
