@@ -54,7 +54,7 @@ LATENCY_SKEW = 100e-12
 LATENCY_JUMP = 4
 
 # Loop design that the model runs: gains in Hz, Ki as a right shift of Kp
-GEARS_HZ = [(2.0e6, 4, 64), (500e3, 4, 64), (125e3, 4, 64), (15.625e3, 7, 0)]
+GEARS_HZ = [(2.0e6, 4, 64), (500e3, 4, 64), (125e3, 4, 64), (23.4375e3, 7, 0)]
 RESET_K_FINE = 140e3
 RECENTRE_DWELL = [32, 64, 64]
 RECENTRE_LEVELS = [8, 56]
