@@ -81,6 +81,8 @@ SETTLING_CYCLES = 320
 SETTLING_STEP_PS = 10
 TRANSISTOR_CYCLES = 10
 STARTUP_NS = 34
+# The logic's two-flop reset synchroniser releases the divider restart two cycles late
+RESET_SYNC_CYCLES = 2
 PHASE_ERROR_PS = 60
 
 
@@ -839,7 +841,7 @@ wrdata settling.txt v(xdet.refb) v(div) v(lock) v(FDCO) v(XPH)
 
 def transistor_deck(workdir, widths, cycles, step_ps, stop_ns=None):
     """Every analog block as transistors: start-up, divider restart, then the loop acting."""
-    stop_ns = stop_ns or STARTUP_NS + (cycles + 1) * T_REF * 1e9
+    stop_ns = stop_ns or STARTUP_NS + (cycles + 1 + RESET_SYNC_CYCLES) * T_REF * 1e9
     return f"""* closed loop, transistor run
 {preamble(workdir, ["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
 .option method=trap
