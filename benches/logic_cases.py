@@ -19,6 +19,7 @@ from pll import model, plant  # noqa: E402
 REFERENCE_NS = 8
 TARGET_HZ = 4.0e9
 FRACTION = 1 << 16
+TRACKING_HZ = 23438
 
 # Register map, as in the package
 CTRL, BIAS, MANUAL, DWELL, LOCKDET, KFINE_SET = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
@@ -491,7 +492,7 @@ async def gain_scaling(dut):
         bench.check(taken is not None and bench.lock, f"{lsb / 1e3:.0f} kHz: no lock")
         bench.check(abs(k_fine / lsb - 1) < 0.1, f"{lsb / 1e3:.0f} kHz: K_fine {k_fine} Hz")
         true_tracking = gains[6] / FRACTION * lsb
-        bench.check(abs(true_tracking / 15625 - 1) < 0.1,
+        bench.check(abs(true_tracking / TRACKING_HZ - 1) < 0.1,
                     f"{lsb / 1e3:.0f} kHz: tracking gain {true_tracking:.0f} Hz at the true step")
         await check_scaled(bench, gains, k_fine, f"{lsb / 1e3:.0f} kHz")
         await bench.stop()

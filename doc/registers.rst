@@ -70,7 +70,7 @@ State          Cycles  What the logic does
 3 acquisition  131     Restart, high gear until the window mean settles
 4 gain         211     Measures K_fine and scales the gains
 5 gear ladder  237     2.0 MHz, 500 kHz and 125 kHz gears
-6 tracking     17      15.6 kHz gear until the first LOCK
+6 tracking     17      23.4 kHz gear until the first LOCK
 ============== ======= ================================================================
 
 **Start-up.** The bias code starts at ``BIAS.CODE``. After a wait of 13 cycles
@@ -197,7 +197,7 @@ Gear  Kp x K_fine    Ki x K_fine  Ki         Use
 0     2 000 000 Hz   31 250 Hz    Kp/64      Acquisition and the gain measurement
 1     500 000 Hz     15 625 Hz    Kp/32      Ladder
 2     125 000 Hz     3 906 Hz     Kp/32      Ladder
-3     15 625 Hz      122 Hz       Kp/128     Tracking
+3     23 438 Hz      183 Hz       Kp/128     Tracking
 ===== ============== ============ ========== ====================================
 
 Every Ki stays non-zero for K_fine from 100 to 400 kHz.

@@ -131,11 +131,11 @@ package pll_logic_pkg;
   localparam logic [GAIN_WIDTH-1:0] KP_HZ_RESET_0 = 24'd2000000;
   localparam logic [GAIN_WIDTH-1:0] KP_HZ_RESET_1 = 24'd500000;
   localparam logic [GAIN_WIDTH-1:0] KP_HZ_RESET_2 = 24'd125000;
-  localparam logic [GAIN_WIDTH-1:0] KP_HZ_RESET_3 = 24'd15625;
+  localparam logic [GAIN_WIDTH-1:0] KP_HZ_RESET_3 = 24'd23438;
   localparam logic [GAIN_WIDTH-1:0] KI_HZ_RESET_0 = 24'd31250;
   localparam logic [GAIN_WIDTH-1:0] KI_HZ_RESET_1 = 24'd15625;
   localparam logic [GAIN_WIDTH-1:0] KI_HZ_RESET_2 = 24'd3906;
-  localparam logic [GAIN_WIDTH-1:0] KI_HZ_RESET_3 = 24'd122;
+  localparam logic [GAIN_WIDTH-1:0] KI_HZ_RESET_3 = 24'd183;
 
   // Scale a gain in Hz by the fine step, exactly as gain_scaler does
   function automatic logic [K_FINE_WIDTH-1:0] k_fine_bounded(input logic [K_FINE_WIDTH-1:0] k_fine);
