@@ -12,7 +12,7 @@ the junction runs from -40 to 125 °C.
                           │                   ▲                 ▲   ▲  │        │
                           │             DIV, DIVB (125 MHz)     │   │  └─ registers, LOCK
                           │                   │     state[7:0] ─┘   │
-                          │                   │     (latched at REF) restart
+                          │                   │     (latched 170 ps after REF) restart
                           └─► logic clock  tspc_div16 ◄── cml_div2 ◄─┬─ DCO source taps (4 GHz)
                                                   2 GHz ─┐            │
                                                       clk_mux ◄───────┘   (glitch-free enable)
@@ -34,16 +34,22 @@ buffer gave no 4 GHz output at ss.
 | band_high (GHz) | at least 4.1 | 4.301 | 4.167 | 4.443 | schematic, `benches/dco.py` |
 | band_overlap (%) | at least 50 | 64.7 | 62.6 | 71.5 | schematic, `benches/dco.py` (fitted tuning table) |
 | startup_margin (gm_rp) | at least 4 | 4.94 | 4.45 | 5.31 | schematic, `benches/dco.py` (AC run) |
-| static_phase_error (ps) | at most 8 | 4.40 worst of 20 samples | | | schematic, `benches/bbpd.sp` through `signoff sim --samples 20` |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `benches/loop.py` through `signoff run` (settling run and transistor run, below) |
-| power (mW) | at most 30 | 25.0 | | | schematic, `benches/loop.py` transistor run (`signoff sim signoff/pll.toml loop --corner tt`), last three reference cycles, 50 fF spine |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` |
+| static_phase_error (ps) | at most 8 | 4.75 worst of 20 samples | | | schematic, `benches/bbpd.sp` through `signoff sim --samples 20`, detector driven by tspc_div16's own outputs |
+| latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `benches/div.py` (state latches in lock against the kit flop's window) |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `benches/loop.py` (`signoff sim signoff/pll.toml loop --corner X`: settling run and transistor run, below) |
+| power (mW) | at most 30 | 17.1 | | | schematic, `benches/loop.py` transistor run (`signoff sim signoff/pll.toml loop --corner tt`), last three reference cycles, 50 fF spine; read before the filtered tail gate line settles after the logic first drives the bias code, so the tail runs low (25.0 mW at a settled tail before the filter) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` (31 cocotb cases around the model as the plant, and the reset bench) |
 | narrowest_pulse (ps), project row | at least 100 | 100.1 | 61.8 | 69.9 | schematic, `benches/out.py` (16 output-select writes at eight logic delays) |
 | output duty, 4 / 2 GHz (%), project rows | 45 to 55 | 50.19 / 50.34 | none / 50.87 | 47.46 / 49.27 | schematic, `benches/out.py` |
 | output swing, 4 / 2 GHz (% of VDD), project rows | at least 90 | 108.3 / 108.5 | none / 108.1 | 108.2 / 108.3 | schematic, `benches/out.py` |
 | output frequency, 4 / 2 GHz (GHz), project rows | within 0.1 % | 4.001 / 2.000 | none / 2.001 | 4.000 / 2.000 | schematic, `benches/out.py` |
-| lock_time, bandwidth, peaking, jitter, model_agreement | | pending | | | phase-domain model built (`make model`, plan's numbers at tt, not fitted), corner fits not built |
-| phase_noise, reference_spur | | pending | | | benches not built |
+| lock_time (us) | at most 15 | 11.42 | 11.18 | 10.78 | model fitted from the schematic's block runs at the corner, `signoff sim signoff/pll.toml model --corner X` |
+| bandwidth (MHz) | 1 to 4 | 1.84 | 1.98 | 1.88 | model, as above, tracking gear 23.4 kHz |
+| peaking (dB) | at most 1.5 | 0.65 | 0.62 | 0.64 | model, as above |
+| jitter (ps) | at most 2.5 | 0.387 | | | model, as above, an estimate from simulated sensitivities and device noise |
+| drift_hold, loop_latency, project rows | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model, as above (latency measured on the detector and the co-simulated logic) |
+| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -107.58 | -107.77 | -109.05 | schematic, `benches/pn.py` (impulse sensitivity from charge kicks and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
+| model_agreement, reference_spur | | pending | | | phase-step comparison and spur bench not built |
 | flow rows | | pending | | | OpenROAD flow not run |
 
 The closed loop is judged in two runs, because the whole settling on transistors would take
