@@ -64,10 +64,10 @@ hours a corner (see the loop's design notes for the measured CPU time).
   cycles in every reference cycle) and `transistor_sign_ok` (the fine code moves against the time
   error, counted from the preset code), and the power of every analog block.
 
-`locked` is 1 only when all three are 1. At tt the settling run holds the time error within
-about ±1.5 ps of its mean, and the transistor run counts 32 in each of nine whole cycles and
-moves the fine code from its preset of 31 down to 27 against a 1.7 ns error left by the divider
-restart (a late divider, so a slow DCO). At ss the same run moves it from 29 to 25.
+`locked` is 1 only when all three are 1. In the runs named above, the settling run locked at tt, ss and ff
+with the time error within about ±0.2 ps of its mean over its last cycles, and the transistor run counted 32 in
+each of nine whole cycles and moved the fine code by -4, -3 and -4 (tt, ss, ff) against a mean error of
+about 2.1 ns left by the divider restart (a late divider, so a slow DCO).
 
 ## Getting started
 
