@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps build test loop loop-full model signoff clean
+.PHONY: all deps build test loop loop-full loop-share model signoff clean
 
 all: build
 
@@ -26,6 +26,23 @@ loop: deps build
 # Full transistor closed loop at typical, recorded in doc/design_notes
 loop-full: deps build
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --full --plot
+
+# Sweep the transistor run's share of the loop bench at typical, one run a cycle count
+# Each run leaves out the settling run; run them side by side with make -j.
+LOOP_SHARE ?= 4 10 20
+LOOP_SHARE_FIGURES = transistor_cpu_s|transistor_cpu_s_per_ns|start_error_ps|reversal_slope_ps|transistor_reversals|transistor_slope_ok|transistor_count_ok|transistor_state_ok|power_mw
+
+loop-share: $(LOOP_SHARE:%=build/loop-share/%.txt)
+	@for cycles in $(LOOP_SHARE); do \
+	  echo "$$cycles transistor cycles:"; \
+	  grep -E "^($(LOOP_SHARE_FIGURES)) =" build/loop-share/$$cycles.txt | sed 's/^/  /'; \
+	done
+
+build/loop-share/%.txt: | deps build
+	mkdir -p build/loop-share/$*
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop-share/$* \
+	  $(PYTHON) benches/loop.py --transistor-only --cycles $* > $@.part 2> build/loop-share/$*.log
+	mv $@.part $@
 
 # Run the phase-domain model on the plan's numbers at typical, with the drift ramp
 model: deps

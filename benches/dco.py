@@ -14,37 +14,50 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pll import measure, spice  # noqa: E402
+from pll.phase_noise import NEXT_STAGES, read_raw  # noqa: E402
 
 # 50 steps a 4 GHz cycle, shared with the loop bench
 STEP = 5e-12
 
-# codes and measurement windows
+# codes
 DEFAULT_BIAS = 10
-TOP_COARSE = 255
+BIAS_CODES = (8, 10, 12, 15)
+BIAS_STEP = (11, 12)
+COARSE_BITS = 7
+TOP_COARSE = 2 ** COARSE_BITS - 1
 FINE_UNITS = 64
+MID_FINE = FINE_UNITS // 2
+TARGET = 4.0e9
+DRIFT_TEMPS = (-40.0, 125.0)
+
+# windows
 MIN_CYCLES = 20
 SETTLE = 4.5e-9
+SETTLE_LONG = 13e-9
 WINDOW = 6.5e-9
 KICK_LARGE = 15e-3
-KICK_SMALL = 10e-6
+KICK_SMALL = 100e-6
 GROWTH_MIN = 1.2
+# The kick comes after the first clock edge, which sets the bank's code. A DCO with a loop
+# gain of 2 saturates within 2 ns, so the early window sits just after the kick, and the
+# late one ends before the next clock edge at 8.1 ns.
+KICK_AT = 0.6e-9
+STARTUP_EARLY = (0.7e-9, 1.05e-9)
+STARTUP_LATE = (7.5e-9, 8.05e-9)
+STEP_AT = 10e-9
+STEP_AFTER = 10e-9
+STEADY_BEFORE = 2e-9
 
-# cap_cmim nominal density, area and perimeter
-MIM_AREA = 1.5e-3
-MIM_EDGE = 40e-6
-
-# Equivalent input of each tap's next stages, copied from cml_div2 (coupling capacitor, bias
-# resistor, clock-pair gate) and clk_mux (coupling capacitor, bias resistor, selector gate).
-# The bench sources stand for the bias nodes inside those cells.
-TAP_LOAD = """
-XCD{n} {n} cd{n} cap_cmim w=10u l=10u
-XRD{n} cd{n} vbd 0 rppd w=0.5u l=40u b=0
-XMD{n} vtd cd{n} vtd 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XCM{n} {n} cm{n} cap_cmim w=8u l=8u
-XRM{n} cm{n} vbm 0 rppd w=0.5u l=19u b=0
-XMM{n} vtm cm{n} vtm 0 sg13_lv_nmos w=3u l=0.13u ng=2
+# Logic clock, 125 MHz through a kit buffer, first edge before the kick
+CLOCK = """
+VCKIN ckin 0 PULSE(0 {vdd} 0.1n 50p 50p 3.95n 8n)
+RCKIN ckin ckr 50
+XCKBUF clk ckr vdd 0 sg13g2_buf_4
+CW_CLK clk 0 12f
 """
-LOAD_BIAS = "VBD vbd 0 0.85\nVTD vtd 0 0.3\nVBM vbm 0 0.9\nVTM vtm 0 0.4\n"
+
+CORE_DEVICE = "XM1"
+DUT_NODES = ["vdd", "0", "gp", "gn", "sp", "sn", "i_dco", "clk"]
 
 
 def progress(text):
@@ -56,61 +69,110 @@ def workdir_default():
     return Path(given) if given else ROOT / "build" / "dco"
 
 
+# Codes and pins
+
 def check_codes(coarse, fine, bias):
-    if not (0 <= coarse <= 255 and 0 <= fine <= FINE_UNITS and 0 <= bias <= 15):
+    if not (0 <= coarse <= TOP_COARSE and 0 <= fine <= FINE_UNITS and 0 <= bias <= 15):
         raise ValueError(f"codes out of range: coarse {coarse}, fine {fine}, bias {bias}")
 
 
 def code_nodes(coarse, fine, bias):
-    """Pin levels for B0..B3, C0..C7 and the thermometer F0..F63."""
+    """Pin levels for B0..B3, C0..C6 and the thermometer F0..F63."""
     check_codes(coarse, fine, bias)
     bits = [(bias >> k) & 1 for k in range(4)]
-    bits += [(coarse >> k) & 1 for k in range(8)]
+    bits += [(coarse >> k) & 1 for k in range(COARSE_BITS)]
     bits += [1 if k < fine else 0 for k in range(FINE_UNITS)]
     return ["vdd" if bit else "0" for bit in bits]
 
 
-def circuit(workdir, coarse, fine, bias):
-    """DCO at the given codes with its supply, bias current and tap loads."""
+def dut_nodes(coarse, fine, bias, bias_pins=None):
+    """Nodes on the dco instance's pins, the bias pins replaced where given."""
+    pins = code_nodes(coarse, fine, bias)
+    if bias_pins:
+        pins[:4] = bias_pins
+    return DUT_NODES + pins
+
+
+def forced_state(coarse, vdd, prefix="xdut.xcoarse."):
+    """Testbench sources on each bank flop's slave node, at its coarse bit with the clock
+    low, as after a clock edge. In that state the flop's own feedback agrees, so a source
+    carries no current and the operating point is the circuit's own."""
+    return "\n".join(f"VHOLD{k} {prefix}xd{k}.xf.net5 0 {vdd if (coarse >> k) & 1 else 0}"
+                     for k in range(COARSE_BITS))
+
+
+def node_voltages(log):
+    """Node voltages from a printed operating point, without branch currents or device
+    parameters."""
+    return {name: value for name, value in spice.printed(log).items()
+            if "#" not in name and not name.startswith("@")}
+
+
+STATES = {}
+
+
+def retimed_state(workdir, coarse, fine, bias, temp=None):
+    """Nodesets of every node at the operating point with the bank holding its code.
+
+    A kit flop holds either state at its operating point, and ngspice drops nodesets
+    when it falls back to gmin stepping, so the state is first solved with the flops'
+    slave nodes held by testbench sources, and every node of that solution becomes a
+    nodeset of the real circuit.
+    """
+    key = (coarse, fine, bias, temp, spice.corner_name())
+    if key not in STATES:
+        vdd = spice.corner_vdd()
+        name = f"state_c{coarse}_f{fine}_b{bias}" + ("" if temp is None else f"_t{temp:+.0f}")
+        deck = "\n".join([circuit(workdir, coarse, fine, bias, temp=temp, state=""),
+                          forced_state(coarse, vdd),
+                          ".control", "op", "print all", ".endc", ".end", ""])
+        nodes = node_voltages(spice.run(deck, workdir, name))
+        if len(nodes) < 10:
+            raise spice.SimulationError(f"{name}: operating point lists {len(nodes)} nodes")
+        STATES[key] = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items()))
+    return STATES[key]
+
+
+def circuit(workdir, coarse, fine, bias, bias_pins=None, temp=None, state=None):
+    """DCO at its codes with bias_gen, the taps' next stages, the logic clock and supply.
+
+    bias_pins replaces the static bias pins by nodes the caller drives, and state, where
+    given, replaces the nodesets of the operating point.
+    """
     Path(workdir).mkdir(parents=True, exist_ok=True)
+    vdd = spice.corner_vdd()
     lines = [f"* DCO at coarse {coarse}, fine {fine}, bias {bias}",
-             spice.preamble(workdir, levels=["dco"], stdcells=False),
-             f"VDD vdd 0 {spice.corner_vdd()}",
-             "* stands for the bias_gen PMOS mirror output",
-             "IBIAS vdd ibias 100u"]
-    pins = " ".join(code_nodes(coarse, fine, bias))
-    lines.append(f"XDUT vdd 0 gp gn sp sn ibias {pins} dco")
-    lines += [TAP_LOAD.format(n=n) for n in ("sp", "sn")]
-    lines.append(LOAD_BIAS)
+             spice.preamble(workdir, levels=["dco", "dco_stages"], stdcells=True)]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [f"VDD vdd 0 {vdd}",
+              NEXT_STAGES,
+              CLOCK.format(vdd=vdd),
+              f"XDUT {' '.join(dut_nodes(coarse, fine, bias, bias_pins))} dco",
+              retimed_state(workdir, coarse, fine, bias, temp) if state is None else state,
+              "* more direct iterations, so the operating point keeps its nodesets",
+              ".option itl1=2000"]
     return "\n".join(lines)
 
 
-def transient(workdir, name, coarse, fine, bias, kick, stop):
-    """Differential gate voltage after a differential charge kick into the tank.
+def check_bank(values, coarse, vdd):
+    """Refuse a run whose bank switch gates do not hold the coarse code."""
+    for k in range(COARSE_BITS):
+        name = f"bank{k}"
+        if name not in values:
+            raise spice.SimulationError(f"bank bit {k} level not printed")
+        want = vdd if (coarse >> k) & 1 else 0.0
+        if abs(values[name] - want) > 0.1 * vdd:
+            raise spice.SimulationError(f"bank bit {k} at {values[name]:.3f} V, expected {want:.2f} V")
 
-    The kick is an ideal current pulse of the testbench. It stands for the disturbance
-    that starts a real oscillator and is no part of the design. KLU is used because it
-    cuts the transient CPU time by about a quarter here.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    data = workdir / f"{name}.txt"
-    deck = "\n".join([
-        circuit(workdir, coarse, fine, bias),
-        f"IKICK gn gp PULSE(0 {kick} 50p 20p 20p 30p)",
-        ".option method=trap klu",
-        ".save v(gp) v(gn)",
-        ".control",
-        f"tran {STEP} {stop} 0 {STEP}",
-        f"wrdata {data.name} v(gp)-v(gn)",
-        ".endc",
-        ".end", ""])
-    if data.exists():
-        data.unlink()
-    spice.run(deck, workdir, name)
-    t, (v,) = spice.read_wrdata(data, 1)
-    return t, v
 
+def bank_prints(prefix="xdut.xcoarse."):
+    """Control lines that print each bank switch gate as bank0, bank1 and so on."""
+    lines = [f"let bank{k} = v({prefix}d{k})" for k in range(COARSE_BITS)]
+    return "\n".join(lines + ["print " + " ".join(f"bank{k}" for k in range(COARSE_BITS))])
+
+
+# Waveforms
 
 def envelope(t, v, start, stop):
     """Peak of |v| within a window."""
@@ -130,145 +192,438 @@ def steady_frequency(t, v, start, min_cycles=MIN_CYCLES):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def frequency(coarse, fine, bias=DEFAULT_BIAS, workdir=None):
-    """Measured DCO frequency in Hz at the given codes and the current corner."""
-    workdir = Path(workdir) if workdir else workdir_default()
-    name = f"freq_c{coarse}_f{fine}_b{bias}"
-    t, v = transient(workdir, name, coarse, fine, bias, KICK_LARGE, SETTLE + WINDOW)
+def cycle_peaks(t, v):
+    """Times and heights of the positive peak of each whole cycle, between rising crossings."""
+    edges = measure.crossings(t, v, 0.0, "rise")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising crossings, need 2 for a cycle")
+    times, heights = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t > start) & (t < stop)
+        if not np.any(inside):
+            raise ValueError("a cycle holds no samples")
+        k = np.argmax(v[inside])
+        times.append(t[inside][k])
+        heights.append(v[inside][k])
+    return np.array(times), np.array(heights)
 
-    # Refuse a window that is still growing or dying
-    early = envelope(t, v, SETTLE, SETTLE + WINDOW / 2)
-    late = envelope(t, v, SETTLE + WINDOW / 2, SETTLE + WINDOW)
-    if late < 0.05 or abs(late / early - 1) > 0.05:
+
+def step_envelope(t, v, step_at, before, after):
+    """Lowest cycle peak within after the step, over the mean cycle peak in before it."""
+    times, heights = cycle_peaks(t, v)
+    steady = heights[(times >= step_at - before) & (times < step_at)]
+    through = heights[(times >= step_at) & (times <= step_at + after)]
+    if steady.size < 3 or through.size < 3:
+        raise ValueError(f"{steady.size} cycles before and {through.size} after the step, need 3 each")
+    if np.mean(steady) <= 0:
+        raise ValueError("no steady oscillation before the step")
+    return float(np.min(through) / np.mean(steady))
+
+
+# Netlist figures
+
+def core_width(text):
+    """Total width in metres of the core device XM1 in the colpitts_core netlist."""
+    body = re.search(r"^\.subckt\s+colpitts_core\b(.*?)^\.ends", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not body:
+        raise ValueError("no colpitts_core subcircuit in the netlist")
+    match = re.search(rf"^{CORE_DEVICE}\s+(?:\S+\s+){{4}}sg13_lv_nmos\b.*?\bw=({spice.NUMBER})(u?)\b",
+                      body.group(1), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no sg13_lv_nmos {CORE_DEVICE} with a width in colpitts_core")
+    return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
+
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit, nested definitions taken as global."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    found, stack = {}, []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise ValueError(f"subcircuit without a name: {line}")
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            stack.append(words[1].lower())
+            found[stack[-1]] = (ports, [])
+        elif keyword == ".ends":
+            if not stack:
+                raise ValueError(".ends without .subckt")
+            stack.pop()
+        elif stack:
+            found[stack[-1]][1].append(line)
+    if stack:
+        raise ValueError(f"subcircuit {stack[-1]} has no .ends")
+    return found
+
+
+def mos_terminals(text, top, instance="xdut", nodes=()):
+    """Drain, gate and source nodes of every kit MOS under the top cell, named as ngspice
+    flattens them (instance path and node, ports taken from the parent)."""
+    found = subcircuits(text)
+    devices = {}
+
+    def walk(cell, path, ports):
+        if cell not in found:
+            raise ValueError(f"subcircuit {cell} not in the netlist")
+        names, body = found[cell]
+        if len(names) != len(ports):
+            raise ValueError(f"{path}: {cell} has {len(names)} ports, given {len(ports)}")
+        outer = dict(zip(names, ports))
+
+        def node(name):
+            name = name.lower()
+            if name in ("0", "gnd"):
+                return "0"
+            return outer.get(name, f"{path}.{name}")
+
+        for line in body:
+            words = line.split()
+            if not words[0].lower().startswith("x"):
+                continue
+            args = [w for w in words[1:] if "=" not in w]
+            model, pins = args[-1].lower(), [node(w) for w in args[:-1]]
+            here = f"{path}.{words[0].lower()}"
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                devices[here] = tuple(pins[:3])
+            elif model in found:
+                walk(model, here, pins)
+
+    walk(top.lower(), instance, [n.lower() for n in nodes] or found.get(top.lower(), ([], []))[0])
+    if not devices:
+        raise ValueError(f"no kit MOS devices under {top}")
+    return devices
+
+
+def device_voltage_max(devices, names, data):
+    """Largest |VDS|, |VGS| or |VGD| of any device over a run, and the device and pair."""
+    column = {name.lower(): k for k, name in enumerate(names)}
+
+    def wave(node):
+        if node in ("0", "gnd"):
+            return np.zeros(data.shape[0])
+        key = f"v({node})"
+        if key in column:
+            return data[:, column[key]]
+        if node in column:
+            return data[:, column[node]]
+        raise ValueError(f"node {node} not in the run's vectors")
+
+    best = (-1.0, "", "")
+    for device, (drain, gate, source) in sorted(devices.items()):
+        d, g, s = wave(drain), wave(gate), wave(source)
+        for pair, value in (("vds", d - s), ("vgs", g - s), ("vgd", g - d)):
+            peak = float(np.max(np.abs(value)))
+            if peak > best[0]:
+                best = (peak, device, pair)
+    return best
+
+
+# Transients
+
+def transient(workdir, name, coarse, fine, bias, kick, stop, start=0.0, every=False, temp=None,
+              extra="", exact=False):
+    """Differential gate and tap voltages after a differential charge kick into the tank.
+
+    The kick is an ideal current pulse of the testbench. It stands for the disturbance
+    that starts a real oscillator and is no part of the design. With exact set, the run
+    starts from the operating point with the bank holding its code. Otherwise the bank's
+    flops start either way and take the code at the first clock edge, 0.1 ns in, and KLU
+    is used, because it cuts the CPU time by about a quarter but fails on nodesets. With
+    every set, all node voltages after start go to a rawfile for the device voltages.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    data = workdir / f"{name}.txt"
+    raw = workdir / f"{name}.raw"
+    bias_pins = ["b0", "b1", "b2", "b3"] if extra else None
+    watched = " ".join(f"v(xdut.xcoarse.d{k})" for k in range(COARSE_BITS))
+    control = [".control",
+               f"tran {STEP} {stop} {start} {STEP}",
+               f"wrdata {data.name} v(gp)-v(gn) v(sp)-v(sn)"]
+    # Read the bank a few steps before the end, since a find at the last point can fall
+    # outside the run by rounding
+    control += [f"meas tran bank{k} find v(xdut.xcoarse.d{k}) at={stop - 4 * STEP:.4g}"
+                for k in range(COARSE_BITS)]
+    if every:
+        control += [f"write {raw.name}"]
+    deck = "\n".join([
+        circuit(workdir, coarse, fine, bias, bias_pins, temp,
+                None if exact else "* the bank takes its code at the first clock edge"),
+        extra,
+        f"IKICK gn gp PULSE(0 {kick} {KICK_AT} 20p 20p 30p)",
+        ".option method=trap" if exact else ".option method=trap klu",
+        "" if every else f".save v(gp) v(gn) v(sp) v(sn) {watched}",
+        *control,
+        ".endc",
+        ".end", ""])
+    for path in (data, raw):
+        if path.exists():
+            path.unlink()
+    log = spice.run(deck, workdir, name)
+    check_bank(spice.printed(log), coarse, spice.corner_vdd())
+    t, (v, tap) = spice.read_wrdata(data, 2)
+    result = {"t": t, "v": v, "tap": tap}
+    if every:
+        text = "\n".join(path.read_text() for path in
+                         (spice.netlist(workdir), spice.LEVELS / "dco.spice", spice.STDCELL_SPICE))
+        result["devices"] = mos_terminals(text, "dco", "xdut", dut_nodes(coarse, fine, bias, bias_pins))
+        result["names"], result["data"] = read_raw(raw)
+    return result
+
+
+def settled(t, v, start, window):
+    """Whether the envelope in the window's second half is within 5 % of its first half."""
+    early = envelope(t, v, start, start + window / 2)
+    late = envelope(t, v, start + window / 2, start + window)
+    return late >= 0.05 and abs(late / early - 1) <= 0.05, early, late
+
+
+def frequency(workdir, coarse, fine, bias=DEFAULT_BIAS, every=False, temp=None):
+    """Settled frequency and amplitudes at the given codes, refusing a window still moving.
+
+    Where the excess loop gain is small (ss), the envelope can take over 10 ns to settle
+    after the kick, so a run whose window is still moving is repeated with a later window.
+    """
+    suffix = "" if temp is None else f"_t{temp:+.0f}"
+    name = f"freq_c{coarse}_f{fine}_b{bias}{suffix}"
+    for settle in (SETTLE, SETTLE_LONG):
+        run = transient(workdir, name, coarse, fine, bias, KICK_LARGE, settle + WINDOW,
+                        settle if every else 0.0, every, temp)
+        t, v = run["t"], run["v"]
+        steady, early, late = settled(t, v, settle, WINDOW)
+        if steady:
+            break
+        progress(f"{name}: amplitude {early:.3f} V then {late:.3f} V, repeated with a later window")
+    else:
         raise spice.SimulationError(f"{name}: amplitude not settled "
                                     f"({early:.3f} V then {late:.3f} V)")
-    return steady_frequency(t, v, SETTLE)
+    run["f"] = steady_frequency(t, v, settle)
+    run["gate"] = late
+    run["tap_amplitude"] = envelope(t, run["tap"], settle + WINDOW / 2, settle + WINDOW)
+    return run
 
 
-def colpitts_factor(workdir):
-    """(C1+C2)^2/(C1 C2) from the drawn feedback capacitors of the core."""
-    text = spice.netlist(workdir).read_text()
-    values = {}
-    for name in ("XC1P", "XC2P"):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=({spice.NUMBER})(u?)\s+l=({spice.NUMBER})(u?)",
-                          text, re.MULTILINE | re.IGNORECASE)
-        if not match:
-            raise ValueError(f"no {name} cap_cmim with w and l found in the core netlist")
-        w, l = (float(match.group(k)) * (1 if match.group(k + 1) else 1e6) for k in (1, 3))
-        values[name] = (MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)) * 1e-12
-    c1, c2 = values["XC1P"], values["XC2P"]
-    return (c1 + c2) ** 2 / (c1 * c2)
+def startup(workdir):
+    """Ratio of late to early envelope after a small kick at the start-up point."""
+    run = transient(workdir, "startup", TOP_COARSE, FINE_UNITS, DEFAULT_BIAS, KICK_SMALL, STARTUP_LATE[1],
+                    exact=True)
+    early = envelope(run["t"], run["v"], *STARTUP_EARLY)
+    late = envelope(run["t"], run["v"], *STARTUP_LATE)
+    return late / early, early, late
 
 
-def ac_deck(workdir, cancel=None, coarse=TOP_COARSE, fine=FINE_UNITS):
-    """Differential admittance of the tank at the start-up point; cancel removes the core gm."""
-    lines = [circuit(workdir, coarse, fine, DEFAULT_BIAS),
-             "IAC gn gp dc 0 ac 1"]
+def bias_step(workdir):
+    """Lowest envelope through a bias code step during oscillation, over the steady one.
+
+    The changing bits come from kit inverters fed by pulses with 50 ps edges, as from the
+    logic's flops.
+    """
+    old, new = BIAS_STEP
+    vdd = spice.corner_vdd()
+    drive = []
+    for k in range(4):
+        a, b = (old >> k) & 1, (new >> k) & 1
+        # Drive each bit through an inverter from its complement
+        start, end = (0 if a else vdd), (0 if b else vdd)
+        drive += [f"VBIN{k} bin{k} 0 PWL(0 {start} {STEP_AT - 25e-12} {start} {STEP_AT + 25e-12} {end})",
+                  f"XBINV{k} b{k} bin{k} vdd 0 sg13g2_inv_1",
+                  f"CW_B{k} b{k} 0 8f"]
+    run = transient(workdir, "bias_step", TOP_COARSE, FINE_UNITS, old, KICK_LARGE,
+                    STEP_AT + STEP_AFTER, extra="\n".join(drive), exact=True)
+    return step_envelope(run["t"], run["v"], STEP_AT, STEADY_BEFORE, STEP_AFTER)
+
+
+# Small-signal runs
+
+# Devices whose gm is cancelled for the loss run: the core pair and the cross-driven tail
+ACTIVE = [("xm1", "xdut.xcore.vd", "gp", "sp"), ("xm2", "xdut.xcore.vd", "gn", "sn")]
+ACTIVE += [(f"xt{k}{side}", f"s{side}", f"xdut.xcore.ag{side}", f"xdut.xcore.ts{k}{side}")
+           for k in range(4) for side in "pn"]
+
+
+def ac_deck(workdir, coarse, fine, bias, cancel=None, name=None):
+    """Differential admittance of the tank; cancel removes the active devices' gm."""
+    lines = [circuit(workdir, coarse, fine, bias), "IAC gn gp dc 0 ac 1"]
     if cancel:
-        # Draw gm*vgs back out of each source. The copy of vgs is high-passed far below the
-        # band so that the operating point stays that of the real circuit.
-        for side, gm in cancel.items():
-            gate = "gp" if side == "p" else "gn"
-            lines += [f"EC{side} xc{side} 0 {gate} s{side} 1",
-                      f"CC{side} xc{side} yc{side} 1u",
-                      f"RC{side} yc{side} 0 1k",
-                      f"GC{side} s{side} vdd yc{side} 0 {gm:.9e}"]
-    name = "ac_cancel" if cancel else "ac_full"
+        # Draw gm*vgs back out of each source into its drain. The copy of vgs is
+        # high-passed far below the band so that the operating point stays that of the
+        # real circuit.
+        for device, drain, gate, source in ACTIVE:
+            gm = cancel[device]
+            lines += [f"EC{device} xc{device} 0 {gate} {source} 1",
+                      f"CC{device} xc{device} yc{device} 1u",
+                      f"RC{device} yc{device} 0 1k",
+                      f"GC{device} {source} {drain} yc{device} 0 {gm:.9e}"]
+    device = "@n.xdut.xcore.{}.nsg13_lv_nmos"
     lines += [".control",
               "op",
-              "let gmp = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm]",
-              "let gmn = @n.xdut.xcore.xm2.nsg13_lv_nmos[gm]",
-              "let vgsp = v(gp) - v(sp)",
-              "let vgsn = v(gn) - v(sn)",
-              "print gmp gmn vgsp vgsn",
+              bank_prints()]
+    lines += [f"let gm_{d} = {device.format(d)}[gm]" for d, *_ in ACTIVE]
+    lines += [f"let idp = {device.format('xm1')}[ids]",
+              f"let idn = {device.format('xm2')}[ids]",
+              "let vsp = v(sp)",
+              "let vtail = v(sp) - v(xdut.xcore.ts3p)",
+              "let vgate = v(gp)",
+              "print " + " ".join(f"gm_{d}" for d, *_ in ACTIVE),
+              "print idp idn vsp vtail vgate",
               "ac lin 201 3.0g 5.0g",
               "let y = 1/(v(gp) - v(gn))",
-              f"wrdata {name}.txt real(y) imag(y)",
+              "let ratio = (v(sp) - v(sn))/(v(gp) - v(gn))",
+              f"wrdata {name}.txt real(y) imag(y) real(ratio)",
               ".endc", ".end", ""]
-    return name, "\n".join(lines)
+    return "\n".join(lines)
 
 
 def read_admittance(path):
-    """Frequency, conductance and susceptance written by ac_deck."""
-    t, (re, im) = spice.read_wrdata(path, 2)
-    return t, re, im
+    """Frequency, conductance, susceptance and tap ratio written by ac_deck."""
+    f, (re_y, im_y, ratio) = spice.read_wrdata(path, 3)
+    return f, re_y, im_y, ratio
 
 
-def resonance(f, re, im):
+def resonance(f, re_y, im_y):
     """Frequency where the susceptance crosses zero upward, and the conductance there."""
-    up = np.flatnonzero((im[:-1] < 0) & (im[1:] >= 0))
+    up = np.flatnonzero((im_y[:-1] < 0) & (im_y[1:] >= 0))
     if up.size != 1:
         raise ValueError(f"expected one resonance in {f[0]:.3g}..{f[-1]:.3g} Hz, found {up.size}")
     k = up[0]
-    f0 = f[k] + (0 - im[k]) * (f[k + 1] - f[k]) / (im[k + 1] - im[k])
-    return f0, float(np.interp(f0, f, re))
+    f0 = f[k] + (0 - im_y[k]) * (f[k + 1] - f[k]) / (im_y[k + 1] - im_y[k])
+    return f0, float(np.interp(f0, f, re_y))
 
 
-def gm_rp(workdir, coarse=TOP_COARSE, fine=FINE_UNITS):
-    """Effective small-signal Gm Rp at the default bias, top coarse code, full fine bank.
+def colpitts_factor(ratio):
+    """(C1+C2)^2/(C1 C2) from the tap ratio C1/(C1+C2)."""
+    if not 0 < ratio < 1:
+        raise ValueError(f"tap ratio {ratio:.3f} is not between 0 and 1")
+    return 1 / (ratio * (1 - ratio))
 
-    The loss conductance comes from a second AC run with the core gm cancelled, so it holds
-    the coil, both banks, the tail, the taps and the core gds and gmb. The negative
-    conductance is what the core gm takes away from it at the small-signal resonance.
+
+def margin(g_net, g_loss, ratio):
+    """Loop gain and Gm Rp from the net and loss conductances and the tap ratio.
+
+    The loop gain is the core's negative conductance over the tank's loss, so the DCO
+    starts when it exceeds 1, and Gm Rp is that ratio times (C1+C2)^2/(C1 C2).
+    """
+    if g_loss <= 0:
+        raise ValueError(f"tank loss conductance {g_loss:.3g} S is not positive")
+    loop_gain = (g_loss - g_net) / g_loss
+    return loop_gain, loop_gain * colpitts_factor(ratio)
+
+
+def small_signal(workdir, coarse, fine, bias):
+    """Loop gain, Gm Rp and operating point at the given codes.
+
+    The loss conductance comes from a second AC run with the gm of the core and of the
+    cross-driven tail cancelled, so it holds the coil, both banks, the taps and every
+    device's gds and gmb, and the negative conductance is that of both. The tap ratio is
+    read there too, where the core is a passive capacitance.
     """
     workdir = Path(workdir)
-    name, deck = ac_deck(workdir, None, coarse, fine)
-    log = spice.run(deck, workdir, name)
+    vdd = spice.corner_vdd()
+    name = f"ac_c{coarse}_f{fine}_b{bias}"
+    log = spice.run(ac_deck(workdir, coarse, fine, bias, name=name), workdir, name)
     values = spice.printed(log)
+    check_bank(values, coarse, vdd)
     try:
-        cancel = {"p": values["gmp"], "n": values["gmn"]}
+        cancel = {device: values[f"gm_{device}"] for device, *_ in ACTIVE}
     except KeyError as missing:
         raise spice.SimulationError(f"{name}: operating point lacks {missing}")
-    f, re_full, im_full = read_admittance(workdir / f"{name}.txt")
+    f, re_full, im_full, _ = read_admittance(workdir / f"{name}.txt")
 
-    name, deck = ac_deck(workdir, cancel, coarse, fine)
-    log = spice.run(deck, workdir, name)
-    f_c, re_loss, _ = read_admittance(workdir / f"{name}.txt")
+    name_c = name + "_cancel"
+    log = spice.run(ac_deck(workdir, coarse, fine, bias, cancel, name_c), workdir, name_c)
+    f_c, re_loss, _, ratio = read_admittance(workdir / f"{name_c}.txt")
     again = spice.printed(log)
-    if abs(again.get("gmp", 0) / values["gmp"] - 1) > 1e-3:
-        raise spice.SimulationError(f"{name}: operating point moved when gm was cancelled")
+    if abs(again.get("gm_xm1", 0) / values["gm_xm1"] - 1) > 1e-3:
+        raise spice.SimulationError(f"{name_c}: operating point moved when gm was cancelled")
     if not np.array_equal(f, f_c):
         raise spice.SimulationError("AC runs used different frequency points")
 
     f0, g_net = resonance(f, re_full, im_full)
     g_loss = float(np.interp(f0, f, re_loss))
-    if g_loss <= 0:
-        raise spice.SimulationError(f"tank loss conductance {g_loss:.3g} S is not positive")
-    g_negative = g_loss - g_net
-    return colpitts_factor(workdir) * g_negative / g_loss, f0, values
+    tap = float(np.interp(f0, f, ratio))
+    loop_gain, gm_rp = margin(g_net, g_loss, tap)
+    return dict(loop_gain=loop_gain, gm_rp=gm_rp, f0=f0, g_loss=g_loss, ratio=tap, **values)
 
 
-def startup(workdir):
-    """Ratio of late to early envelope after a small kick at the start-up point."""
-    t, v = transient(workdir, "startup", TOP_COARSE, FINE_UNITS, DEFAULT_BIAS, KICK_SMALL, 10e-9)
-    early = envelope(t, v, 1e-9, 2e-9)
-    late = envelope(t, v, 8e-9, 10e-9)
-    return late / early, early, late
+def bank_deck(workdir, coarse, name):
+    """The coarse bank alone between gates held at VDD, for its capacitance and loss."""
+    vdd = spice.corner_vdd()
+    return "\n".join([
+        f"* coarse bank alone at code {coarse}",
+        spice.preamble(workdir, levels=[], stdcells=True),
+        f"VDD vdd 0 {vdd}",
+        CLOCK.format(vdd=vdd),
+        "* the inductors only hold the gates at VDD, open at every AC frequency",
+        "LHP vdd gp 1",
+        "LHN vdd gn 1",
+        "IAC gn gp dc 0 ac 1",
+        "XDUT vdd 0 gp gn clk " + " ".join(code_nodes(coarse, 0, 0)[4:4 + COARSE_BITS]) + " coarse_bank",
+        forced_state(coarse, vdd, "xdut."),
+        ".control", "op",
+        bank_prints("xdut."),
+        "ac lin 201 3.0g 5.0g",
+        "let y = 1/(v(gp) - v(gn))",
+        f"wrdata {name}.txt real(y) imag(y) real(y)",
+        ".endc", ".end", ""])
 
 
-TABLE_CODES = [(0, 0), (0, FINE_UNITS), (127, 0), (127, FINE_UNITS), (128, 0),
-               (255, 0), (255, FINE_UNITS)]
+def bank_admittance(workdir, coarse, f0):
+    """Differential capacitance and conductance of the bank alone at f0."""
+    name = f"bank_c{coarse}"
+    log = spice.run(bank_deck(workdir, coarse, name), workdir, name)
+    check_bank(spice.printed(log), coarse, spice.corner_vdd())
+    f, re_y, im_y, _ = read_admittance(Path(workdir) / f"{name}.txt")
+    g = float(np.interp(f0, f, re_y))
+    c = float(np.interp(f0, f, im_y)) / (2 * np.pi * f0)
+    return c, g
+
+
+# Tuning table
+
+TABLE_CODES = [(0, 0), (0, FINE_UNITS), (63, 0), (63, FINE_UNITS), (64, 0),
+               (TOP_COARSE, 0), (TOP_COARSE, FINE_UNITS)]
 
 
 def tuning_table(measured):
     """Frequencies at every coarse code, fine empty and full, fitted from TABLE_CODES.
 
     1/f^2 is taken as linear in capacitance, so it is interpolated linearly in code on each
-    side of the 127/128 carry, where the largest step error of a binary bank lies. The
-    fine-bank step is interpolated in the same way from codes 0, 127 and 255.
+    side of the 63/64 carry, where the largest step error of a binary bank lies. The
+    fine-bank step is interpolated in the same way from codes 0, 63 and 127.
     """
     missing = [code for code in TABLE_CODES if code not in measured]
     if missing:
         raise ValueError(f"tuning table lacks measured codes {missing}")
     u = {key: 1 / value ** 2 for key, value in measured.items()}
-    codes = np.arange(256)
-    low = codes <= 127
+    half = TOP_COARSE // 2
+    codes = np.arange(TOP_COARSE + 1)
+    low = codes <= half
     empty = np.where(low,
-                     np.interp(codes, [0, 127], [u[(0, 0)], u[(127, 0)]]),
-                     np.interp(codes, [128, 255], [u[(128, 0)], u[(255, 0)]]))
-    steps = [u[(c, FINE_UNITS)] - u[(c, 0)] for c in (0, 127, 255)]
-    full = empty + np.interp(codes, [0, 127, 255], steps)
+                     np.interp(codes, [0, half], [u[(0, 0)], u[(half, 0)]]),
+                     np.interp(codes, [half + 1, TOP_COARSE], [u[(half + 1, 0)], u[(TOP_COARSE, 0)]]))
+    steps = [u[(c, FINE_UNITS)] - u[(c, 0)] for c in (0, half, TOP_COARSE)]
+    full = empty + np.interp(codes, [0, half, TOP_COARSE], steps)
     return 1 / np.sqrt(empty), 1 / np.sqrt(full)
+
+
+def lock_code(f_empty, f_full, target=TARGET):
+    """Coarse code whose mid fine frequency is nearest the target, and that frequency."""
+    u = (f_empty ** -2 + f_full ** -2) / 2
+    mid = 1 / np.sqrt(u)
+    code = int(np.argmin(np.abs(mid - target)))
+    if not f_full[code] <= target <= f_empty[code]:
+        raise ValueError(f"{target / 1e9:.3f} GHz lies outside the band of its nearest code {code}")
+    return code, float(mid[code])
 
 
 def plot(f_empty, f_full, measured, path):
@@ -276,7 +631,7 @@ def plot(f_empty, f_full, measured, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    codes = np.arange(256)
+    codes = np.arange(TOP_COARSE + 1)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     axes.plot(codes, f_empty / 1e9, label="fine empty")
     axes.plot(codes, f_full / 1e9, label="fine full")
@@ -298,17 +653,40 @@ def main(argv=None):
     args = parser.parse_args(argv)
     workdir = Path(args.workdir) if args.workdir else workdir_default()
     workdir.mkdir(parents=True, exist_ok=True)
-    progress(f"corner {spice.corner_name()}, runs in {workdir}")
+    progress(f"corner {spice.corner_name()}, {spice.corner_vdd()} V, {spice.corner_temp()} C, "
+             f"runs in {workdir}")
 
     try:
-        # Measure the small-signal margin
-        progress("AC runs at the start-up point")
-        margin, f0, values = gm_rp(workdir)
-        progress(f"core gm {values['gmp'] * 1e3:.1f} mS, small-signal resonance {f0 / 1e9:.3f} GHz")
-        print(f"gm_rp = {margin:.3f}")
-        margin_top, f0_top, _ = gm_rp(workdir, 0, 0)
-        progress(f"small-signal resonance at coarse 0, fine empty {f0_top / 1e9:.3f} GHz")
-        print(f"gm_rp_coarse0 = {margin_top:.3f}")
+        # Measure the small-signal margin at the start-up point
+        progress("AC runs at the band bottom, default bias code")
+        bottom = small_signal(workdir, TOP_COARSE, FINE_UNITS, DEFAULT_BIAS)
+        width = core_width(spice.netlist(workdir).read_text())
+        density = bottom["idp"] / width * 1e-3
+        progress(f"core gm {bottom['gm_xm1'] * 1e3:.1f} mS, {bottom['idp'] * 1e3:.2f} mA, "
+                 f"resonance {bottom['f0'] / 1e9:.3f} GHz, tap ratio {bottom['ratio']:.3f}")
+        print(f"gm_rp = {bottom['gm_rp']:.3f}")
+        print(f"loop_gain = {bottom['loop_gain']:.3f}")
+        print(f"core_density_ma_um = {density:.4f}")
+        print(f"tap_ratio = {bottom['ratio']:.4f}")
+
+        # Sweep the bias code
+        for code in BIAS_CODES:
+            point = bottom if code == DEFAULT_BIAS else small_signal(workdir, TOP_COARSE, FINE_UNITS, code)
+            print(f"gm_rp_b{code} = {point['gm_rp']:.3f}")
+            print(f"loop_gain_b{code} = {point['loop_gain']:.3f}")
+            print(f"tail_vds_v_b{code} = {point['vtail']:.4f}")
+            progress(f"bias code {code}: core {point['idp'] * 1e3:.2f} mA, source {point['vsp']:.3f} V")
+
+        # Compare the bank's loss with the tank's at the top of the band
+        progress("AC runs at coarse 0, fine empty, and the bank alone")
+        top = small_signal(workdir, 0, 0, DEFAULT_BIAS)
+        print(f"gm_rp_coarse0 = {top['gm_rp']:.3f}")
+        c_off, g_off = bank_admittance(workdir, 0, top["f0"])
+        c_on, _ = bank_admittance(workdir, TOP_COARSE, top["f0"])
+        if c_off <= 0:
+            raise ValueError(f"bank off capacitance {c_off:.3g} F is not positive")
+        print(f"unit_on_off_ratio = {c_on / c_off:.3f}")
+        print(f"bank_loss_share_coarse0 = {g_off / top['g_loss']:.4f}")
 
         # Check the envelope grows
         progress("start-up transient from a small kick")
@@ -322,25 +700,56 @@ def main(argv=None):
                   f"so the band is not measured", file=sys.stderr)
             return 0
 
-        # Measure the codes the tuning fit needs
-        measured = {}
+        # Measure the codes the tuning fit needs, with device voltages at both band ends
+        measured, worst, gate = {}, (-1.0, "", ""), 0.0
         for coarse, fine in TABLE_CODES:
-            measured[(coarse, fine)] = frequency(coarse, fine, DEFAULT_BIAS, workdir)
-            progress(f"coarse {coarse:3d} fine {fine:2d}: {measured[(coarse, fine)] / 1e9:.4f} GHz")
+            every = (coarse, fine) in ((0, 0), (TOP_COARSE, FINE_UNITS))
+            run = frequency(workdir, coarse, fine, DEFAULT_BIAS, every)
+            measured[(coarse, fine)] = run["f"]
+            if every:
+                found = device_voltage_max(run["devices"], run["names"], run["data"])
+                worst = max(worst, found)
+                gate = max(gate, run["gate"])
+                del run["data"]
+            if (coarse, fine) == (TOP_COARSE, FINE_UNITS):
+                print(f"tap_amplitude_v = {run['tap_amplitude'] / 2:.4f}")
+            progress(f"coarse {coarse:3d} fine {fine:2d}: {run['f'] / 1e9:.4f} GHz, "
+                     f"gate {run['gate'] / 2:.3f} V a side")
+
+        # Fit the table and find the worst overlap
+        f_empty, f_full = tuning_table(measured)
+        overlap, code = measure.band_overlap_pct(f_empty, f_full)
+        progress(f"worst overlap between coarse {code} and {code + 1} (fitted table)")
+        print(f"f_low_ghz = {measured[(TOP_COARSE, FINE_UNITS)] / 1e9:.4f}")
+        print(f"f_high_ghz = {measured[(0, 0)] / 1e9:.4f}")
+        print(f"overlap_pct = {overlap:.1f}")
+        print(f"gate_amplitude_v = {gate / 2:.4f}")
+        print(f"device_v_max = {worst[0]:.4f}")
+        progress(f"largest device voltage {worst[0]:.3f} V: {worst[2]} of {worst[1]}")
+
+        # Measure the fine step and the drift at the lock code
+        lock, f_lock = lock_code(f_empty, f_full)
+        progress(f"lock code {lock}, {f_lock / 1e9:.4f} GHz at mid fine code (fitted)")
+        f_lock_empty = frequency(workdir, lock, 0)["f"]
+        f_lock_full = frequency(workdir, lock, FINE_UNITS)["f"]
+        print(f"lock_code = {lock}")
+        print(f"fine_lsb_mhz = {(f_lock_empty - f_lock_full) / FINE_UNITS / 1e6:.4f}")
+        step = f_empty[lock] - f_empty[min(lock + 1, TOP_COARSE)] if lock < TOP_COARSE \
+            else f_empty[lock - 1] - f_empty[lock]
+        print(f"coarse_step_mhz = {step / 1e6:.3f}")
+        print(f"fine_range_mhz = {(f_lock_empty - f_lock_full) / 1e6:.2f}")
+        for temp in DRIFT_TEMPS:
+            run = frequency(workdir, lock, MID_FINE, temp=temp)
+            tag = f"m{-temp:.0f}" if temp < 0 else f"{temp:.0f}"
+            print(f"f_lock_{tag}_ghz = {run['f'] / 1e9:.4f}")
+            progress(f"lock code at {temp:+.0f} C: {run['f'] / 1e9:.4f} GHz")
+
+        # Step the bias code during oscillation
+        progress(f"bias step from {BIAS_STEP[0]} to {BIAS_STEP[1]}")
+        print(f"bias_step_envelope = {bias_step(workdir):.4f}")
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"dco: FAIL: {error}", file=sys.stderr)
         return 1
-
-    # Fit the table and find the worst overlap
-    f_empty, f_full = tuning_table(measured)
-    overlap, code = measure.band_overlap_pct(f_empty, f_full)
-    progress(f"worst overlap between coarse {code} and {code + 1} (fitted table)")
-
-    print(f"f_low_ghz = {measured[(255, FINE_UNITS)] / 1e9:.4f}")
-    print(f"f_high_ghz = {measured[(0, 0)] / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.1f}")
-    print(f"fine_range_mhz = {(measured[(0, 0)] - measured[(0, FINE_UNITS)]) / 1e6:.2f}")
-    print(f"coarse_step_mhz = {(measured[(0, 0)] - measured[(127, 0)]) / 127 / 1e6:.3f}")
 
     if args.plot:
         path = ROOT / "doc" / f"dco_tuning_{spice.corner_name()}.png"

@@ -208,7 +208,7 @@ def dco_pins(ports, bias):
         raise BenchError(f"bias code {bias} does not fit {len(groups['B'])} bits")
     codes = {"B": bias, "C": 2 ** (len(groups["C"]) - 1)}
     fixed = {"VDD": "vddo", "VSS": "0", "GP": "gp", "GN": "gn", "SP": "tapp", "SN": "tapn",
-             "IBIAS": "idco"}
+             "IBIAS": "idco", "CLK": "dcock"}
     nodes = []
     for port in ports:
         name = port.upper()
@@ -261,6 +261,9 @@ def deck(stop, step, source, latches=False, reference=None, restart=None, initia
     # Taps: the DCO itself, or a source through a low rppd standing for the tap's impedance
     if source[0] == "dco":
         lines += ["VDDO vddo 0 {vdd}", f"XDCO {' '.join(source[1])} dco",
+                  "* bank clock from a kit inverter, three edges and then low so the flops hold",
+                  "VCKIN dcockin 0 PULSE({vdd} 0 0.3n 50p 50p 0.45n 1n 3)",
+                  "XCKBUF dcock dcockin vddo 0 sg13g2_inv_1", "CWCK dcock 0 6f",
                   "* start-up kick into the tank, as in the dco bench",
                   "IKICK gn gp PULSE(0 15m 50p 20p 20p 30p)"]
     else:

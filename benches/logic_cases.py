@@ -18,6 +18,7 @@ from pll import model, plant  # noqa: E402
 
 REFERENCE_NS = 8
 TARGET_HZ = 4.0e9
+DEFAULT_BIAS = 10
 FRACTION = 1 << 16
 TRACKING_HZ = 23438
 
@@ -821,9 +822,9 @@ async def start_at_code_15(dut):
 
 @cocotb.test()
 async def dead_past_optimum(dut):
-    """A DCO dead from code 10 up, past its gm optimum, ends in no oscillation at 15."""
+    """A DCO dead from the default code up, past its gm optimum, ends in no oscillation at 15."""
     loop = plant.Plant(nominal_law())
-    loop.live_bias = set(range(0, 10))
+    loop.live_bias = set(range(0, DEFAULT_BIAS))
     bench = await Bench.create(dut, "dead_past_optimum", loop)
     await bench.cold_start()
     ended = await bench.run_until(lambda: bench.state == FAIL, 1500)
@@ -915,7 +916,7 @@ async def reset_release_near_edge(dut):
         bench.check(None not in internal, f"{offset_ps:+d} ps: internal reset unknown")
         bench.check(internal[0] == 0 and internal[-1] == 1, f"{offset_ps:+d} ps: internal reset {internal}")
         await bench.cycles(4)
-        bench.check(unsigned(dut.coarse) == 64 and unsigned(dut.bias) == 10, f"{offset_ps:+d} ps: codes off")
+        bench.check(unsigned(dut.coarse) == 64 and unsigned(dut.bias) == DEFAULT_BIAS, f"{offset_ps:+d} ps: codes off")
     bench.finish()
 
 
@@ -1036,7 +1037,9 @@ async def output_select(dut):
 async def warm_start_gear(dut):
     """Warm start in the 2 MHz gear within 4 ps: each reversal turns the slope by about 8 ps."""
     law = nominal_law(fine=32.0)
-    loop = plant.Plant(law, detector_noise_s=0.0)
+    # The DCO is taken to run at the MANUAL codes already, as the loop bench presets them at
+    # reset, so no coarse step lands half a cycle late during the start.
+    loop = plant.Plant(law, detector_noise_s=0.0, coarse_lag_cycles=0.0)
     bench = await Bench.create(dut, "warm_start_gear", loop)
     await bench.write(MANUAL, 59 | (32 << 8) | (0 << 16) | (1 << 20))
     loop.phase = 2e-12 * TARGET_HZ / 2

@@ -3,11 +3,12 @@
 
 import argparse
 import json
+from collections import deque
 import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pll import fit, measure, model, phase_noise, spice  # noqa: E402
+from pll import fit, measure, model, phase_noise, plant, spice  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -76,14 +77,32 @@ BUFFER_NOISE = 0.15e-12
 RESTART_PHASE = 500e-12
 
 # Closed-loop runs
-PRESET_GEAR = 1
-SETTLING_CYCLES = 320
-SETTLING_STEP_PS = 10
+SETTLING_GEAR = 2
+SETTLING_STEP_PS = 40
+PHASE_ERROR_PS = 20
+REFERENCE_STEP = 30e-12
+STEP_CYCLE = 56
+COMPARE_CYCLES = 80
+LOCK_CYCLES = 32
+INTEGRATOR_WINDOW = 24
+# Ladder to tracking after the comparison, then LOCK, and LOCK held. The last shift can leave the
+# integrator 0.2 LSB off, which the tracking gear takes about 300 cycles to pull in.
+LADDER_CYCLES = 512
+SETTLING_CYCLES = STEP_CYCLE + COMPARE_CYCLES + LADDER_CYCLES + LOCK_CYCLES
+TRANSISTOR_GEAR = 0
 TRANSISTOR_CYCLES = 10
-STARTUP_NS = 34
-# The logic's two-flop reset synchroniser releases the divider restart two cycles late
-RESET_SYNC_CYCLES = 2
-PHASE_ERROR_PS = 60
+TRANSISTOR_STEP_PS = 5
+RESET_RELEASE_NS = 4
+KICK_NS = 4
+# The DCO settles within about 25 ns of its kick in the whole deck
+CHECK_WINDOW_NS = (24, 32)
+PRESET_TOLERANCE = 0.25e6
+PRESET_TRIES = 3
+START_TOLERANCE = 4e-12
+SLOPE_TOLERANCE = 0.25
+# Stop before the reference's own fall, so that the shifted train is high as well
+ALIGN_MARGIN = 0.5e-9
+PACKAGE = ROOT / "rtl/pll_logic_pkg.sv"
 
 
 def log(message):
@@ -204,8 +223,24 @@ CW_DIVB divb 0 8f
 """
 
 
-def dco_deck(workdir, widths, coarse, fine, bias, temperature, data):
-    """DCO at fixed codes on bias_gen, its taps loaded by the CML divider and the output mux."""
+def held_bank(widths, coarse):
+    """Testbench sources on each bank flop's slave node at its coarse bit, for an operating point only.
+
+    A kit flop holds either state at its operating point. With the clock low the master follows
+    the code pin, so a held slave agrees with the flop's own feedback and its source carries no
+    current.
+    """
+    return "* bank flops held at the coarse code for the operating point\n" + "\n".join(
+        f"VHOLD{k} xdco.xcoarse.xd{k}.xf.net5 0 {'{vdd}' if (coarse >> k) & 1 else 0}"
+        for k in range(widths.coarse_bits))
+
+
+def dco_deck(workdir, widths, coarse, fine, bias, temperature, data, operating_point=False):
+    """DCO at fixed codes on bias_gen, its taps loaded by the CML divider and the output mux.
+
+    With operating_point the deck prints every node's voltage at its operating point instead,
+    with the bank holding its coarse code.
+    """
     nets = {"VDD": "vdd", "VSS": "0", "GP": "gp", "GN": "gn", "SP": "sp", "SN": "sn",
             "IBIAS": "idco", "CLK": "clk"}
     pins = []
@@ -220,34 +255,21 @@ def dco_deck(workdir, widths, coarse, fine, bias, temperature, data):
     if "CLK" in (port.upper() for port in widths.dco_ports):
         clock = reference_lines(0.5e-9, T_REF).replace(" ref ", " clk ")
     return f"""* DCO at coarse {coarse}, fine {fine}, bias {bias}
-{preamble(workdir, ["dco"], temperature)}
+{preamble(workdir, ["dco", "dco_stages"], temperature)}
 .option method=trap klu
 VDD vdd 0 {{vdd}}
 {clock}
-* bias generator, enabled, its divider, mux and buffer outputs into their cells
-XBIAS vdd 0 vdd idco idiv imux ibuf bias_gen
-CW_IDCO idco 0 12f
-CW_IDIV idiv 0 12f
-CW_IMUX imux 0 12f
-CW_IBUF ibuf 0 12f
-XLBUF ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-
-* oscillator and its tap loads
+* oscillator, bias_gen and the tap loads
+XSTAGES vdd 0 sp sn idco dco_stages
 XDCO {" ".join(pins)} dco
-XDIV2 vdd 0 sp sn d2p d2n idiv cml_div2
-CW_D2P d2p 0 8f
-CW_D2N d2n 0 8f
-XMUX vdd 0 sp sn d2p d2n 0 vdd mxp mxn imux clk_mux
-CW_MXP mxp 0 6f
-CW_MXN mxn 0 6f
 
 * Start the divider off balance and the tank with a kick, as the dco bench does
-.ic v(d2p)={{vdd}} v(d2n)={{vdd - 0.4}}
+.ic v(xstages.d2p)={{vdd}} v(xstages.d2n)={{vdd - 0.4}}
 IKICK gn gp PULSE(0 {DCO_KICK} 50p 20p 20p 30p)
-.save v(gp) v(gn)
-.control
-tran {DCO_STEP} {DCO_STOP} 0 {DCO_STEP}
-wrdata {data} v(gp)-v(gn)
+{held_bank(widths, coarse) if operating_point else ""}
+{".control" + chr(10) + "op" + chr(10) + "print all" if operating_point else
+  ".save v(gp) v(gn)" + chr(10) + ".control" + chr(10) + f"tran {DCO_STEP} {DCO_STOP} 0 {DCO_STEP}"
+  + chr(10) + f"wrdata {data} v(gp)-v(gn)"}
 .endc
 .end
 """
@@ -308,6 +330,7 @@ class DcoFit:
     coarse_step: float
     drift: tuple
     drift_runs: list
+    runs: object = None
 
     @property
     def ratio(self):
@@ -343,7 +366,8 @@ def find_lock_code(runs, widths, bias, points):
     return lock, slope
 
 
-def fit_dco(workdir, widths):
+def fit_dco(workdir, widths, whole=True):
+    """Start-up, lock code and tuning law; whole adds the coarse step and the drift runs."""
     runs = DcoRuns(workdir, widths)
     middle = widths.fine_units // 2
 
@@ -366,6 +390,8 @@ def fit_dco(workdir, widths):
     full = runs(lock.coarse, widths.fine_units, lock_bias)
     law = fit.tuning_law(lock.coarse, empty.frequency, full.frequency, widths.fine_units, slope)
     k_fine = (empty.frequency - full.frequency) / widths.fine_units
+    if not whole:
+        return DcoFit(law, lock, empty, full, None, oscillating, lock_bias, k_fine, None, None, [], runs)
     other = lock.coarse + 1 if lock.coarse < widths.top else lock.coarse - 1
     neighbour = runs(other, middle, lock_bias)
     coarse_step = abs(lock.frequency - neighbour.frequency)
@@ -376,7 +402,7 @@ def fit_dco(workdir, widths):
     drift = fit.drift_offsets((spice.corner_temp(), lock.frequency),
                               {temperature: run.frequency for temperature, run in measured.items()})
     return DcoFit(law, lock, empty, full, neighbour, oscillating, lock_bias, k_fine, coarse_step,
-                  drift, list(measured.values()))
+                  drift, list(measured.values()), runs)
 
 
 # Detector fit
@@ -485,7 +511,7 @@ class DetectorFit:
     slews: tuple
 
 
-def fit_detector(workdir):
+def fit_detector(workdir, noise=True):
     folder = Path(workdir) / "detector"
 
     # Sweep coarse, then fine around the flip
@@ -504,6 +530,9 @@ def fit_detector(workdir):
     if apertures.size == 0:
         raise fit.FitError("no decision time measured in the coarse sweep")
     aperture = float(np.median(apertures))
+    slews = (coarse.slew_div, coarse.slew_ref)
+    if not noise:
+        return DetectorFit(offset, None, width, aperture, (), slews)
 
     # Refer each input's noise to time through its edge
     noise_folder = folder / "noise"
@@ -512,7 +541,6 @@ def fit_detector(workdir):
     for name in ("strongarm_noise.txt", "buffer_noise.txt"):
         frequency, (density,) = read_waves(noise_folder / name, 1)
         densities.append(fit.plateau(frequency, density, *NOISE_BAND))
-    slews = (coarse.slew_div, coarse.slew_ref)
     noise = fit.detector_noise(densities, slews, aperture)
     log(f"detector noise {noise * 1e15:.1f} fs rms: input densities "
         f"{np.sqrt(densities[0]) * 1e9:.2f} and {np.sqrt(densities[1]) * 1e9:.2f} nV/sqrt(Hz) "
@@ -656,6 +684,7 @@ def model_table(dco, detector, latency, widths, dco_noise):
         "fine_units": widths.fine_units,
         "detector": {"offset_s": detector.offset, "noise_s": detector.noise},
         "latency_cycles": latency,
+        "coarse_lag_cycles": plant.COARSE_LAG_CYCLES,
         "fraction_bits": FRACTION_BITS,
         "modulator_bits": MODULATOR_BITS,
         "gears": [{"kp_hz": kp, "ki_shift": shift, "dwell": dwell} for kp, shift, dwell in GEARS_HZ],
@@ -682,20 +711,12 @@ def model_table(dco, detector, latency, widths, dco_noise):
 
 def fit_rows(dco, detector, latency, widths, dco_noise):
     temperatures, offsets = dco.drift
-    rows = [("fit_coarse_bits", widths.coarse_bits),
-            ("fit_fine_units", widths.fine_units),
-            ("fit_oscillating_bias", dco.oscillating_bias),
-            ("fit_lock_bias", dco.lock_bias),
-            ("fit_lock_coarse", dco.lock.coarse),
-            ("fit_lock_mid_ghz", dco.lock.frequency / 1e9),
-            ("fit_k_fine_khz", dco.k_fine / 1e3),
-            ("fit_coarse_step_mhz", dco.coarse_step / 1e6),
-            ("fit_coarse_ratio_lsb", dco.ratio)]
+    rows = loop_fit_rows(dco, detector, latency, widths)
+    rows += [("fit_coarse_step_mhz", dco.coarse_step / 1e6),
+             ("fit_coarse_ratio_lsb", dco.ratio)]
     rows += [(f"fit_drift_{temperature:g}c_mhz".replace("-", "m"), offset / 1e6)
              for temperature, offset in zip(temperatures, offsets)]
-    rows += [("fit_detector_offset_ps", detector.offset * 1e12),
-             ("fit_detector_noise_fs", detector.noise * 1e15),
-             ("fit_latency_cycles", latency),
+    rows += [("fit_detector_noise_fs", detector.noise * 1e15),
              ("fit_pn_1mhz_dbc", dco_noise.total),
              ("fit_pn_1mhz_harmonic_dbc", dco_noise.harmonic)]
     rows += [(f"fit_pn_share_{group}_pct", share) for group, share in sorted(dco_noise.shares.items())]
@@ -716,75 +737,200 @@ def run_model(workdir, dco, detector, latency, widths, dco_noise):
     return model.figures(params, SEED, ramp=True)
 
 
-def fit_all(workdir):
+def fit_all(workdir, whole=True):
+    """Block fits at the corner; the loop bench leaves out those that only the model's rows use."""
     widths = read_widths()
     log(f"coarse bank {widths.coarse_bits} bits, fine bank {widths.fine_units} units, "
         f"bias {widths.bias_bits} bits (ports of the dco and pll_logic levels)")
-    dco = fit_dco(workdir, widths)
+    dco = fit_dco(workdir, widths, whole)
     log(f"tuning at bias code {dco.lock_bias}: lock code {dco.lock.coarse} ({dco.lock.frequency / 1e9:.5f} "
         f"GHz at mid fine code), K_fine {dco.k_fine / 1e3:.2f} kHz (runs {dco.empty.name}, "
-        f"{dco.full.name}), coarse step {dco.coarse_step / 1e6:.3f} MHz (run {dco.neighbour.name}), "
-        f"ratio {dco.ratio:.2f} LSB")
+        f"{dco.full.name})")
+    if whole:
+        log(f"coarse step {dco.coarse_step / 1e6:.3f} MHz (run {dco.neighbour.name}), ratio {dco.ratio:.2f} LSB")
     for run in dco.drift_runs:
         log(f"drift: {(run.frequency - dco.lock.frequency) / 1e6:+.2f} MHz at {run.temperature:g} C "
             f"(run {run.name})")
-    detector = fit_detector(workdir)
+    detector = fit_detector(workdir, whole)
     latency = fit_latency(workdir, widths)
-    dco_noise = fit_dco_noise(workdir)
+    dco_noise = fit_dco_noise(workdir) if whole else None
     return widths, dco, detector, latency, dco_noise
 
 
 # Closed-loop runs
 
-def logic_bias_code():
-    """The bias code that the co-simulated logic drives from reset."""
-    text = (ROOT / "rtl/pll_logic_pkg.sv").read_text()
-    match = re.search(r"BIAS_CODE_RESET\s*=\s*\d*'d(\d+)", text)
+def package_number(name):
+    """A decimal constant of the logic's package."""
+    match = re.search(rf"\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*;", PACKAGE.read_text())
     if not match:
-        raise BenchError("no BIAS_CODE_RESET in rtl/pll_logic_pkg.sv")
+        raise BenchError(f"no {name} in {PACKAGE.relative_to(ROOT)}")
     return int(match.group(1))
 
 
 @dataclass
-class LoopFit:
+class GearGains:
+    kp_hz: int
+    ki_hz: int
+    kp_lsb: int
+    ki_lsb: int
+
+
+def logic_gains(k_fine):
+    """Each gear's gains in Hz from the logic's package, scaled to register values as the logic does."""
+    shift = package_number("RECIPROCAL_SHIFT")
+    fraction = package_number("FRACTION_BITS")
+    inverse = (1 << shift) // max(int(k_fine), 16384)
+    gains = []
+    for gear in range(package_number("GEARS")):
+        kp, ki = package_number(f"KP_HZ_RESET_{gear}"), package_number(f"KI_HZ_RESET_{gear}")
+        gains.append(GearGains(kp, ki, (kp * inverse) >> (shift - fraction), (ki * inverse) >> (shift - fraction)))
+    return gains
+
+
+@dataclass
+class Preset:
     a: float
     b: float
     d: float
     coarse: int
     fine: int
-    f_fine_lsb: float
+    bias: int
+    k_fine: float
+    frequency: float
+    run: str
 
 
-def fit_loop_preset(workdir, widths, dco):
-    """Law and preset codes at the bias code that the logic drives in the closed-loop runs."""
-    bias = logic_bias_code()
-    if bias == dco.lock_bias:
-        law, coarse = dco.law, dco.lock.coarse
-        empty, full = dco.empty.frequency, dco.full.frequency
-    else:
-        runs = DcoRuns(workdir, widths)
-        middle = widths.fine_units // 2
-        first = runs(dco.lock.coarse, middle, bias)
-        guess = int(np.clip(round(dco.lock.coarse + (F_TARGET ** -2 - first.frequency ** -2) / dco.law["b"]),
-                            0, widths.top))
-        points = [first] if guess == first.coarse else [first, runs(guess, middle, bias)]
-        if len(points) < 2:
-            other = guess + 1 if guess < widths.top else guess - 1
-            points.append(runs(other, middle, bias))
-        lock, slope = find_lock_code(runs, widths, bias, points)
-        empty, full = runs(lock.coarse, 0, bias).frequency, runs(lock.coarse, widths.fine_units, bias).frequency
-        law = fit.tuning_law(lock.coarse, empty, full, widths.fine_units, slope)
-        coarse = lock.coarse
-    level = fit.lock_level(law, coarse, F_TARGET)
+def loop_preset(widths, dco):
+    """Codes for 4 GHz at the sequencer's bias code, the fine code checked by a DCO run."""
+    law = dco.law
+    fine = int(np.clip(round(fit.lock_level(law, dco.lock.coarse, F_TARGET)), 1, widths.fine_units - 1))
+    for _ in range(PRESET_TRIES):
+        run = dco.runs(dco.lock.coarse, fine, dco.lock_bias)
+        offset = run.frequency - F_TARGET
+        if abs(offset) <= PRESET_TOLERANCE:
+            break
+        moved = int(np.clip(fine + round(offset / dco.k_fine), 1, widths.fine_units - 1))
+        if moved == fine:
+            break
+        fine = moved
+    if abs(offset) > PRESET_TOLERANCE:
+        raise BenchError(f"no fine code at coarse {dco.lock.coarse} and bias {dco.lock_bias} gives 4 GHz within "
+                         f"{PRESET_TOLERANCE / 1e6:g} MHz; the nearest ({run.name}) is {offset / 1e6:+.3f} MHz off")
+    log(f"preset: bias code {dco.lock_bias} (start-up acceptance {dco.oscillating_bias} plus margin "
+        f"{BIAS_MARGIN}), coarse {dco.lock.coarse}, fine {fine}, {offset / 1e6:+.3f} MHz from 4 GHz (run {run.name})")
+    return Preset(law["a"], law["b"], law["d"], dco.lock.coarse, fine, dco.lock_bias, dco.k_fine,
+                  run.frequency, run.name)
+
+
+def dco_operating_point(dco, widths, preset):
+    """Voltage of every node inside the DCO at the preset codes, from the dco deck's operating point.
+
+    The transistor run starts from these, because its logic drives no code at the operating
+    point and the tail gate filter would take microseconds to recover.
+    """
+    folder = dco.runs.workdir / "operating_point"
+    deck = dco_deck(folder, widths, preset.coarse, preset.fine, preset.bias, None, None, operating_point=True)
+    text = spice.run(deck, folder, "operating_point")
+    pattern = rf"^[ \t]*(xdco\.[\w.]+)[ \t]*=[ \t]*({spice.NUMBER})[ \t]*$"
+    # Leave out the bank flops' clock nodes, because the whole deck's bank clock starts high
+    voltages = {match.group(1)[len("xdco."):]: float(match.group(2))
+                for match in re.finditer(pattern, text, re.MULTILINE)
+                if not re.search(r"\.xf\.clk(neg|pos)$", match.group(1))}
+    if not voltages:
+        raise BenchError(f"{folder}: the DCO's operating point printed no node inside the DCO")
+    vdd = spice.corner_vdd()
+    for k in range(widths.coarse_bits):
+        level = voltages.get(f"xcoarse.d{k}")
+        want = vdd if (preset.coarse >> k) & 1 else 0.0
+        if level is None or abs(level - want) > 0.1 * vdd:
+            raise BenchError(f"{folder}: bank bit {k} at {level} V in the operating point, expected {want:g} V")
+    log(f"DCO operating point at the preset codes: {len(voltages)} nodes (run operating_point)")
+    return voltages
+
+
+def compensated_voltages(workdir, widths, preset, voltages):
+    """DCO node voltages that land on the operating point once the logic drives its codes.
+
+    The co-simulated logic drives no code for its first nanosecond, so the tail's bias bits
+    are off and their gates draw charge from the gate filter when they turn on, which then
+    recovers over microseconds. A short run before the kick measures each node's shift, and
+    the preset adds it once more.
+    """
+    folder = Path(workdir) / "compensation"
+    compile_loop_logic(folder, preset, TRANSISTOR_GEAR, True, package_number("DWELL_RESET"))
+    nodes = sorted(voltages)
+    probe = (KICK_NS * 1e-9, [f"v(xtop.xana.xdco.{node})" for node in nodes])
+    spice.run(transistor_deck(folder, widths, preset, 0, TRANSISTOR_STEP_PS, voltages, probe), folder, "compensation")
+    _, columns = read_waves(folder / "probe.txt", len(nodes))
+    # Leave the bank flops at their held state, since their internal nodes follow the clock's level
+    shifts = {node: 0.0 if ".xf." in node else voltages[node] - float(column[-1])
+              for node, column in zip(nodes, columns)}
+    largest = max(shifts, key=lambda node: abs(shifts[node]))
+    log(f"DCO nodes after the logic's first codes: largest shift {shifts[largest] * 1e3:+.1f} mV at {largest} "
+        f"(run compensation), added to the preset")
+    return {node: voltages[node] + shifts[node] for node in nodes}
+
+
+def dco_in_deck(workdir, widths, preset, voltages):
+    """Offset from 4 GHz of the DCO in the whole deck at the preset codes, settled, logic in reset."""
+    folder = Path(workdir) / "preset_check"
+    compile_loop_logic(folder, preset, TRANSISTOR_GEAR, True, package_number("DWELL_RESET"))
+    probe = (CHECK_WINDOW_NS[1] * 1e-9, ["v(taps)"])
+    spice.run(transistor_deck(folder, widths, preset, 0, TRANSISTOR_STEP_PS, voltages, probe), folder, "preset_check")
+    t, (taps,) = read_waves(folder / "probe.txt", 1)
+    edges = measure.crossings(t, taps, 0.0, "rise")
+    edges = edges[(edges > CHECK_WINDOW_NS[0] * 1e-9) & (edges < CHECK_WINDOW_NS[1] * 1e-9)]
+    if edges.size < 20:
+        raise BenchError(f"{folder}: fewer than 20 DCO cycles from {CHECK_WINDOW_NS[0]} to {CHECK_WINDOW_NS[1]} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0]) - F_TARGET
+
+
+def preset_in_deck(workdir, widths, dco, preset):
+    """The preset codes moved by the DCO's offset in the whole deck, and their node voltages.
+
+    The dco deck's tap loads and its short settling leave the DCO a few MHz off in the
+    whole deck, so the fine code is corrected once from a run of the whole deck.
+    """
+    voltages = compensated_voltages(workdir, widths, preset, dco_operating_point(dco, widths, preset))
+    offset = dco_in_deck(workdir, widths, preset, voltages)
+    # Keep the code a proportional step from either rail, so that both signs act alike
+    level, coarse, ratio = preset.fine + offset / preset.k_fine, preset.coarse, preset.b / preset.d
+    margin = min(logic_gains(preset.k_fine)[TRANSISTOR_GEAR].kp_lsb / 2 ** FRACTION_BITS + 1,
+                 widths.fine_units / 2 - 1)
+    while level < margin and coarse > 0:
+        coarse, level = coarse - 1, level + ratio
+    while level > widths.fine_units - margin and coarse < widths.top:
+        coarse, level = coarse + 1, level - ratio
     fine = int(np.clip(round(level), 1, widths.fine_units - 1))
-    log(f"closed-loop preset at bias code {bias}: coarse {coarse}, fine {fine} (level {level:.2f})")
-    return LoopFit(law["a"], law["b"], law["d"], coarse, fine, (empty - full) / widths.fine_units)
+    log(f"DCO in the whole deck {offset / 1e6:+.3f} MHz from 4 GHz at coarse {preset.coarse}, fine {preset.fine} "
+        f"(run preset_check, {CHECK_WINDOW_NS[0]} to {CHECK_WINDOW_NS[1]} ns); transistor run preset coarse "
+        f"{coarse}, fine {fine}")
+    moved = replace(preset, coarse=coarse, fine=fine)
+    if (coarse, fine) != (preset.coarse, preset.fine):
+        voltages = compensated_voltages(workdir, widths, moved, dco_operating_point(dco, widths, moved))
+    return moved, voltages, offset
+
+
+def preset_law(preset):
+    return {"a": preset.a, "b": preset.b, "d": preset.d}
+
+
+def compile_loop_logic(folder, preset, gear, restart, dwell):
+    """The co-simulated logic with the warm start in one gear held in its reset values."""
+    return compile_logic(folder, {"PRESET_COARSE": preset.coarse, "PRESET_FINE": preset.fine,
+                                  "PRESET_GEAR": gear, "PRESET_RESTART": int(restart), "PRELOAD": 1,
+                                  "PRESET_BIAS": preset.bias, "DWELL": dwell,
+                                  "K_FINE": round(preset.k_fine), "RATIO": round(preset.b / preset.d * 256)})
 
 
 def code_sums(widths, prefix=""):
     coarse = " + ".join(f"{2 ** k}*v({prefix}c{k})" for k in range(widths.coarse_bits))
     fine = " + ".join(f"v({prefix}f{k})" for k in range(widths.fine_units))
     return f"(({coarse})/vdd)", f"(({fine})/vdd)"
+
+
+def state_ports(widths):
+    return [port.lower() for port in widths.logic_ports if re.fullmatch(r"Q\d+", port, re.IGNORECASE)]
 
 
 def behavioural_dco_lines(preset, widths, phase_error_cycles):
@@ -813,140 +959,360 @@ CW_DIVB DIVB 0 8f
 """
 
 
+def reference_pulse(delay):
+    """Pulse parameters of the reference source, its first edge at delay."""
+    return (f"0 {spice.corner_vdd():g} {delay} 30p 30p {(T_REF / 2 - 30e-12) * 1e9:.4f}n "
+            f"{T_REF * 1e9:.4f}n")
+
+
+def reference_source(supply):
+    """Reference from a pulse source through kit inverters, its edges moved by alter in the run."""
+    return f"""* reference source and its driver
+VREFSRC refsrc 0 PULSE({reference_pulse(f"{T_REF * 1e9:.4f}n")})
+XREFDRV refd refsrc {supply} 0 sg13g2_inv_2
+XREFDRV2 ref refd {supply} 0 sg13g2_inv_2
+"""
+
+
+def move_reference():
+    """Control lines that move the reference's train by $&shift from the stop on.
+
+    The stop must lie in a high half-cycle of the old train and of the moved one, or the
+    move would add or cut an edge.
+    """
+    high = T_REF / 2 - 30e-12
+    return f"""meas tran source_edge when v(refsrc)={spice.corner_vdd() / 2:g} rise=last
+let held = time[length(time) - 1] - source_edge
+if held > {high:.6e}
+  echo "error: the reference is low at the stop, so its train cannot move"
+  quit
+end
+if shift > held
+  echo "error: the reference cannot move by $&shift s without adding an edge"
+  quit
+end
+if shift < held - {high:.6e}
+  echo "error: the reference cannot move by $&shift s without cutting an edge"
+  quit
+end
+let delay = delay + shift
+alter @VREFSRC[pulse] = [ {reference_pulse("$&delay")} ]
+"""
+
+
 def settling_deck(workdir, preset, widths):
-    """Settling run: behavioural oscillator and dividers, detector and logic as built."""
+    """Settling run: behavioural oscillator and dividers, detector and logic as built.
+
+    The run stops on the first reference edge, moves the reference so that the divider
+    is PHASE_ERROR_PS early at the detector's pins, and later delays it by the phase step.
+    """
     stop_ns = (SETTLING_CYCLES + 2) * T_REF * 1e9
-    phase = -PHASE_ERROR_PS * 1e-12 * F_REF
     nets = {"REFL": "refl", "RSTB": "RSTB", "EARLY": "early", "RESTART": "restart", "LOCK": "lock"}
-    nets.update({f"Q{k}": f"q{k}" for k in range(16)})
-    states = sum(1 for port in widths.logic_ports if re.fullmatch(r"Q\d+", port, re.IGNORECASE))
+    nets.update({port.upper(): port for port in state_ports(widths)})
+    vdd = spice.corner_vdd()
     return f"""* closed loop, settling run
 {preamble(workdir, ["detector", "pll_logic"])}
 .option method=trap
 VDD VDD 0 {{vdd}}
 VRST RSTB 0 PWL(0 0 1n 0 1.05n {{vdd}})
-{chr(10).join(f"VQ{k} q{k} 0 0" for k in range(states))}
-{reference_lines(T_REF, T_REF, "VDD")}
+{chr(10).join(f"V{port.upper()} {port} 0 0" for port in state_ports(widths))}
+{reference_source("VDD")}
 XDET VDD 0 REF DIV DIVB RSTB refl early pll_detector
-{behavioural_dco_lines(preset, widths, phase)}
+{behavioural_dco_lines(preset, widths, 0.0)}
 {logic_instance(widths, nets)}
-.tran 2p {stop_ns:.3f}n 0 {SETTLING_STEP_PS}p
 .control
-run
-wrdata settling.txt v(xdet.refb) v(div) v(lock) v(FDCO) v(XPH)
+stop when time > {(1.5 * T_REF - ALIGN_MARGIN) * 1e9:.4f}n
+tran 2p {stop_ns:.3f}n 0 {SETTLING_STEP_PS}p
+
+* start error: the divider's edge nearest the first reference edge, moved to the wanted error
+let delay = {T_REF:.6e}
+meas tran first_ref when v(xdet.refb)={vdd / 2:g} rise=1
+let before = first_ref - {T_REF / 2:.6e}
+meas tran first_div when v(div)={vdd / 2:g} rise=1 td=$&before
+let shift = first_div - first_ref + {PHASE_ERROR_PS * 1e-12:.6e}
+echo "settling start: reference moved by $&shift s"
+{move_reference()}
+* phase step: the reference delayed from cycle {STEP_CYCLE} on, moved while the train is low
+let step_at = delay + {STEP_CYCLE * T_REF - 1e-9:.6e}
+delete all
+stop when time > $&step_at
+resume
+let delay = delay + {REFERENCE_STEP:.6e}
+alter @VREFSRC[pulse] = [ {reference_pulse("$&delay")} ]
+delete all
+resume
+wrdata settling.txt v(xdet.refb) v(div) v(lock) v(FDCO) v(XPH) v(early)
 .endc
 .end
 """
 
 
-def transistor_deck(workdir, widths, cycles, step_ps, stop_ns=None):
-    """Every analog block as transistors: start-up, divider restart, then the loop acting."""
-    stop_ns = stop_ns or STARTUP_NS + (cycles + 1 + RESET_SYNC_CYCLES) * T_REF * 1e9
-    return f"""* closed loop, transistor run
-{preamble(workdir, ["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
-.option method=trap
-VDD VDD 0 {{vdd}}
-VLOGIC VDDL 0 {{vdd}}
-VRSTSRC RSTS 0 PWL(0 0 {STARTUP_NS - 10}n 0 {STARTUP_NS - 9.97}n {{vdd}})
-XRSTDRV RSTM RSTS VDDL 0 sg13g2_inv_1
-XRSTDRV2 RSTB RSTM VDDL 0 sg13g2_inv_1
-XTIEEN EN VDDL 0 sg13g2_tiehi
-XTIEOE OUTEN VDDL 0 sg13g2_tiehi
-XTIESEL SEL VDDL 0 sg13g2_tielo
-{reference_lines(T_REF, T_REF, "VDDL")}
-XTOP VDD 0 REF EN RSTB SEL OUTEN CLKOUT lock pll_top
-XSPINE CLKOUT 0 cap_cmim w=5.77u l=5.77u
-BTAPS taps 0 V = v(xtop.xana.sp) - v(xtop.xana.sn)
-BFINE finecode 0 V = {code_sums(widths, "xtop.")[1]}
-* start-up kick, as in the dco bench
-* The kick waits for the tail DAC, whose mirror gates charge from the 100 uA reference
-* for about 20 ns after the logic first drives the bias code.
-IKICK xtop.xana.gn xtop.xana.gp PULSE(0 15m {STARTUP_NS - 16}n 20p 20p 30p)
-.tran {step_ps / 4}p {stop_ns:.3f}n 0 {step_ps}p
-.control
-run
-wrdata transistor.txt v(xtop.xana.xdet.refb) v(xtop.xana.div) v(lock) v(taps) i(VDD) v(xtop.restart) v(finecode)
-.endc
-.end
-"""
-
-
-def detector_errors(t, refb, div, vdd):
-    """Time error at the detector's pins, divider minus reference, one a reference cycle."""
-    ref_edges = measure.crossings(t, refb, vdd / 2, "rise")
-    div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    return ref_edges, measure.time_error(ref_edges, div_edges)
+def paired_errors(ref_edges, div_edges):
+    """Time error at each reference edge, which must all have a divider edge within half a period."""
+    errors = measure.time_error(ref_edges, div_edges)
+    if errors.size != ref_edges.size:
+        raise BenchError(f"{ref_edges.size - errors.size} of {ref_edges.size} reference edges have no "
+                         f"divider edge within half a period")
+    return errors
 
 
 def sample_at(t, v, times):
     return np.interp(times, t, v)
 
 
-def settling_run(workdir, preset, widths):
-    log("settling run: behavioural oscillator and dividers, detector and logic as built")
+def comparison_model(workdir, dco, detector, latency, widths, preset):
+    """The model at this corner with the logic's gears and gains, for a noiseless replay."""
+    fit_file = Path(workdir) / "fit.json"
+    fit_file.write_text(json.dumps({**dco.law, "coarse": dco.lock.coarse, "bias": dco.lock_bias,
+                                    "runs": [dco.lock.name, dco.empty.name, dco.full.name]}, indent=1))
+    table = {
+        "source": f"fitted at corner {spice.corner_name()} from the block runs of benches/loop.py",
+        "reference_hz": F_REF, "division": DIVISION, "tuning": {"fit_file": "fit.json"},
+        "coarse_codes": widths.top + 1, "fine_units": widths.fine_units,
+        "detector": {"offset_s": detector.offset, "noise_s": 0.0},
+        "latency_cycles": latency,
+        "coarse_lag_cycles": plant.COARSE_LAG_CYCLES, "fraction_bits": FRACTION_BITS, "modulator_bits": MODULATOR_BITS,
+        "gears": [{"kp_hz": gain.kp_hz, "ki_hz": gain.ki_hz, "dwell": 0} for gain in logic_gains(preset.k_fine)],
+        "reset_k_fine_hz": RESET_K_FINE, "gain_k_fine_hz": preset.k_fine,
+        "recentre_dwell": RECENTRE_DWELL, "recentre_levels": RECENTRE_LEVELS,
+        "window_cycles": WINDOW, "sign_bound": SIGN_BOUND,
+        # The replay runs at the corner's temperature without noise, so drift and noise are never used
+        "drift": {"temperature_c": list(DRIFT_TEMPERATURES), "offset_hz": [0.0, 0.0]},
+        "noise": {"reference_carrier_hz": F_REF, "reference_dbc_hz": REFERENCE_PROFILE, "dco_dbc_hz": -200.0,
+                  "dco_offset_hz": NOISE_POINT, "divider_s": 0.0, "buffer_s": 0.0},
+        "startup": {"default_bias": DEFAULT_BIAS, "oscillating_bias": dco.oscillating_bias,
+                    "highest_bias": HIGHEST_BIAS, "margin": BIAS_MARGIN, "wait_s": BIAS_WAIT,
+                    "window_cycles": COUNT_WINDOW},
+        "search": SEARCH, "restart_phase_s": RESTART_PHASE,
+    }
+    path = Path(workdir) / "comparison_model.json"
+    path.write_text(json.dumps(table, indent=1))
+    return model.load_parameters(path)
+
+
+def modelled_step(params, preset, gear, before, cycles, step, integrator=None, code=None):
+    """The model's time errors after a reference step, from the state of the cycle before.
+
+    The state is lock at the preset coarse code with the measured time error, and where given
+    the integrator (fine LSB) and the fine code in force that the run's codes show.
+    """
+    state = model.locked_state(params, gear, coarse=preset.coarse)
+    state.divider = before
+    if integrator is not None:
+        state.integrator = round(integrator * 2 ** params.fraction_bits)
+    if code is not None:
+        state.pipeline = deque([(preset.coarse, int(code))] * params.latency_cycles)
+    return model.replay(params, state, [0.0] + [step] * cycles)[1:]
+
+
+def integrator_level(codes, early, kp):
+    """The filter's integrator in fine LSB from the codes in force and the decisions before them.
+
+    Each code is the integrator plus or minus Kp after the previous cycle's decision, plus the
+    modulator's dither, which averages out over the window.
+    """
+    codes, signs = np.asarray(codes, float), np.where(np.asarray(early, bool), 1.0, -1.0)
+    if codes.size != signs.size or codes.size < 2:
+        raise BenchError("need a code and a decision for each of at least 2 cycles")
+    return float(np.mean(codes[1:]) - kp * np.mean(signs[:-1]))
+
+
+def settling_run(workdir, preset, widths, params):
+    folder = Path(workdir) / "settling"
+    log(f"settling run: behavioural oscillator and dividers, detector and logic as built, warm start in the "
+        f"{logic_gains(preset.k_fine)[SETTLING_GEAR].kp_hz / 1e3:g} kHz gear {PHASE_ERROR_PS} ps from lock, "
+        f"a {REFERENCE_STEP * 1e12:g} ps reference step at cycle {STEP_CYCLE}, {SETTLING_CYCLES} cycles")
+    compile_loop_logic(folder, preset, SETTLING_GEAR, False, STEP_CYCLE + COMPARE_CYCLES)
     before = child_cpu()
-    spice.run(settling_deck(workdir, preset, widths), workdir, "settling")
+    spice.run(settling_deck(folder, preset, widths), folder, "settling", stops=2)
     cpu = child_cpu() - before
-    t, (refb, div, lock, fdco, phase) = read_waves(Path(workdir) / "settling.txt", 5)
+    t, (refb, div, lock, fdco, phase, early) = read_waves(folder / "settling.txt", 6)
     vdd = spice.corner_vdd()
-    ref_edges, errors = detector_errors(t, refb, div, vdd)
-    lock_bits = sample_at(t, lock, ref_edges[-len(errors):] - 0.2e-9) / vdd
-    result = dict(locked=measure.locked(errors, lock_bits, 32, 10), errors=errors,
-                  ref_edges=ref_edges, lock_bits=lock_bits, t=t, fdco=fdco, cpu=cpu)
-    log(f"settling run: locked {result['locked']}, last errors (ps) "
-        f"{np.round(errors[-8:] * 1e12, 1).tolist()}, {cpu:.0f} s CPU")
-    return result
+    ref_edges = measure.crossings(t, refb, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    if ref_edges.size < SETTLING_CYCLES:
+        raise BenchError(f"settling run gave {ref_edges.size} reference edges, expected {SETTLING_CYCLES}")
+    ref_edges = ref_edges[:SETTLING_CYCLES]
+    errors = paired_errors(ref_edges, div_edges)
+    lock_bits = sample_at(t, lock, ref_edges - 0.2e-9) / vdd
+    locked = measure.locked(errors, lock_bits, LOCK_CYCLES, 10)
+
+    # Read the state before the step: codes from the fitted law, decisions after retiming
+    window = ref_edges[STEP_CYCLE - INTEGRATOR_WINDOW:STEP_CYCLE]
+    frequencies = sample_at(t, fdco, window + 0.5 * T_REF) * 1e9
+    codes = np.round((frequencies ** -2.0 - preset.a - preset.b * preset.coarse) / preset.d)
+    decisions = sample_at(t, early, window + 0.75 * T_REF) > vdd / 2
+    kp = params.gears[SETTLING_GEAR].kp / 2 ** params.fraction_bits
+    integrator = integrator_level(codes, decisions, kp)
+
+    # Compare the step's response with the model's from the cycle before
+    measured = errors[STEP_CYCLE:STEP_CYCLE + COMPARE_CYCLES]
+    modelled = modelled_step(params, preset, SETTLING_GEAR, errors[STEP_CYCLE - 1], COMPARE_CYCLES, REFERENCE_STEP,
+                             integrator, codes[-1])
+    log(f"settling run: integrator {integrator:.3f} LSB before the step against the law's "
+        f"{fit.lock_level(preset_law(preset), preset.coarse, F_TARGET):.3f} LSB for 4 GHz")
+    agreement = measure.model_error_pct(measured, modelled, REFERENCE_STEP)
+    log(f"settling run: locked {locked}, last errors (ps) {np.round(errors[-8:] * 1e12, 1).tolist()}, "
+        f"{cpu:.0f} s CPU")
+    log(f"settling run: step response (ps, measured then model, every 8th cycle) "
+        f"{np.round(measured[::8] * 1e12, 1).tolist()} {np.round(modelled[::8] * 1e12, 1).tolist()}, "
+        f"model error {agreement:.1f} % of the step")
+    return dict(locked=locked, errors=errors, lock_bits=lock_bits, cpu=cpu, agreement=agreement,
+                measured=measured, modelled=modelled, start_error=errors[1])
 
 
-def transistor_run(workdir, widths, cycles, step_ps, preset_fine, name="transistor"):
-    log(f"transistor run: {cycles} reference cycles after start-up, {step_ps} ps steps")
+def transistor_deck(workdir, widths, preset, cycles, step_ps, voltages, probe=None):
+    """Every analog block as transistors: the loop bench's transistor run, or a probe.
+
+    A probe (stop time, signals) runs from the preset with the logic held in reset and writes
+    the signals, so the codes stay at their preset.
+    """
+    return transistor_lines(workdir, widths, preset, cycles, step_ps, voltages, probe)
+
+
+def transistor_lines(workdir, widths, preset, cycles, step_ps, voltages, probe):
+    """Every analog block as transistors, the loop warm-started in lock after the divider restart.
+
+    The run stops after the restart, shifts the reference source by the measured restart
+    latency so that its next edge meets the divider's, and resumes. The logic leaves reset
+    in the warm start, which holds the divider in restart until its first clock.
+    """
+    vdd = spice.corner_vdd()
+    # Reset release mid-cycle, two synchroniser cycles, then the restart ends on the next edge
+    release = T_REF * (np.floor(RESET_RELEASE_NS * 1e-9 / T_REF) + 3)
+    first_stop = release + T_REF / 2
+    stop = release + (cycles + 2.5) * T_REF
+    states = " ".join(f"v(xtop.{port})" for port in state_ports(widths))
+    return f"""* closed loop, transistor run
+{preamble(workdir, ["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
+.option method=trap
+VDD VDD 0 {{vdd}}
+VLOGIC VDDL 0 {{vdd}}
+{"VRSTSRC RSTS 0 0" if probe else f"VRSTSRC RSTS 0 PWL(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.03}n {{vdd}})"}
+XRSTDRV RSTM RSTS VDDL 0 sg13g2_inv_1
+XRSTDRV2 RSTB RSTM VDDL 0 sg13g2_inv_1
+XTIEEN EN VDDL 0 sg13g2_tiehi
+XTIEOE OUTEN VDDL 0 sg13g2_tiehi
+XTIESEL SEL VDDL 0 sg13g2_tielo
+{reference_source("VDDL")}
+XTOP VDD 0 REF EN RSTB SEL OUTEN CLKOUT lock pll_top
+XSPINE CLKOUT 0 cap_cmim w=5.77u l=5.77u
+* DCO nodes at the preset codes' operating point
+{chr(10).join(f".ic v(xtop.xana.xdco.{node})={value:.6g}" for node, value in sorted(voltages.items()))}
+BTAPS taps 0 V = v(xtop.xana.sp) - v(xtop.xana.sn)
+BFINE finecode 0 V = {code_sums(widths, "xtop.")[1]}
+* start-up kick, as in the dco bench
+IKICK xtop.xana.gn xtop.xana.gp PULSE(0 15m {KICK_NS}n 20p 20p 30p)
+.control
+{transistor_control(vdd, release, first_stop, stop, step_ps, states) if probe is None else
+ f"tran {step_ps / 4}p {probe[0] * 1e9:.4f}n 0 {step_ps}p" + chr(10) + "wrdata probe.txt " + " ".join(probe[1])}
+.endc
+.end
+"""
+
+
+def transistor_control(vdd, release, first_stop, stop, step_ps, states):
+    """Control lines of the transistor run: align the reference after the restart, then run on."""
+    return f"""stop when time > {first_stop * 1e9:.4f}n
+tran {step_ps / 4}p {stop * 1e9:.3f}n 0 {step_ps}p
+
+* the restart's end and the reference edge that ended it
+meas tran release when v(xtop.restart)={vdd / 2:g} fall=1
+let before = release - {T_REF / 2:.6e}
+meas tran release_ref when v(xtop.xana.xdet.refb)={vdd / 2:g} rise=1 td=$&before
+let align_at = release_ref + {1.5 * T_REF - ALIGN_MARGIN:.6e}
+delete all
+stop when time > $&align_at
+resume
+
+* the divider's edge after the next reference edge, and the DCO's period since
+meas tran div_last when v(xtop.xana.div)={vdd / 2:g} rise=last
+let window = div_last - 2.2e-9
+meas tran dco_first when v(taps)=0 rise=1 td=$&window
+meas tran dco_last when v(taps)=0 rise=9 td=$&window
+let latency = div_last - release_ref - {T_REF:.6e}
+let predicted = div_last + {DIVISION} * (dco_last - dco_first) / 8
+let shift = predicted - release_ref - {2 * T_REF:.6e}
+echo "restart latency $&latency s, reference shifted by $&shift s"
+let delay = {T_REF:.6e}
+{move_reference()}delete all
+resume
+wrdata transistor.txt v(xtop.xana.xdet.refb) v(xtop.xana.div) v(lock) v(taps) i(VDD) v(xtop.restart) v(finecode) v(xtop.early) {states}"""
+
+
+def transistor_run(workdir, widths, preset, cycles, step_ps, voltages, name="transistor"):
+    folder = Path(workdir) / name
+    gains = logic_gains(preset.k_fine)[TRANSISTOR_GEAR]
+    log(f"{name} run: every analog block as transistors, warm start in the {gains.kp_hz / 1e6:g} MHz gear, "
+        f"{cycles} reference cycles from lock, {step_ps} ps steps")
+    compile_loop_logic(folder, preset, TRANSISTOR_GEAR, True, package_number("DWELL_RESET"))
     before = child_cpu()
-    spice.run(transistor_deck(workdir, widths, cycles, step_ps), workdir, name)
+    spice.run(transistor_deck(folder, widths, preset, cycles, step_ps, voltages), folder, name, stops=2)
     cpu = child_cpu() - before
-    t, (refb, div, lock, taps, i_vdd, restart, fine) = read_waves(
-        Path(workdir) / "transistor.txt", 7)
+    count = 8 + len(state_ports(widths))
+    t, columns = read_waves(folder / "transistor.txt", count)
+    refb, div, lock, taps, i_vdd, restart, fine, early = columns[:8]
+    states = columns[8:]
     vdd = spice.corner_vdd()
     simulated_ns = t[-1] * 1e9
 
-    # Count DCO cycles between divider edges after the restart
-    released = t[np.flatnonzero(restart > vdd / 2)[-1]] if np.any(restart > vdd / 2) else t[0]
+    # Restart latency and the DCO at its preset before the restart ends
+    falls = measure.crossings(t, restart, vdd / 2, "fall")
+    if falls.size == 0:
+        raise BenchError(f"{name} run: the divider restart never ends")
+    released = falls[0]
+    ref_edges = measure.crossings(t, refb, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    # Skip the first divided cycle, which the restart shortens
-    div_edges = div_edges[div_edges > released + 1e-9][1:]
+    releasing = ref_edges[ref_edges < released]
+    first = div_edges[div_edges > released]
+    if releasing.size == 0 or first.size == 0:
+        raise BenchError(f"{name} run: no reference edge before the restart's end or no divider edge after it")
+    latency = first[0] - releasing[-1]
     dco_edges = measure.crossings(t, taps, 0.0, "rise")
-    counts = measure.counts_between(div_edges, dco_edges).tolist()
-    if len(counts) < cycles - 2:
-        raise BenchError(f"transistor run gave {len(counts)} divided cycles, expected about {cycles}")
+    window = dco_edges[(dco_edges > KICK_NS * 1e-9 + 6e-9) & (dco_edges < released)]
+    if window.size < 20:
+        raise BenchError(f"{name} run: fewer than 20 DCO cycles between the kick and the restart's end")
+    dco_offset = (window.size - 1) / (window[-1] - window[0]) - F_TARGET
 
-    # Correction sign: the fine code must move from its preset against the time error
-    ref_edges, errors = detector_errors(t, refb, div, vdd)
-    paired_refs = ref_edges[-len(errors):]
-    late = paired_refs > released + 1e-9
-    errors, paired_refs = errors[late], paired_refs[late]
-    codes = np.concatenate([[preset_fine], sample_at(t, fine, paired_refs + 0.5 * T_REF)])
-    moved = codes[-1] - codes[0]
-    mean_error = float(np.mean(errors))
-    sign_ok = measure.corrects(errors, codes)
+    # Counted cycles: the shifted reference edges after the alignment
+    aligned = releasing[-1] + 1.5 * T_REF - ALIGN_MARGIN
+    counted = ref_edges[ref_edges > aligned][:cycles]
+    if counted.size < cycles:
+        raise BenchError(f"{name} run gave {counted.size} reference cycles after the restart, expected {cycles}")
+    errors = paired_errors(counted, div_edges)
+    start_error = measure.first_error(counted, div_edges, aligned + T_REF / 2)
+
+    # DCO cycles a divided cycle, and state moves a cycle as the logic reads them
+    divided = div_edges[div_edges > counted[0] - 1.5 * T_REF][:cycles + 1]
+    counts = measure.counts_between(divided, dco_edges).tolist()
+    bits = [sample_at(t, state, counted + T_REF / 2) > vdd / 2 for state in states]
+    words = [sum(int(bit[k]) << index for index, bit in enumerate(bits)) for k in range(cycles)]
+    moves = measure.johnson_counts(words, len(states)).tolist()
+
+    # Slope change at each reversal of the detector's decision, retimed within the cycle
+    late = sample_at(t, early, counted + 0.75 * T_REF) < vdd / 2
+    slopes, reversals = measure.reversal_slopes(errors, late)
+    expected = 2 * gains.kp_hz / F_TARGET * T_REF
+    slope_ok = measure.slopes_within(slopes, expected, SLOPE_TOLERANCE)
+    codes = sample_at(t, fine, counted + 0.75 * T_REF)
 
     # Power of every analog block over the last reference cycles
     power = measure.average_power(t, i_vdd, vdd, t[-1] - 3 * T_REF, t[-1])
-    lock_bits = sample_at(t, lock, paired_refs - 0.2e-9) / vdd
-    result = dict(counts=counts, count_ok=int(all(c == DIVISION for c in counts)),
-                  sign_ok=sign_ok, mean_error=mean_error, moved=moved, power=power, cpu=cpu,
-                  cpu_per_ns=cpu / simulated_ns, t=t, errors=errors, codes=codes,
-                  lock_bits=lock_bits)
-    log(f"transistor run: counts {counts}, mean error {mean_error * 1e12:.1f} ps, "
-        f"fine code moved {moved:+.1f}, power {power * 1e3:.2f} mW, {cpu:.0f} s CPU "
-        f"({cpu / simulated_ns:.2f} s per simulated ns)")
+    result = dict(cpu=cpu, cpu_per_ns=cpu / simulated_ns, latency=latency, dco_offset=dco_offset,
+                  start_error=start_error, counts=counts, moves=moves, errors=errors, late=late,
+                  slopes=slopes, slope_ok=slope_ok, expected=expected, power=power,
+                  count_ok=int(len(counts) == cycles and all(c == DIVISION for c in counts)),
+                  state_ok=int(all(m == 2 * len(states) for m in moves)),
+                  signs_ok=int(bool(np.any(late)) and bool(np.any(~late))),
+                  start_ok=int(abs(start_error) <= START_TOLERANCE))
+    log(f"{name} run: restart latency {latency * 1e9:.4f} ns, DCO {dco_offset / 1e6:+.3f} MHz from 4 GHz "
+        f"before the restart ends, start error {start_error * 1e12:+.2f} ps")
+    log(f"{name} run: time errors (ps) {np.round(errors * 1e12, 2).tolist()}, late {late.astype(int).tolist()}, "
+        f"fine codes {np.round(codes, 1).tolist()}")
+    log(f"{name} run: DCO cycles {counts}, state moves {moves}, slope changes (ps) at cycles "
+        f"{reversals.tolist()} {np.round(slopes * 1e12, 2).tolist()} against {expected * 1e12:.2f} ps, "
+        f"power {power * 1e3:.2f} mW, {cpu:.0f} s CPU ({cpu / simulated_ns:.2f} s per simulated ns)")
     return result
-
-
-def cpu_probe(workdir, widths, stop_ns):
-    """CPU seconds per simulated ns of the transistor deck at 200 steps a DCO cycle."""
-    log(f"CPU probe: transistor deck for {stop_ns} ns at 1.25 ps steps")
-    before = child_cpu()
-    spice.run(transistor_deck(workdir, widths, 0, 1.25, stop_ns), workdir, "probe")
-    return (child_cpu() - before) / stop_ns
 
 
 def plot_lock(settling, path):
@@ -956,8 +1322,10 @@ def plot_lock(settling, path):
 
     cycles = np.arange(len(settling["errors"]))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(cycles, settling["errors"] * 1e12, ".-", markersize=3)
+    top.plot(cycles, settling["errors"] * 1e12, ".-", markersize=3, label="settling run")
+    top.plot(STEP_CYCLE + np.arange(COMPARE_CYCLES), settling["modelled"] * 1e12, "-", label="model")
     top.set_ylabel("time error (ps)")
+    top.legend(fontsize=8)
     top.grid(True, alpha=0.3)
     bottom.plot(cycles, settling["lock_bits"], drawstyle="steps-post")
     bottom.set_ylabel("LOCK")
@@ -970,31 +1338,71 @@ def plot_lock(settling, path):
     log(f"wrote {path}")
 
 
-def closed_loop(workdir, widths, dco, args):
-    """The loop bench's runs after the model: settling and ten transistor cycles."""
-    preset = fit_loop_preset(workdir, widths, dco)
-    compile_logic(workdir, {"PRESET_COARSE": preset.coarse, "PRESET_FINE": preset.fine,
-                            "PRESET_GEAR": PRESET_GEAR, "PRESET_RESTART": 1, "PRELOAD": 1,
-                            "K_FINE": round(preset.f_fine_lsb),
-                            "RATIO": round(preset.b / preset.d * 256)})
-    if args.cpu_probe:
-        return [("probe_cpu_s_per_ns", cpu_probe(workdir, widths, args.cpu_probe))]
-    settling = settling_run(workdir, preset, widths)
-    transistors = transistor_run(workdir, widths, TRANSISTOR_CYCLES, 5, preset.fine)
-    if args.plot:
-        plot_lock(settling, ROOT / f"doc/lock_transient_{spice.corner_name()}.png")
-    locked = int(settling["locked"] and transistors["count_ok"] and transistors["sign_ok"])
-    rows = [("settling_locked", settling["locked"]),
-            ("settling_cpu_s", settling["cpu"]),
-            ("transistor_count_ok", transistors["count_ok"]),
-            ("transistor_sign_ok", transistors["sign_ok"]),
-            ("transistor_cpu_s_per_ns", transistors["cpu_per_ns"]),
-            ("locked", locked),
-            ("power_mw", transistors["power"] * 1e3)]
-    if args.full:
-        full = transistor_run(workdir, widths, SETTLING_CYCLES, 1.25, preset.fine, name="full")
-        rows += [("full_locked", measure.locked(full["errors"], full["lock_bits"], 32, 10)),
-                 ("full_cpu_s_per_ns", full["cpu_per_ns"])]
+def loop_fit_rows(dco, detector, latency, widths):
+    return [("fit_coarse_bits", widths.coarse_bits),
+            ("fit_fine_units", widths.fine_units),
+            ("fit_oscillating_bias", dco.oscillating_bias),
+            ("fit_lock_bias", dco.lock_bias),
+            ("fit_lock_coarse", dco.lock.coarse),
+            ("fit_lock_mid_ghz", dco.lock.frequency / 1e9),
+            ("fit_k_fine_khz", dco.k_fine / 1e3),
+            ("fit_detector_offset_ps", detector.offset * 1e12),
+            ("fit_latency_cycles", latency)]
+
+
+def closed_loop(workdir, widths, dco, detector, latency, args):
+    """The loop bench's runs after the fits: settling with the phase step, and transistor cycles from lock."""
+    preset = loop_preset(widths, dco)
+    gains = logic_gains(preset.k_fine)
+    log(f"preset gains at K_fine {preset.k_fine / 1e3:.2f} kHz (Hz, then register LSB x 2^-16): "
+        + ", ".join(f"gear {index} Kp {gain.kp_hz} Ki {gain.ki_hz} ({gain.kp_lsb}, {gain.ki_lsb})"
+                    for index, gain in enumerate(gains)))
+    rows = [("preset_fine", preset.fine),
+            ("preset_offset_mhz", (preset.frequency - F_TARGET) / 1e6),
+            ("preset_k_fine_khz", preset.k_fine / 1e3)]
+    for index, gain in enumerate(gains):
+        rows += [(f"preset_kp_lsb_gear{index}", gain.kp_lsb / 2 ** FRACTION_BITS),
+                 (f"preset_ki_lsb_gear{index}", gain.ki_lsb / 2 ** FRACTION_BITS)]
+    if args.transistor_only:
+        settling = None
+    else:
+        params = comparison_model(workdir, dco, detector, latency, widths, preset)
+        settling = settling_run(workdir, preset, widths, params)
+        if args.plot:
+            plot_lock(settling, ROOT / f"doc/lock_transient_{spice.corner_name()}.png")
+        rows += [("settling_start_error_ps", settling["start_error"] * 1e12),
+                 ("settling_locked", settling["locked"]),
+                 ("settling_cpu_s", settling["cpu"]),
+                 ("model_error_pct", settling["agreement"])]
+        log("model_error_pct comes from the settling run (behavioural DCO and dividers, detector and logic as "
+            f"built), the step in the {gains[SETTLING_GEAR].kp_hz / 1e3:g} kHz gear")
+    step = 1.25 if args.full else TRANSISTOR_STEP_PS
+    moved, voltages, offset = preset_in_deck(workdir, widths, dco, preset)
+    rows += [("transistor_preset_offset_mhz", offset / 1e6),
+             ("transistor_preset_coarse", moved.coarse),
+             ("transistor_preset_fine", moved.fine)]
+    transistors = transistor_run(workdir, widths, moved, args.cycles, step, voltages,
+                                 "full" if args.full else "transistor")
+    rows += [("transistor_restart_latency_ns", transistors["latency"] * 1e9),
+             ("transistor_dco_offset_mhz", transistors["dco_offset"] / 1e6),
+             ("start_error_ps", transistors["start_error"] * 1e12),
+             ("reversal_slope_ps", float(np.mean(transistors["slopes"])) * 1e12 if transistors["slopes"].size
+              else float("nan")),
+             ("transistor_reversals", transistors["slopes"].size),
+             ("transistor_slope_ok", transistors["slope_ok"]),
+             ("transistor_count_ok", transistors["count_ok"]),
+             ("transistor_state_ok", transistors["state_ok"]),
+             ("transistor_signs_ok", transistors["signs_ok"]),
+             ("transistor_start_ok", transistors["start_ok"]),
+             ("transistor_cpu_s", transistors["cpu"]),
+             ("transistor_cpu_s_per_ns", transistors["cpu_per_ns"]),
+             ("power_mw", transistors["power"] * 1e3)]
+    if settling is not None:
+        checks = (settling["locked"], transistors["count_ok"], transistors["state_ok"], transistors["signs_ok"],
+                  transistors["slope_ok"], transistors["start_ok"])
+        rows.append(("locked", int(all(checks))))
+    log("power_mw, start_error_ps, reversal_slope_ps and the transistor_ rows come from the transistor run, "
+        "settling_ rows from the settling run, preset_ rows from the fit's DCO runs")
     return rows
 
 
@@ -1004,9 +1412,11 @@ def main():
                         help="model: block fits and the model's rows; loop (default): also the closed loop")
     parser.add_argument("--plot", action="store_true", help="write the lock-transient plot")
     parser.add_argument("--full", action="store_true",
-                        help="also run the whole settling on transistors (hours)")
-    parser.add_argument("--cpu-probe", type=float, metavar="NS",
-                        help="after the model, only time the transistor deck at 200 steps a cycle for NS ns")
+                        help=f"run the transistor deck for {SETTLING_CYCLES} cycles at 200 steps a DCO cycle (hours)")
+    parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES,
+                        help=f"reference cycles of the transistor run (default {TRANSISTOR_CYCLES})")
+    parser.add_argument("--transistor-only", action="store_true",
+                        help="leave out the settling run, so that locked is not printed")
     args = parser.parse_args()
 
     corner = spice.corner_name()
@@ -1016,11 +1426,16 @@ def main():
         f"work folder {workdir}")
 
     try:
-        widths, dco, detector, latency, dco_noise = fit_all(workdir)
-        rows = fit_rows(dco, detector, latency, widths, dco_noise)
-        rows += run_model(workdir, dco, detector, latency, widths, dco_noise)
-        if args.bench == "loop":
-            rows += closed_loop(workdir, widths, dco, args)
+        if args.bench == "model":
+            widths, dco, detector, latency, dco_noise = fit_all(workdir)
+            rows = fit_rows(dco, detector, latency, widths, dco_noise)
+            rows += run_model(workdir, dco, detector, latency, widths, dco_noise)
+        else:
+            if args.full:
+                args.cycles = SETTLING_CYCLES
+            widths, dco, detector, latency, _ = fit_all(workdir, whole=False)
+            rows = loop_fit_rows(dco, detector, latency, widths)
+            rows += closed_loop(workdir, widths, dco, detector, latency, args)
     except (fit.FitError, model.ModelError, phase_noise.PhaseNoiseError, spice.SimulationError,
             BenchError, OSError, ValueError) as error:
         print(f"{args.bench} bench failed: {error}", file=sys.stderr)

@@ -28,7 +28,7 @@ XL7 Q7 QN7 LCLK S7 RSTB VDD VSS sg13g2_dfrbp_1
 .ends pll_state_latch
 
 .subckt pll_analog VDD VSS REF EN RSTB RESTART SEL OUT_EN B0 B1 B2 B3
-+ C0 C1 C2 C3 C4 C5 C6 C7
++ C0 C1 C2 C3 C4 C5 C6
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63
 + REFL EARLY Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CLK_OUT
 
@@ -43,9 +43,17 @@ CW_IMUX I_MUX VSS 12f
 CW_IBUF I_BUF VSS 12f
 * routes 50 um each
 
+* Bank clock
+* The coarse bits are retimed on the falling edge of the logic clock. The logic's
+* coarse register changes just after the rising edge, and a rising-edge retime would
+* race it, so the coarse step lands half a reference cycle after the fine code's.
+XCKINV DCOCK REFL VDD VSS sg13g2_inv_2
+CW_DCOCK DCOCK VSS 22f
+* route 100 um
+
 * oscillator
-XDCO VDD VSS GP GN SP SN I_DCO B0 B1 B2 B3
-+ C0 C1 C2 C3 C4 C5 C6 C7
+XDCO VDD VSS GP GN SP SN I_DCO DCOCK B0 B1 B2 B3
++ C0 C1 C2 C3 C4 C5 C6
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63 dco
 
 * dividers

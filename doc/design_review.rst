@@ -171,53 +171,59 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - high
      - Delay the reference source by the restart latency measured at the corner, so the first divider edge
        lands within 4 ps of the reference.
-     - ``loop`` bench prints the start error, the signs and the fine code's moves. *Pending* (warm start
-       in the logic and the loop bench's start).
+     - ``loop`` bench's transistor run from a warm start in the 2 MHz gear with the reference delayed by
+       the measured restart latency, printing the start error and the slope change at each reversal,
+       *built*. On the redesigned DCO the whole deck ran 25 to 50 MHz off the preset because the
+       bank's flops start without the preset code, so the run is *pending* there (loop design notes).
    * - 12
      - The core ran at 0.025 mA/um (258 um at 6.5 mA) at its Colpitts ceiling, with gm_rp 4.45 at ss.
      - high
      - A coil of about 4 nH with C1, C2 and the banks scaled down, the core at 0.1 to 0.2 mA/um and the
        tail sized for its headroom.
-     - ``dco`` bench prints the current density and gm_rp at every corner. *Pending*: a redesign at 0.11
-       mA/um met the band rows at tt and ff but did not start at ss (DCO design notes).
+     - ``dco`` bench prints the current density, gm_rp and the loop gain at every corner (project rows
+       core_current_density and dco_loop_gain). The redesign runs at 0.109 to 0.115 mA/um with a loop gain
+       of 2.21, 1.36 and 2.66 at tt, ss and ff, *built*; its band overlap at tt and ss and its device
+       voltage at ff are *pending* (DCO design notes).
    * - 13
      - The coil's series resistance had no temperature coefficient, so Q = 10 held at 125 °C. With
        aluminium's coefficient gm_rp falls to about 3.6 at ss.
      - high
      - Q = 10 at 27 °C with 3.9e-3/K on the series resistance, margin from the C1 and C2 share of the tank
        and the larger coil.
-     - startup_margin at ss with the coefficient, and the slow and cold crossing. *Pending* with the
-       redesign.
+     - startup_margin at ss with the coefficient (gm_rp 5.73), *built* in models/coil.lib. The fast,
+       low-supply and hot crossing gave a loop gain of 1.096; the other crossings are *pending*.
    * - 14
      - Each coarse unit's rppd bias resistors added about 2.7 fF to a 4.5 fF unit, so on over off
        capacitance was about 2 and the off resistors took a third of the tank's loss.
      - medium
      - MOS pull devices, on over off capacitance of at least 3, bank loss at code 0 under a tenth of the
        tank's.
-     - ``dco`` bench prints the unit's ratio and the bank's share of the loss. *Pending* with the redesign
-       (3.07 to 3.41 and 0.01 to 0.03 % there).
+     - ``dco`` bench prints the unit's ratio and the bank's share of the loss, 4.3 to 4.8 and about
+       0.01 % on the redesign, *built*.
    * - 15
      - The DCO drifts -0.34 MHz/K at a fixed code, -44 MHz over the junction range, against a fine range
        of 10 MHz, so lock falls after 15 K of warming.
      - high
      - Re-centring in lock: one coarse step, the integrator moved by the measured coarse-to-fine ratio,
        coarse bits retimed within 20 ps.
-     - Logic bench case ``drift_recentres``, *built*. The model's ramp over the junction range at
-       every corner (project row drift_hold) is *pending* (model bench).
+     - Logic bench case ``drift_recentres`` and the model's ramp over the junction range at every
+       corner (project row drift_hold), *built*. The bank retimes on the logic clock's falling edge, so
+       a coarse step lands half a cycle after the fine code's move, which the model and the plant
+       include.
    * - 16
      - A bias code step from 11 to 12 tied a 1.85 pF mirror gate at 0 V to the reference node, and the
        tail collapsed for 8 to 10 ns.
      - medium
      - Every tail gate stays biased and the current is switched, and the logic waits 100 ns after a bias
        change.
-     - ``dco`` bench steps the code from 11 to 12 in oscillation (project row bias_step_envelope).
-       *Pending* with the redesign (0.83 to 0.995 there).
+     - ``dco`` bench steps the code from 11 to 12 in oscillation (project row bias_step_envelope), 0.975
+       to 0.997 with the source-switched tail, *built*.
    * - 17
      - Every block bench biased its block from an ideal 100 uA, while bias_gen gives 82 and 147 uA at -40
        and 125 °C.
      - medium
      - Block benches take their bias from bias_gen at the corner.
-     - ``out`` and ``div`` benches *built* with bias_gen. ``dco`` bench *pending* with the redesign.
+     - ``out``, ``div``, ``dco`` and ``pn`` benches take bias_gen, *built*.
    * - 18
      - The 50 fF spine was a 10.6 fF cap_cmim, the detector bench was driven by ideal-edged inverters, and
        the divider bench stopped at 3.6 GHz.

@@ -201,3 +201,93 @@ def corrects(time_errors, codes, least_move=1):
     if mean == 0:
         raise ValueError("a mean time error of exactly zero has no sign")
     return int(abs(moved) >= least_move and np.sign(moved) == -np.sign(mean))
+
+
+def johnson_counts(states, bits=8):
+    """State moves in each reference cycle from the latched states of a Johnson counter.
+
+    Each state is the latched word, bit 0 first to fill. A cycle counts one full turn of
+    2 x bits states plus the signed move of its position, as the logic reads it.
+    """
+    words = [int(word) for word in states]
+    if len(words) < 2:
+        raise ValueError("need at least 2 latched states for a count")
+    turn = 2 * bits
+    positions = []
+    for index, word in enumerate(words):
+        if not 0 <= word < 1 << bits:
+            raise ValueError(f"state {index}: {word} is not a {bits}-bit word")
+        ones = bin(word).count("1")
+        if word >> (bits - 1) & 1:
+            legal = (~word & ((1 << bits) - 1)) == (1 << (bits - ones)) - 1
+            position = turn - ones
+        else:
+            legal = word == (1 << ones) - 1
+            position = ones
+        if not legal:
+            raise ValueError(f"state {index}: {word:0{bits}b} is no Johnson state")
+        positions.append(position)
+    moves = (np.diff(positions) + turn // 2) % turn - turn // 2
+    return turn + moves
+
+
+def reversal_slopes(time_errors, late):
+    """Change of the time error's slope at each reversal of the detector, with its cycle.
+
+    late holds the detector's decision of each cycle, true for a late divider. Only a
+    reversal with two equal decisions on each side counts, because the code changes within
+    a cycle and a single decision blends into its neighbours. Each change is signed so that
+    a loop that corrects gives a positive value: a late decision must bend the slope down.
+    """
+    errors = _samples("time errors", time_errors)
+    decisions = np.asarray(late)
+    if decisions.shape != errors.shape:
+        raise ValueError(f"{errors.size} time errors but {decisions.size} decisions")
+    if decisions.dtype != bool:
+        raise ValueError("decisions must be booleans")
+    values, cycles = [], []
+    for n in range(2, errors.size - 2):
+        if decisions[n - 2] == decisions[n - 1] != decisions[n] == decisions[n + 1]:
+            bend = (errors[n + 2] - errors[n + 1]) - (errors[n] - errors[n - 1])
+            values.append(-bend if decisions[n] else bend)
+            cycles.append(n)
+    return np.asarray(values), np.asarray(cycles, dtype=int)
+
+
+def slopes_within(values, expected, tolerance=0.25, least=2):
+    """1 when at least least slope changes exist and each lies within tolerance of expected."""
+    if expected <= 0:
+        raise ValueError(f"expected slope change must be positive, got {expected}")
+    changes = np.asarray(values, dtype=float)
+    if changes.ndim != 1 or not np.all(np.isfinite(changes)):
+        raise ValueError("slope changes must be a finite 1-D array")
+    if changes.size < least:
+        return 0
+    return int(bool(np.all(np.abs(changes - expected) <= tolerance * expected)))
+
+
+def first_error(ref_edges, div_edges, start):
+    """Time error of the first divider edge after start, against its nearest reference edge."""
+    ref = _increasing("reference edges", ref_edges)
+    div = _increasing("divider edges", div_edges)
+    later = div[div > start]
+    if later.size == 0:
+        raise ValueError(f"no divider edge after {start}")
+    edge = later[0]
+    nearest = ref[np.argmin(np.abs(ref - edge))]
+    if ref.size < 2 or abs(edge - nearest) >= 0.5 * np.median(np.diff(ref)):
+        raise ValueError("the first divider edge has no reference edge within half a period")
+    return float(edge - nearest)
+
+
+def model_error_pct(measured, modelled, step):
+    """Rms difference of two time-error records, cycle by cycle, over the step size, in percent."""
+    ours = _samples("measured time errors", measured)
+    theirs = _samples("modelled time errors", modelled)
+    if ours.size != theirs.size:
+        raise ValueError(f"{ours.size} measured cycles but {theirs.size} modelled")
+    if ours.size < 2:
+        raise ValueError("need at least 2 cycles to compare")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError(f"step size must be finite and non-zero, got {step}")
+    return float(np.sqrt(np.mean((ours - theirs) ** 2)) / abs(step) * 100)

@@ -326,6 +326,7 @@ class Parameters:
     recentre_ki_shift: int = None
     integral_hold_cycles: int = 0
     acquisition_loads_mean: bool = False
+    coarse_lag_cycles: float = 0.0
     gears: tuple = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -374,6 +375,9 @@ class Parameters:
                                  f"outside the levels {low} and {high}, inside the fine range")
         if self.recentre_ki_shift is not None:
             _integer("recentre_ki_shift", self.recentre_ki_shift, 0)
+        _finite("coarse_lag_cycles", self.coarse_lag_cycles)
+        if not 0 <= self.coarse_lag_cycles < 1:
+            raise ModelError(f"coarse_lag_cycles {self.coarse_lag_cycles} must lie in [0, 1)")
         _integer("integral_hold_cycles", self.integral_hold_cycles, 0)
         if not isinstance(self.acquisition_loads_mean, bool):
             raise ModelError("acquisition_loads_mean must be true or false")
@@ -511,7 +515,8 @@ def parameters_from_table(table, folder=Path(".")):
                 "noise", "startup", "search", "restart_phase_s")
     optional = ("source", "timeout_windows", "recentre_residual_hz", "coarse_step_error_hz",
                 "gain_k_fine_hz", "settle", "ladder_settle", "recentre_undo_levels",
-                "recentre_ki_shift", "integral_hold_cycles", "acquisition_loads_mean")
+                "recentre_ki_shift", "integral_hold_cycles", "acquisition_loads_mean",
+                "coarse_lag_cycles")
     _fields("parameter file", table, required, optional)
 
     # Read the tuning law from steps or from a fit file
@@ -566,7 +571,8 @@ def parameters_from_table(table, folder=Path(".")):
         recentre_undo_levels=tuple(table.get("recentre_undo_levels", ())),
         recentre_ki_shift=table.get("recentre_ki_shift"),
         integral_hold_cycles=table.get("integral_hold_cycles", 0),
-        acquisition_loads_mean=table.get("acquisition_loads_mean", False))
+        acquisition_loads_mean=table.get("acquisition_loads_mean", False),
+        coarse_lag_cycles=table.get("coarse_lag_cycles", 0.0))
 
 
 # Linearised loop
@@ -898,6 +904,7 @@ class LoopState:
     last_move: int = 0
     hold: int = 0
     last_sign: int = 0
+    coarse_applied: int = None
 
 
 @dataclass
@@ -1024,9 +1031,15 @@ def step(params, state, table, reference, offset, detector_noise, period_noise, 
     # Hold the codes for the latency
     state.pipeline.append((state.coarse, fine))
     coarse_applied, fine_applied = state.pipeline.popleft()
+    previous = coarse_applied if state.coarse_applied is None else state.coarse_applied
+    state.coarse_applied = coarse_applied
 
     # Advance the divider edge over this cycle
-    frequency = table[coarse_applied][fine_applied] + offset
+    # The bank retimes a coarse step a fraction of the cycle after the fine code moves,
+    # so that fraction of the cycle still runs at the previous coarse code.
+    lag = params.coarse_lag_cycles
+    frequency = (lag * table[previous][fine_applied] + (1 - lag) * table[coarse_applied][fine_applied]
+                 + offset)
     state.divider += params.division / frequency - params.period + period_noise
     return error, early, fine, control, gear
 
@@ -1066,6 +1079,20 @@ def simulate(params, cycles, state=None, gear=None, reference=0.0, offset=0.0, s
     error, early, fine, control, gears, coarse, integrator = (np.array(column) for column in zip(*rows))
     scale = 2.0 ** params.fraction_bits
     return Trace(error, early.astype(bool), fine, coarse, control / scale, integrator / scale, gears)
+
+
+def replay(params, state, reference, offset=0.0):
+    """Time errors from a state without noise, for comparison with a noiseless transient.
+
+    reference holds the reference edge's deviation (s) in each cycle and offset the DCO's
+    frequency offset from the tuning law (Hz).
+    """
+    references = _per_cycle("reference", reference, len(np.atleast_1d(reference)))
+    offsets = _per_cycle("offset", offset, len(references))
+    table = frequency_table(params)
+    errors = [step(params, state, table, references[n], offsets[n], 0.0, 0.0, False)[0]
+              for n in range(len(references))]
+    return np.array(errors)
 
 
 def phase_step_response(params, gear, step_s=30e-12, settle_cycles=512, cycles=512, seed=1):

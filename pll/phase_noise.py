@@ -97,18 +97,24 @@ def fundamental_amplitude(t, v, centres, period):
 
 # Impulse sensitivity
 
-def kick_phase_shifts(t, reference, kicked, kick_times, period, start, stop):
+def nearest_crossings(edges, targets):
+    """Index into edges (at least two, increasing) of the crossing nearest each target time."""
+    k = np.clip(np.searchsorted(edges, targets), 1, edges.size - 1)
+    return np.where(np.abs(edges[k - 1] - targets) < np.abs(edges[k] - targets), k - 1, k)
+
+
+def kick_phase_shifts(t, reference, kicked, kick_times, period, start, stop, t_kicked=None):
     """Lasting phase shift of each kick, from a kicked run against the same run without kicks.
 
-    Both runs share the time grid. The phase is read at every zero crossing of the
-    differential output. A kick also moves the amplitude, which drifts back over a few
+    The kicked run has its own time grid where given (t_kicked), else the reference's. The
+    phase is read at every zero crossing of the differential output. A kick also moves the amplitude, which drifts back over a few
     envelope times and pulls the phase as it goes. That pull is taken as linear in the
     amplitude error and its rate, with two coefficients fitted over all kicks, so the
     phase less the pull is constant between kicks and each kick's lasting shift is the
     step of that constant.
     """
     t, reference = _waveform(t, reference, "reference")
-    _, kicked = _waveform(t, kicked, "kicked run")
+    t_kicked, kicked = _waveform(t if t_kicked is None else t_kicked, kicked, "kicked run")
     kick_times = _array("kick times", kick_times)
     if np.any(np.diff(kick_times) <= 0):
         raise PhaseNoiseError("kick times are not strictly increasing")
@@ -119,24 +125,21 @@ def kick_phase_shifts(t, reference, kicked, kick_times, period, start, stop):
 
     # Match crossings of both runs
     ref_edges, ref_sense = zero_crossings(t, reference)
-    kick_edges, kick_sense = zero_crossings(t, kicked)
+    kick_edges, kick_sense = zero_crossings(t_kicked, kicked)
     ref_keep = (ref_edges > start) & (ref_edges < stop)
     kick_keep = (kick_edges > start - period / 4) & (kick_edges < stop + period / 4)
     ref_edges, ref_sense = ref_edges[ref_keep], ref_sense[ref_keep]
     kick_edges, kick_sense = kick_edges[kick_keep], kick_sense[kick_keep]
-    nearest = np.clip(np.searchsorted(kick_edges, ref_edges), 1, max(kick_edges.size - 1, 1))
     if kick_edges.size < 2:
         raise PhaseNoiseError("the kicked run has no crossings in the kick span")
-    left = kick_edges[nearest - 1]
-    right = kick_edges[nearest]
-    pick = np.where(np.abs(left - ref_edges) < np.abs(right - ref_edges), nearest - 1, nearest)
+    pick = nearest_crossings(kick_edges, ref_edges)
     lag = kick_edges[pick] - ref_edges
     if np.any(np.abs(lag) > period / 8) or np.any(kick_sense[pick] != ref_sense):
         raise PhaseNoiseError("a kick moved a crossing by more than an eighth of a period")
     phase = -2 * np.pi / period * lag
 
     # Amplitude error against the reference
-    amplitude = (fundamental_amplitude(t, kicked, kick_edges[pick], period)
+    amplitude = (fundamental_amplitude(t_kicked, kicked, kick_edges[pick], period)
                  - fundamental_amplitude(t, reference, ref_edges, period))
 
     # Keep crossings whose amplitude window is clear of every kick
@@ -464,7 +467,7 @@ TARGET = 4.0e9
 DEFAULT_BIAS = 10
 START_KICK = "ISTART gn gp PULSE(0 15m 50p 20p 20p 30p)"
 TUNE_SETTLE = 3.0e-9
-TUNE_WINDOW = 2.0e-9
+TUNE_WINDOW = 3.0e-9
 
 # kicks, the check kick and the common-mode step
 KICKS_PER_PORT = 20
@@ -476,7 +479,11 @@ ISF_HARMONICS = 6
 LINEARITY_LIMIT_PCT = 10.0
 MIRROR_LIMIT_PCT = 5.0
 CM_CURRENT = 50e-6
-CM_WINDOW = (4e-9, 8e-9)
+CM_START = 5e-9
+CM_EARLY = (1e-9, 6e-9)
+CM_WINDOW = (60e-9, 95e-9)
+CM_SETTLE_PCT = 5.0
+RUN_MARGIN = 1e-9
 
 # device noise sampled over one cycle
 NOISE_PHASES = 12
@@ -484,23 +491,8 @@ OFFSETS = (1e4, 1e5, 1e6, 1e7, 1e8)
 CARRIER_HARMONICS = 3
 PORT_PAIRS = (("gp", "gn"), ("sp", "sn"))
 
-# Bias from bias_gen and the taps' next stages. The routes follow the PLL's analog
-# level (50 um of bias route, 30 um from the divider, 20 um from the mux), and the mux
-# selects the 4 GHz taps with its output enabled, as in operation.
-NEXT_STAGES = """
-XBIAS vdd 0 vdd i_dco i_div i_mux i_buf bias_gen
-CW_IDCO i_dco 0 12f
-CW_IDIV i_div 0 12f
-CW_IMUX i_mux 0 12f
-CW_IBUF i_buf 0 12f
-XLBUF i_buf i_buf 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-XDIV2 vdd 0 sp sn d2p d2n i_div cml_div2
-CW_D2P d2p 0 8f
-CW_D2N d2n 0 8f
-XMUX vdd 0 sp sn d2p d2n 0 vdd mxp mxn i_mux clk_mux
-CW_MXP mxp 0 6f
-CW_MXN mxn 0 6f
-"""
+# Bias from bias_gen and the taps' next stages, from the shared level
+NEXT_STAGES = "XSTAGES vdd 0 sp sn i_dco dco_stages"
 
 # The bank clock, where the DCO has one, comes from a kit inverter, with three edges
 # in the first 3 ns and low afterwards, so the retiming flops hold the code.
@@ -583,7 +575,7 @@ class Dco:
 def bench_deck(workdir, dco, coarse, fine, bias, title, extra=""):
     """The DCO at its codes with bias_gen, the taps' next stages and its supply."""
     lines = [f"* {title}",
-             spice.preamble(workdir, levels=["dco"], stdcells=dco.clocked),
+             spice.preamble(workdir, levels=["dco", "dco_stages"], stdcells=dco.clocked),
              f"VDD vdd 0 {spice.corner_vdd()}",
              NEXT_STAGES]
     if dco.clocked:
@@ -632,6 +624,9 @@ def _tune_run(workdir, dco, coarse, fine, inventory, time_step):
 
 def inventory(log):
     """Node names and element terminals from an op display and an expanded listing."""
+    # ngspice's warning about long listing lines lands on stderr, which the log interleaves
+    # mid-line, so it is cut out before the lines are parsed.
+    log = re.sub(r"Warning: output of command '\w+' will be truncated\n", "", log)
     nodes = []
     for match in re.finditer(r"^\s+(\S+)\s*:\s*voltage, real", log, re.MULTILINE):
         name = match.group(1)
@@ -656,7 +651,7 @@ def inventory(log):
 
 
 def schedule(period):
-    """Kick times, ports and charges, the check kick's index and the common-mode step time."""
+    """Kick times, ports and charges, the check kick's index and the end of the kicks."""
     kicks = []
     t = FIRST_KICK
     check = None
@@ -670,34 +665,32 @@ def schedule(period):
             check = len(kicks)
             kicks.append((port, t, 2 * KICK_CHARGE[port]))
             t += (SPACING_PERIODS + 1 / KICKS_PER_PORT) * period
-    step_time = t + 0.5 * period
-    return kicks, check, step_time
+    return kicks, check, t + 0.5 * period
 
 
 def _pwl(times_values):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in times_values) + ")"
 
 
-def kick_sources(kicks, step_time, scale):
-    """Kick and step sources; scale 0 keeps the breakpoints and drops the charge."""
+def kick_sources(kicks, kick_scale, step_scale):
+    """Kick and step sources; a scale of 0 keeps the breakpoints and drops the charge."""
     lines = []
     for port in sorted({k[0] for k in kicks}):
         points = [(0.0, 0.0)]
         for node, t, charge in kicks:
             if node == port:
-                peak = scale * charge / KICK_WIDTH
+                peak = kick_scale * charge / KICK_WIDTH
                 points += [(t - KICK_WIDTH, 0.0), (t, peak), (t + KICK_WIDTH, 0.0)]
         lines.append(f"IK{port.upper()} 0 {port} {_pwl(points)}")
     for port in ("sp", "sn"):
-        lines.append(f"IS{port.upper()} 0 {port} {_pwl([(0, 0), (step_time, 0), (step_time + 100e-12, scale * CM_CURRENT)])}")
+        step = [(0, 0), (CM_START, 0), (CM_START + 100e-12, step_scale * CM_CURRENT)]
+        lines.append(f"IS{port.upper()} 0 {port} {_pwl(step)}")
     return "\n".join(lines)
 
 
-def _kick_run(workdir, dco, coarse, bias, kicks, step_time, scale, nodes, snapshot, time_step):
-    name = "reference" if scale == 0 else "kicked"
+def _kick_run(workdir, name, dco, coarse, bias, kicks, kick_scale, step_scale, stop, nodes, snapshot, time_step):
     Path(workdir).mkdir(parents=True, exist_ok=True)
     data = Path(workdir) / f"{name}.txt"
-    stop = step_time + CM_WINDOW[1]
     saves = ["v(gp)", "v(gn)"]
     control = [f"tran {time_step} {stop} 0 {time_step}", f"wrdata {data.name} v(gp) v(gn)"]
     if snapshot:
@@ -711,7 +704,7 @@ def _kick_run(workdir, dco, coarse, bias, kicks, step_time, scale, nodes, snapsh
         control.append("wrdata snapshot.txt snap_t " + " ".join(f"snap_{k}" for k in range(len(nodes))))
     deck = "\n".join([
         bench_deck(workdir, dco, coarse, dco.fine_units // 2, bias, f"DCO {name} run",
-                   START_KICK + "\n" + kick_sources(kicks, step_time, scale)),
+                   START_KICK + "\n" + kick_sources(kicks, kick_scale, step_scale)),
         ".option method=trap klu",
         ".save " + " ".join(saves),
         ".control", *control, ".endc", ".end", ""])
@@ -756,6 +749,16 @@ def _inductor_groups(elements):
     return [g for g in groups.values() if len(g) > 1]
 
 
+def source_nodes(deck):
+    """Nodes that the deck's own voltage sources drive, which the noise deck must not hold."""
+    nodes = set()
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0] in "vV":
+            nodes |= {words[1].lower(), words[2].lower()}
+    return nodes
+
+
 def noise_deck(workdir, dco, coarse, bias, nodes, elements, levels, phases, frequency, tag):
     """Device noise at the cycle's bias points, collected at the tank and tap ports.
 
@@ -766,7 +769,7 @@ def noise_deck(workdir, dco, coarse, bias, nodes, elements, levels, phases, freq
     only one is held, because two held nodes would short through the coil at DC.
     """
     ports = [p for pair in PORT_PAIRS for p in pair]
-    skip = {"vdd", "0"}
+    skip = {"vdd", "0"} | source_nodes(bench_deck(workdir, dco, coarse, dco.fine_units // 2, bias, ""))
     for group in _inductor_groups(elements):
         keep = next((n for n in sorted(group) if n in skip), None) or next(
             (n for n in sorted(group) if n in ports), sorted(group)[0])
@@ -858,7 +861,7 @@ def grouping(devices, elements, cells):
         path = device.split(".")
         if len(path) < 3:
             continue
-        if path[1] == "xbias":
+        if path[1:3] == ["xstages", "xbias"]:
             out[device] = "bias"
         elif path[1] != "xdut":
             out[device] = "loads"
@@ -950,19 +953,52 @@ def mirror_mismatch(t, waves, origin, period):
     return out
 
 
-def step_sensitivity(t, reference, kicked, step_time, period):
-    """Phase drift rate per ampere a side after the common-mode step into both taps."""
-    ref_edges, _ = zero_crossings(t, reference)
-    kick_edges, _ = zero_crossings(t, kicked)
-    inside = ref_edges[(ref_edges > step_time + CM_WINDOW[0]) & (ref_edges < step_time + CM_WINDOW[1])]
-    if inside.size < 8 or kick_edges.size < 2:
-        raise spice.SimulationError("too few crossings after the common-mode step")
-    k = np.clip(np.searchsorted(kick_edges, inside), 1, kick_edges.size - 1)
-    pick = np.where(np.abs(kick_edges[k - 1] - inside) < np.abs(kick_edges[k] - inside), k - 1, k)
-    lag = kick_edges[pick] - inside
-    if np.any(np.abs(lag) > period / 8):
-        raise spice.SimulationError("the common-mode step moved a crossing by more than an eighth of a period")
-    return -2 * np.pi / period * np.polyfit(inside, lag, 1)[0] / CM_CURRENT
+def step_sensitivity(t, reference, stepped, step_time, period, t_stepped=None):
+    """Phase drift rate per ampere a side after the common-mode step into both taps.
+
+    The rate is the slope of the phase against the reference over CM_WINDOW after the
+    step. Returns it with the difference between the rates of the window's two halves,
+    in percent of the rate just after the step (CM_EARLY), which shows how much of the
+    slow nodes' response was still moving. The settled rate can lie near zero, so it
+    does not serve as the scale.
+    """
+    t, reference = _waveform(t, reference, "reference")
+    t_stepped, stepped = _waveform(t if t_stepped is None else t_stepped, stepped, "stepped run")
+    if not period > 0:
+        raise PhaseNoiseError(f"period must be positive, got {period}")
+    first, last = step_time + CM_WINDOW[0], step_time + CM_WINDOW[1]
+
+    # Both runs must reach a period past the window, so every crossing in it has its match
+    if last + period > min(t[-1], t_stepped[-1]):
+        raise PhaseNoiseError(f"the runs end before {(last + period) * 1e9:.2f} ns, "
+                              "a period past the common-mode window")
+    ref_edges, ref_sense = zero_crossings(t, reference)
+    step_edges, step_sense = zero_crossings(t_stepped, stepped)
+    keep = (ref_edges > step_time + CM_EARLY[0]) & (ref_edges < last)
+    inside, sense = ref_edges[keep], ref_sense[keep]
+    if np.count_nonzero(inside > first) < 16 or step_edges.size < 2:
+        raise PhaseNoiseError("too few crossings after the common-mode step")
+    pick = nearest_crossings(step_edges, inside)
+    lag = step_edges[pick] - inside
+    if np.any(np.abs(lag) > period / 8) or np.any(step_sense[pick] != sense):
+        raise PhaseNoiseError("the common-mode step moved a crossing by more than an eighth of a period")
+    phase = -2 * np.pi / period * lag
+
+    # Rates just after the step, over the window and over its halves
+    def slope(begin, end):
+        part = (inside > begin) & (inside < end)
+        return np.polyfit(inside[part], phase[part], 1)[0]
+
+    early = slope(step_time + CM_EARLY[0], step_time + CM_EARLY[1])
+    if early == 0:
+        raise PhaseNoiseError("the common-mode step did not move the phase")
+    rate = slope(first, last)
+    middle = (first + last) / 2
+    settle = 100 * abs(slope(middle, last) - slope(first, middle)) / abs(early)
+    if settle > CM_SETTLE_PCT:
+        raise PhaseNoiseError(f"the drift after the common-mode step changed by {settle:.1f} % across "
+                              f"the window, more than {CM_SETTLE_PCT} %, so it had not settled")
+    return rate / CM_CURRENT, settle
 
 
 def measure(workdir, jobs=1, log=_noop, bias=DEFAULT_BIAS, time_step=TIME_STEP):
@@ -980,30 +1016,39 @@ def measure(workdir, jobs=1, log=_noop, bias=DEFAULT_BIAS, time_step=TIME_STEP):
         f"({_children_cpu() - used:.0f} s of ngspice CPU)")
     used = _children_cpu()
 
-    # Kicked and reference runs on one grid
+    # Reference, kicked and stepped runs with the same breakpoints
     period = 1 / estimate
-    kicks, check, step_time = schedule(period)
+    kicks, check, kicks_end = schedule(period)
+    stop = max(kicks_end, CM_START + CM_WINDOW[1]) + RUN_MARGIN
     rows = int(np.ceil(3.2 * period / time_step)) + 2
-    snapshot = (step_time - 3 * period, rows)
-    log(f"{len(kicks)} kicks at gp and sp, then a common-mode step at {step_time * 1e9:.2f} ns")
-    (t, reference), (t_kick, kicked) = _parallel(jobs, _kick_run, [
-        (workdir / "reference", dco, coarse, bias, kicks, step_time, 0.0, nodes, snapshot, time_step),
-        (workdir / "kicked", dco, coarse, bias, kicks, step_time, 1.0, nodes, None, time_step)])
-    if t.size != t_kick.size or np.max(np.abs(t - t_kick)) > 1e-18:
-        raise spice.SimulationError("the kicked and reference runs took different time steps")
+    snapshot = (kicks_end - 3 * period, rows)
+    log(f"{len(kicks)} kicks at gp and sp up to {kicks_end * 1e9:.2f} ns, "
+        f"and a common-mode step at {CM_START * 1e9:.2f} ns in a run of its own")
+    (t, reference), (t_kick, kicked), (t_step, stepped) = _parallel(jobs, _kick_run, [
+        (workdir / "reference", "reference", dco, coarse, bias, kicks, 0.0, 0.0, stop, nodes, snapshot, time_step),
+        (workdir / "kicked", "kicked", dco, coarse, bias, kicks, 1.0, 0.0, kicks_end + RUN_MARGIN, nodes, None,
+         time_step),
+        (workdir / "stepped", "stepped", dco, coarse, bias, kicks, 0.0, 1.0, stop, nodes, None, time_step)])
+
+    # Read each run on its own grid where the solver cut a step in one run only
+    for name, other in (("kicked", t_kick), ("stepped", t_step)):
+        common = min(t.size, other.size)
+        if np.max(np.abs(t[:common] - other[:common])) > 1e-18:
+            log(f"the {name} run took its own time points; it is read on its own grid")
 
     # Measured period and the rising crossings that define phase zero
     edges, sense = zero_crossings(t, reference)
     rising = edges[(sense > 0) & (edges > FIRST_KICK - 1e-9)]
-    period = float(np.mean(np.diff(rising[rising < step_time])))
+    period = float(np.mean(np.diff(rising[rising < kicks_end])))
     frequency = 1 / period
     log(f"oscillation at {frequency / 1e9:.4f} GHz")
 
     # Lasting phase shift of each kick, at its phase on the kicked run
     times = np.array([k[1] for k in kicks])
-    shifts, residual = kick_phase_shifts(t, reference, kicked, times, period, FIRST_KICK - 1.5e-9, step_time)
+    shifts, residual = kick_phase_shifts(t, reference, kicked, times, period, FIRST_KICK - 1.5e-9, kicks_end,
+                                         t_kicked=t_kick)
     log(f"kick fit residual {residual * 1e3:.3f} mrad")
-    kick_edges, kick_sense = zero_crossings(t, kicked)
+    kick_edges, kick_sense = zero_crossings(t_kick, kicked)
     phases = rising_phase(kick_edges[kick_sense > 0], times, period)
     isf = {}
     for port in ("gp", "sp"):
@@ -1018,9 +1063,10 @@ def measure(workdir, jobs=1, log=_noop, bias=DEFAULT_BIAS, time_step=TIME_STEP):
     log(f"kick at twice the charge: {linearity:+.1f} % against a single kick at phase {phases[check]:.3f}")
 
     # Slow response of the taps, from the common-mode step
-    tap_dc = step_sensitivity(t, reference, kicked, step_time, period) / 2
-    log(f"tap dc sensitivity: {tap_dc:.3e} rad/C from the step, {isf['sp'].dc:.3e} rad/C from the kicks "
-        f"({_children_cpu() - used:.0f} s of ngspice CPU)")
+    step_rate, settle = step_sensitivity(t, reference, stepped, CM_START, period, t_stepped=t_step)
+    tap_dc = step_rate / 2
+    log(f"tap dc sensitivity: {tap_dc:.3e} rad/C from the step ({settle:.1f} % of the early drift still moving), "
+        f"{isf['sp'].dc:.3e} rad/C from the kicks ({_children_cpu() - used:.0f} s of ngspice CPU)")
     used = _children_cpu()
 
     # Device noise at evenly spread phases of one cycle
@@ -1063,5 +1109,5 @@ def measure(workdir, jobs=1, log=_noop, bias=DEFAULT_BIAS, time_step=TIME_STEP):
         baseband[device], harmonic[device] = base, harm
 
     details = dict(coarse=coarse, fine=fine, bias=bias, frequency=frequency, isf=isf,
-                   tap_dc_step=tap_dc, linearity_pct=linearity, kick_residual=residual)
+                   tap_dc_step=tap_dc, step_settle_pct=settle, linearity_pct=linearity, kick_residual=residual)
     return PhaseNoise(np.array(OFFSETS), baseband, harmonic, groups, details)

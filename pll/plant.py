@@ -35,6 +35,9 @@ def package_constant(name, path=PACKAGE):
 
 LATENCY_CYCLES = package_constant("LATENCY_CYCLES")
 
+# The bank retimes the coarse bits on the falling edge of the logic clock (PLL analog level)
+COARSE_LAG_CYCLES = 0.5
+
 
 # Johnson counter of the divider
 
@@ -84,7 +87,7 @@ class Plant:
 
     def __init__(self, law, coarse_codes=128, fine_units=64, reference_hz=125e6, division=32,
                  step_errors_hz=None, latch_offset_s=125e-12, detector_noise_s=0.3e-12,
-                 restart_phase_s=0.0, seed=1):
+                 restart_phase_s=0.0, coarse_lag_cycles=COARSE_LAG_CYCLES, seed=1):
         if not isinstance(law, model.TuningLaw):
             raise PlantError("law must be a model.TuningLaw")
         if division != model.COUNT_PRESCALE * STATES:
@@ -102,6 +105,10 @@ class Plant:
         self.latch_offset_s = latch_offset_s
         self.detector_noise_s = detector_noise_s
         self.restart_phase_s = restart_phase_s
+        if not 0 <= coarse_lag_cycles < 1:
+            raise PlantError(f"coarse_lag_cycles {coarse_lag_cycles} must lie in [0, 1)")
+        self.coarse_lag_cycles = coarse_lag_cycles
+        self.coarse_applied = None
         self.rng = np.random.default_rng(seed)
 
         # Settings a case can change while it runs
@@ -143,7 +150,11 @@ class Plant:
             self.restart_pending = True
         self.frequency_offset_hz += self.ramp_hz
         running = self.oscillating(bias)
-        self.frequency_hz = self.frequency(coarse, fine) if running else 0.0
+        previous = coarse if self.coarse_applied is None else self.coarse_applied
+        self.coarse_applied = coarse
+        lag = self.coarse_lag_cycles
+        self.frequency_hz = (lag * self.frequency(previous, fine) + (1 - lag) * self.frequency(coarse, fine)
+                             if running else 0.0)
         if running:
             self.phase += self.frequency_hz / model.COUNT_PRESCALE * self.period - STATES
         elif self.free_run_hz is not None:

@@ -113,8 +113,12 @@ def write_spiceinit(workdir):
     (Path(workdir) / ".spiceinit").write_text("\n".join(text) + "\n")
 
 
-def run(deck, workdir, name="bench", timeout=None):
-    """Run one deck in batch mode and return its log; fail on any error."""
+def run(deck, workdir, name="bench", timeout=None, stops=0):
+    """Run one deck in batch mode and return its log; fail on any error.
+
+    stops is the number of stop conditions that the deck's control block sets and resumes
+    from. Each prints an interruption, which is an error only when the count differs.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
@@ -129,12 +133,16 @@ def run(deck, workdir, name="bench", timeout=None):
     # Skip the echoed title line, which can hold a word such as "error"
     title = deck.splitlines()[0].strip() if deck.strip() else ""
     echoes = {title, f"Circuit: {title}"}
+    met = len(re.findall(r"condition met: stop", text))
+    allowed = echoes | ({"tran simulation interrupted", "simulation interrupted"} if met == stops else set())
     bad = [line for line in text.splitlines()
-           if line.strip() not in echoes
+           if line.strip() not in allowed
            and re.search(r"\berror\b|simulation interrupted|timestep too small|"
                          r"no simulations run|could not find|unknown (?:sub|param|model)|"
                          r"is not a valid|mismatched xspice|unable to (?:find|open)",
                          line, re.IGNORECASE)]
+    if met != stops:
+        bad.insert(0, f"{met} stop conditions met, {stops} set")
     if result.returncode != 0 or bad:
         raise SimulationError(f"{deck_path}: ngspice failed (exit {result.returncode}): "
                               + "; ".join(bad[:5]))

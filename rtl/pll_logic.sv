@@ -13,6 +13,7 @@ module pll_logic
   parameter logic [1:0]               GEAR_RESET = 2'd0,
   parameter logic                     HOLD_RESET = 1'b0,
   parameter logic [15:0]              DWELL_RESET_VALUE = DWELL_RESET,
+  parameter logic [3:0]               BIAS_RESET = BIAS_CODE_RESET,
   parameter logic                     STATE_CHECK_RESET = 1'b1,
   parameter logic [K_FINE_WIDTH-1:0]  K_FINE_RESET = K_FINE_NOMINAL,
   parameter logic [RATIO_WIDTH-1:0]   RATIO_RESET = RATIO_NOMINAL,
@@ -131,6 +132,7 @@ module pll_logic
     .GEAR_RESET(GEAR_RESET),
     .HOLD_RESET(HOLD_RESET),
     .DWELL_RESET_VALUE(DWELL_RESET_VALUE),
+    .BIAS_RESET(BIAS_RESET),
     .STATE_CHECK_RESET(STATE_CHECK_RESET),
     .K_FINE_RESET(K_FINE_RESET),
     .GAINS_RESET(GAINS_RESET)
@@ -171,6 +173,7 @@ module pll_logic
     .HOLD_RESET(HOLD_RESET),
     .RESTART_RESET(RESTART_RESET),
     .DWELL_RESET_VALUE(DWELL_RESET_VALUE),
+    .BIAS_RESET(BIAS_RESET),
     .GAINS_RESET(GAINS_RESET)
   ) sequencer (
     .clk, .rst_n(reset_n),

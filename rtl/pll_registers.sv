@@ -12,6 +12,7 @@ module pll_registers
   parameter logic [1:0]                         GEAR_RESET = 2'd0,
   parameter logic                               HOLD_RESET = 1'b0,
   parameter logic [15:0]                        DWELL_RESET_VALUE = DWELL_RESET,
+  parameter logic [3:0]                         BIAS_RESET = BIAS_CODE_RESET,
   parameter logic                               STATE_CHECK_RESET = 1'b1,
   parameter logic [K_FINE_WIDTH-1:0]            K_FINE_RESET = K_FINE_NOMINAL,
   parameter logic [2*GEARS*GAIN_WIDTH-1:0] GAINS_RESET = '0
@@ -79,7 +80,7 @@ module pll_registers
       output_select <= 1'b0;
       warm_restart <= RESTART_RESET;
       warm_measure <= 1'b0;
-      bias_code <= BIAS_CODE_RESET;
+      bias_code <= BIAS_RESET;
       bias_margin <= BIAS_MARGIN_RESET;
       manual_coarse <= COARSE_RESET;
       manual_fine <= FINE_RESET;

@@ -14,6 +14,7 @@ module pll_sequencer
   parameter logic                         HOLD_RESET = 1'b0,
   parameter logic                         RESTART_RESET = 1'b0,
   parameter logic [15:0]                  DWELL_RESET_VALUE = DWELL_RESET,
+  parameter logic [3:0]                   BIAS_RESET = BIAS_CODE_RESET,
   parameter logic [2*GEARS*GAIN_WIDTH-1:0] GAINS_RESET = '0
 ) (
   input  logic                                 clk,
@@ -328,7 +329,7 @@ module pll_sequencer
       phase <= STEP_WAIT;
       active_mode <= WARM_RESET ? MODE_WARM : MODE_AUTOMATIC;
       coarse <= COARSE_RESET;
-      bias <= BIAS_CODE_RESET;
+      bias <= BIAS_RESET;
       restart <= WARM_RESET && RESTART_RESET;
       closed <= WARM_RESET;
       closing <= 1'b0;
@@ -355,7 +356,7 @@ module pll_sequencer
       scale_start <= 1'b0;
       count_request <= 1'b0;
       count_length <= '0;
-      bias_trial <= BIAS_CODE_RESET;
+      bias_trial <= BIAS_RESET;
       count_low <= '0;
       count_high <= '0;
       fast_code <= '0;

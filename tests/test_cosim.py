@@ -14,7 +14,7 @@ DECK = ROOT / "tests/cases/cosim_smoke.sp"
 IMAGE = "pll_logic_cosim.vvp"
 
 # Preset of the smoke deck, given in full so that no make variable of the caller leaks in
-PRESET = {"PRESET_COARSE": 128, "PRESET_FINE": 32, "PRESET_GEAR": 0, "PRESET_HOLD": 0,
+PRESET = {"PRESET_COARSE": 64, "PRESET_FINE": 32, "PRESET_GEAR": 0, "PRESET_HOLD": 0,
           "PRESET_RESTART": 0, "PRESET_DWELL": 64, "PRESET_K_FINE": 125000, "PRESET_RATIO": 5120}
 
 # Smallest gear 0 proportional step the checks accept, in fine units (2 MHz over 125 kHz is 16)

@@ -247,9 +247,14 @@ def test_pins_tie_the_codes():
     assert (pins["SP"], pins["SN"], pins["IBIAS"]) == ("tapp", "tapn", "idco")
 
 
+def test_bank_clock_pin_takes_the_bench_clock():
+    ports = div.dco_ports(DCO_LEVEL) + ["CLK"]
+    assert div.dco_pins(ports, 10)[-1] == "dcock"
+
+
 def test_unknown_or_missing_dco_ports_fail():
     with pytest.raises(div.BenchError):
-        div.dco_pins(div.dco_ports(DCO_LEVEL) + ["CLK"], 10)
+        div.dco_pins(div.dco_ports(DCO_LEVEL) + ["RESETB"], 10)
     with pytest.raises(div.BenchError):
         div.dco_pins(["VDD", "VSS", "GP", "GN", "SP", "SN", "IBIAS", "B0", "C0"], 1)
     with pytest.raises(div.BenchError):

@@ -3,9 +3,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from pll import fit, model  # noqa: E402
@@ -59,3 +61,51 @@ def test_model_table_carries_the_measured_step(tmp_path):
     step = float(law.frequency(100, 32) - law.frequency(101, 32))
     assert table["coarse_step_error_hz"][100] == pytest.approx(2e6 - step, rel=1e-9)
     assert table["drift"] == {"temperature_c": [-40.0, 27.0], "offset_hz": [-2e7, 0.0]}
+
+
+# Closed-loop helpers
+
+def test_the_preset_gains_follow_the_fitted_fine_step():
+    gains = loop.logic_gains(125000)
+    assert gains[0].kp_hz == 2000000 and gains[0].kp_lsb == pytest.approx(16 * 2 ** 16, abs=1)
+    assert loop.logic_gains(250000)[0].kp_lsb == pytest.approx(8 * 2 ** 16, abs=1)
+    assert gains[2].ki_lsb == pytest.approx(3906 / 125000 * 2 ** 16, abs=1)
+
+
+def test_the_modelled_step_recovers_at_the_gear_rate():
+    params = model.load_parameters(ROOT / "tests/cases/model_tt.json")
+    preset = loop.Preset(0, 0, 0, params.lock_coarse, 32, 11, params.k_fine, 4e9, "none")
+    slopes = []
+    for step in (30e-12, -30e-12):
+        errors = loop.modelled_step(params, preset, 0, 0.0, 6, step)
+        assert errors[0] == pytest.approx(-step, abs=1.5e-12)
+        slopes.append(np.mean(np.diff(errors[1:4])))
+    assert slopes[0] == pytest.approx(4e-12, rel=0.25) and slopes[1] == pytest.approx(-4e-12, rel=0.25)
+
+
+def test_a_reference_edge_without_its_divider_edge_fails():
+    ref = np.arange(6) * 8e-9
+    with pytest.raises(loop.BenchError):
+        loop.paired_errors(ref, ref[:4] + 1e-12)
+    assert loop.paired_errors(ref, ref - 2e-12) == pytest.approx([-2e-12] * 6)
+
+
+def test_the_integrator_is_the_mean_code_less_the_proportional_share():
+    early = [True, True, False, False] * 4
+    codes = [30] + [30 + 1 if first else 30 - 1 for first in early[:-1]]
+    assert loop.integrator_level(codes, early, 1.0) == pytest.approx(30.0)
+    biased = [31.0] * 16
+    assert loop.integrator_level(biased, [True] * 16, 0.5) == pytest.approx(30.5)
+    assert loop.integrator_level(biased, [False] * 16, 0.5) == pytest.approx(31.5)
+    with pytest.raises(loop.BenchError):
+        loop.integrator_level([30, 31], [True], 1.0)
+
+
+def test_the_held_bank_drives_each_flop_at_its_coarse_bit():
+    widths = loop.Widths(7, 64, 4, [], [])
+    lines = loop.held_bank(widths, 42).splitlines()[1:]
+    assert len(lines) == 7
+    levels = [line.split()[-1] for line in lines]
+    assert levels == ["0", "{vdd}", "0", "{vdd}", "0", "{vdd}", "0"]
+    assert lines[5].split()[1] == "xdco.xcoarse.xd5.xf.net5"
+    assert [line.split()[-1] for line in loop.held_bank(widths, 1).splitlines()[1:]] == ["{vdd}"] + ["0"] * 6

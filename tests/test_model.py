@@ -975,3 +975,35 @@ def test_harmonic_rows_only_with_a_dco_profile(tt):
     profile = replace(tt, noise=replace(tt.noise, dco_profile_dbc_hz=((1e4, -78.0), (1e6, -118.0))))
     rows = dict(model.figures(profile))
     assert rows["harmonic_bandwidth_mhz"] == pytest.approx(rows["bandwidth_mhz"], rel=0.01)
+
+
+# Coarse step retimed after the fine code
+
+def _advance_over_a_coarse_step(params, lag):
+    """Divider advance of the cycle in which a coarse step of +1 reaches the bank."""
+    params = replace(quiet(params), coarse_lag_cycles=lag)
+    state = model.locked_state(params, params.tracking)
+    table = model.frequency_table(params)
+    coarse, fine = state.pipeline[0]
+    state.coarse_applied = coarse
+    state.pipeline = type(state.pipeline)([(coarse + 1, fine)] * params.latency_cycles)
+    before = state.divider
+    model.step(params, state, table, 0.0, 0.0, 0.0, 0.0, False)
+    return state.divider - before, table[coarse][fine], table[coarse + 1][fine]
+
+
+def test_coarse_lag_runs_that_part_of_the_cycle_at_the_previous_code(tt):
+    advance_none, old, new = _advance_over_a_coarse_step(tt, 0.0)
+    advance_half, _, _ = _advance_over_a_coarse_step(tt, 0.5)
+    period = 1 / tt.reference_hz
+    assert advance_none == pytest.approx(tt.division / new - period, rel=1e-9)
+    mixed = 0.5 * old + 0.5 * new
+    assert advance_half == pytest.approx(tt.division / mixed - period, rel=1e-9)
+    # The lag shortens the hit by half, in the step's direction
+    assert (advance_half - advance_none) / (tt.division / old - tt.division / new) == pytest.approx(0.5, rel=0.02)
+
+
+@pytest.mark.parametrize("lag", [-0.1, 1.0, float("nan")])
+def test_coarse_lag_outside_a_cycle_stops_the_model(tt, lag):
+    with pytest.raises(model.ModelError):
+        replace(tt, coarse_lag_cycles=lag)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from pll import phase_noise as pn
+from pll import phase_noise as pn, spice
 from pll.phase_noise import PhaseNoiseError
 
 F0 = 4.0e9
@@ -370,7 +370,7 @@ def test_grouping_splits_core_from_tail():
         "l.xdut.xl.l1": ["gp", "xdut.xl.m1"],
         "r.xdut.xl.r1": ["xdut.xl.m1", "vdd"],
         "n.xdut.xbank.xsw.nsg13_lv_nmos": ["a", "d", "b", "0"],
-        "n.xbias.xm1.nsg13_lv_nmos": ["nb", "nb", "0", "0"],
+        "n.xstages.xbias.xm1.nsg13_lv_nmos": ["nb", "nb", "0", "0"],
         "n.xdiv2.xm4.nsg13_lv_nmos": ["x", "y", "z", "0"],
         "r.rnin": ["nin", "0"],
     }
@@ -381,7 +381,7 @@ def test_grouping_splits_core_from_tail():
         "l.xdut.xl.l1": "coil",
         "r.xdut.xl.r1": "coil",
         "n.xdut.xbank.xsw.nsg13_lv_nmos": "banks",
-        "n.xbias.xm1.nsg13_lv_nmos": "bias",
+        "n.xstages.xbias.xm1.nsg13_lv_nmos": "bias",
         "n.xdiv2.xm4.nsg13_lv_nmos": "loads",
     }
 
@@ -453,3 +453,137 @@ def test_mirror_mismatch_of_balanced_and_lopsided_halves():
     assert mismatch[("sp", "sn")] == pytest.approx(5.0, rel=0.02)
     with pytest.raises(PhaseNoiseError):
         pn.mirror_mismatch(t, waves, 2 * PERIOD, PERIOD)
+
+
+# Inventory of nodes and elements
+
+LISTING = """    gp                                : voltage, real, 1 long
+    xdut.xl.m2                        : voltage, real, 1 long
+    l.xdut.xl.l1#branch               : current, real, 1 long
+  1898 : l.xdut.xl.l1 gp xdut.xl.m1   1.333300000000000e-09
+  1899 : r.xdut.xl.r1 xdut.xl.m1 vdd   5.027000000000000e+00     tc1=3.9e-3
+  1900 : Warning: output of command 'listing' will be truncated
+l.xdut.xl.l2 xdut.xl.m2 gn   1.333300000000000e-09
+  1901 : n.xdut.xcore.xm1.nsg13_lv_nmos xdut.vd gp sp 0 xdut.xcore.xm1:model w= 3e-06
+"""
+
+
+def test_inventory_reads_nodes_and_terminals_across_a_warning():
+    nodes, elements = pn.inventory(LISTING)
+    assert nodes == ["gp", "xdut.xl.m2"]
+    assert elements["l.xdut.xl.l2"] == ["xdut.xl.m2", "gn"]
+    assert elements["l.xdut.xl.l1"] == ["gp", "xdut.xl.m1"]
+    assert elements["r.xdut.xl.r1"] == ["xdut.xl.m1", "vdd"]
+    assert elements["n.xdut.xcore.xm1.nsg13_lv_nmos"] == ["xdut.vd", "gp", "sp", "0"]
+    groups = pn._inductor_groups(elements)
+    assert sorted(map(sorted, groups)) == [["gn", "xdut.xl.m2"], ["gp", "xdut.xl.m1"]]
+
+
+def test_inventory_of_an_empty_or_garbled_log_fails():
+    with pytest.raises(spice.SimulationError):
+        pn.inventory("")
+    with pytest.raises(spice.SimulationError):
+        pn.inventory("    gp : voltage, real, 1 long\nno listing here\n")
+
+
+def test_source_nodes_are_those_of_voltage_sources_only():
+    deck = "* title\nVDD vdd 0 1.2\nVCKIN ckin 0 PULSE(1.2 0 0.3n)\nXCKBUF clk ckin vdd 0 sg13g2_inv_1\nIKICK gn gp 1m\n"
+    assert pn.source_nodes(deck) == {"vdd", "0", "ckin"}
+    assert pn.source_nodes("") == set()
+
+
+def test_kicked_run_on_its_own_grid_gives_the_same_shifts():
+    count, amplitude, charge = 20, 1.2, 3e-15
+    times = kick_times(count)
+    t = grid(times[-1] / PERIOD + 8)
+    # The kicked run's grid is shifted by a third of a step and has a point added near each kick
+    t_kicked = np.sort(np.concatenate([t[1:] - PERIOD / STEPS / 3, times + PERIOD / STEPS / 7]))
+    reference, _ = ideal_tank(t, amplitude, [])
+    kicked, truth = ideal_tank(t_kicked, amplitude, [(time, charge / C_TANK) for time in times])
+    shifts, _ = pn.kick_phase_shifts(t, reference, kicked, times, PERIOD, 2 * PERIOD, t[-1] - PERIOD,
+                                     t_kicked=t_kicked)
+    assert shifts == pytest.approx([s for _, s, _ in truth], abs=2e-3 * charge / (C_TANK * amplitude))
+    with pytest.raises(PhaseNoiseError):
+        pn.kick_phase_shifts(t, reference, kicked, times, PERIOD, 2 * PERIOD, t[-1] - PERIOD)
+
+
+# Common-mode step
+
+def stepped_sine(t, rate, start=pn.CM_START, swing=0.0, tau=10e-9):
+    """Sine whose phase ramps at rate after the start, plus a settling part of size swing."""
+    after = np.clip(t - start, 0, None)
+    phase = rate * after + swing * (1 - np.exp(-after / tau))
+    return np.sin(2 * np.pi * F0 * t + phase)
+
+
+def step_run():
+    return grid((pn.CM_START + pn.CM_WINDOW[1] + pn.RUN_MARGIN) / PERIOD)
+
+
+@pytest.mark.parametrize("rate", [2e6, 4e6, -2e6])
+def test_step_sensitivity_reads_the_drift_rate(rate):
+    t = step_run()
+    value, settle = pn.step_sensitivity(t, np.sin(2 * np.pi * F0 * t), stepped_sine(t, rate), pn.CM_START, PERIOD)
+    assert value == pytest.approx(rate / pn.CM_CURRENT, rel=1e-3)
+    assert settle < 0.5
+
+
+def test_step_sensitivity_waits_out_a_fast_settling_part():
+    t = step_run()
+    value, _ = pn.step_sensitivity(t, np.sin(2 * np.pi * F0 * t), stepped_sine(t, 2e6, swing=0.05, tau=5e-9),
+                                   pn.CM_START, PERIOD)
+    assert value == pytest.approx(2e6 / pn.CM_CURRENT, rel=1e-3)
+
+
+def test_step_sensitivity_reads_a_settled_rate_near_zero():
+    # The early drift is large and falls to almost nothing, as at the slow corner
+    t = step_run()
+    value, settle = pn.step_sensitivity(t, np.sin(2 * np.pi * F0 * t),
+                                        stepped_sine(t, 1e5, swing=0.04, tau=8e-9), pn.CM_START, PERIOD)
+    assert value == pytest.approx(1e5 / pn.CM_CURRENT, rel=0.02)
+    assert settle < pn.CM_SETTLE_PCT
+
+
+def test_step_sensitivity_refuses_an_unsettled_drift():
+    t = step_run()
+    with pytest.raises(PhaseNoiseError, match="settled"):
+        pn.step_sensitivity(t, np.sin(2 * np.pi * F0 * t), stepped_sine(t, 2e6, swing=0.5, tau=40e-9),
+                            pn.CM_START, PERIOD)
+
+
+def test_step_sensitivity_matches_a_crossing_at_the_end_of_the_window():
+    # The last crossing in the window lies a sample before its end, and the runs stop a period later
+    t = grid((pn.CM_START + pn.CM_WINDOW[1]) / PERIOD + 1.05)
+    lagging = stepped_sine(t, -2e6)
+    value, _ = pn.step_sensitivity(t, np.sin(2 * np.pi * F0 * t), lagging, pn.CM_START, PERIOD)
+    assert value == pytest.approx(-2e6 / pn.CM_CURRENT, rel=1e-3)
+
+
+def test_step_sensitivity_refuses_garbled_runs():
+    t = step_run()
+    reference = np.sin(2 * np.pi * F0 * t)
+    stepped = stepped_sine(t, 2e6)
+    with pytest.raises(PhaseNoiseError, match="end before"):
+        short = t < t[-1] - 2 * pn.RUN_MARGIN
+        pn.step_sensitivity(t[short], reference[short], stepped[short], pn.CM_START, PERIOD)
+    with pytest.raises(PhaseNoiseError, match="eighth"):
+        pn.step_sensitivity(t, reference, -stepped, pn.CM_START, PERIOD)
+    with pytest.raises(PhaseNoiseError, match="did not move"):
+        pn.step_sensitivity(t, reference, reference, pn.CM_START, PERIOD)
+    with pytest.raises(PhaseNoiseError):
+        garbled = stepped.copy()
+        garbled[100] = np.nan
+        pn.step_sensitivity(t, reference, garbled, pn.CM_START, PERIOD)
+
+
+def test_the_three_runs_share_their_breakpoints():
+    kicks, _, _ = pn.schedule(PERIOD)
+    decks = [pn.kick_sources(kicks, k, s) for k, s in ((0, 0), (1, 0), (0, 1))]
+    times = [[line.split("(")[1].split()[::2] for line in deck.splitlines()] for deck in decks]
+    assert times[0] == times[1] == times[2]
+    assert "5.000000e-05" in decks[2] and "5.000000e-05" not in decks[1]
+
+
+def test_nearest_crossings_pick_the_closer_edge_either_side():
+    edges = np.array([1.0, 2.0, 4.0, 8.0])
+    assert pn.nearest_crossings(edges, np.array([0.2, 1.4, 1.6, 3.1, 2.9, 9.5])).tolist() == [0, 0, 1, 2, 1, 3]

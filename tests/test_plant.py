@@ -161,3 +161,20 @@ def test_plant_rejects_bad_settings():
     with pytest.raises(plant.PlantError):
         plant.Plant(law()).frequency(128, 0)
     assert model.COUNT_PRESCALE * plant.STATES == 32
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.5, 0.25])
+def test_coarse_step_runs_its_lag_at_the_previous_code(lag):
+    loop = plant.Plant(law(), detector_noise_s=0.0, coarse_lag_cycles=lag)
+    loop.advance(59, 32, 10, False)
+    loop.advance(60, 32, 10, False)
+    old, new = loop.frequency(59, 32), loop.frequency(60, 32)
+    assert loop.frequency_hz == pytest.approx(lag * old + (1 - lag) * new, rel=1e-12)
+    loop.advance(60, 32, 10, False)
+    assert loop.frequency_hz == pytest.approx(new, rel=1e-12)
+
+
+@pytest.mark.parametrize("lag", [-0.5, 1.0])
+def test_coarse_lag_outside_a_cycle_is_refused(lag):
+    with pytest.raises(plant.PlantError):
+        plant.Plant(law(), coarse_lag_cycles=lag)

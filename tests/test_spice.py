@@ -153,3 +153,30 @@ def test_printed_reads_good_lines():
 def test_printed_skips_garbled_line(line):
     assert "vout" not in spice.printed(line)
     assert "delay" not in spice.printed(line)
+
+
+STOPPED = """* stopped and resumed
+V1 a 0 PULSE(0 1 1n 10p 10p 1n 2n)
+R1 a b 1k
+C1 b 0 10f
+.control
+stop when time > 3n
+tran 10p 6n
+let delay = 1.5e-9
+alter @V1[pulse] = [ 0 1 $&delay 10p 10p 1n 2n ]
+delete all
+resume
+.endc
+.end
+"""
+
+
+def test_a_deck_resumed_after_its_stop_runs(tmp_path):
+    log = spice.run(STOPPED, tmp_path, name="stopped", stops=1)
+    assert "condition met" in log
+
+
+@pytest.mark.parametrize("stops", [0, 2])
+def test_a_stop_count_other_than_the_deck_sets_fails(tmp_path, stops):
+    with pytest.raises(spice.SimulationError):
+        spice.run(STOPPED, tmp_path, name="stopped", stops=stops)

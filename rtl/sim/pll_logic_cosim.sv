@@ -4,13 +4,14 @@
 module pll_logic_cosim
   import pll_logic_pkg::*;
 #(
-  parameter int COARSE_WIDTH = 8,
-  parameter int PRESET_COARSE = 128,
+  parameter int COARSE_WIDTH = COARSE_BITS,
+  parameter int PRESET_COARSE = 64,
   parameter int PRESET_FINE = 32,
   parameter int PRESET_GEAR = 0,
   parameter int PRESET_HOLD = 0,
   parameter int PRESET_RESTART = 0,
   parameter int PRELOAD = 0,
+  parameter int PRESET_BIAS = BIAS_CODE_RESET,
   parameter int DWELL = 64,
   parameter int K_FINE = 125000,
   parameter int RATIO = 5120,
@@ -115,6 +116,7 @@ module pll_logic_cosim
     .GEAR_RESET(2'(PRELOAD != 0 ? PRESET_GEAR : 0)),
     .HOLD_RESET(PRELOAD != 0 && PRESET_HOLD != 0),
     .DWELL_RESET_VALUE(16'(DWELL)),
+    .BIAS_RESET(4'(PRESET_BIAS)),
     .K_FINE_RESET(K_FINE_WIDTH'(K_FINE)),
     .RATIO_RESET(RATIO_WIDTH'(RATIO)),
     .KP_HZ_0(GAIN_WIDTH'(KP0)),

@@ -1,0 +1,215 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Differential Colpitts core with tail DAC} -100 -420 0 0 0.6 0.6 {}
+T {core pair, gates at VDD through the coil} -100 -200 0 0 0.4 0.4 {}
+T {0.11 mA/um at code 10, gm near
+its Colpitts optimum at 4 nH} 140 -10 0 0 0.2 0.2 {}
+T {matches M1} 140 170 0 0 0.2 0.2 {}
+T {drain feed} 600 -200 0 0 0.4 0.4 {}
+T {27 ohm, 0.28 V at 10.4 mA, 45
+ohm stopped the DCO at ff and
+125 C} 840 -10 0 0 0.2 0.2 {}
+T {9.6 pF, holds VD at AC ground
+down to 0.6 GHz} 840 170 0 0 0.2 0.2 {}
+T {The drains sit one IR drop below VDD,
+so the core enters triode at the gate
+peaks first and the amplitude stops short
+of the kit's 1.6 V on the bank switches at ff.} 600 320 0 0 0.2 0.2 {}
+T {feedback capacitors, no drawn C2} 1300 -200 0 0 0.4 0.4 {}
+T {1.39 pF, tap ratio near 0.62
+with the source node's own 0.85
+pF} 1540 -10 0 0 0.2 0.2 {}
+T {matches C1P} 1540 170 0 0 0.2 0.2 {}
+T {mirror reference} 2000 -200 0 0 0.4 0.4 {}
+T {100 uA against 0.54 mA a unit,
+so 0.11 mA/um at code 10} 2240 -10 0 0 0.2 0.2 {}
+T {replica of a unit's bit switch,
+scaled for the same drop} 2240 170 0 0 0.2 0.2 {}
+T {tail gate bias and cross drive} 2700 -200 0 0 0.4 0.4 {}
+T {10 kohm, far above the gate
+reactance at 4 GHz} 2940 -10 0 0 0.2 0.2 {}
+T {matches RGP} 2940 170 0 0 0.2 0.2 {}
+T {0.6 pF, about 0.6 of the tap
+swing on the gates} 2940 350 0 0 0.2 0.2 {}
+T {matches CXP} 2940 530 0 0 0.2 0.2 {}
+T {Every tail gate stays biased while its bit
+is off, so a code change leaves no gap in
+the current. The gates of each side follow
+the opposite tap at the carrier, which adds
+the tail's transconductance to the negative
+conductance at the taps.} 2700 680 0 0 0.2 0.2 {}
+T {about 400 kohm, no DC current} 2940 950 0 0 0.2 0.2 {}
+T {19 pF, with RF a corner near 20 kHz} 2940 1130 0 0 0.2 0.2 {}
+T {The flicker noise of bias_gen and of M0 reaches
+the tail many times over, so the gate line is
+filtered far below the 1 MHz offset. The gates
+stay biased through a code change, so the filter
+never has to recover.} 2700 1240 0 0 0.2 0.2 {}
+T {tail DAC, about 0.5 mA a unit and side} 3400 -200 0 0 0.4 0.4 {}
+T {one unit, fingers near the
+reference width} 3640 -10 0 0 0.2 0.2 {}
+T {matches T0P} 3640 170 0 0 0.2 0.2 {}
+T {two units} 3640 350 0 0 0.2 0.2 {}
+T {matches T1P} 3640 530 0 0 0.2 0.2 {}
+T {four units} 3640 710 0 0 0.2 0.2 {}
+T {matches T2P} 3640 890 0 0 0.2 0.2 {}
+T {eight units} 3640 1070 0 0 0.2 0.2 {}
+T {matches T3P} 3640 1250 0 0 0.2 0.2 {}
+T {Units of 27 um rather than 18 um lower
+the tail's saturation voltage, which keeps
+the tail out of triode at ss with 0.25 V
+on the taps.} 3400 1480 0 0 0.2 0.2 {}
+T {source switches, about 20 mV at a unit's current} 4100 -200 0 0 0.4 0.4 {}
+T {one unit} 4340 -10 0 0 0.2 0.2 {}
+T {matches W0P} 4340 170 0 0 0.2 0.2 {}
+T {two units} 4340 350 0 0 0.2 0.2 {}
+T {matches W1P} 4340 530 0 0 0.2 0.2 {}
+T {four units} 4340 710 0 0 0.2 0.2 {}
+T {matches W2P} 4340 890 0 0 0.2 0.2 {}
+T {eight units} 4340 1070 0 0 0.2 0.2 {}
+T {matches W3P} 4340 1250 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=GP}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=GN}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=SP}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=SN}
+C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=IBIAS}
+C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=B0}
+C {devices/ipin.sym} -400 -160 0 0 {name=p9 lab=B1}
+C {devices/ipin.sym} -400 -130 0 0 {name=p10 lab=B2}
+C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=B3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=45u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=GP}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=SP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M2 l=0.13u w=45u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 180 0 0 {name=l5 lab=GN}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l6 lab=VD}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l8 lab=SN}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RD w=20u l=1.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l10 lab=VD}
+C {sg13g2_pr/cap_cmim.sym} 720 180 0 0 {name=CD w=80u l=80u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 720 150 0 1 {name=l11 lab=VD}
+C {devices/lab_pin.sym} 720 210 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1420 0 0 0 {name=C1P w=30.4u l=30.4u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l13 lab=GP}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l14 lab=SP}
+C {sg13g2_pr/cap_cmim.sym} 1420 180 0 0 {name=C1N w=30.4u l=30.4u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l15 lab=GN}
+C {devices/lab_pin.sym} 1420 210 0 1 {name=l16 lab=SN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l17 lab=IBIAS}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l18 lab=IBIAS}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l20 lab=RS0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 180 0 0 {name=S0 l=0.13u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 180 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l22 lab=RS0}
+C {devices/lab_pin.sym} 2120 180 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 2120 210 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2820 0 0 0 {name=RGP w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l25 lab=IBF}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l26 lab=AGP}
+C {sg13g2_pr/rppd.sym} 2820 180 0 0 {name=RGN w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2820 150 0 1 {name=l27 lab=IBF}
+C {devices/lab_pin.sym} 2820 210 0 1 {name=l28 lab=AGN}
+C {sg13g2_pr/cap_cmim.sym} 2820 360 0 0 {name=CXP w=19.9u l=19.9u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 2820 330 0 1 {name=l29 lab=SN}
+C {devices/lab_pin.sym} 2820 390 0 1 {name=l30 lab=AGP}
+C {sg13g2_pr/cap_cmim.sym} 2820 540 0 0 {name=CXN w=19.9u l=19.9u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 2820 510 0 1 {name=l31 lab=SP}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l32 lab=AGN}
+C {sg13g2_pr/rppd.sym} 2820 960 0 0 {name=RF w=0.5u l=760u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2820 930 0 1 {name=l97 lab=IBIAS}
+C {devices/lab_pin.sym} 2820 990 0 1 {name=l98 lab=IBF}
+C {sg13g2_pr/cap_cmim.sym} 2820 1140 0 0 {name=CF w=113u l=113u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1110 0 1 {name=l99 lab=IBF}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=T0P l=0.13u w=27u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 0 0 0 {name=l33 lab=AGP}
+C {devices/lab_pin.sym} 3520 -30 0 1 {name=l34 lab=SP}
+C {devices/lab_pin.sym} 3520 0 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 3520 30 0 1 {name=l36 lab=TS0P}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 180 0 0 {name=T0N l=0.13u w=27u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 180 0 0 {name=l37 lab=AGN}
+C {devices/lab_pin.sym} 3520 150 0 1 {name=l38 lab=SN}
+C {devices/lab_pin.sym} 3520 180 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 3520 210 0 1 {name=l40 lab=TS0N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 360 0 0 {name=T1P l=0.13u w=54u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 360 0 0 {name=l41 lab=AGP}
+C {devices/lab_pin.sym} 3520 330 0 1 {name=l42 lab=SP}
+C {devices/lab_pin.sym} 3520 360 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 3520 390 0 1 {name=l44 lab=TS1P}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 540 0 0 {name=T1N l=0.13u w=54u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 540 0 0 {name=l45 lab=AGN}
+C {devices/lab_pin.sym} 3520 510 0 1 {name=l46 lab=SN}
+C {devices/lab_pin.sym} 3520 540 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 3520 570 0 1 {name=l48 lab=TS1N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 720 0 0 {name=T2P l=0.13u w=108u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 720 0 0 {name=l49 lab=AGP}
+C {devices/lab_pin.sym} 3520 690 0 1 {name=l50 lab=SP}
+C {devices/lab_pin.sym} 3520 720 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 3520 750 0 1 {name=l52 lab=TS2P}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 900 0 0 {name=T2N l=0.13u w=108u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 900 0 0 {name=l53 lab=AGN}
+C {devices/lab_pin.sym} 3520 870 0 1 {name=l54 lab=SN}
+C {devices/lab_pin.sym} 3520 900 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 3520 930 0 1 {name=l56 lab=TS2N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1080 0 0 {name=T3P l=0.13u w=216u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 1080 0 0 {name=l57 lab=AGP}
+C {devices/lab_pin.sym} 3520 1050 0 1 {name=l58 lab=SP}
+C {devices/lab_pin.sym} 3520 1080 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 3520 1110 0 1 {name=l60 lab=TS3P}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1260 0 0 {name=T3N l=0.13u w=216u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3480 1260 0 0 {name=l61 lab=AGN}
+C {devices/lab_pin.sym} 3520 1230 0 1 {name=l62 lab=SN}
+C {devices/lab_pin.sym} 3520 1260 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 3520 1290 0 1 {name=l64 lab=TS3N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=W0P l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=l65 lab=B0}
+C {devices/lab_pin.sym} 4220 -30 0 1 {name=l66 lab=TS0P}
+C {devices/lab_pin.sym} 4220 0 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 4220 30 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 180 0 0 {name=W0N l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 180 0 0 {name=l69 lab=B0}
+C {devices/lab_pin.sym} 4220 150 0 1 {name=l70 lab=TS0N}
+C {devices/lab_pin.sym} 4220 180 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 4220 210 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=W1P l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 360 0 0 {name=l73 lab=B1}
+C {devices/lab_pin.sym} 4220 330 0 1 {name=l74 lab=TS1P}
+C {devices/lab_pin.sym} 4220 360 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 4220 390 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 540 0 0 {name=W1N l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 540 0 0 {name=l77 lab=B1}
+C {devices/lab_pin.sym} 4220 510 0 1 {name=l78 lab=TS1N}
+C {devices/lab_pin.sym} 4220 540 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 4220 570 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 720 0 0 {name=W2P l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 720 0 0 {name=l81 lab=B2}
+C {devices/lab_pin.sym} 4220 690 0 1 {name=l82 lab=TS2P}
+C {devices/lab_pin.sym} 4220 720 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 4220 750 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 900 0 0 {name=W2N l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 900 0 0 {name=l85 lab=B2}
+C {devices/lab_pin.sym} 4220 870 0 1 {name=l86 lab=TS2N}
+C {devices/lab_pin.sym} 4220 900 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 4220 930 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1080 0 0 {name=W3P l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 1080 0 0 {name=l89 lab=B3}
+C {devices/lab_pin.sym} 4220 1050 0 1 {name=l90 lab=TS3P}
+C {devices/lab_pin.sym} 4220 1080 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 4220 1110 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1260 0 0 {name=W3N l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 1260 0 0 {name=l93 lab=B3}
+C {devices/lab_pin.sym} 4220 1230 0 1 {name=l94 lab=TS3N}
+C {devices/lab_pin.sym} 4220 1260 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 4220 1290 0 1 {name=l96 lab=VSS}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 20 {}
+L 4 60 20 -60 20 {}
+L 4 -60 20 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VDD dir=inout}
+T {VDD} -55 -44 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VSS dir=inout}
+T {VSS} -55 -24 0 0 0.2 0.2 {}
+L 4 80 -40 60 -40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=SP dir=inout}
+T {SP} 55 -44 0 1 0.2 0.2 {}
+L 4 80 -20 60 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=SN dir=inout}
+T {SN} 55 -24 0 1 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=F dir=in}
+T {F} -55 -4 0 0 0.2 0.2 {}
+T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
+T {@name} 65 -78 0 0 0.2 0.2 {}

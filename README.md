@@ -8,7 +8,7 @@ selects a 2 GHz output taken after the first divider. The supply is 1.2 V (1.14 
 the junction runs from -40 to 125 °C.
 
 ```
- REF 125 MHz ─► ref_buf ─┬──────────────► strongarm ─► retime ─► logic ─► coarse[7:0] fine[63:0] bias[3:0]
+ REF 125 MHz ─► ref_buf ─┬──────────────► strongarm ─► retime ─► logic ─► coarse[6:0] fine[63:0] bias[3:0]
                           │                   ▲                 ▲   ▲  │        │
                           │             DIV, DIVB (125 MHz)     │   │  └─ registers, LOCK
                           │                   │     state[7:0] ─┘   │
@@ -23,51 +23,52 @@ the junction runs from -40 to 125 °C.
 ## Results
 
 Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
-device models and estimated wire loads). Nothing is laid out or extracted yet.
-Rows that are not met or not built stand in `signoff/pending`, which CI prints. The output-path
-figures come from `signoff sim signoff/pll.toml out --corner X` runs, and "none" means that the
-buffer gave no 4 GHz output at ss.
+device models and estimated wire loads) with the redesigned DCO. Nothing is laid out or
+extracted yet. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the bench named.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.9 | 3.690 | 3.535 | 3.835 | schematic, `benches/dco.py` |
-| band_high (GHz) | at least 4.1 | 4.301 | 4.167 | 4.443 | schematic, `benches/dco.py` |
-| band_overlap (%) | at least 50 | 64.7 | 62.6 | 71.5 | schematic, `benches/dco.py` (fitted tuning table) |
-| startup_margin (gm_rp) | at least 4 | 4.94 | 4.45 | 5.31 | schematic, `benches/dco.py` (AC run) |
-| static_phase_error (ps) | at most 8 | 4.75 worst of 20 samples | | | schematic, `benches/bbpd.sp` through `signoff sim --samples 20`, detector driven by tspc_div16's own outputs |
-| latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `benches/div.py` (state latches in lock against the kit flop's window) |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `benches/loop.py` (`signoff sim signoff/pll.toml loop --corner X`: settling run and transistor run, below) |
-| power (mW) | at most 30 | 17.1 | | | schematic, `benches/loop.py` transistor run (`signoff sim signoff/pll.toml loop --corner tt`), last three reference cycles, 50 fF spine; read before the filtered tail gate line settles after the logic first drives the bias code, so the tail runs low (25.0 mW at a settled tail before the filter) |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `benches/logic.py` (31 cocotb cases around the model as the plant, and the reset bench) |
-| narrowest_pulse (ps), project row | at least 100 | 100.1 | 61.8 | 69.9 | schematic, `benches/out.py` (16 output-select writes at eight logic delays) |
-| output duty, 4 / 2 GHz (%), project rows | 45 to 55 | 50.19 / 50.34 | none / 50.87 | 47.46 / 49.27 | schematic, `benches/out.py` |
-| output swing, 4 / 2 GHz (% of VDD), project rows | at least 90 | 108.3 / 108.5 | none / 108.1 | 108.2 / 108.3 | schematic, `benches/out.py` |
-| output frequency, 4 / 2 GHz (GHz), project rows | within 0.1 % | 4.001 / 2.000 | none / 2.001 | 4.000 / 2.000 | schematic, `benches/out.py` |
-| lock_time (us) | at most 15 | 11.42 | 11.18 | 10.78 | model fitted from the schematic's block runs at the corner, `signoff sim signoff/pll.toml model --corner X` |
-| bandwidth (MHz) | 1 to 4 | 1.84 | 1.98 | 1.88 | model, as above, tracking gear 23.4 kHz |
-| peaking (dB) | at most 1.5 | 0.65 | 0.62 | 0.64 | model, as above |
-| jitter (ps) | at most 2.5 | 0.387 | | | model, as above, an estimate from simulated sensitivities and device noise |
+| band_low (GHz) | at most 3.9 | 3.583 | 3.458 | 3.674 | schematic, `dco` |
+| band_high (GHz) | at least 4.1 | 4.269 | 4.166 | 4.334 | schematic, `dco` |
+| band_overlap (%) | at least 50 | 46.2 | 27.2 | 57.5 | schematic, `dco` (fitted tuning table), the 63 to 64 carry |
+| startup_margin (gm_rp) | at least 4 | 9.36 | 5.73 | 11.09 | schematic, `dco` (AC run) |
+| dco_loop_gain, project row | at least 1.1 | 2.21 | 1.36 | 2.66 | schematic, `dco` (AC run) |
+| core_current_density (mA/um), project row | 0.1 to 0.2 | 0.109 | 0.115 | 0.114 | schematic, `dco` |
+| device_voltage (V), project row | at most 1.6 | 1.42 | 1.23 | 1.70 | schematic, `dco` |
+| bias_step_envelope, project row | at least 0.5 | 0.997 | 0.976 | 0.997 | schematic, `dco` |
+| static_phase_error (ps) | at most 8 | 4.75 worst of 20 samples | | | schematic, `bbpd` through `signoff sim --samples 20` (first-cut DCO's run, detector unchanged) |
+| latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
+| divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
+| lock_time (us) | at most 15 | 10.46 | 10.88 | 10.10 | model fitted from the schematic's block runs at the corner, `model` |
+| bandwidth (MHz) | 1 to 4 | 2.30 | 2.02 | 2.39 | model, as above, tracking gear 23.4 kHz |
+| peaking (dB) | at most 1.5 | 0.55 | 0.61 | 0.54 | model, as above |
+| jitter (ps) | at most 2.5 | 0.269 | | | model, as above, an estimate from simulated sensitivities and device noise |
 | drift_hold, loop_latency, project rows | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model, as above (latency measured on the detector and the co-simulated logic) |
-| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -107.58 | -107.77 | -109.05 | schematic, `benches/pn.py` (impulse sensitivity from charge kicks and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
-| model_agreement, reference_spur | | pending | | | phase-step comparison and spur bench not built |
-| flow rows | | pending | | | OpenROAD flow not run |
+| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -113.38 | -108.46 | -116.14 | schematic, `pn` at tt, and the `model` bench's pn runs at ss and ff (impulse sensitivity from charge kicks and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
+| lock_typical, lock_corners, power, model_agreement | | open | open | open | the transistor run on the redesigned DCO does not yet start within 0.25 MHz of 4 GHz (loop design notes) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (31 cocotb cases around the model as the plant, and the reset bench) |
+| output rows | | see `signoff/pending` | | | schematic, `out` (unchanged by the DCO redesign) |
+| reference_spur, flow rows | | pending | | | spur bench and OpenROAD flow not built |
 
 The closed loop is judged in two runs, because the whole settling on transistors would take
 hours a corner (see the loop's design notes for the measured CPU time).
 
-- The settling run has a behavioural oscillator and dividers, fitted to the dco bench at the
-  same corner, with the reference buffers, the StrongARM detector, the retiming flop and the
-  logic (in d_cosim) as built. It starts from the preset codes with a phase error and runs 320
-  reference cycles through the gear ladder. It prints `settling_locked`.
-- The transistor run has every analog block as transistors. It starts from the same preset codes,
-  restarts the divider, and runs ten reference cycles. It prints `transistor_count_ok` (32 DCO
-  cycles in every reference cycle) and `transistor_sign_ok` (the fine code moves against the time
-  error, counted from the preset code), and the power of every analog block.
+- The settling run has a behavioural oscillator and dividers, fitted to DCO runs at the same
+  corner, with the reference buffers, the StrongARM detector, the retiming flop and the logic
+  (in d_cosim) as built. It warm-starts in the 125 kHz gear 20 ps from lock, takes a 30 ps
+  reference step at cycle 56, and runs the ladder to tracking and LOCK. It prints
+  `settling_locked` and `model_error_pct`, the rms difference between the measured time error
+  after the step and the model's response to the same step, over the step.
+- The transistor run has every analog block as transistors. It warm-starts in the 2 MHz gear
+  with the reference delayed by the divider's restart latency measured at that corner, so the
+  first divider edge lands within a few picoseconds of the reference (`start_error_ps`). It runs
+  ten reference cycles and checks 32 DCO cycles and 16 Johnson state moves a cycle, and that
+  the time error's slope turns by about 8 ps a cycle (within 25 %) at each reversal of the
+  detector (`reversal_slope_ps`). It prints the power of every analog block at the bias code
+  the sequencer would choose.
 
-`locked` is 1 only when all three are 1. In the runs named above, the settling run locked at tt, ss and ff
-with the time error within about ±0.2 ps of its mean over its last cycles, and the transistor run counted 32 in
-each of nine whole cycles and moved the fine code by -4, -3 and -4 (tt, ss, ff) against a mean error of
-about 2.1 ns left by the divider restart (a late divider, so a slow DCO).
+`locked` is 1 only when the settling run locks and every check of the transistor run holds.
 
 ## Getting started
 
@@ -93,6 +94,7 @@ CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`,
 | `make loop` | DCO fit, settling run and transistor run at typical, and the lock-transient plot `doc/lock_transient_tt.png`, which it regenerates |
 | `make test` | unit tests of the measurement code, the logic benches and the d_cosim hookup |
 | `make loop-full` | the whole settling on transistors at typical (hours, recorded in the design notes) |
+| `make loop-share` | the transistor run at typical with 4, 10 and 20 reference cycles, for its CPU time against its share of the loop bench |
 | `signoff sim signoff/pll.toml BENCH --corner tt` | one bench at one corner |
 | `signoff run signoff/pll.toml` | the sign-off |
 
@@ -100,8 +102,8 @@ CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`,
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells, one a file: xschem schematics (`.sch`, netlisted into `build/cells/` by `make`) and the cells not drawn yet as hand-written SPICE subcircuits |
-| `design/` | the levels above the leaf cells (`dco`, `detector`, `pll_analog`, `pll_logic` with the co-simulated logic, `pll_top`) |
+| `cells/` | leaf cells, one a file, as xschem schematics (`.sch`, netlisted into `build/cells/` by `make`), with the symbols of the DCO banks' unit cells |
+| `design/` | the levels above the leaf cells (`dco`, `dco_stages` with the DCO's bias and tap loads for block benches, `detector`, `pll_analog`, `pll_logic` with the co-simulated logic, `pll_top`) |
 | `models/` | the coil's pi model |
 | `rtl/` | the logic in SystemVerilog |
 | `benches/` | block benches and the closed-loop bench |

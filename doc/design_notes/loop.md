@@ -4,7 +4,7 @@
 The transistor deck (every analog block, the kit cells and the logic in d_cosim) was timed at tt
 on one thread. At 5 ps steps (50 a DCO cycle) the ten-cycle transistor run of 122 ns took 1028 s of
 CPU, or 8.4 s per simulated ns (`benches/loop.py`, transistor run). At 1.25 ps steps (200 a cycle)
-a 30 ns run of the same deck took 28.3 s per simulated ns (a 30 ns run through the `cpu_probe` function of `benches/loop.py`, which `--cpu-probe 30` runs after the fit).
+a 30 ns run of the same deck took 28.3 s per simulated ns (a 30 ns probe run of the bench, since removed).
 The 1.5 us settling that the loop needs would then take about 12 hours a corner, so the
 loop bench takes the two-run form: a settling run with a behavioural oscillator and dividers fitted
 at the corner, and ten reference cycles on transistors. `make loop-full` keeps the whole settling
@@ -19,7 +19,8 @@ both fine ends at that code.
 ## LOCK came too late in the settling run
 Through the gear ladder from the 500 kHz gear, LOCK rises after about 190 reference cycles at tt and
 257 at ss, so a 200-cycle run ended with LOCK high for fewer than 32 cycles although the phase had
-settled within 1.5 ps. The settling run is now 320 cycles.
+settled within 1.5 ps. The settling run was then 320 cycles. It now starts warm in the 125 kHz gear
+and takes 296 cycles with the phase step (see below).
 
 ## Eleven register writes before the loop closed
 The co-simulation wrapper wrote the preset over the register bus on the first eleven reference
@@ -29,12 +30,14 @@ registers' reset values (parameter PRELOAD), so the loop closes on the first clo
 ## The DCO died after its kick in the closed loop
 At the operating point the logic's bias code is not yet driven, so the tail DAC's mirror gates start
 discharged and charge from the 100 uA reference for about 20 ns. A kick at time zero decayed and the
-DCO started only at 40 ns. The kick now comes 18 ns into the run, and the reset is released 6 ns later.
+DCO started only at 40 ns. The kick then came 18 ns into the run. Since the DCO's nodes start from
+their operating point (see below), the kick and the reset release both come at 4 ns.
 
 ## The divider restart leaves a phase error
 After the restart the divider's edge lands about 1.7 ns after the reference at tt, because the restart
 passes through the logic, its bridge and the divider's synchroniser. The ten transistor cycles
-therefore show the count and the sign of the correction from that error, not from lock.
+therefore showed the count and the sign of the correction from that error, not from lock. The
+transistor run now measures the latency and moves the reference (next section).
 
 ## The behavioural DCO was fitted on an ideal bias
 The settling run's oscillator was fitted to the dco bench's runs, which bias the core from an
@@ -42,9 +45,120 @@ ideal 100 uA and load the taps with an equivalent of the divider and mux inputs.
 DCO runs about 10 MHz higher a bias code and drifts the other way with temperature, so the preset
 missed the transistor DCO. The loop bench now takes its fit from the model bench's DCO runs, with
 bias_gen and the CML divider and output mux on the taps, at the bias code that the logic drives
-(code 10 at tt gives coarse 104, fine 37).
+(code 10 at tt gave coarse 104, fine 37). The closed-loop runs now use the bias code that the
+sequencer would choose, the start-up acceptance plus the margin code (11 at tt, ss and ff), which
+the logic takes as a reset value, so the fit's own runs give the preset.
 
 ## Repeated time points in the settling run
 At an event ngspice can take steps shorter than the 10 fs that wrdata prints, so two rows of the
 settling run's waveform had the same time and the crossing search refused them. Every waveform
 read by the bench now drops a repeated time point and keeps the last sample.
+
+## The transistor run starts in lock
+The ten transistor cycles start from the warm start in the 2 MHz gear, because only there does
+the loop's own correction (about 4 ps a cycle) show within ten cycles. The logic leaves reset with
+the preset codes, the gains scaled by the fitted K_fine and the bias code that the sequencer would
+choose, and holds the divider in restart until its first clock. The deck then stops one cycle
+after the restart ends, measures where the divider's edge lands and the DCO's period just before
+it, and moves the reference source's pulse train so that its next edge at the detector meets the
+next divider edge. The move is made while the old and the moved train are both high, so no edge
+is added or cut, and the deck refuses a move that would. The bench prints the restart latency
+(1.72 to 1.97 ns over the corners) and the start error, which must lie within 4 ps.
+
+The correction is judged by the change in the time error's slope at each reversal of the
+detector's retimed decision. Only a reversal with two equal decisions on each side counts, because
+a single decision blends into its neighbours. Each change must lie within 25 % of twice the 2 MHz
+gear's step, 8 ps, and at least two must be seen. Every divided cycle must count 32 DCO cycles and
+16 moves of the latched Johnson state, as the logic reads them. locked is 1 only when the settling
+run locked and all of these hold.
+
+## The tail gate filter started off its operating point
+With the codes preset, the first transistor runs found the DCO 31 MHz (ss) and 33 MHz (tt) slow,
+so the time error ran away by 30 to 60 ps a cycle and the detector never reversed. At the
+operating point the logic drives no code, so the tail DAC's bits are off and the 400 kohm and 19 pF
+tail gate filter starts far from its value. The logic's first codes also come only after 1 ns,
+and the tail gates that then turn on draw 17 mV (ss) from the filter, which takes microseconds to
+recover. The bench now presets every node inside the DCO from the dco deck's operating point at
+the preset codes. A 4 ns run of the whole deck measures how far each node moves when the logic's
+codes arrive, and that shift is added to the preset. The tail gate line then holds its operating
+point (0.437 V at tt), and the kick and reset release move to 4 ns.
+
+## The DCO runs a few MHz slower in the whole deck
+With the gate line preset, the whole deck's DCO still ran 4.7 MHz (tt), 3.1 MHz (ss) and 4.2 MHz
+(ff) below the dco deck's frequency at the same codes, measured 20 to 28 ns after the kick. The
+dco deck measures from 4.5 to 11 ns after its kick, while its frequency still falls. A 4 MHz offset
+is more than the 2 MHz gear can hold, so the time error ran away by 4.7 ps a cycle at tt. The
+bench now runs the whole deck with the logic held in reset for 32 ns and moves the fine code by
+the measured offset, and the coarse code by the fitted ratio where the fine code would come within
+one proportional step of a rail. Before the restart ends the DCO then lies within 0.83 MHz of
+4 GHz, still settling, and its edges meet the reference within 0.1 ps at the start.
+
+## The fine code sat on its rail at ss
+The first corrected preset at ss was fine code 3, so the 2 MHz gear's step of 16 LSB clipped at
+code 0 on every late decision. The time error then turned by 2.65 ps instead of 8 ps, and
+transistor_slope_ok failed. The preset now keeps the fine code a proportional step away from
+either rail.
+
+## The settling run started 159 ps early
+The behavioural divider's edge reaches the detector through two kit inverters, the reference
+through the detector's buffer, so the phase preset in the phase accumulator gave a start error of
+-159 ps at ss instead of -20 ps, and the 125 kHz gear never caught up within 64 cycles. The settling
+run now moves its reference source in the run, as the transistor run does, so that the divider is
+20 ps early at the detector's pins (-18.2 to -19.5 ps one cycle later, because the logic is still
+in reset).
+
+## Model agreement
+The settling run takes its 30 ps phase step in the 125 kHz gear: the reference source's train is
+delayed by 30 ps from cycle 56 on, moved while it is low. The model (`pll/model.py`, noiseless,
+with the logic's gains in Hz from its package scaled by the fitted K_fine) replays the 80 cycles
+after the step from the cycle before it. Its first model started from the tuning law's level for
+4 GHz and gave 23.1 % at tt, because the logic's integrator sits about 1 LSB above that level
+(36.2 against 35.1 LSB at tt) and a biased share of decisions holds the phase. The model now starts
+from the integrator that the run shows, the mean fine code over 24 cycles less Kp times the mean
+decision. model_error_pct is the rms difference over the step size. The step is not taken on the
+transistor cycles, because it would leave no reversal to judge within ten cycles.
+
+## Settling run time step
+The settling run's largest step was 10 ps. At ss, a 40 ps step cut its CPU time from 675 s to
+258 s, kept it locked, moved the steady time error from -3.2 to -4.0 ps and the model error from
+11.4 to 12.1 % (both with the step at cycle 64). The bench uses 40 ps.
+
+## Stops read as errors
+ngspice prints "simulation interrupted" at each stop of a control block, which the runner took as
+an error. The runner now takes the number of stops that a deck sets and fails when the count
+differs.
+
+## LOCK came after the settling run ended
+At ff the settling run's phase settled within 0.3 ps, but LOCK never rose within 360 cycles, and
+with the DCO redesign tt and ss missed it as well. A dump of the logic's signals at ff showed the
+cause. The ladder left the 125 kHz gear at cycle 245 on a window that was balanced (+15 of 64)
+while its phase still drifted by about 4 ps, so the window's mean loaded into the integrator was
+40.71 LSB against about 40.89 LSB for 4 GHz. The tracking gear's integrator moves 0.0008 LSB a
+cycle, so every decision then stayed early (a window balance of +49) until cycle 530, and LOCK rose
+at cycle 531. The logic works as designed, but the mean loaded at the last shift can still be
+0.2 LSB off. The settling run now allows 512 cycles after the comparison for the ladder and LOCK,
+680 cycles in all.
+
+## The bank's flops started in an unknown state
+The operating point that presets the transistor run's DCO nodes was solved without a clock edge,
+so the coarse bank's flops settled in an arbitrary state (all zero at tt), while their masters
+followed the code pins. In the whole deck the bank's clock starts high, so at the first step the
+slaves took the code, and the compensation run read that as a 1.2 V shift on the bank's drivers
+and added it once more. The preset then drove the switch gates 1.2 V outside the rails. The
+operating point now holds each flop's slave node (xf.net5) at its coarse bit with a testbench
+source, as the dco bench does, and the bench refuses an operating point whose switch gates
+(xcoarse.d0 to d6) do not show the code. The flops' clock nodes are left out of the preset, and the
+flops' internal nodes are not compensated, because they follow the level of each deck's clock.
+
+## The DCO runs faster in the whole deck
+With the flops held, the whole deck's DCO still ran +37.2 MHz (tt), +38.1 MHz (ss) and +29.4 MHz (ff) from 4 GHz at
+the preset codes, 24 to 32 ns into the run, against +49.7, +45.0 and +25.2 MHz before. The compensation
+run is the likely cause. The redesigned DCO starts on its own within 3 ns of the logic's first
+codes, before the kick at 4 ns, so the run's last sample catches the tank and the bank plates
+mid-swing (xcoarse.xu0.an between 0.03 and 1.22 V over the last nanosecond at tt) and the preset
+adds that snapshot once more. The plates of the off coarse units (xcoarse.xuN.ap and an) have no
+DC path but their pull devices, which conduct only while a plate dips below the hold level
+(ngspice reports xcoarse.xu0.ap as a singular node at the operating point). A plate preset to a
+wrong level therefore keeps it, and the off units' capacitance with it. The compensation must
+take each node's mean over whole DCO cycles, or leave out the nodes that swing with the tank. This
+is open.

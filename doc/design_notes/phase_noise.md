@@ -46,7 +46,7 @@ the design.
 
 ### Tuning
 
-Three transients of 5 ns find the coarse code nearest 4 GHz with the fine code at mid-range,
+Three transients of 6 ns find the coarse code nearest 4 GHz with the fine code at mid-range,
 where the loop keeps it by re-centring. The first two run at a quarter and three quarters of the
 coarse range, the third at the code that 1/f^2 linear in the code gives, and one secant step from
 there sets the code. The frequency of a short run lies about 0.2 % above the one the DCO settles
@@ -83,14 +83,20 @@ samples of each port. GN and SN take the ISF of GP and SP half a cycle on, and t
 that each pair's waveforms agree within 5 % of the swing half a cycle apart.
 
 The dc term of the tap ISF sets how low-frequency noise at the taps moves the frequency, and the
-kicks underestimate it, because nodes such as the tail's mirror node settle far slower than the
-1 ns windows between kicks. After the kicks, 50 uA is stepped into both taps,
-and the drift rate of the phase 4 to 8 ns later gives the dc term, h_dc = (dω/dI)/2. It replaces
-the kick value in the baseband terms below and leaves the harmonic terms as they are.
+kicks misjudge it, because the tail's gate line settles far slower than the 1 ns windows between
+kicks. A third transient of the same length as the reference, with the same breakpoints, steps
+50 uA into both taps at 5 ns and carries no kicks. The drift rate of its phase against the
+reference 60 to 95 ns after the step gives the dc term, h_dc = (dω/dI)/2. It replaces the kick
+value in the baseband terms below and leaves the harmonic terms as they are.
+
+The step is refused when a crossing in the window moves by more than an eighth of a period or
+changes its sense, when either run ends less than a period after the window, and when the drift
+rates of the window's two halves differ by more than 5 % of the rate 1 to 6 ns after the step.
+The last check is scaled by the early rate because the settled rate can lie near zero (at ss).
 
 ### Device noise
 
-The reference run writes every node over three periods near its end. At 12 phases spread evenly
+The reference run writes every node over three periods just before the end of the kicks. At 12 phases spread evenly
 over one cycle, a noise deck holds every node at its voltage at that phase through a 1 GH
 inductor, which is open at every noise frequency, so each device's noise flows through the real
 network. The four ports are shorted to ground at those frequencies by 1 F, and the current in
@@ -198,6 +204,66 @@ unchanged by the filter (gm_rp 4.45, band rows as before). The next step is a lo
 since flicker falls with gate area, which belongs to the DCO's redesign. A short-channel tail, as
 a cross-driven tail would use, raises this term.
 
+### The redesigned core with its filtered gate line
+
+The redesigned core (45 um core pair, tail DAC of 27 um units whose gates AGP and AGN take their
+bias through 10 kohm and are cross-driven by 0.6 pF from the opposite tap) feeds the gate
+resistors from node IBF. XRF (rppd, 0.5 by 760 um, about 400 kohm) and XCF (cap_cmim, 113 um
+square, 19 pF) filter IBF from the mirror node IBIAS. Without them, the gates fed from IBIAS
+directly, the bench gave -99.65 dBc/Hz at 1 MHz at tt, with 92 % from bias_gen.
+
+With the filter the bench was run with `signoff sim signoff/pll.toml pn --corner C -j 1`
+(schematic, default bias code 10):
+
+| Figure | tt |
+|---|---|
+| coarse, fine code | 42, 32 |
+| oscillation (GHz) | 4.0010 |
+| L at 100 kHz (dBc/Hz) | -86.37 |
+| L at 1 MHz (dBc/Hz), row limit -108 | -113.38 |
+| L at 10 MHz (dBc/Hz) | -134.23 |
+| 1/f^2 part of L at 1 MHz (dBc/Hz) | -114.91 |
+| share of tail at 1 MHz (%) | 64.29 |
+| share of core (%) | 26.92 |
+| share of coil (%) | 7.33 |
+| share of bias (%) | 0.57 |
+| share of banks (%) | 0.54 |
+| share of loads (%) | 0.35 |
+| ISF rms at GP, SP (mrad/pC) | 610, 380 |
+| tap dc from kicks, step (mrad/pC) | -35.72, -28.25 |
+| kick at twice the charge (%) | -0.28 |
+| mirror mismatch GP/GN, SP/SN (%) | 0.08, 0.15 |
+| ngspice CPU (s) | 1087 |
+
+The tt run read the step 30 to 45 ns after it, the bench's window before the last change. The
+100 ns run below puts the settled value about 6 % lower in magnitude, so the tail's share at tt is
+slightly overstated. At ss that window was refused, because the drift still fell by half across
+it. With the window at 60 to 95 ns the reference and the stepped run last 101 ns each, and the ss
+and ff runs did not finish inside the bench's 20 minutes while other simulations shared the
+machine (each stopped in its stepped run after the reference and the kicked run had finished).
+So ss and ff have no figures yet, and tt must be run again with the present window.
+
+At tt the bias share is below 1 %, so the filter's corner was left as it is. Its time constant is about
+7.6 us (400 kohm and 19 pF, a corner near 21 kHz). Every testbench starts from the operating point,
+where IBF already sits at the voltage of IBIAS, so neither the dco bench nor this one waits for
+it. After power-up in silicon, IBF must charge through XRF, which takes about 35 us (4.6 time
+constants) to come within 1 % of its final value, and the tail current follows it. What is left
+at 1 MHz at tt is the noise of the tail DAC's own devices (0.13 um long), which reaches the taps
+past the filter, and the thermal noise of the core pair and the coil. The 1/f^2 part alone is
+-114.91 dBc/Hz.
+
+The step also shows the slow part of the tap sensitivity that the kicks cannot see. At tt a
+step-only run of 100 ns against its reference (coarse 43, outside the bench) gave these drift
+rates, as h_dc in mrad/pC:
+
+| Time after the step (ns) | 0 to 5 | 10 to 15 | 30 to 35 | 60 to 65 | 90 to 95 |
+|---|---|---|---|---|---|
+| h_dc (mrad/pC) | -36.3 | -32.0 | -28.4 | -26.9 | -26.4 |
+
+The bench's window of 60 to 95 ns gave -26.6 mrad/pC on the same runs. At ss the rate fell from
+about -17 mrad/pC just after the step to about -1.5 mrad/pC at 45 ns, with a time constant near
+23 ns, so the window had to move past 60 ns to read it.
+
 ## Limits of the estimate
 
 - The ISF is measured at the four ports. A source inside a cell reaches them through its network
@@ -238,6 +304,21 @@ The dc term of the tap ISF from the kicks came out 16 to 24 % below the pull tha
 current into both taps gives, because the tail's mirror node settles over some tens of
 nanoseconds. The step is now part of the bench, and its value serves the baseband.
 
+### The common-mode step read past the end of the run
+With the filtered gate line at tt the bench stopped with "the common-mode step moved a crossing
+by more than an eighth of a period". The step then followed the kicks in the kicked run, and the
+window ended at the run's last sample. The last reference crossing in the window lay 4.5 ps
+before the end, and the kicked run's matching crossing, 3.5 ps later, fell among the final
+samples, where no cubic can be fitted. The crossing half a period earlier was taken instead. The
+step now has a run of its own, and the bench refuses a window that ends less than a period before
+either run does.
+
+### The step was read before the tail gate line settled
+The drift read 4 to 8 ns after the step was about 30 % above the settled one at tt and several
+times it at ss, because the tail's gates settle through 10 kohm with time constants of 15 to 25
+ns. The window was moved to 60 to 95 ns after the step, and the bench checks that the rate no
+longer moves across it.
+
 ## Use from the model bench
 
 `phase_noise.measure(folder, jobs=1, log=progress)` runs the whole measurement at the corner that
@@ -245,4 +326,6 @@ nanoseconds. The step is now part of the bench, and its value serves the baseban
 that writes to stderr, so that its lines stay out of your bench's figures. `density(f, group=None)`
 gives L(f) in dBc/Hz at any offsets, of the whole DCO or one group, `harmonic_density(f)` the 1/f^2
 part, `shares(f)` each group's share in percent, and `details` the codes, frequency, ISFs and
-checks. It takes 4.5 to 6 minutes of ngspice CPU a corner, which the model bench must allow for.
+checks. The tt run with the step read 30 to 45 ns after it took 1087 s of ngspice CPU (3 tuning
+runs, three transients of 46 to 51 ns and the noise analyses). The present window makes two of
+the transients 101 ns long, which the model bench must allow for.
