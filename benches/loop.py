@@ -94,6 +94,9 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP_PS = 5
 RESET_RELEASE_NS = 4
 KICK_NS = 4
+# Nodes that move more than this in the compensation run's last nanosecond swing with the tank
+SWING_WINDOW_NS = 1
+SWING_LIMIT = 0.02
 # The DCO settles within about 25 ns of its kick in the whole deck
 CHECK_WINDOW_NS = (24, 32)
 PRESET_TOLERANCE = 0.25e6
@@ -848,6 +851,27 @@ def dco_operating_point(dco, widths, preset):
     return voltages
 
 
+def node_shifts(nodes, voltages, t, columns):
+    """Each node's shift from its operating point over the run's last nanosecond, and the swinging nodes.
+
+    The bank flops' internal nodes follow the clock's level and keep their held state. A node that
+    swings with the tank keeps its operating point as well, because a snapshot of it is no DC shift
+    (an off unit's plate has no DC path and would keep a wrong level). The others shift by their
+    mean over the window.
+    """
+    if t.size < 2 or len(columns) != len(nodes):
+        raise BenchError(f"compensation run: {len(columns)} waveforms for {len(nodes)} nodes")
+    last = t >= t[-1] - SWING_WINDOW_NS * 1e-9
+    shifts, swinging = {}, []
+    for node, column in zip(nodes, columns):
+        swing = float(np.ptp(column[last]))
+        if swing > SWING_LIMIT:
+            swinging.append(node)
+        held = ".xf." in node or swing > SWING_LIMIT
+        shifts[node] = 0.0 if held else voltages[node] - float(np.mean(column[last]))
+    return shifts, swinging
+
+
 def compensated_voltages(workdir, widths, preset, voltages):
     """DCO node voltages that land on the operating point once the logic drives its codes.
 
@@ -861,13 +885,12 @@ def compensated_voltages(workdir, widths, preset, voltages):
     nodes = sorted(voltages)
     probe = (KICK_NS * 1e-9, [f"v(xtop.xana.xdco.{node})" for node in nodes])
     spice.run(transistor_deck(folder, widths, preset, 0, TRANSISTOR_STEP_PS, voltages, probe), folder, "compensation")
-    _, columns = read_waves(folder / "probe.txt", len(nodes))
-    # Leave the bank flops at their held state, since their internal nodes follow the clock's level
-    shifts = {node: 0.0 if ".xf." in node else voltages[node] - float(column[-1])
-              for node, column in zip(nodes, columns)}
+    t, columns = read_waves(folder / "probe.txt", len(nodes))
+    shifts, swinging = node_shifts(nodes, voltages, t, columns)
     largest = max(shifts, key=lambda node: abs(shifts[node]))
     log(f"DCO nodes after the logic's first codes: largest shift {shifts[largest] * 1e3:+.1f} mV at {largest} "
-        f"(run compensation), added to the preset")
+        f"(run compensation), added to the preset; {len(swinging)} nodes swinging by more than "
+        f"{SWING_LIMIT * 1e3:g} mV in the last {SWING_WINDOW_NS} ns keep their operating point")
     return {node: voltages[node] + shifts[node] for node in nodes}
 
 

@@ -14,7 +14,11 @@ ALOGIC [D_REFL D_RSTB D_EARLY D_Q7 D_Q6 D_Q5 D_Q4 D_Q3 D_Q2 D_Q1 D_Q0]
 + [D_C6 D_C5 D_C4 D_C3 D_C2 D_C1 D_C0
 + D_F63 D_F62 D_F61 D_F60 D_F59 D_F58 D_F57 D_F56 D_F55 D_F54 D_F53 D_F52 D_F51 D_F50 D_F49 D_F48 D_F47 D_F46 D_F45 D_F44 D_F43 D_F42 D_F41 D_F40 D_F39 D_F38 D_F37 D_F36 D_F35 D_F34 D_F33 D_F32 D_F31 D_F30 D_F29 D_F28 D_F27 D_F26 D_F25 D_F24 D_F23 D_F22 D_F21 D_F20 D_F19 D_F18 D_F17 D_F16 D_F15 D_F14 D_F13 D_F12 D_F11 D_F10 D_F9 D_F8 D_F7 D_F6 D_F5 D_F4 D_F3 D_F2 D_F1 D_F0
 + D_B3 D_B2 D_B1 D_B0 D_RESTART D_LOCK] logic_core
+* The logic changes its outputs 0.3 ns after its clock, an estimate of a kit flop's clock to Q
+* and two gates of the thermometer decoder at ss. d_cosim's default of 1 ns put each code
+* change an eighth of a reference cycle late.
 .model logic_core d_cosim simulation="ivlng" lib_args=["libvvp"] sim_args=["pll_logic_cosim.vvp"]
++ delay=0.3n
 AOUT [D_C6 D_C5 D_C4 D_C3 D_C2 D_C1 D_C0
 + D_F63 D_F62 D_F61 D_F60 D_F59 D_F58 D_F57 D_F56 D_F55 D_F54 D_F53 D_F52 D_F51 D_F50 D_F49 D_F48 D_F47 D_F46 D_F45 D_F44 D_F43 D_F42 D_F41 D_F40 D_F39 D_F38 D_F37 D_F36 D_F35 D_F34 D_F33 D_F32 D_F31 D_F30 D_F29 D_F28 D_F27 D_F26 D_F25 D_F24 D_F23 D_F22 D_F21 D_F20 D_F19 D_F18 D_F17 D_F16 D_F15 D_F14 D_F13 D_F12 D_F11 D_F10 D_F9 D_F8 D_F7 D_F6 D_F5 D_F4 D_F3 D_F2 D_F1 D_F0
 + D_B3 D_B2 D_B1 D_B0 D_RESTART D_LOCK]

@@ -45,7 +45,7 @@ Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the b
 | peaking (dB) | at most 1.5 | 0.55 | 0.61 | 0.54 | model, as above |
 | jitter (ps) | at most 2.5 | 0.269 | | | model, as above, an estimate from simulated sensitivities and device noise |
 | drift_hold, loop_latency, project rows | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model, as above (latency measured on the detector and the co-simulated logic) |
-| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -113.38 | -108.46 | -116.14 | schematic, `pn` at tt, and the `model` bench's pn runs at ss and ff (impulse sensitivity from charge kicks and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
+| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -113.50 | -108.97 | -116.56 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
 | lock_typical, lock_corners, power, model_agreement | | open | open | open | the transistor run on the redesigned DCO does not yet start within 0.25 MHz of 4 GHz (loop design notes) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (31 cocotb cases around the model as the plant, and the reset bench) |
 | output rows | | see `signoff/pending` | | | schematic, `out` (unchanged by the DCO redesign) |

@@ -159,6 +159,28 @@ mid-swing (xcoarse.xu0.an between 0.03 and 1.22 V over the last nanosecond at tt
 adds that snapshot once more. The plates of the off coarse units (xcoarse.xuN.ap and an) have no
 DC path but their pull devices, which conduct only while a plate dips below the hold level
 (ngspice reports xcoarse.xu0.ap as a singular node at the operating point). A plate preset to a
-wrong level therefore keeps it, and the off units' capacitance with it. The compensation must
-take each node's mean over whole DCO cycles, or leave out the nodes that swing with the tank. This
-is open.
+wrong level therefore keeps it, and the off units' capacitance with it. The run before the fix
+showed it: the compensation moved xcoarse.xu1.xcp.1 by +231.7 mV at tt.
+
+The compensation now leaves every node that moves by more than 20 mV in the run's last
+nanosecond at its operating point (38 to 51 of the 311 nodes) and shifts the others by their mean
+over that nanosecond. The whole deck then ran +3.65 MHz (tt), +3.11 MHz (ss) and +4.51 MHz (ff)
+from 4 GHz at the preset codes (runs preset_check, with `python3 benches/loop.py --transistor-only`
+at each corner), which the fine and coarse correction takes up, and before the restart ended the
+DCO lay within 0.92 MHz of 4 GHz at every corner.
+
+## Code changes landed a nanosecond after the clock
+With the DCO in lock at the start, the slope change at each reversal came out at 6.15 to 6.71 ps
+at the three corners (4.41 ps once at ss), against 8 ps within 25 %, so transistor_slope_ok failed.
+The time errors showed why. Two cycles after a reversal the slope had changed by the full 8 ps (for
+example +2.8 and -5.7 ps a cycle at tt), but the first cycle after each code change fell about
+2 ps short. The fine code reached the bank 1.0 ns after the reference edge (fine code changes at
+51.03, 83.03 and 107.03 ns against edges at 50.02, 82.02 and 106.02 ns at tt), so an eighth of that
+divided cycle still ran at the old code, and the DCO's step was about 7 % below the fitted K_fine.
+The nanosecond is d_cosim's default output delay, not the logic's: the timescale of the RTL
+does not move it. The logic's model now carries `delay=0.3n` in design/pll_logic.spice, an
+estimate of a kit flop's clock to Q and two decoder gates at ss, which the gate netlist from the
+flow will replace. In a step run of the dco deck at ss (coarse 24, fine 46 to 62 at 20 ns, outside
+the bench), 10 kohm in the tail gates' feed left a drift of about 2 MHz over the next 45 ns while
+2 kohm settled within 2 ns, but 2 kohm also slowed the amplitude's settling at coarse 127 at ss
+past the start-up check's window, so the feed stays at 10 kohm.

@@ -213,35 +213,31 @@ square, 19 pF) filter IBF from the mirror node IBIAS. Without them, the gates fe
 directly, the bench gave -99.65 dBc/Hz at 1 MHz at tt, with 92 % from bias_gen.
 
 With the filter the bench was run with `signoff sim signoff/pll.toml pn --corner C -j 1`
-(schematic, default bias code 10):
+(schematic, default bias code 10, the common-mode step read 60 to 95 ns after it):
 
-| Figure | tt |
-|---|---|
-| coarse, fine code | 42, 32 |
-| oscillation (GHz) | 4.0010 |
-| L at 100 kHz (dBc/Hz) | -86.37 |
-| L at 1 MHz (dBc/Hz), row limit -108 | -113.38 |
-| L at 10 MHz (dBc/Hz) | -134.23 |
-| 1/f^2 part of L at 1 MHz (dBc/Hz) | -114.91 |
-| share of tail at 1 MHz (%) | 64.29 |
-| share of core (%) | 26.92 |
-| share of coil (%) | 7.33 |
-| share of bias (%) | 0.57 |
-| share of banks (%) | 0.54 |
-| share of loads (%) | 0.35 |
-| ISF rms at GP, SP (mrad/pC) | 610, 380 |
-| tap dc from kicks, step (mrad/pC) | -35.72, -28.25 |
-| kick at twice the charge (%) | -0.28 |
-| mirror mismatch GP/GN, SP/SN (%) | 0.08, 0.15 |
-| ngspice CPU (s) | 1087 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| coarse, fine code | 42, 32 | 25, 32 | 56, 32 |
+| oscillation (GHz) | 4.0010 | 3.9907 | 4.0027 |
+| L at 100 kHz (dBc/Hz) | -86.79 | -87.40 | -92.16 |
+| L at 1 MHz (dBc/Hz), row limit -108 | -113.50 | -108.97 | -116.56 |
+| L at 10 MHz (dBc/Hz) | -134.31 | -129.08 | -136.95 |
+| 1/f^2 part of L at 1 MHz (dBc/Hz) | -114.91 | -109.16 | -117.26 |
+| share of tail at 1 MHz (%) | 63.50 | 56.82 | 53.38 |
+| share of core (%) | 27.53 | 29.65 | 38.38 |
+| share of coil (%) | 7.54 | 12.67 | 6.78 |
+| share of bias (%) | 0.53 | 0.04 | 0.27 |
+| share of banks (%) | 0.56 | 0.56 | 0.73 |
+| share of loads (%) | 0.35 | 0.26 | 0.46 |
+| ISF rms at GP, SP (mrad/pC) | 610, 380 | 1010, 584 | 544, 321 |
+| tap dc from kicks, step (mrad/pC) | -35.72, -26.75 | -18.58, 0.72 | -30.13, -22.64 |
+| kick at twice the charge (%) | -0.28 | 1.21 | 0.91 |
+| mirror mismatch GP/GN, SP/SN (%) | 0.08, 0.15 | 0.09, 0.17 | 0.06, 0.14 |
+| ngspice CPU (s) | 1852 | 1655 | 1766 |
 
-The tt run read the step 30 to 45 ns after it, the bench's window before the last change. The
-100 ns run below puts the settled value about 6 % lower in magnitude, so the tail's share at tt is
-slightly overstated. At ss that window was refused, because the drift still fell by half across
-it. With the window at 60 to 95 ns the reference and the stepped run last 101 ns each, and the ss
-and ff runs did not finish inside the bench's 20 minutes while other simulations shared the
-machine (each stopped in its stepped run after the reference and the kicked run had finished).
-So ss and ff have no figures yet, and tt must be run again with the present window.
+At ss the step's slow part nearly cancels the kicks' dc term (+0.72 against -18.58 mrad/pC), so
+the common-mode path of the tail adds little there. The ss row meets its limit by 0.97 dB, with
+the tail devices and the core pair at the hot, slow corner the largest sources.
 
 At tt the bias share is below 1 %, so the filter's corner was left as it is. Its time constant is about
 7.6 us (400 kohm and 19 pF, a corner near 21 kHz). Every testbench starts from the operating point,
