@@ -1431,8 +1431,9 @@ def closed_loop(workdir, widths, dco, detector, latency, args):
 
 def main():
     parser = argparse.ArgumentParser(description="model and closed-loop bench")
-    parser.add_argument("bench", nargs="?", choices=("loop", "model"), default="loop",
-                        help="model: block fits and the model's rows; loop (default): also the closed loop")
+    parser.add_argument("bench", nargs="?", choices=("loop", "model", "latency"), default="loop",
+                        help="latency: the loop latency alone; model: block fits and the model's rows; "
+                             "loop (default): also the closed loop")
     parser.add_argument("--plot", action="store_true", help="write the lock-transient plot")
     parser.add_argument("--full", action="store_true",
                         help=f"run the transistor deck for {SETTLING_CYCLES} cycles at 200 steps a DCO cycle (hours)")
@@ -1449,7 +1450,10 @@ def main():
         f"work folder {workdir}")
 
     try:
-        if args.bench == "model":
+        if args.bench == "latency":
+            widths = read_widths()
+            rows = [("fit_latency_cycles", fit_latency(workdir, widths))]
+        elif args.bench == "model":
             widths, dco, detector, latency, dco_noise = fit_all(workdir)
             rows = fit_rows(dco, detector, latency, widths, dco_noise)
             rows += run_model(workdir, dco, detector, latency, widths, dco_noise)

@@ -173,8 +173,9 @@ the fix taken into the plan and the test or run that covers it, with its status 
        lands within 4 ps of the reference.
      - ``loop`` bench's transistor run from a warm start in the 2 MHz gear with the reference delayed by
        the measured restart latency, printing the start error and the slope change at each reversal,
-       *built*. On the redesigned DCO the whole deck ran 25 to 50 MHz off the preset because the
-       bank's flops start without the preset code, so the run is *pending* there (loop design notes).
+       *built*. On the redesigned DCO the run starts within 1 ps of the reference at tt and ss, but
+       the reversal check fails (7.2 and 5.8 ps at tt, no reversal at ss), because the tail's gate
+       line settles in 15 to 30 ns, so lock_typical and lock_corners are *pending* (loop design notes).
    * - 12
      - The core ran at 0.025 mA/um (258 um at 6.5 mA) at its Colpitts ceiling, with gm_rp 4.45 at ss.
      - high
@@ -263,8 +264,9 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - The netlist had one cycle from sampling to bank update, the RTL bench and the documents two.
      - medium
      - One latency number everywhere.
-     - Logic bench case ``latency``, *built*. The model's latency measured on the netlist and
-       model_agreement are *pending* (model bench).
+     - Logic bench case ``latency``, *built*. The latency measured on the detector and the
+       co-simulated logic (``latency`` bench, row loop_latency, 1 cycle at tt) and model_agreement
+       (``loop`` settling run, 2.5, 5.6 and 11.8 % at tt, ss and ff), *built*.
    * - 25
      - At the last gear shift the integrator entered tracking up to 0.22 LSB off, and the time error
        reached 2.89 ps.
@@ -317,4 +319,6 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - Warm start in a chosen gear, ten cycles in the 2 MHz gear from within 4 ps, judged by the slope
        change at each reversal.
      - Warm start in the logic (case ``warm_start_gear``), *built*. The ``loop`` bench's start in
-       the 2 MHz gear and the reversed run are *pending*.
+       the 2 MHz gear, *built* (start error -0.40 ps at tt); its reversal check on the redesigned
+       DCO is *pending* with lock_typical. The run with the fine path reversed
+       (``tests/faults/fine_polarity_reversed.patch``) is recorded in the loop design notes.

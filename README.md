@@ -44,9 +44,12 @@ Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the b
 | bandwidth (MHz) | 1 to 4 | 2.30 | 2.02 | 2.39 | model, as above, tracking gear 23.4 kHz |
 | peaking (dB) | at most 1.5 | 0.55 | 0.61 | 0.54 | model, as above |
 | jitter (ps) | at most 2.5 | 0.269 | | | model, as above, an estimate from simulated sensitivities and device noise |
-| drift_hold, loop_latency, project rows | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model, as above (latency measured on the detector and the co-simulated logic) |
+| drift_hold, project row | 1 | 1 | 1 | 1 | model, as above |
+| loop_latency (cycles), project row | 1 | 1 | | | schematic detector and co-simulated RTL, `latency` (tt run outside CI; CI runs every corner) |
 | phase_noise (dBc/Hz at 1 MHz) | at most -108 | -113.50 | -108.97 | -116.56 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
-| lock_typical, lock_corners, power, model_agreement | | open | open | open | the transistor run on the redesigned DCO does not yet start within 0.25 MHz of 4 GHz (loop design notes) |
+| model_agreement (%) | at most 20 | 2.54 | 5.6 | 11.8 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
+| power (mW) | at most 30 | 14.25 | | | schematic, `loop` transistor run, every analog block at bias code 11 |
+| lock_typical, lock_corners | 1 | 0 | 0 | | schematic, `loop`: the settling run locks at every corner, but the transistor run's reversal check fails (slope changes 7.2 and 5.8 ps at tt, no reversal at ss); ff from CI; see `signoff/pending` and the loop design notes |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (31 cocotb cases around the model as the plant, and the reset bench) |
 | output rows | | see `signoff/pending` | | | schematic, `out` (unchanged by the DCO redesign) |
 | reference_spur, flow rows | | pending | | | spur bench and OpenROAD flow not built |

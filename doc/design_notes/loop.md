@@ -184,3 +184,44 @@ flow will replace. In a step run of the dco deck at ss (coarse 24, fine 46 to 62
 the bench), 10 kohm in the tail gates' feed left a drift of about 2 MHz over the next 45 ns while
 2 kohm settled within 2 ns, but 2 kohm also slowed the amplitude's settling at coarse 127 at ss
 past the start-up check's window, so the feed stays at 10 kohm.
+
+## The reversal check still fails on the redesigned DCO
+With the compensation and the logic's delay above, the loop bench (`signoff sim signoff/pll.toml
+loop --corner C -j 1`, schematic) gave:
+
+| Figure | tt | ss |
+|---|---|---|
+| settling run locked, model error (%) | 1, 2.5 | 1, 5.6 |
+| whole deck against 4 GHz at the first preset, 24 to 32 ns (MHz) | +2.92 | +0.96 |
+| DCO before the restart ends (MHz) | -0.91 | -1.28 |
+| start error (ps) | -0.40 | -0.88 |
+| slope changes at the reversals (ps), against 8 within 25 % | 7.2, 5.8 | none |
+| DCO cycles and state moves a cycle | 32, 16 | 32, 16 |
+| power at bias code 11 (mW) | 14.25 | 15.50 |
+| transistor run CPU (s) | 1758 | 1480 |
+
+At tt the slope at code 41 fell from +2.03 to +1.64 ps a cycle over four cycles at a fixed
+code, and the first cycle after each code change still fell about 1.1 ps short with the logic's
+delay at 0.3 ns. At ss the DCO ran about 1.4 MHz off its corrected preset through the ten
+cycles, so every decision was early and no reversal came. Both come from the tail's gate line:
+each tail gate is fed from IBF through 10 kohm, and with the gate and cross-drive capacitance
+that is a 15 to 30 ns time constant, so the DCO's frequency keeps moving for tens of
+nanoseconds after its start and after each code step.
+
+Attempts, in order: (1) the compensation that kept the swinging nodes at their operating point
+(the whole deck's offset fell from +37 to +3 MHz, but the check still failed); (2) the logic's
+output delay from 1 ns to 0.3 ns (the tt slope changes went from 6.29 and 6.15 to 7.2 and 5.8 ps);
+(3) a 2 kohm gate feed, tried in a step run of the dco deck at ss, which settled the step within
+2 ns but left the oscillation at coarse 127 still growing at the end of the loop bench's 11 ns DCO
+runs at bias codes 10, 11 and 12, so the fit found no start-up code. The next step is the 2 kohm
+feed with a DCO run long enough to settle at the band ends, and the dco, pn and loop benches rerun
+on it.
+
+## The run with the fine path reversed
+`tests/faults/fine_polarity_reversed.patch` (a deliberate test bug: the fine bits pass through
+inverters between the logic and the bank) was applied to a copy of the tree and the transistor
+run was made at tt with `python3 benches/loop.py --transistor-only` (the settling run does not
+hold pll_top, so it would not see the patch). The time error ran away from -0.15 ps to +110.7 ps
+in ten cycles, about 13 ps a cycle, every decision after the first was late, no reversal came,
+and transistor_slope_ok was 0, so locked would be 0. The run is not a [[fault]] of the
+configuration, because the reversal check fails without it on the redesigned DCO.
