@@ -103,6 +103,19 @@ def nearest_crossings(edges, targets):
     return np.where(np.abs(edges[k - 1] - targets) < np.abs(edges[k] - targets), k - 1, k)
 
 
+def matched_phase(edges, sense, ref_edges, ref_sense, period, what):
+    """Each reference crossing's match among edges, and its phase against the reference, in rad.
+
+    A match more than an eighth of a period away, or of the other sense, fails, naming what
+    moved it.
+    """
+    pick = nearest_crossings(edges, ref_edges)
+    lag = edges[pick] - ref_edges
+    if np.any(np.abs(lag) > period / 8) or np.any(sense[pick] != ref_sense):
+        raise PhaseNoiseError(f"{what} moved a crossing by more than an eighth of a period")
+    return pick, -2 * np.pi / period * lag
+
+
 def kick_phase_shifts(t, reference, kicked, kick_times, period, start, stop, t_kicked=None):
     """Lasting phase shift of each kick, from a kicked run against the same run without kicks.
 
@@ -132,11 +145,7 @@ def kick_phase_shifts(t, reference, kicked, kick_times, period, start, stop, t_k
     kick_edges, kick_sense = kick_edges[kick_keep], kick_sense[kick_keep]
     if kick_edges.size < 2:
         raise PhaseNoiseError("the kicked run has no crossings in the kick span")
-    pick = nearest_crossings(kick_edges, ref_edges)
-    lag = kick_edges[pick] - ref_edges
-    if np.any(np.abs(lag) > period / 8) or np.any(kick_sense[pick] != ref_sense):
-        raise PhaseNoiseError("a kick moved a crossing by more than an eighth of a period")
-    phase = -2 * np.pi / period * lag
+    pick, phase = matched_phase(kick_edges, kick_sense, ref_edges, ref_sense, period, "a kick")
 
     # Amplitude error against the reference
     amplitude = (fundamental_amplitude(t_kicked, kicked, kick_edges[pick], period)
@@ -978,11 +987,7 @@ def step_sensitivity(t, reference, stepped, step_time, period, t_stepped=None):
     inside, sense = ref_edges[keep], ref_sense[keep]
     if np.count_nonzero(inside > first) < 16 or step_edges.size < 2:
         raise PhaseNoiseError("too few crossings after the common-mode step")
-    pick = nearest_crossings(step_edges, inside)
-    lag = step_edges[pick] - inside
-    if np.any(np.abs(lag) > period / 8) or np.any(step_sense[pick] != sense):
-        raise PhaseNoiseError("the common-mode step moved a crossing by more than an eighth of a period")
-    phase = -2 * np.pi / period * lag
+    _, phase = matched_phase(step_edges, step_sense, inside, sense, period, "the common-mode step")
 
     # Rates just after the step, over the window and over its halves
     def slope(begin, end):

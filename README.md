@@ -48,8 +48,8 @@ Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the b
 | loop_latency (cycles), project row | 1 | 1 | | | schematic detector and co-simulated RTL, `latency` (tt run outside CI; CI runs every corner) |
 | phase_noise (dBc/Hz at 1 MHz) | at most -108 | -113.50 | -108.97 | -116.56 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
 | model_agreement (%) | at most 20 | 2.54 | 5.6 | 11.8 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
-| power (mW) | at most 30 | 14.25 | | | schematic, `loop` transistor run, every analog block at bias code 11 |
-| lock_typical, lock_corners | 1 | 0 | 0 | | schematic, `loop`: the settling run locks at every corner, but the transistor run's reversal check fails (slope changes 7.2 and 5.8 ps at tt, no reversal at ss); ff from CI; see `signoff/pending` and the loop design notes |
+| power (mW) | at most 30 | 14.25 | 15.50 | 15.10 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
+| lock_typical, lock_corners | 1 | 0 | 0 | 1 | schematic, `loop`: the settling run locks at every corner; the transistor run's reversal check fails at tt (slope changes 7.2 and 5.8 ps against 8 within 25 %) and ss (no reversal) and holds at ff (7.2 and 6.99 ps); see `signoff/pending` and the loop design notes |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (31 cocotb cases around the model as the plant, and the reset bench) |
 | output rows | | see `signoff/pending` | | | schematic, `out` (unchanged by the DCO redesign) |
 | reference_spur, flow rows | | pending | | | spur bench and OpenROAD flow not built |

@@ -189,18 +189,19 @@ past the start-up check's window, so the feed stays at 10 kohm.
 With the compensation and the logic's delay above, the loop bench (`signoff sim signoff/pll.toml
 loop --corner C -j 1`, schematic) gave:
 
-| Figure | tt | ss |
-|---|---|---|
-| settling run locked, model error (%) | 1, 2.5 | 1, 5.6 |
-| whole deck against 4 GHz at the first preset, 24 to 32 ns (MHz) | +2.92 | +0.96 |
-| DCO before the restart ends (MHz) | -0.91 | -1.28 |
-| start error (ps) | -0.40 | -0.88 |
-| slope changes at the reversals (ps), against 8 within 25 % | 7.2, 5.8 | none |
-| DCO cycles and state moves a cycle | 32, 16 | 32, 16 |
-| power at bias code 11 (mW) | 14.25 | 15.50 |
-| transistor run CPU (s) | 1758 | 1480 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling run locked, model error (%) | 1, 2.5 | 1, 5.6 | 1, 11.8 |
+| whole deck against 4 GHz at the first preset, 24 to 32 ns (MHz) | +2.92 | +0.96 | +3.49 |
+| DCO before the restart ends (MHz) | -0.91 | -1.28 | -0.38 |
+| start error (ps) | -0.40 | -0.88 | -0.14 |
+| slope changes at the reversals (ps), against 8 within 25 % | 7.2, 5.8 | none | 7.2, 6.99 |
+| DCO cycles and state moves a cycle | 32, 16 | 32, 16 | 32, 16 |
+| power at bias code 11 (mW) | 14.25 | 15.50 | 15.10 |
+| transistor run CPU (s) | 1758 | 1480 | 2145 |
+| locked | 0 | 0 | 1 |
 
-At tt the slope at code 41 fell from +2.03 to +1.64 ps a cycle over four cycles at a fixed
+At ff the loop locks. At tt the slope at code 41 fell from +2.03 to +1.64 ps a cycle over four cycles at a fixed
 code, and the first cycle after each code change still fell about 1.1 ps short with the logic's
 delay at 0.3 ns. At ss the DCO ran about 1.4 MHz off its corrected preset through the ten
 cycles, so every decision was early and no reversal came. Both come from the tail's gate line:
