@@ -4,6 +4,7 @@
 import argparse
 import json
 from collections import deque
+from concurrent.futures import ProcessPoolExecutor
 import os
 import re
 import subprocess
@@ -745,6 +746,16 @@ def fit_all(workdir, whole=True):
     widths = read_widths()
     log(f"coarse bank {widths.coarse_bits} bits, fine bank {widths.fine_units} units, "
         f"bias {widths.bias_bits} bits (ports of the dco and pll_logic levels)")
+    # The phase-noise runs take longest and need no other fit, so they run beside the others
+    with ProcessPoolExecutor(max_workers=1) as pool:
+        noise = pool.submit(fit_dco_noise, workdir) if whole else None
+        dco, detector, latency = fit_blocks(workdir, widths, whole)
+        dco_noise = noise.result() if whole else None
+    return widths, dco, detector, latency, dco_noise
+
+
+def fit_blocks(workdir, widths, whole):
+    """The DCO's tuning, the detector and the latency at the corner."""
     dco = fit_dco(workdir, widths, whole)
     log(f"tuning at bias code {dco.lock_bias}: lock code {dco.lock.coarse} ({dco.lock.frequency / 1e9:.5f} "
         f"GHz at mid fine code), K_fine {dco.k_fine / 1e3:.2f} kHz (runs {dco.empty.name}, "
@@ -756,8 +767,7 @@ def fit_all(workdir, whole=True):
             f"(run {run.name})")
     detector = fit_detector(workdir, whole)
     latency = fit_latency(workdir, widths)
-    dco_noise = fit_dco_noise(workdir) if whole else None
-    return widths, dco, detector, latency, dco_noise
+    return dco, detector, latency
 
 
 # Closed-loop runs
@@ -1386,11 +1396,19 @@ def closed_loop(workdir, widths, dco, detector, latency, args):
     for index, gain in enumerate(gains):
         rows += [(f"preset_kp_lsb_gear{index}", gain.kp_lsb / 2 ** FRACTION_BITS),
                  (f"preset_ki_lsb_gear{index}", gain.ki_lsb / 2 ** FRACTION_BITS)]
-    if args.transistor_only:
+    # The settling run needs none of the transistor runs, so it runs beside them in a process of its own
+    with ProcessPoolExecutor(max_workers=1) as pool:
         settling = None
-    else:
-        params = comparison_model(workdir, dco, detector, latency, widths, preset)
-        settling = settling_run(workdir, preset, widths, params)
+        if not args.transistor_only:
+            params = comparison_model(workdir, dco, detector, latency, widths, preset)
+            settling = pool.submit(settling_run, workdir, preset, widths, params)
+        step = 1.25 if args.full else TRANSISTOR_STEP_PS
+        moved, voltages, offset = preset_in_deck(workdir, widths, dco, preset)
+        transistors = transistor_run(workdir, widths, moved, args.cycles, step, voltages,
+                                     "full" if args.full else "transistor")
+        if settling is not None:
+            settling = settling.result()
+    if settling is not None:
         if args.plot:
             plot_lock(settling, ROOT / f"doc/lock_transient_{spice.corner_name()}.png")
         rows += [("settling_start_error_ps", settling["start_error"] * 1e12),
@@ -1399,13 +1417,9 @@ def closed_loop(workdir, widths, dco, detector, latency, args):
                  ("model_error_pct", settling["agreement"])]
         log("model_error_pct comes from the settling run (behavioural DCO and dividers, detector and logic as "
             f"built), the step in the {gains[SETTLING_GEAR].kp_hz / 1e3:g} kHz gear")
-    step = 1.25 if args.full else TRANSISTOR_STEP_PS
-    moved, voltages, offset = preset_in_deck(workdir, widths, dco, preset)
     rows += [("transistor_preset_offset_mhz", offset / 1e6),
              ("transistor_preset_coarse", moved.coarse),
              ("transistor_preset_fine", moved.fine)]
-    transistors = transistor_run(workdir, widths, moved, args.cycles, step, voltages,
-                                 "full" if args.full else "transistor")
     rows += [("transistor_restart_latency_ns", transistors["latency"] * 1e9),
              ("transistor_dco_offset_mhz", transistors["dco_offset"] / 1e6),
              ("start_error_ps", transistors["start_error"] * 1e12),

@@ -226,3 +226,13 @@ hold pll_top, so it would not see the patch). The time error ran away from -0.15
 in ten cycles, about 13 ps a cycle, every decision after the first was late, no reversal came,
 and transistor_slope_ok was 0, so locked would be 0. The run is not a [[fault]] of the
 configuration, because the reversal check fails without it on the redesigned DCO.
+
+## Bench time
+Run in sequence, the loop bench took about 60 to 75 minutes a corner on a loaded machine: the
+DCO fits about 12 to 15, the 680-cycle settling run about 800 s of CPU, the preset runs about 8
+minutes and the transistor run 1480 to 2145 s. The sign-off schedules its benches in the order of
+the locked limits, so the loop bench starts after the dco, model, pn and bbpd runs, and CI would
+have passed two hours. The settling run needs none of the transistor runs, so it now runs in a
+process of its own beside them, and the model bench runs the DCO's phase noise (about 30 minutes)
+beside its other fits in the same way. Each of the two benches then uses two cores for part of
+its run.
