@@ -25,7 +25,8 @@ the junction runs from -40 to 125 °C.
 Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
 device models and estimated wire loads) with the redesigned DCO. Nothing is laid out or
 extracted yet. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
-Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the bench named.
+Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the bench named, or
+from CI's `signoff run signoff/pll.toml`, which runs the same benches.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -41,9 +42,9 @@ Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the b
 | latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
 | lock_time (us) | at most 15 | 10.46 | 10.88 | 10.10 | model fitted from the schematic's block runs at the corner, `model` |
-| bandwidth (MHz) | 1 to 4 | 2.30 | 2.02 | 2.39 | model, as above, tracking gear 23.4 kHz |
-| peaking (dB) | at most 1.5 | 0.55 | 0.61 | 0.54 | model, as above |
-| jitter (ps) | at most 2.5 | 0.269 | | | model, as above, an estimate from simulated sensitivities and device noise |
+| bandwidth (MHz) | 1 to 4 | 2.31 | 2.06 | 2.40 | model, as above, tracking gear 23.4 kHz |
+| peaking (dB) | at most 1.5 | 0.55 | 0.60 | 0.54 | model, as above |
+| jitter (ps) | at most 2.5 | 0.264 | | | model, as above, an estimate from simulated sensitivities and device noise |
 | drift_hold, project row | 1 | 1 | 1 | 1 | model, as above |
 | loop_latency (cycles), project row | 1 | 1 | | | schematic detector and co-simulated RTL, `latency` (tt run outside CI; CI runs every corner) |
 | phase_noise (dBc/Hz at 1 MHz) | at most -108 | -113.50 | -108.97 | -116.56 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
