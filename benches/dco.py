@@ -650,6 +650,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DCO band, overlap and start-up bench")
     parser.add_argument("workdir", nargs="?", help="run folder (default $SIGNOFF_DIR or build/dco)")
     parser.add_argument("--plot", action="store_true", help="write doc/dco_tuning_CORNER.png")
+    parser.add_argument("--startup", action="store_true",
+                        help="only the AC run at the band bottom (gm_rp, loop gain, core density)")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir) if args.workdir else workdir_default()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -668,6 +670,8 @@ def main(argv=None):
         print(f"loop_gain = {bottom['loop_gain']:.3f}")
         print(f"core_density_ma_um = {density:.4f}")
         print(f"tap_ratio = {bottom['ratio']:.4f}")
+        if args.startup:
+            return 0
 
         # Sweep the bias code
         for code in BIAS_CODES:

@@ -236,3 +236,10 @@ have passed two hours. The settling run needs none of the transistor runs, so it
 process of its own beside them, and the model bench runs the DCO's phase noise (about 30 minutes)
 beside its other fits in the same way. Each of the two benches then uses two cores for part of
 its run.
+
+The sign-off also runs its faults after every row, so the tail-bit fault, which ran the whole dco
+bench (15 minutes or more on a loaded machine), now fails the project row startup_small_signal
+of a `startup` bench that makes only the dco bench's AC run at the band bottom (23 s). On a
+patched copy (`signoff sim signoff/pll.toml startup --corner tt,ss,ff`) the fault gave gm_rp 4.955,
+3.621 and 6.591 and a core density near 0.025 mA/um, so the row misses at ss; the unpatched tree
+gives 5.727 at ss.
