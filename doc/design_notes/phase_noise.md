@@ -158,9 +158,9 @@ simulations shared the machine. The run that drew the figure below took 261 s at
 three tuning runs took 36 s, the kicked and reference runs 188 s and the 144 noise analyses 36 s.
 
 The figure `doc/phase_noise_tt.png` shows L(f) by group at tt, from the schematic, made by
-`python3 benches/pn.py --plot doc/phase_noise_tt.png`. The committed figure is still the one drawn
-on the first-cut DCO with the filtered gate line (this section's earlier rows); it has not yet
-been drawn again on the redesigned DCO, whose figures are in the table further down.
+`python3 benches/pn.py --plot doc/phase_noise_tt.png` on the redesigned DCO, whose figures match
+the tt column of the table further down (-113.50 dBc/Hz at 1 MHz, an estimate from simulated
+sensitivities and device noise).
 
 The time step of 5 ps (50 steps a cycle) was checked once against 2.5 ps at tt
 (`python3 benches/pn.py --step-ps 2.5`). The chosen code moved from 106 to 108 with the
