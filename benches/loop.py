@@ -4,7 +4,7 @@
 import argparse
 import json
 from collections import deque
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 import os
 import re
 import subprocess
@@ -36,6 +36,10 @@ COUNT_WINDOW = 64
 DCO_STEP = 5e-12
 DCO_SETTLE = 4.5e-9
 DCO_STOP = 11e-9
+# The top coarse code at ss grew by 4.5 to 5.7 % between the halves of the 4.5 to 11 ns window
+# after the kick (tail gate feed 10 and 1 kohm), so the band ends run longer and are judged later
+END_SETTLE = 11e-9
+END_STOP = 18e-9
 DCO_KICK = 15e-3
 SECANT_STEPS = 4
 DRIFT_TEMPERATURES = (-40.0, 125.0)
@@ -239,7 +243,8 @@ def held_bank(widths, coarse):
         for k in range(widths.coarse_bits))
 
 
-def dco_deck(workdir, widths, coarse, fine, bias, temperature, data, operating_point=False):
+def dco_deck(workdir, widths, coarse, fine, bias, temperature, data, operating_point=False,
+             stop=DCO_STOP):
     """DCO at fixed codes on bias_gen, its taps loaded by the CML divider and the output mux.
 
     With operating_point the deck prints every node's voltage at its operating point instead,
@@ -272,7 +277,7 @@ XDCO {" ".join(pins)} dco
 IKICK gn gp PULSE(0 {DCO_KICK} 50p 20p 20p 30p)
 {held_bank(widths, coarse) if operating_point else ""}
 {".control" + chr(10) + "op" + chr(10) + "print all" if operating_point else
-  ".save v(gp) v(gn)" + chr(10) + ".control" + chr(10) + f"tran {DCO_STEP} {DCO_STOP} 0 {DCO_STEP}"
+  ".save v(gp) v(gn)" + chr(10) + ".control" + chr(10) + f"tran {DCO_STEP} {stop} 0 {DCO_STEP}"
   + chr(10) + f"wrdata {data} v(gp)-v(gn)"}
 .endc
 .end
@@ -307,11 +312,12 @@ class DcoRuns:
         name = f"dco_c{coarse}_f{fine}_b{bias}" + ("" if temperature is None else f"_{temperature:g}C")
         data = f"{name}.txt"
         self.workdir.mkdir(parents=True, exist_ok=True)
-        spice.run(dco_deck(self.workdir, self.widths, coarse, fine, bias, temperature, data),
+        settle, stop = (END_SETTLE, END_STOP) if coarse in (0, self.widths.top) else (DCO_SETTLE, DCO_STOP)
+        spice.run(dco_deck(self.workdir, self.widths, coarse, fine, bias, temperature, data, stop=stop),
                   self.workdir, name)
         t, (v,) = read_waves(self.workdir / data, 1)
         try:
-            frequency, amplitude = fit.oscillation(t, v, DCO_SETTLE, DCO_STOP)
+            frequency, amplitude = fit.oscillation(t, v, settle, stop)
         except fit.FitError as error:
             raise fit.FitError(f"run {name}: {error}") from None
         run = DcoRun(name, coarse, fine, bias, spice.corner_temp() if temperature is None else temperature,
@@ -319,6 +325,12 @@ class DcoRuns:
         log(f"run {name}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V differential peak")
         self.done[key] = run
         return run
+
+    def many(self, keys):
+        """Runs that need none of each other's results, side by side; the first failure is raised."""
+        with ThreadPoolExecutor(max_workers=len(keys)) as pool:
+            futures = [pool.submit(self, *key) for key in keys]
+        return [future.result() for future in futures]
 
 
 @dataclass
@@ -346,7 +358,7 @@ def startup_check(runs, widths):
     middle = widths.fine_units // 2
     for bias in range(DEFAULT_BIAS, HIGHEST_BIAS + 1):
         try:
-            ends = [runs(0, middle, bias), runs(widths.top, middle, bias)]
+            ends = runs.many([(0, middle, bias), (widths.top, middle, bias)])
         except fit.FitError as error:
             log(f"start-up check at bias code {bias}: {error}")
             continue
@@ -383,26 +395,28 @@ def fit_dco(workdir, widths, whole=True):
 
     # Find the lock code at the lock bias
     if lock_bias != oscillating:
-        ends = [runs(0, middle, lock_bias), runs(widths.top, middle, lock_bias)]
+        ends = runs.many([(0, middle, lock_bias), (widths.top, middle, lock_bias)])
     if not ends[1].frequency < F_TARGET < ends[0].frequency:
         raise fit.FitError(f"mid fine code spans {ends[1].frequency / 1e9:.4f} to "
                            f"{ends[0].frequency / 1e9:.4f} GHz, not the target")
     lock, slope = find_lock_code(runs, widths, lock_bias, ends)
 
-    # Fine ends and the coarse step at the lock code
-    empty = runs(lock.coarse, 0, lock_bias)
-    full = runs(lock.coarse, widths.fine_units, lock_bias)
+    # Fine ends at the lock code, and with the whole fit the coarse step and the drift runs
+    other = lock.coarse + 1 if lock.coarse < widths.top else lock.coarse - 1
+    hot_cold = [temperature for temperature in DRIFT_TEMPERATURES if temperature != spice.corner_temp()]
+    keys = [(lock.coarse, 0, lock_bias), (lock.coarse, widths.fine_units, lock_bias)]
+    if whole:
+        keys += [(other, middle, lock_bias)] + [(lock.coarse, middle, lock_bias, t) for t in hot_cold]
+    empty, full = runs.many(keys)[:2]
     law = fit.tuning_law(lock.coarse, empty.frequency, full.frequency, widths.fine_units, slope)
     k_fine = (empty.frequency - full.frequency) / widths.fine_units
     if not whole:
         return DcoFit(law, lock, empty, full, None, oscillating, lock_bias, k_fine, None, None, [], runs)
-    other = lock.coarse + 1 if lock.coarse < widths.top else lock.coarse - 1
     neighbour = runs(other, middle, lock_bias)
     coarse_step = abs(lock.frequency - neighbour.frequency)
 
-    # Rerun the lock code at both ends of the junction range
-    measured = {temperature: runs(lock.coarse, middle, lock_bias, temperature)
-                for temperature in DRIFT_TEMPERATURES if temperature != spice.corner_temp()}
+    # The lock code at both ends of the junction range
+    measured = {temperature: runs(lock.coarse, middle, lock_bias, temperature) for temperature in hot_cold}
     drift = fit.drift_offsets((spice.corner_temp(), lock.frequency),
                               {temperature: run.frequency for temperature, run in measured.items()})
     return DcoFit(law, lock, empty, full, neighbour, oscillating, lock_bias, k_fine, coarse_step,
@@ -756,7 +770,12 @@ def fit_all(workdir, whole=True):
 
 def fit_blocks(workdir, widths, whole):
     """The DCO's tuning, the detector and the latency at the corner."""
-    dco = fit_dco(workdir, widths, whole)
+    # The detector and latency runs need no DCO fit, so they run beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        detector_run = pool.submit(fit_detector, workdir, whole)
+        latency_run = pool.submit(fit_latency, workdir, widths)
+        dco = fit_dco(workdir, widths, whole)
+        detector, latency = detector_run.result(), latency_run.result()
     log(f"tuning at bias code {dco.lock_bias}: lock code {dco.lock.coarse} ({dco.lock.frequency / 1e9:.5f} "
         f"GHz at mid fine code), K_fine {dco.k_fine / 1e3:.2f} kHz (runs {dco.empty.name}, "
         f"{dco.full.name})")
@@ -765,8 +784,6 @@ def fit_blocks(workdir, widths, whole):
     for run in dco.drift_runs:
         log(f"drift: {(run.frequency - dco.lock.frequency) / 1e6:+.2f} MHz at {run.temperature:g} C "
             f"(run {run.name})")
-    detector = fit_detector(workdir, whole)
-    latency = fit_latency(workdir, widths)
     return dco, detector, latency
 
 

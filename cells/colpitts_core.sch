@@ -30,8 +30,9 @@ so 0.11 mA/um at code 10} 2240 -10 0 0 0.2 0.2 {}
 T {replica of a unit's bit switch,
 scaled for the same drop} 2240 170 0 0 0.2 0.2 {}
 T {tail gate bias and cross drive} 2700 -200 0 0 0.4 0.4 {}
-T {10 kohm, far above the gate
-reactance at 4 GHz} 2940 -10 0 0 0.2 0.2 {}
+T {1 kohm, far above the gate's 16
+ohm at 4 GHz; a 2.5 ns gate time
+constant (10 kohm drifted 25 ns)} 2940 -10 0 0 0.2 0.2 {}
 T {matches RGP} 2940 170 0 0 0.2 0.2 {}
 T {0.6 pF, about 0.6 of the tap
 swing on the gates} 2940 350 0 0 0.2 0.2 {}
@@ -115,10 +116,10 @@ C {devices/lab_pin.sym} 2080 180 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l22 lab=RS0}
 C {devices/lab_pin.sym} 2120 180 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2120 210 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2820 0 0 0 {name=RGP w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2820 0 0 0 {name=RGP w=0.5u l=1.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l25 lab=IBF}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l26 lab=AGP}
-C {sg13g2_pr/rppd.sym} 2820 180 0 0 {name=RGN w=0.5u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2820 180 0 0 {name=RGN w=0.5u l=1.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2820 150 0 1 {name=l27 lab=IBF}
 C {devices/lab_pin.sym} 2820 210 0 1 {name=l28 lab=AGN}
 C {sg13g2_pr/cap_cmim.sym} 2820 360 0 0 {name=CXP w=19.9u l=19.9u m=1 model=cap_cmim spiceprefix=X}

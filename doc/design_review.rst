@@ -173,9 +173,10 @@ the fix taken into the plan and the test or run that covers it, with its status 
        lands within 4 ps of the reference.
      - ``loop`` bench's transistor run from a warm start in the 2 MHz gear with the reference delayed by
        the measured restart latency, printing the start error and the slope change at each reversal,
-       *built*. On the redesigned DCO the run starts within 1 ps of the reference at tt and ss, but
-       the reversal check fails (7.2 and 5.8 ps at tt, no reversal at ss), because the tail's gate
-       line settles in 15 to 30 ns, so lock_typical and lock_corners are *pending* (loop design notes).
+       *built*. On the redesigned DCO with the tail gates fed through 1 kohm the run starts within
+       0.21 ps of the reference and the slope changes at the reversals are 7.58 and 6.61 ps (tt),
+       7.08 and 7.08 ps (ss) and 7.49 and 6.86 ps (ff), so lock_typical and lock_corners are met in
+       the loop bench (loop design notes).
    * - 12
      - The core ran at 0.025 mA/um (258 um at 6.5 mA) at its Colpitts ceiling, with gm_rp 4.45 at ss.
      - high
@@ -319,6 +320,6 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - Warm start in a chosen gear, ten cycles in the 2 MHz gear from within 4 ps, judged by the slope
        change at each reversal.
      - Warm start in the logic (case ``warm_start_gear``), *built*. The ``loop`` bench's start in
-       the 2 MHz gear, *built* (start error -0.40 ps at tt); its reversal check on the redesigned
-       DCO is *pending* with lock_typical. The run with the fine path reversed
+       the 2 MHz gear, *built* (start error -0.21 ps at tt), its reversal check met at tt, ss and ff
+       (loop design notes). The run with the fine path reversed
        (``tests/faults/fine_polarity_reversed.patch``) is recorded in the loop design notes.

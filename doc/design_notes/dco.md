@@ -23,7 +23,7 @@ its capacitance is the tail, the fine bank, the core's own junction and the tap 
 VDD, so the core enters triode at the gate peaks first at ff, which limits the amplitude there.
 
 The tail DAC has four binary bits of 27 um units on each side. Every tail gate stays biased
-from a filtered copy of the mirror node through 10 kohm, and each bit is switched in its
+from a filtered copy of the mirror node through 1 kohm, and each bit is switched in its
 source, so a code step leaves no gap in the current and never disturbs the filter. The filter
 (about 400 kohm of rppd and 19 pF) keeps the flicker noise of bias_gen and of the mirror
 reference out of the tail. Without it that noise set the phase noise at 1 MHz to -99.65 dBc/Hz
@@ -89,25 +89,25 @@ unprinted, so their rows fail as not measured.
 
 ## Results
 
-The figures at the default bias code 10 are from the schematic (hand-written cells, xschem
-netlists of bias_gen, cml_div2 and clk_mux), made by `make build` and then
-`signoff sim signoff/pll.toml dco --corner C -j 1 --out /tmp/dco/C` for C in tt, ss and ff.
+The figures at the default bias code 10 are from the schematic (xschem netlists of every
+cell), made by `make build` and then `signoff sim signoff/pll.toml dco --corner C -j 1 --out
+/tmp/r/dco_C` for C in tt, ss and ff, with the tail gates fed through 1 kohm.
 The rows marked as missed are not met by this design.
 
 | Figure | Target | tt | ss | ff |
 |---|---|---|---|---|
-| f_low_ghz | at most 3.9 | 3.583 | 3.458 | 3.674 |
-| f_high_ghz | at least 4.1 | 4.268 | 4.165 | 4.334 |
-| overlap_pct | at least 50 | 46.3 (missed) | 27.1 (missed) | 57.5 |
-| gm_rp | at least 4 | 9.36 | 5.73 | 11.09 |
-| loop_gain | at least 1.1 | 2.21 | 1.36 | 2.66 |
+| f_low_ghz | at most 3.9 | 3.597 | 3.465 | 3.688 |
+| f_high_ghz | at least 4.1 | 4.286 | 4.184 | 4.349 |
+| overlap_pct | at least 50 | 46.1 (missed) | 28.0 (missed) | 58.1 |
+| gm_rp | at least 4 | 9.34 | 5.70 | 11.06 |
+| loop_gain | at least 1.1 | 2.21 | 1.36 | 2.65 |
 | core_density_ma_um | 0.1 to 0.2 | 0.109 | 0.115 | 0.114 |
-| device_v_max (V) | at most 1.6 | 1.41 | 1.23 | 1.70 (missed) |
-| bias_step_envelope | at least 0.5 | 0.997 | 0.975 | 0.997 |
-| fine_lsb_mhz | | 0.226 | 0.258 | 0.228 |
-| coarse_step_mhz | | 5.66 | 6.38 | 5.15 |
-| f_lock_m40_ghz, f_lock_125_ghz | | 4.0014, 3.9982 | 4.0796, 4.0029 | 4.0019, 4.0517 |
-| ngspice CPU (s) | | 755 | 763 | 806 |
+| device_v_max (V) | at most 1.6 | 1.43 | 1.23 | 1.69 (missed) |
+| bias_step_envelope | at least 0.5 | 0.986 | 0.931 | 0.990 |
+| fine_lsb_mhz | | 0.223 | 0.257 | 0.228 |
+| coarse_step_mhz | | 5.63 | 6.35 | 5.11 |
+| f_lock_m40_ghz, f_lock_125_ghz | | 3.9985, 3.9977 | 4.0788, 4.0008 | 4.0006, 4.0553 |
+| ngspice CPU (s) | | 696 | 896 | 718 |
 
 The worst overlap is at the 63 to 64 carry at every corner. The bank alone, driven by a 4 GHz
 sine at the gates, gives a 63 to 64 step of 1.07 mean steps at tt and 1.13 at ss, while the
@@ -265,6 +265,23 @@ old early window (1 to 2 ns), so the growth read 1.23. The first clock edge now 
 ### The envelope at ss took over 10 ns to settle
 At ss the excess loop gain is small and the amplitude settles over 10 to 15 ns after a kick.
 A frequency run whose window is still moving is repeated with its window at 13 ns.
+
+### The tail gates drifted for tens of nanoseconds
+Each tail gate was fed from the filtered mirror node through 10 kohm. With about 2.5 pF on a
+gate (the tail devices and the 0.6 pF cross drive) that is a time constant near 25 ns, and the
+gate's mean moves whenever the amplitude does, because its capacitance is nonlinear. The DCO
+therefore kept moving for tens of nanoseconds after its start and after each code step: in the
+div bench's deck at ss (mid coarse code, bias code 10, run outside the bench for 30 ns) the taps
+still grew from 0.248 V to 0.271 V peak between 4 and 29 ns, so the div bench's settling check
+failed at ss in CI, and in the loop bench the DCO drifted through the ten transistor cycles
+(loop design notes). With 2 kohm the same run settled at 0.278 V near 15 ns, with 1 kohm
+(w 0.5 um, l 1.9 um) at 0.276 V by 12 ns, and the feed is now 1 kohm. The div bench's DCO run
+now lasts 8 ns and is judged over its last two nanoseconds (0.2715 and 0.2693 V at ss in the
+run above, within the bench's 3 %). The gate's reactance at
+4 GHz is about 16 ohm, so the cross drive loses nothing, and the feed's thermal noise on the
+tail falls with its resistance. The top coarse code at ss grows by about 5 % between 4.5 and
+11 ns after the kick with any of the three feeds, so the loop bench's runs at the band ends now
+last 18 ns and are judged from 11 ns.
 
 ### The band sat 3 % low after the tail grew
 The 27 um tail units added capacitance on the source node, which took f_high to 4.05 GHz at ss.

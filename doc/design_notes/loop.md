@@ -218,6 +218,38 @@ runs at bias codes 10, 11 and 12, so the fit found no start-up code. The next st
 feed with a DCO run long enough to settle at the band ends, and the dco, pn and loop benches rerun
 on it.
 
+## The tail gate feed at 1 kohm
+The tail gates are now fed through 1 kohm (DCO design notes), a gate time constant near 2.5 ns.
+Its first check was a DCO run of the loop bench's deck at ss, coarse 127, mid fine code, bias
+code 10, for 20 ns (outside the bench): the envelope still grew by 4.5 % (10 kohm), 5.1 %
+(2 kohm) and 5.7 % (1 kohm) between the halves of the fit's 4.5 to 11 ns window, against the
+fit's 5 %, and by 0.4 to 0.8 % between 13.5 and 20 ns. That slow growth at the top code does
+not depend on the feed, and 10 kohm had passed the fit's test by 0.5 %. The runs at coarse 0
+and 127 now last 18 ns and are judged from 11 ns; the other DCO runs keep 4.5 to 11 ns. The
+fit's runs that need none of each other's results (the two band ends, the fine ends, the
+neighbour and the two temperatures), and the detector and latency fits, now run side by side.
+
+The loop bench on this DCO (`signoff sim signoff/pll.toml loop --corner C -j 1 --out
+/tmp/r/loop_C`, schematic, the three corners at once on 8 cores with other benches):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settling run locked, model error (%) | 1, 5.5 | 1, 10.1 | 1, 7.0 |
+| whole deck against 4 GHz at the first preset, 24 to 32 ns (MHz) | +1.35 | -2.17 | +2.47 |
+| DCO before the restart ends (MHz) | -0.27 | -0.22 | -0.22 |
+| start error (ps) | -0.21 | +0.07 | -0.17 |
+| slope changes at the reversals (ps), against 8 within 25 % | 7.58, 6.61 | 7.08, 7.08 | 7.49, 6.86 |
+| DCO cycles and state moves a cycle | 32, 16 | 32, 16 | 32, 16 |
+| power at bias code 11 (mW) | 14.23 | 15.52 | 15.11 |
+| transistor run CPU (s) | 1159 | 949 | 1345 |
+| bench wall time (min) | 37 | 32 | 45 |
+| locked | 1 | 1 | 1 |
+
+The loop locks at every corner. The smallest slope change, 6.61 ps at tt, is 0.6 ps above the
+check's 6 ps. The model error rose from 2.5 to 5.5 % at tt and from 5.6 to 10.1 % at ss and
+fell from 11.8 to 7.0 % at ff: the settling run's behavioural DCO follows the new fits, and the
+figure stays under the specification's 20 %.
+
 ## The run with the fine path reversed
 `tests/faults/fine_polarity_reversed.patch` (a deliberate test bug: the fine bits pass through
 inverters between the logic and the bank) was applied to a copy of the tree and the transistor
@@ -235,7 +267,10 @@ the locked limits, so the loop bench starts after the dco, model, pn and bbpd ru
 have passed two hours. The settling run needs none of the transistor runs, so it now runs in a
 process of its own beside them, and the model bench runs the DCO's phase noise (about 30 minutes)
 beside its other fits in the same way. Each of the two benches then uses two cores for part of
-its run.
+its run. On the 1 kohm feed the model bench's whole fit at tt (ten DCO runs, the detector with
+its noise run, and the latency), run side by side with `fit_blocks` outside the bench, took 4.2
+minutes of wall time, against 8.3 minutes for the loop bench's eight DCO runs in sequence at
+tt before the change, and the transistor run took 950 to 1350 s.
 
 The sign-off also runs its faults after every row, so the tail-bit fault, which ran the whole dco
 bench (15 minutes or more on a loaded machine), now fails the project row startup_small_signal
