@@ -23,34 +23,34 @@ the junction runs from -40 to 125 °C.
 ## Results
 
 Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
-device models and estimated wire loads) with the redesigned DCO. Nothing is laid out or
-extracted yet. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+device models and estimated wire loads) with the redesigned DCO, its tail gates fed through
+1 kohm. Nothing is laid out or extracted yet. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
 Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the bench named, or
 from CI's `signoff run signoff/pll.toml`, which runs the same benches.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.9 | 3.583 | 3.458 | 3.674 | schematic, `dco` |
-| band_high (GHz) | at least 4.1 | 4.269 | 4.166 | 4.334 | schematic, `dco` |
-| band_overlap (%) | at least 50 | 46.2 | 27.2 | 57.5 | schematic, `dco` (fitted tuning table), the 63 to 64 carry |
-| startup_margin (gm_rp) | at least 4 | 9.36 | 5.73 | 11.09 | schematic, `dco` (AC run) |
-| dco_loop_gain, project row | at least 1.1 | 2.21 | 1.36 | 2.66 | schematic, `dco` (AC run) |
+| band_low (GHz) | at most 3.9 | 3.597 | 3.465 | 3.688 | schematic, `dco` |
+| band_high (GHz) | at least 4.1 | 4.286 | 4.184 | 4.349 | schematic, `dco` |
+| band_overlap (%) | at least 50 | 46.1 | 28.0 | 58.1 | schematic, `dco` (fitted tuning table), the 63 to 64 carry |
+| startup_margin (gm_rp) | at least 4 | 9.34 | 5.70 | 11.06 | schematic, `dco` (AC run) |
+| dco_loop_gain, project row | at least 1.1 | 2.21 | 1.36 | 2.65 | schematic, `dco` (AC run) |
 | core_current_density (mA/um), project row | 0.1 to 0.2 | 0.109 | 0.115 | 0.114 | schematic, `dco` |
-| device_voltage (V), project row | at most 1.6 | 1.42 | 1.23 | 1.70 | schematic, `dco` |
-| bias_step_envelope, project row | at least 0.5 | 0.997 | 0.976 | 0.997 | schematic, `dco` |
+| device_voltage (V), project row | at most 1.6 | 1.43 | 1.23 | 1.69 | schematic, `dco` |
+| bias_step_envelope, project row | at least 0.5 | 0.986 | 0.931 | 0.990 | schematic, `dco` |
 | static_phase_error (ps) | at most 8 | 4.75 worst of 20 samples | | | schematic, `bbpd` through `signoff sim --samples 20` (first-cut DCO's run, detector unchanged) |
 | latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
-| lock_time (us) | at most 15 | 10.46 | 10.88 | 10.10 | model fitted from the schematic's block runs at the corner, `model` |
-| bandwidth (MHz) | 1 to 4 | 2.31 | 2.06 | 2.40 | model, as above, tracking gear 23.4 kHz |
-| peaking (dB) | at most 1.5 | 0.55 | 0.60 | 0.54 | model, as above |
-| jitter (ps) | at most 2.5 | 0.264 | | | model, as above, an estimate from simulated sensitivities and device noise |
+| lock_time (us) | at most 15 | 10.36 | 10.82 | 10.22 | model fitted from the schematic's block runs at the corner, `model` |
+| bandwidth (MHz) | 1 to 4 | 2.30 | 2.14 | 2.37 | model, as above, tracking gear 23.4 kHz |
+| peaking (dB) | at most 1.5 | 0.56 | 0.58 | 0.54 | model, as above |
+| jitter (ps) | at most 2.5 | 0.261 | 0.317 | 0.250 | model, as above, an estimate from simulated sensitivities and device noise (the row holds at tt) |
 | drift_hold, project row | 1 | 1 | 1 | 1 | model, as above |
 | loop_latency (cycles), project row | 1 | 1 | | | schematic detector and co-simulated RTL, `latency` (tt run outside CI; CI runs every corner) |
-| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -113.50 | -108.97 | -116.56 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
-| model_agreement (%) | at most 20 | 2.54 | 5.6 | 11.8 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
-| power (mW) | at most 30 | 14.25 | 15.50 | 15.10 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
-| lock_typical, lock_corners | 1 | 0 | 0 | 1 | schematic, `loop`: the settling run locks at every corner; the transistor run's reversal check fails at tt (slope changes 7.2 and 5.8 ps against 8 within 25 %) and ss (no reversal) and holds at ff (7.2 and 6.99 ps); see `signoff/pending` and the loop design notes |
+| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -114.36 | -109.28 | -116.70 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
+| model_agreement (%) | at most 20 | 5.5 | 10.1 | 7.0 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
+| power (mW) | at most 30 | 14.23 | 15.52 | 15.11 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `loop`: the settling run locks at every corner and the transistor run's slope changes at the reversals are 7.58 and 6.61 ps (tt), 7.08 and 7.08 ps (ss), 7.49 and 6.86 ps (ff), against 8 within 25 % |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (31 cocotb cases around the model as the plant, and the reset bench) |
 | output rows | | see `signoff/pending` | | | schematic, `out` (unchanged by the DCO redesign) |
 | reference_spur, flow rows | | pending | | | spur bench and OpenROAD flow not built |

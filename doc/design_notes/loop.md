@@ -259,6 +259,14 @@ in ten cycles, about 13 ps a cycle, every decision after the first was late, no 
 and transistor_slope_ok was 0, so locked would be 0. The run is not a [[fault]] of the
 configuration, because the reversal check fails without it on the redesigned DCO.
 
+The run was repeated at tt on the 1 kohm tail feed, where the unpatched tree locks (same command,
+on a patched copy, the leaf cells and header of the loop bench's tt run): the time error went
+from -0.10 to +44.95 ps in ten cycles, about 6 ps a cycle, every decision after the first was
+late, no reversal came, transistor_slope_ok was 0, and the run took 927 s of CPU. The check now
+tells the reversed loop from the correct one. It is still not a [[fault]] of the configuration,
+because the sign-off would run the whole loop bench for it, about 35 minutes a corner, on top of
+a CI whose last full run took 105 minutes.
+
 ## Bench time
 Run in sequence, the loop bench took about 60 to 75 minutes a corner on a loaded machine: the
 DCO fits about 12 to 15, the 680-cycle settling run about 800 s of CPU, the preset runs about 8

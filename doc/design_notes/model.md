@@ -149,6 +149,35 @@ The bench took 742 to 825 s of CPU a corner on one core in these runs, of which 
 | Dividers | 0 (placed with the buffer) | 0 % |
 | Buffer | 0.150 | 52.8 % |
 
+## Fits and rows on the redesigned DCO
+
+The tables above are from the first DCO (8-bit bank, unfiltered tail). On the redesigned DCO (4 nH
+coil, 7-bit bank, filtered tail gate line fed through 1 kohm) the model bench gave these figures
+(`signoff sim signoff/pll.toml model --corner C -j 1 --out /tmp/r/model_C`, every figure from
+the model fitted to the schematic's block runs at the corner; jitter is an estimate from
+simulated sensitivities and device noise):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock code, frequency at mid fine code (GHz) | 45, 4.0019 | 27, 4.0026 | 59, 4.0024 |
+| K_fine (kHz), coarse step (MHz), ratio (LSB) | 227.9, 5.40, 23.7 | 261.5, 6.48, 24.8 | 231.9, 5.01, 21.6 |
+| drift at -40 and 125 °C from the corner (MHz) | +1.75, +4.45 | +85.59, 0 | 0, +64.03 |
+| detector offset (ps), noise (fs rms) | -0.86, 27.3 | -0.73, 48.9 | +0.81, 15.9 |
+| DCO phase noise at 1 MHz (dBc/Hz) | -114.36 | -109.28 | -116.70 |
+| start-up, search, acquisition (us) | 1.224, 4.096, 1.280 | 1.224, 4.096, 1.280 | 1.224, 4.096, 1.536 |
+| gain measurement, ladder, lock detect (us) | 1.200, 1.536, 1.024 | 1.152, 1.536, 1.536 | 1.312, 1.536, 0.512 |
+| lock_us (limit 15) | 10.36 | 10.82 | 10.22 |
+| sigma at the detector (ps) | 0.415 | 0.455 | 0.408 |
+| bandwidth_mhz (1 to 4), peaking_db (at most 1.5) | 2.30, 0.56 | 2.14, 0.58 | 2.37, 0.54 |
+| jitter_ps (at most 2.5, at tt) | 0.261 | 0.317 | 0.250 |
+| drift_hold, drift_hit_ps, re-centrings in the ramp | 1, 0, 0 | 1, 10.94, 27 | 1, 9.69, 25 |
+| bench wall time, three corners at once on 8 cores (min) | 18 | 18 | 18 |
+
+At tt the buffer's budget (33 % of the variance), the modulator (27 %) and the DCO (19 %)
+carry the jitter. The DCO's phase-noise measurement now runs beside the other fits, and the
+fits that need none of each other's results run side by side; the bench took 18 minutes of
+wall time a corner in these runs.
+
 ## Loop changes the model asks for
 
 The bench models the loop with three changes from the plan, which the logic has to follow. The figures from here to the end of the section on a late detector decision come from the bench's runs before the DCO's phase noise entered the model, with the DCO at the budget's -118 dBc/Hz at 1 MHz. They concern the sequence and the re-centring, which the time-domain loop runs with the DCO's 1/f^2 part alone in either case.

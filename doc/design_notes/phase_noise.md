@@ -250,6 +250,30 @@ at 1 MHz at tt is the noise of the tail DAC's own devices (0.13 um long), which 
 past the filter, and the thermal noise of the core pair and the coil. The 1/f^2 part alone is
 -114.91 dBc/Hz.
 
+With the tail gates fed through 1 kohm instead of 10 kohm (DCO design notes), the same bench
+(`signoff sim signoff/pll.toml pn --corner C -j 1 --out /tmp/r/pn_C`, schematic) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| coarse, fine code | 45, 32 | 27, 32 | 59, 32 |
+| oscillation (GHz) | 3.9980 | 3.9937 | 4.0011 |
+| L at 100 kHz (dBc/Hz) | -85.58 | -88.09 | -90.07 |
+| L at 1 MHz (dBc/Hz), row limit -108 | -114.36 | -109.28 | -116.70 |
+| L at 10 MHz (dBc/Hz) | -134.66 | -129.37 | -136.94 |
+| 1/f^2 part of L at 1 MHz (dBc/Hz) | -114.85 | -109.40 | -117.09 |
+| share of tail at 1 MHz (%) | 56.33 | 55.87 | 52.82 |
+| share of core (%) | 32.78 | 30.54 | 38.50 |
+| share of coil (%) | 8.86 | 12.71 | 6.92 |
+| share of bias (%) | 0.90 | 0.02 | 0.53 |
+| share of banks (%) | 0.70 | 0.60 | 0.77 |
+| share of loads (%) | 0.43 | 0.27 | 0.47 |
+| tap dc from kicks, step (mrad/pC) | -26.97, -24.40 | -16.76, 3.15 | -22.31, -20.18 |
+| kick at twice the charge (%) | -0.67 | 2.53 | 1.70 |
+| ngspice CPU (s) | 1015 | 818 | 870 |
+
+L at 1 MHz fell by 0.86 dB at tt, 0.31 dB at ss and 0.14 dB at ff, and the tail's share by
+about 7 points at tt: the feed's own thermal noise on the tail gates falls with its resistance.
+
 The step also shows the slow part of the tap sensitivity that the kicks cannot see. At tt a
 step-only run of 100 ns against its reference (coarse 43, outside the bench) gave these drift
 rates, as h_dc in mrad/pC:
