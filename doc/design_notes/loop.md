@@ -280,6 +280,23 @@ its noise run, and the latency), run side by side with `fit_blocks` outside the 
 minutes of wall time, against 8.3 minutes for the loop bench's eight DCO runs in sequence at
 tt before the change, and the transistor run took 950 to 1350 s.
 
+`make -j3 loop-share` (tt, one run a cycle count side by side, with the DCO fits and preset
+runs but no settling run, schematic) gave on the 1 kohm tail feed:
+
+| Transistor cycles | 4 | 10 | 20 |
+|---|---|---|---|
+| transistor run CPU (s) | 553 | 882 | 1448 |
+| CPU a simulated ns (s) | 7.28 | 7.11 | 7.10 |
+| whole run's ngspice and iverilog CPU (s) | 1234 | 1571 | 2127 |
+| reversals, slope changes (ps) | 0 | 2: 7.58, 6.61 | 5: 7.58, 6.61, 7.36, 6.25, 7.35 |
+| transistor_slope_ok | 0 | 1 | 1 |
+
+The first reversal comes at cycle 3 and its slope change is read two cycles later, so four
+cycles cannot judge the correction, and ten hold two reversals. The run costs about 55 s of CPU a
+cycle after a start of about 330 s (operating point, restart and first edges), and the fits and
+preset runs about 680 s, so at ten cycles the transistor run is 56 % of this run's CPU; the
+loop bench adds the settling run, about 520 s, beside it. The bench stays at ten cycles; it took 32 to 45 minutes a corner against the 20 aimed at.
+
 The sign-off also runs its faults after every row, so the tail-bit fault, which ran the whole dco
 bench (15 minutes or more on a loaded machine), now fails the project row startup_small_signal
 of a `startup` bench that makes only the dco bench's AC run at the band bottom (23 s). On a
