@@ -180,7 +180,7 @@ def preamble(workdir, levels, temperature=None, stdcells=True):
         raise fit.FitError(f"{head} must hold exactly one .temp line")
     lines[found[0]] = f".temp {temperature:g}"
     variant = Path(workdir) / f"header_{temperature:g}C.spice"
-    variant.write_text("\n".join(lines) + "\n")
+    spice.write_whole(variant, "\n".join(lines) + "\n")
     return text.replace(f".include {head}", f".include {variant}", 1)
 
 

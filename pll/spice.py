@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -64,7 +65,7 @@ def header(workdir):
              f".temp {corner_temp()}",
              f".param vdd={corner_vdd()}", ""]
     path = Path(workdir) / "header.spice"
-    path.write_text("\n".join(lines))
+    write_whole(path, "\n".join(lines))
     return path
 
 
@@ -87,7 +88,7 @@ def netlist(workdir):
     if given:
         return Path(given)
     path = Path(workdir) / "cells.spice"
-    path.write_text("\n".join(cell_netlist(cell).read_text() for cell in CELLS))
+    write_whole(path, "\n".join(cell_netlist(cell).read_text() for cell in CELLS))
     return path
 
 
@@ -106,11 +107,21 @@ def preamble(workdir, levels=(), stdcells=True):
     return "\n".join(lines) + "\n"
 
 
+def write_whole(path, text):
+    """Write a file that runs side by side in one folder share: swapped in whole, never read half."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", delete=False) as part:
+        part.write(text)
+    os.replace(part.name, path)
+
+
 def write_spiceinit(workdir):
     text = ["set num_threads=1", "set ngbehavior=hsa"]
     for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
         text.append(f"osdi {OSDI / (name + '.osdi')}")
-    (Path(workdir) / ".spiceinit").write_text("\n".join(text) + "\n")
+    write_whole(Path(workdir) / ".spiceinit", "\n".join(text) + "\n")
 
 
 def run(deck, workdir, name="bench", timeout=None, stops=0):

@@ -180,3 +180,30 @@ def test_a_deck_resumed_after_its_stop_runs(tmp_path):
 def test_a_stop_count_other_than_the_deck_sets_fails(tmp_path, stops):
     with pytest.raises(spice.SimulationError):
         spice.run(STOPPED, tmp_path, name="stopped", stops=stops)
+
+
+def test_spiceinit_is_never_read_half_written(tmp_path):
+    """Runs side by side in one folder: every read sees the whole file or the one before it."""
+    import threading
+    spice.write_spiceinit(tmp_path)
+    whole = (tmp_path / ".spiceinit").read_text()
+    assert "osdi" in whole and whole.endswith("\n")
+    (tmp_path / ".spiceinit").write_text("stale\n")
+    seen, stop = set(), threading.Event()
+
+    def reader():
+        while not stop.is_set():
+            seen.add((tmp_path / ".spiceinit").read_text())
+
+    threads = [threading.Thread(target=reader) for _ in range(2)]
+    for thread in threads:
+        thread.start()
+    for _ in range(200):
+        (tmp_path / "stale").write_text("stale\n")
+        (tmp_path / "stale").replace(tmp_path / ".spiceinit")
+        spice.write_spiceinit(tmp_path)
+    stop.set()
+    for thread in threads:
+        thread.join()
+    assert seen <= {whole, "stale\n"}
+    assert not list(tmp_path.glob(".spiceinit.*"))
