@@ -25,8 +25,9 @@ the junction runs from -40 to 125 °C.
 Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
 device models and estimated wire loads) with the redesigned DCO, its tail gates fed through
 1 kohm. Nothing is laid out or extracted yet. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
-Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the bench named, or
-from CI's `signoff run signoff/pll.toml`, which runs the same benches.
+Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the bench named, and
+CI's `signoff run signoff/pll.toml` on the same tree (commit b6a0c74) printed the same worst
+figures and ranges for every row it judges.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -91,7 +92,10 @@ make test
 ```
 
 CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`, prints
-`signoff/pending` and then runs `signoff run` on every configuration in `signoff/`.
+`signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. On a clean
+clone with an empty HOME and 8 cores it took 48 minutes (469 tests passed, SIGNOFF OPEN with
+every miss on the pending list), against the 30 it aims at; the loop bench, 20 to 30 minutes a
+corner, is most of it.
 
 | Command | What it does |
 |---|---|

@@ -297,6 +297,11 @@ cycle after a start of about 330 s (operating point, restart and first edges), a
 preset runs about 680 s, so at ten cycles the transistor run is 56 % of this run's CPU; the
 loop bench adds the settling run, about 520 s, beside it. The bench stays at ten cycles; it took 32 to 45 minutes a corner against the 20 aimed at.
 
+In CI (`.ci/run` on a clean clone of the tree with the shared files swapped in whole, empty
+HOME, 8 cores) the whole run took 48 minutes: the dco, pn and model benches ended about 17
+minutes in, the loop bench then took 24, 20 and 30 minutes at tt, ss and ff, and the three
+faults 30 s.
+
 The sign-off also runs its faults after every row, so the tail-bit fault, which ran the whole dco
 bench (15 minutes or more on a loaded machine), now fails the project row startup_small_signal
 of a `startup` bench that makes only the dco bench's AC run at the band bottom (23 s). On a
