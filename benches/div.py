@@ -35,8 +35,8 @@ ILLEGAL_START = "01000000"
 RECOVERY_CLOCKS = 13
 ILLEGAL_CLOCKS = RECOVERY_CLOCKS + 17.5
 
-# DCO at the default bias code, mid band; at ss the taps grew 0.250 to 0.260 V from 4 to 5 ns
-# and settle near 8 ns
+# DCO at the default bias code, mid band; at ss the taps read 0.251 V peak from 3 to 4 ns and
+# 0.260 V from 4 to 5 ns, and settle near 8 ns
 DCO_BIAS_CODE = 10
 DCO_STOP = 8e-9
 DCO_WINDOW = 1e-9

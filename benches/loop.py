@@ -407,16 +407,14 @@ def fit_dco(workdir, widths, whole=True):
     keys = [(lock.coarse, 0, lock_bias), (lock.coarse, widths.fine_units, lock_bias)]
     if whole:
         keys += [(other, middle, lock_bias)] + [(lock.coarse, middle, lock_bias, t) for t in hot_cold]
-    empty, full = runs.many(keys)[:2]
+    empty, full, *rest = runs.many(keys)
     law = fit.tuning_law(lock.coarse, empty.frequency, full.frequency, widths.fine_units, slope)
     k_fine = (empty.frequency - full.frequency) / widths.fine_units
     if not whole:
         return DcoFit(law, lock, empty, full, None, oscillating, lock_bias, k_fine, None, None, [], runs)
-    neighbour = runs(other, middle, lock_bias)
+    neighbour, *hot_cold_runs = rest
     coarse_step = abs(lock.frequency - neighbour.frequency)
-
-    # The lock code at both ends of the junction range
-    measured = {temperature: runs(lock.coarse, middle, lock_bias, temperature) for temperature in hot_cold}
+    measured = dict(zip(hot_cold, hot_cold_runs))
     drift = fit.drift_offsets((spice.corner_temp(), lock.frequency),
                               {temperature: run.frequency for temperature, run in measured.items()})
     return DcoFit(law, lock, empty, full, neighbour, oscillating, lock_bias, k_fine, coarse_step,
