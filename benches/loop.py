@@ -867,9 +867,13 @@ def dco_operating_point(dco, widths, preset):
     if not voltages:
         raise BenchError(f"{folder}: the DCO's operating point printed no node inside the DCO")
     vdd = spice.corner_vdd()
+    # A clear bit's switch gates sit at the bank's off level, not at VSS
+    off = voltages.get("xcoarse.voff")
+    if off is None:
+        raise BenchError(f"{folder}: the operating point printed no bank off level (xcoarse.voff)")
     for k in range(widths.coarse_bits):
         level = voltages.get(f"xcoarse.d{k}")
-        want = vdd if (preset.coarse >> k) & 1 else 0.0
+        want = vdd if (preset.coarse >> k) & 1 else off
         if level is None or abs(level - want) > 0.1 * vdd:
             raise BenchError(f"{folder}: bank bit {k} at {level} V in the operating point, expected {want:g} V")
     log(f"DCO operating point at the preset codes: {len(voltages)} nodes (run operating_point)")

@@ -29,6 +29,9 @@ T {D} 55 -44 0 1 0.2 0.2 {}
 L 4 80 -20 60 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=DB dir=out}
 T {DB} 55 -24 0 1 0.2 0.2 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VOFF dir=inout}
+T {VOFF} 55 -4 0 1 0.2 0.2 {}
 T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
 T {@name} 65 -78 0 0 0.2 0.2 {}
 T {scale=@scale} 0 45 0 0 0.2 0.2 {hcenter=true}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname weight=@weight"
-template="name=X1 weight=1"
+format="@name @pinlist @symname"
+template="name=X1"
 }
 V {}
 S {}
@@ -24,11 +24,10 @@ L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=DB dir=in}
 T {DB} -55 16 0 0 0.2 0.2 {}
 L 4 80 -40 60 -40 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=VM dir=in}
-T {VM} 55 -44 0 1 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=VP dir=in}
+T {VP} 55 -44 0 1 0.2 0.2 {}
 L 4 80 -20 60 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=VSS dir=inout}
 T {VSS} 55 -24 0 1 0.2 0.2 {}
 T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
 T {@name} 65 -78 0 0 0.2 0.2 {}
-T {weight=@weight} 0 45 0 0 0.2 0.2 {hcenter=true}

@@ -100,10 +100,10 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l10 lab=VD}
 C {sg13g2_pr/cap_cmim.sym} 720 180 0 0 {name=CD w=80u l=80u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l11 lab=VD}
 C {devices/lab_pin.sym} 720 210 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1420 0 0 0 {name=C1P w=30.4u l=30.4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 0 0 0 {name=C1P w=28.4u l=28.4u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l13 lab=GP}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l14 lab=SP}
-C {sg13g2_pr/cap_cmim.sym} 1420 180 0 0 {name=C1N w=30.4u l=30.4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 180 0 0 {name=C1N w=28.4u l=28.4u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l15 lab=GN}
 C {devices/lab_pin.sym} 1420 210 0 1 {name=l16 lab=SN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

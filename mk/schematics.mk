@@ -17,3 +17,6 @@ $(NETLIST_DIR)/%.spice: cells/%.sch
 	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath $(@D))' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# A parent's netlist holds its children's, so rebuild every netlist when any cell changes
+$(NETLISTS): $(SCHEMATICS) $(wildcard cells/*.sym)

@@ -171,12 +171,33 @@ def test_node_voltages_keep_nodes_only():
 
 
 def test_check_bank_refuses_a_wrong_bit():
-    good = {f"bank{k}": 1.2 * ((100 >> k) & 1) for k in range(dco.COARSE_BITS)}
+    good = {f"bank{k}": 1.2 if (100 >> k) & 1 else 0.31 for k in range(dco.COARSE_BITS)}
+    good["bank_off"] = 0.31
     dco.check_bank(good, 100, 1.2)
     with pytest.raises(spice.SimulationError):
         dco.check_bank(good, 101, 1.2)
     with pytest.raises(spice.SimulationError):
         dco.check_bank({}, 100, 1.2)
+
+
+def test_check_bank_wants_the_off_level():
+    at_ground = {f"bank{k}": 1.2 if (100 >> k) & 1 else 0.0 for k in range(dco.COARSE_BITS)}
+    # A clear bit at VSS is refused against an off level of 0.31 V
+    with pytest.raises(spice.SimulationError):
+        dco.check_bank(dict(at_ground, bank_off=0.31), 100, 1.2)
+    # An off level far from its design value is refused, and so is none
+    with pytest.raises(spice.SimulationError):
+        dco.check_bank(dict(at_ground, bank_off=0.0), 100, 1.2)
+    with pytest.raises(spice.SimulationError):
+        dco.check_bank(at_ground, 100, 1.2)
+
+
+def test_unit_nodes_follow_the_clear_bits():
+    assert dco.unit_nodes(126) == ["xdut.xcoarse.xu0_0.ap", "xdut.xcoarse.xu0_0.an"]
+    assert dco.unit_nodes(dco.TOP_COARSE) == []
+    every = dco.unit_nodes(63, every=True)
+    assert len(every) == 2 * 64
+    assert "xdut.xcoarse.xu6_63.an" in every and "xdut.xcoarse.xu5_0.ap" not in every
 
 
 def linear_bank(code, fine, u0=1 / 4.3e9 ** 2, step=2.4e-22, fine_step=1.0e-23):
@@ -248,8 +269,8 @@ def test_core_width_from_the_netlist():
 
 def test_mos_terminals_flatten_as_ngspice():
     devices = dco.mos_terminals(CELLS, "top", "xdut", ["p", "q"])
-    assert devices == {"xdut.xa.xl1.xn": ("p", "xdut.xa.mid", "0"),
-                       "xdut.xa.xp": ("q", "xdut.xa.mid", "p")}
+    assert devices == {"xdut.xa.xl1.xn": ("p", "xdut.xa.mid", "0", "0", "n"),
+                       "xdut.xa.xp": ("q", "xdut.xa.mid", "p", "xdut.xa.vss", "p")}
 
 
 def test_mos_terminals_refuse_a_broken_netlist():
@@ -259,25 +280,87 @@ def test_mos_terminals_refuse_a_broken_netlist():
         dco.mos_terminals(CELLS, "top", "xdut", ["p"])
     with pytest.raises(ValueError):
         dco.mos_terminals(CELLS.replace(".ends top", ""), "top", "xdut", ["p", "q"])
-
-
-def test_device_voltage_max_finds_the_pair_and_device():
-    devices = {"m1": ("d", "g", "s"), "m2": ("g", "d", "0")}
-    time = np.linspace(0, 1, 5)
-    waves = {"v(d)": np.full(5, 1.0), "v(g)": np.array([0, 1.5, 2.0, 1.0, 0]),
-             "v(s)": np.full(5, 0.5)}
-    names = ["time"] + list(waves)
-    data = np.column_stack([time] + list(waves.values()))
-    peak, device, pair = dco.device_voltage_max(devices, names, data)
-    assert (peak, device, pair) == (pytest.approx(2.0), "m2", "vds")
-    # the same waveforms in the other order give the same worst
-    peak, device, pair = dco.device_voltage_max(dict(reversed(list(devices.items()))), names, data)
-    assert (peak, device, pair) == (pytest.approx(2.0), "m2", "vds")
-    # m1 alone: gate 2.0 V against source 0.5 V
-    peak, _, pair = dco.device_voltage_max({"m1": devices["m1"]}, names, data)
-    assert (peak, pair) == (pytest.approx(1.5), "vgs")
     with pytest.raises(ValueError):
-        dco.device_voltage_max({"m3": ("x", "g", "s")}, names, data)
+        dco.mos_terminals(CELLS.replace("XN X Y 0 0 sg13_lv_nmos", "XN X Y 0 sg13_lv_nmos"), "top", "xdut",
+                          ["p", "q"])
+
+
+THRESHOLD = {"n": 0.4, "p": 0.4}
+
+
+def record(waves):
+    names = ["time"] + [f"v({node})" for node in waves]
+    data = np.column_stack([np.arange(len(next(iter(waves.values()))))] + list(waves.values()))
+    return names, data
+
+
+def test_device_stress_finds_each_pair_and_device():
+    # m1: drain 1.0, gate swings to 2.0, source 0.5, bulk 0; m2: a drain at 1.7 against a grounded source
+    waves = {"d": np.full(5, 1.0), "g": np.array([0.0, 1.5, 2.0, 1.0, 0.0]), "s": np.full(5, 0.5),
+             "h": np.full(5, 1.7)}
+    names, data = record(waves)
+    devices = {"m1": ("d", "g", "s", "0", "n"), "m2": ("h", "0", "0", "0", "n")}
+    found = dco.device_stress(devices, names, data, THRESHOLD)
+    assert found["vgs"] == (pytest.approx(1.5), "m1")
+    assert found["vgd"] == (pytest.approx(1.7), "m2")
+    assert found["vds"] == (pytest.approx(1.7), "m2")
+    assert found["vdb"] == (pytest.approx(1.7), "m2")
+    assert found["vsb"] == (pytest.approx(0.5), "m1")
+    assert found["vgb"] == (pytest.approx(2.0), "m1")
+    # m1 is inverted at its gate's peak, so the oxide sees 1.5 V, not the bare 2.0 V to the bulk
+    assert found["oxide"] == (pytest.approx(1.5), "m1")
+    assert found["max"] == (pytest.approx(1.7), "m2")
+    # the same devices in the other order give the same worst
+    again = dco.device_stress(dict(reversed(list(devices.items()))), names, data, THRESHOLD)
+    assert again == found
+
+
+def test_device_stress_oxide_sees_the_bulk_below_threshold():
+    # gate 0.3 V above the lower channel end, threshold 0.4 V: not inverted, bare VGB counts
+    names, data = record({"d": np.full(3, 1.2), "g": np.full(3, 0.5), "s": np.full(3, 0.2),
+                          "b": np.full(3, -1.0)})
+    found = dco.device_stress({"m": ("d", "g", "s", "b", "n")}, names, data, THRESHOLD)
+    assert found["oxide"][0] == pytest.approx(1.5)
+    # with the channel inverted the larger of VGS and VGD counts instead
+    found = dco.device_stress({"m": ("d", "g", "s", "b", "n")}, names, data, {"n": 0.2, "p": 0.4})
+    assert found["oxide"][0] == pytest.approx(0.7)
+
+
+def test_device_stress_pmos_inverts_below_its_higher_end():
+    # source 1.2 V, drain 0.2 V, gate 0 V: inverted, VGS -1.2 V and VGD -0.2 V; bulk 1.2 V
+    names, data = record({"d": np.full(3, 0.2), "g": np.zeros(3), "s": np.full(3, 1.2)})
+    found = dco.device_stress({"p1": ("d", "g", "s", "s", "p")}, names, data, THRESHOLD)
+    assert found["oxide"][0] == pytest.approx(1.2)
+    # gate at 1.0 V is only 0.2 V below the source: not inverted, gate to bulk 0.2 V
+    names, data = record({"d": np.full(3, 0.2), "g": np.full(3, 1.0), "s": np.full(3, 1.2)})
+    found = dco.device_stress({"p1": ("d", "g", "s", "s", "p")}, names, data, THRESHOLD)
+    assert found["oxide"][0] == pytest.approx(0.2)
+
+
+def test_device_stress_applies_shifts_and_refuses_gaps():
+    names, data = record({"a": np.array([0.1, 1.5, 0.1]), "g": np.full(3, 0.3)})
+    devices = {"sw": ("a", "g", "0", "0", "n")}
+    assert dco.device_stress(devices, names, data, THRESHOLD)["vdb"][0] == pytest.approx(1.5)
+    shifted = dco.device_stress(devices, names, data, THRESHOLD, shifts={"a": 0.2})
+    assert shifted["vdb"][0] == pytest.approx(1.7)
+    with pytest.raises(ValueError):
+        dco.device_stress({"m3": ("x", "g", "0", "0", "n")}, names, data, THRESHOLD)
+    with pytest.raises(ValueError):
+        dco.device_stress(devices, names, data, {"n": 0.4})
+
+
+def test_threshold_voltage_of_an_exponential_device():
+    vgs = np.linspace(0, 1.2, 601)
+    # a decade per 80 mV, 115 nA at 0.43 V
+    current = 115e-9 * 10 ** ((vgs - 0.43) / 0.08)
+    assert dco.threshold_voltage(vgs, current, 115e-9) == pytest.approx(0.43, abs=1e-4)
+    assert dco.threshold_voltage(vgs, -current, 230e-9) == pytest.approx(0.43 + 0.08 * np.log10(2), abs=1e-4)
+    with pytest.raises(ValueError):
+        dco.threshold_voltage(vgs, current, 1e6)
+    with pytest.raises(ValueError):
+        dco.threshold_voltage(vgs, current, 1e-20)
+    with pytest.raises(ValueError):
+        dco.threshold_voltage(vgs[:-1], current, 115e-9)
 
 
 def test_settled_accepts_a_steady_sine_and_refuses_growth():
@@ -287,3 +370,180 @@ def test_settled_accepts_a_steady_sine_and_refuses_growth():
     steady, early, late = dco.settled(t, growing, 2e-9, 10e-9)
     assert not steady and late > early
     assert not dco.settled(t, v * 0.01, 2e-9, 10e-9)[0]
+
+
+# Settling in the window
+
+def chirp(f0, drift, duration=10e-9, steps=50):
+    """A sine whose frequency moves linearly from f0 by drift over the record."""
+    t = np.arange(int(duration * f0 * steps) + 1) / (f0 * steps)
+    phase = 2 * np.pi * (f0 * t + drift * t ** 2 / (2 * duration))
+    return t, np.sin(phase + 0.2)
+
+
+def test_half_window_drift_reads_a_known_chirp():
+    t, v = chirp(4.0e9, 2e6)
+    # the halves' mean frequencies lie half the record's drift apart
+    assert dco.half_window_drift(t, v, 0, 10e-9) == pytest.approx(1e6, rel=0.05)
+    t, v = chirp(4.0e9, -2e6)
+    assert dco.half_window_drift(t, v, 0, 10e-9) == pytest.approx(-1e6, rel=0.05)
+    t, v = sine(4.0e9, 40)
+    assert abs(dco.half_window_drift(t, v, 0, 10e-9)) < 1e3
+
+
+def test_half_window_drift_needs_cycles():
+    t, v = sine(4.0e9, 40)
+    with pytest.raises(ValueError):
+        dco.half_window_drift(t, v, 0, 0.5e-9)
+    with pytest.raises(ValueError):
+        dco.half_window_drift(t, v, 5e-9, 5e-9)
+
+
+def test_cycle_minima_and_whole_cycles():
+    t, v = sine(4.0e9, 20, steps_per_cycle=200)
+    node = 0.6 + 0.5 * v * np.where(t > 2.5e-9, 1.2, 1.0)
+    first, last, edges = dco.whole_cycles(t, v, 1e-9)
+    assert edges[0] >= 1e-9 and edges.size == 16
+    assert t[first] == pytest.approx(edges[0], abs=t[1]) and t[last] == pytest.approx(edges[-1], abs=t[1])
+    minima = dco.cycle_minima(t, node, edges)
+    assert minima[0] == pytest.approx(0.6 - 0.25, abs=1e-3)
+    assert minima[-1] == pytest.approx(0.6 - 0.3, abs=1e-3)
+    with pytest.raises(ValueError):
+        dco.cycle_minima(t, node, edges[:1])
+    with pytest.raises(ValueError):
+        dco.whole_cycles(t, v, 4.9e-9)
+
+
+def test_equilibrium_bottom_of_a_linear_node():
+    # a current g (0.5 - v) balances where the node's mean sits at 0.5 V, so the bottom of
+    # a sine of 0.4 V amplitude is 0.1 V, whatever the record's own level
+    t, v = sine(4.0e9, 8, steps_per_cycle=400)
+    t, v = t[:-1], v[:-1]
+    node = 1.3 + 0.8 * v
+    grid = np.linspace(-0.5, 2.0, 251)
+    assert dco.equilibrium_bottom(t, node, grid, 1e-6 * (0.5 - grid)) == pytest.approx(0.1, abs=1e-4)
+    assert dco.equilibrium_bottom(t, 0.5 * node, grid, 1e-6 * (0.5 - grid)) == pytest.approx(0.3, abs=1e-4)
+
+
+def test_equilibrium_bottom_of_a_pull_against_a_sink():
+    # a pull device of I0 exp(-v/0.04) against 20 nA: over a sine of amplitude a the pull's
+    # average is I0 exp(-(b + a)/0.04) i0(a/0.04), which gives the bottom in closed form
+    t, v = sine(4.0e9, 4, steps_per_cycle=2000)
+    t, v = t[:-1], v[:-1]
+    a, scale, sink, pull = 0.6, 0.04, 20e-9, 2e-6
+    node = a * v / 0.5
+    grid = np.linspace(-0.3, 2.0, 4601)
+    current = pull * np.exp(-grid / scale) - sink
+    expected = scale * np.log(pull * np.i0(a / scale) / sink) - a
+    found = dco.equilibrium_bottom(t, node, grid, current)
+    assert found == pytest.approx(expected, abs=1e-3)
+    # twice the sink pulls the bottom down by the scale times ln 2
+    lower = dco.equilibrium_bottom(t, node, grid, pull * np.exp(-grid / scale) - 2 * sink)
+    assert found - lower == pytest.approx(scale * np.log(2), abs=1e-3)
+
+
+def test_equilibrium_bottom_refuses_what_it_cannot_balance():
+    t, v = sine(4.0e9, 8)
+    grid = np.linspace(-0.5, 2.0, 251)
+    with pytest.raises(ValueError):
+        dco.equilibrium_bottom(t, v, grid, np.full(grid.size, 1e-9))
+    with pytest.raises(ValueError):
+        dco.equilibrium_bottom(t, 3 * v, grid, 0.5 - grid)
+    with pytest.raises(ValueError):
+        dco.equilibrium_bottom(t, v, grid[:-1], 0.5 - grid)
+    with pytest.raises(ValueError):
+        dco.equilibrium_bottom(t, v * np.nan, grid, 0.5 - grid)
+
+
+def test_settle_time_of_a_decaying_node():
+    t = np.linspace(0, 2e-9, 4001)
+    ripple = 0.03 * np.sin(2 * np.pi * 4e9 * t)
+    node = np.where(t < 0.5e-9, 0.7, 0.7 * np.exp(-(t - 0.5e-9) / 30e-12)) + ripple
+    found = dco.settle_time(t, node, 0.5e-9, 0.1)
+    # 0.7 exp(-x / 30 ps) reaches 0.1 V at 58 ps and 0.07 V, where the ripple's peak
+    # still takes the node to 0.1 V, at 69 ps
+    assert 58e-12 < found < 70e-12
+    # measured from a later edge the time is shorter by as much
+    assert dco.settle_time(t, node, 0.52e-9, 0.1) == pytest.approx(found - 20e-12, abs=1e-12)
+    assert dco.settle_time(t, node, 1.5e-9, 0.1) == 0.0
+
+
+def test_settle_time_refuses_a_node_that_never_settles():
+    t = np.linspace(0, 2e-9, 4001)
+    with pytest.raises(ValueError):
+        dco.settle_time(t, np.full(t.size, 0.5), 0.5e-9, 0.1)
+    with pytest.raises(ValueError):
+        dco.settle_time(t, np.zeros(t.size), 2.5e-9, 0.1)
+    with pytest.raises(ValueError):
+        dco.settle_time(t, np.zeros(t.size), 0.5e-9, 0.0)
+
+
+# Off nodes of a run
+
+def off_run(level=0.8, amplitude=0.4, cycles=60):
+    """A 4 GHz tank and one off node riding on it at the given mean."""
+    t, v = sine(4.0e9, cycles, steps_per_cycle=200)
+    return t, 2 * v, {"xdut.xcoarse.xu0_0.ap": level + amplitude * v / 0.5}
+
+
+LINEAR = (np.linspace(-0.5, 2.0, 501), 1e-6 * (0.5 - np.linspace(-0.5, 2.0, 501)))
+
+
+def test_equilibrium_levels_put_the_mean_where_the_current_balances():
+    # the linear current balances with the node's mean at 0.5 V, wherever the run left it
+    t, tank, nodes = off_run(level=0.8)
+    levels = dco.equilibrium_levels(t, tank, nodes, LINEAR)
+    assert levels["xdut.xcoarse.xu0_0.ap"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_off_nodes_report_the_bottom_and_its_gap():
+    t, tank, nodes = off_run(level=0.8, amplitude=0.4)
+    found = dco.off_nodes(t, tank, nodes, 5e-9, LINEAR)["xdut.xcoarse.xu0_0.ap"]
+    assert found["end"] == pytest.approx(0.4, abs=2e-3)
+    assert found["start"] == pytest.approx(0.4, abs=2e-3)
+    assert found["equilibrium"] == pytest.approx(0.1, abs=2e-3)
+    assert found["swing"] == pytest.approx(0.8, abs=2e-3)
+    with pytest.raises(ValueError):
+        dco.off_nodes(t, tank, nodes, 20e-9, LINEAR)
+
+
+def test_spread_levels_cover_every_off_unit():
+    levels = {"xdut.xcoarse.xu0_0.ap": 0.6, "xdut.xcoarse.xu6_0.ap": 0.7}
+    spread = dco.spread_levels(levels, 62)
+    assert len(spread) == 2 * (1 + 64)
+    assert spread["xdut.xcoarse.xu6_63.an"] == 0.7 and spread["xdut.xcoarse.xu0_0.an"] == 0.6
+    with pytest.raises(ValueError):
+        dco.spread_levels(levels, 60)
+
+
+def carry_record(edge_at, settle, vdd=1.2):
+    """Gate lines stepping at edge_at (bit 6 rising, the others falling) and an MSB unit whose
+    nodes fall from 0.6 V to VSS with a time constant settle."""
+    t = np.linspace(7e-9, 9.6e-9, 5201)
+    ramp = np.clip((t - edge_at) / 40e-12 + 0.5, 0, 1)
+    nodes = {f"xdut.xcoarse.d{k}": 0.3 + (vdd - 0.3) * (1 - ramp) for k in range(6)}
+    nodes["xdut.xcoarse.d6"] = 0.3 + (vdd - 0.3) * ramp
+    decay = np.where(t < edge_at, 0.6, 0.6 * np.exp(-(t - edge_at) / settle))
+    for side in ("ap", "an"):
+        nodes[f"xdut.xcoarse.xu6_0.{side}"] = decay
+    return {"t": t, "nodes": nodes}
+
+
+def test_line_crossings_and_on_settle_of_a_known_carry():
+    run = carry_record(8.6e-9, 30e-12)
+    edges = dco.line_crossings(run, 1.2)
+    assert edges[6] == pytest.approx(8.6e-9, abs=1e-12)
+    assert edges[0] == pytest.approx(8.6e-9, abs=1e-12)
+    # 0.6 exp(-x / 30 ps) reaches 0.1 V after 30 ln 6 = 53.8 ps; twice the time constant, twice the time
+    assert dco.on_settle(run, 1.2) == pytest.approx(53.8e-12, abs=1e-12)
+    assert dco.on_settle(carry_record(8.6e-9, 60e-12), 1.2) == pytest.approx(107.5e-12, abs=1e-12)
+
+
+def test_line_crossings_refuse_a_line_that_never_moves():
+    run = carry_record(8.6e-9, 30e-12)
+    run["nodes"]["xdut.xcoarse.d3"] = np.full(run["t"].size, 1.2)
+    with pytest.raises(ValueError):
+        dco.line_crossings(run, 1.2)
+    del run["nodes"]["xdut.xcoarse.d6"]
+    with pytest.raises(KeyError):
+        dco.on_settle(run, 1.2)
