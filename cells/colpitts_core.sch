@@ -20,9 +20,11 @@ so the core enters triode at the gate
 peaks first and the amplitude stops short
 of the kit's 1.6 V on the bank switches at ff.} 600 320 0 0 0.2 0.2 {}
 T {feedback capacitors, no drawn C2} 1300 -200 0 0 0.4 0.4 {}
-T {1.39 pF, tap ratio near 0.62
+T {1.21 pF, tap ratio near 0.58
 with the source node's own 0.85
-pF} 1540 -10 0 0 0.2 0.2 {}
+pF; 1.39 pF left the band 2.5 %
+low with the coarse bank's
+identical units} 1540 -10 0 0 0.2 0.2 {}
 T {matches C1P} 1540 170 0 0 0.2 0.2 {}
 T {mirror reference} 2000 -200 0 0 0.4 0.4 {}
 T {100 uA against 0.54 mA a unit,
