@@ -658,12 +658,12 @@ def spread_levels(levels, coarse):
     for k in range(COARSE_BITS):
         if (coarse >> k) & 1:
             continue
-        level = levels.get(f"xdut.xcoarse.xu{k}_0.ap")
+        level = levels.get(f"xdut.xcoarse.xu{k}_0_.ap")
         if level is None:
             raise ValueError(f"no equilibrium level for bit {k}")
         for j in range(2 ** k):
             for side in ("ap", "an"):
-                spread[f"xdut.xcoarse.xu{k}_{j}.{side}"] = level
+                spread[f"xdut.xcoarse.xu{k}_{j}_.{side}"] = level
     return spread
 
 
@@ -714,7 +714,7 @@ def carry_step(workdir, record=()):
         drive += [f"VCIN{k} cin{k} 0 PWL(0 {start} {CARRY_PINS - 25e-12} {start} {CARRY_PINS + 25e-12} {end})",
                   f"XCINV{k} c{k} cin{k} vdd 0 sg13g2_inv_1",
                   f"CW_C{k} c{k} 0 8f"]
-    nodes = [f"xdut.xcoarse.xu{COARSE_BITS - 1}_0.ap", f"xdut.xcoarse.xu{COARSE_BITS - 1}_0.an",
+    nodes = [f"xdut.xcoarse.xu{COARSE_BITS - 1}_0_.ap", f"xdut.xcoarse.xu{COARSE_BITS - 1}_0_.an",
              *[f"xdut.xcoarse.d{k}" for k in range(COARSE_BITS)], *record]
     return transient(workdir, "carry_step", old, MID_FINE, DEFAULT_BIAS, KICK_LARGE, CARRY_STOP,
                      extra="\n".join(drive), nodes=nodes, coarse_pins=[f"c{k}" for k in range(COARSE_BITS)],
@@ -743,7 +743,7 @@ def on_settle(run, vdd):
     stay within ON_LEVEL of VSS."""
     top = COARSE_BITS - 1
     edge = line_crossings(run, vdd, [top])[top]
-    return max(settle_time(run["t"], run["nodes"][f"xdut.xcoarse.xu{top}_0.{side}"], edge, ON_LEVEL)
+    return max(settle_time(run["t"], run["nodes"][f"xdut.xcoarse.xu{top}_0_.{side}"], edge, ON_LEVEL)
                for side in ("ap", "an"))
 
 
@@ -895,7 +895,7 @@ def bank_admittance(workdir, coarse, f0):
 # Off units at their equilibrium
 
 # The unit whose nodes the sweep forces, and the sweep of those nodes
-SWEPT_UNIT = "xu0_0"
+SWEPT_UNIT = "xu0_0_"
 NODE_SWEEP = (-0.3, 1.9, 0.005)
 # An off node is judged over the run's last whole cycles within this span
 BALANCE_SPAN = 2e-9
@@ -911,7 +911,7 @@ def unit_nodes(coarse, every=False):
         if (coarse >> k) & 1:
             continue
         for j in range(2 ** k if every else 1):
-            nodes += [f"xdut.xcoarse.xu{k}_{j}.ap", f"xdut.xcoarse.xu{k}_{j}.an"]
+            nodes += [f"xdut.xcoarse.xu{k}_{j}_.ap", f"xdut.xcoarse.xu{k}_{j}_.an"]
     return nodes
 
 

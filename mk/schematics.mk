@@ -15,7 +15,7 @@ $(NETLIST_DIR)/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
 	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath $(@D))' $<
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}; set netlist_dir $(abspath $(@D))' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
 # A parent's netlist holds its children's, so rebuild every netlist when any cell changes

@@ -710,6 +710,8 @@ def _kick_run(workdir, name, dco, coarse, bias, kicks, kick_scale, step_scale, s
                     f"let k1 = k0 + {rows - 1}",
                     "let snap_t = time[k0,k1]"]
         control += [f"let snap_{k} = v({node})[k0,k1]" for k, node in enumerate(nodes)]
+        # Give the slices their own scale, because wrdata against the run's time reads past their ends
+        control.append("setscale snap_t")
         control.append("wrdata snapshot.txt snap_t " + " ".join(f"snap_{k}" for k in range(len(nodes))))
     deck = "\n".join([
         bench_deck(workdir, dco, coarse, dco.fine_units // 2, bias, f"DCO {name} run",

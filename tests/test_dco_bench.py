@@ -193,11 +193,11 @@ def test_check_bank_wants_the_off_level():
 
 
 def test_unit_nodes_follow_the_clear_bits():
-    assert dco.unit_nodes(126) == ["xdut.xcoarse.xu0_0.ap", "xdut.xcoarse.xu0_0.an"]
+    assert dco.unit_nodes(126) == ["xdut.xcoarse.xu0_0_.ap", "xdut.xcoarse.xu0_0_.an"]
     assert dco.unit_nodes(dco.TOP_COARSE) == []
     every = dco.unit_nodes(63, every=True)
     assert len(every) == 2 * 64
-    assert "xdut.xcoarse.xu6_63.an" in every and "xdut.xcoarse.xu5_0.ap" not in every
+    assert "xdut.xcoarse.xu6_63_.an" in every and "xdut.xcoarse.xu5_0_.ap" not in every
 
 
 def linear_bank(code, fine, u0=1 / 4.3e9 ** 2, step=2.4e-22, fine_step=1.0e-23):
@@ -483,7 +483,7 @@ def test_settle_time_refuses_a_node_that_never_settles():
 def off_run(level=0.8, amplitude=0.4, cycles=60):
     """A 4 GHz tank and one off node riding on it at the given mean."""
     t, v = sine(4.0e9, cycles, steps_per_cycle=200)
-    return t, 2 * v, {"xdut.xcoarse.xu0_0.ap": level + amplitude * v / 0.5}
+    return t, 2 * v, {"xdut.xcoarse.xu0_0_.ap": level + amplitude * v / 0.5}
 
 
 LINEAR = (np.linspace(-0.5, 2.0, 501), 1e-6 * (0.5 - np.linspace(-0.5, 2.0, 501)))
@@ -493,12 +493,12 @@ def test_equilibrium_levels_put_the_mean_where_the_current_balances():
     # the linear current balances with the node's mean at 0.5 V, wherever the run left it
     t, tank, nodes = off_run(level=0.8)
     levels = dco.equilibrium_levels(t, tank, nodes, LINEAR)
-    assert levels["xdut.xcoarse.xu0_0.ap"] == pytest.approx(0.5, abs=2e-3)
+    assert levels["xdut.xcoarse.xu0_0_.ap"] == pytest.approx(0.5, abs=2e-3)
 
 
 def test_off_nodes_report_the_bottom_and_its_gap():
     t, tank, nodes = off_run(level=0.8, amplitude=0.4)
-    found = dco.off_nodes(t, tank, nodes, 5e-9, LINEAR)["xdut.xcoarse.xu0_0.ap"]
+    found = dco.off_nodes(t, tank, nodes, 5e-9, LINEAR)["xdut.xcoarse.xu0_0_.ap"]
     assert found["end"] == pytest.approx(0.4, abs=2e-3)
     assert found["start"] == pytest.approx(0.4, abs=2e-3)
     assert found["equilibrium"] == pytest.approx(0.1, abs=2e-3)
@@ -508,10 +508,10 @@ def test_off_nodes_report_the_bottom_and_its_gap():
 
 
 def test_spread_levels_cover_every_off_unit():
-    levels = {"xdut.xcoarse.xu0_0.ap": 0.6, "xdut.xcoarse.xu6_0.ap": 0.7}
+    levels = {"xdut.xcoarse.xu0_0_.ap": 0.6, "xdut.xcoarse.xu6_0_.ap": 0.7}
     spread = dco.spread_levels(levels, 62)
     assert len(spread) == 2 * (1 + 64)
-    assert spread["xdut.xcoarse.xu6_63.an"] == 0.7 and spread["xdut.xcoarse.xu0_0.an"] == 0.6
+    assert spread["xdut.xcoarse.xu6_63_.an"] == 0.7 and spread["xdut.xcoarse.xu0_0_.an"] == 0.6
     with pytest.raises(ValueError):
         dco.spread_levels(levels, 60)
 
@@ -525,7 +525,7 @@ def carry_record(edge_at, settle, vdd=1.2):
     nodes["xdut.xcoarse.d6"] = 0.3 + (vdd - 0.3) * ramp
     decay = np.where(t < edge_at, 0.6, 0.6 * np.exp(-(t - edge_at) / settle))
     for side in ("ap", "an"):
-        nodes[f"xdut.xcoarse.xu6_0.{side}"] = decay
+        nodes[f"xdut.xcoarse.xu6_0_.{side}"] = decay
     return {"t": t, "nodes": nodes}
 
 

@@ -116,13 +116,13 @@ def test_compensation_shifts_steady_nodes_and_keeps_swinging_ones():
     steady = np.full_like(t, 0.430)                       # settled 7 mV below its 0.437 V operating point
     swinging = 0.6 + 0.5 * np.sin(2 * np.pi * 4e9 * t)    # a plate moving with the tank
     flop = np.full_like(t, 1.2)                            # a bank flop's internal node
-    nodes = ["ibf", "xcoarse.xu0_0.ap", "xcoarse.xf.net5"]
-    voltages = {"ibf": 0.437, "xcoarse.xu0_0.ap": 0.48, "xcoarse.xf.net5": 0.0}
+    nodes = ["ibf", "xcoarse.xu0_0_.ap", "xcoarse.xf.net5"]
+    voltages = {"ibf": 0.437, "xcoarse.xu0_0_.ap": 0.48, "xcoarse.xf.net5": 0.0}
     shifts, moving = loop.node_shifts(nodes, voltages, t, [steady, swinging, flop])
     assert shifts["ibf"] == pytest.approx(0.007, abs=1e-6)
-    assert shifts["xcoarse.xu0_0.ap"] == 0.0
+    assert shifts["xcoarse.xu0_0_.ap"] == 0.0
     assert shifts["xcoarse.xf.net5"] == 0.0
-    assert moving == ["xcoarse.xu0_0.ap"]
+    assert moving == ["xcoarse.xu0_0_.ap"]
     # The shift takes the sign of the operating point less the settled level
     shifts, _ = loop.node_shifts(["ibf"], {"ibf": 0.423}, t, [steady])
     assert shifts["ibf"] == pytest.approx(-0.007, abs=1e-6)
