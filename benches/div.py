@@ -285,8 +285,8 @@ def deck(stop, step, source, latches=False, reference=None, restart=None, initia
               "X16 vdd16 0 d2p d2n restart div divb s0 s1 s2 s3 s4 s5 s6 s7 tspc_div16",
               f"CWDIV div 0 {WIRE_DIV}", f"CWDIVB divb 0 {WIRE_DIV}",
               "XSEL sel vddm 0 sg13g2_tielo", "XEN en vddm 0 sg13g2_tiehi",
-              "XMUX vddm 0 tapp tapn d2p d2n sel en mxp mxn imux clk_mux",
-              f"CWMXP mxp 0 {WIRE_MUX}", f"CWMXN mxn 0 {WIRE_MUX}"]
+              "XMUX vddm 0 tapp tapn d2p d2n sel en mxp mxn imux mxe clk_mux",
+              f"CWMXP mxp 0 {WIRE_MUX}", f"CWMXN mxn 0 {WIRE_MUX}", f"CWMXE mxe 0 {WIRE_MUX}"]
 
     # Restart from a kit buffer
     lines += [f"VRS rsrc 0 {restart or 0}", "XBRS restart rsrc vddl 0 sg13g2_buf_4"]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output path testbench: clk_mux and cml2cmos into the spine load"""
+"""Output path testbench"""
 
 import os
 import resource
@@ -13,36 +13,29 @@ sys.path.insert(0, str(ROOT))
 
 from pll import measure, spice  # noqa: E402
 
+DECK = ROOT / "benches" / "out.sp"
+
 # DCO source taps at the default bias code, mid band: DC level and peak a side in volts,
 # from a 25 ns transient of the dco level with its tap loads at each corner
 TAPS = {"tt": (0.61, 0.38), "ss": (0.52, 0.32), "ff": (0.69, 0.40)}
 TAP_GHZ = 4.0
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 50
 
-# Timing of the single transient
-SETTLE = 4e-9
-STEADY = 4e-9
+# Timing of the single transient, in logic periods (slots) where not in seconds
 LOGIC_PERIOD = 1.5e-9
 CLOCK_HIGH = 0.4e-9
 DATA_LEAD = 0.3e-9
+FIRST_ON_SLOT = 2
+FIRST_WRITE_SLOT = 9
+ON_SLOTS = 3
+STEADY_SLOTS = 5
+STEADY_AFTER = 6e-9
 WRITES = 16
 PHASES = 8
-STEADY_SLOTS = 3
 GATED_AFTER = 1.2e-9
 MIN_RISES = 2
 
-# Wire loads, 2 fF plus 0.2 fF per um of estimated route
-WIRE_TAP = 8e-15
-WIRE_DIV2 = 8e-15
-WIRE_LOGIC = 12e-15
-WIRE_BIAS = 12e-15
-WIRE_MUX = 6e-15
-WIRE_SPINE = 6e-15
-
-# Spine load, a cap_cmim of about 50 fF
-SPINE_SIDE_UM = 5.77
-
-COLUMNS = ["out", "i_mux", "i_buf", "en", "sel"]
+COLUMNS = ["out", "i_mux", "i_buf", "en", "sel", "eno", "gate"]
 
 
 class BenchError(RuntimeError):
@@ -143,20 +136,23 @@ def check_running(t, out, enable, level, least=MIN_RISES):
 
 
 def schedule(writes=WRITES, phases=PHASES):
-    """Logic clock edges and the flop data for the output-select writes.
+    """Logic clock edges and the flop data for the first enable and the output-select writes.
 
-    Each write takes three logic cycles: EN off, SEL toggled, EN on. Writes alternate
-    between the modes, so every pair of writes disables and enables once in each mode.
-    The n-th edge of each kind is delayed by n/phases of the clock it meets, a 4 GHz
-    period in 4 GHz mode and a 2 GHz period in 2 GHz mode.
+    The run starts disabled in 4 GHz mode and is enabled at FIRST_ON_SLOT. Each write then
+    takes two slots disabled (EN off, SEL toggled) and ON_SLOTS enabled, which leaves the
+    output gate time to open and pass whole pulses. Writes alternate between the modes, so
+    every pair of writes disables and enables once in each mode. The n-th edge of each kind
+    is delayed by n/phases of the clock it meets, a 4 GHz period in 4 GHz mode and a 2 GHz
+    period in 2 GHz mode.
     """
     if writes < 2 or writes % 2 or phases < 1:
         raise ValueError(f"need an even number of writes and at least one phase, got {writes}, {phases}")
     tap_period = 1 / (TAP_GHZ * 1e9)
-    slot = int(round((SETTLE + STEADY) / LOGIC_PERIOD)) + 1
-    edges = [k * LOGIC_PERIOD for k in range(1, slot)]
-    enable, select = [], []
+    first_on = FIRST_ON_SLOT * LOGIC_PERIOD
+    edges = [k * LOGIC_PERIOD for k in range(1, FIRST_WRITE_SLOT)]
+    enable, select, modes = [first_on], [], ["4g"]
     steady_2g = None
+    slot = FIRST_WRITE_SLOT
     for write in range(writes):
         index = (write // 2) % phases
         off_period = tap_period if write % 2 == 0 else 2 * tap_period
@@ -164,18 +160,21 @@ def schedule(writes=WRITES, phases=PHASES):
         times = [slot * LOGIC_PERIOD + index * off_period / phases,
                  (slot + 1) * LOGIC_PERIOD,
                  (slot + 2) * LOGIC_PERIOD + index * on_period / phases]
-        edges += times
+        edges += times + [(slot + 2 + k) * LOGIC_PERIOD for k in range(1, ON_SLOTS)]
         enable += [times[0], times[2]]
         select.append(times[1])
-        slot += 3
+        modes.append("2g" if write % 2 == 0 else "4g")
+        slot += 2 + ON_SLOTS
         if write == 0:
             # Keep the first 2 GHz enable running for the steady figures
             edges += [(slot + k) * LOGIC_PERIOD for k in range(STEADY_SLOTS)]
-            steady_2g = (times[2] + SETTLE / 2, (slot + STEADY_SLOTS) * LOGIC_PERIOD)
+            steady_2g = (times[2] + STEADY_AFTER, (slot + STEADY_SLOTS) * LOGIC_PERIOD)
             slot += STEADY_SLOTS
+    edges.append(slot * LOGIC_PERIOD)
     stop = (slot + 1) * LOGIC_PERIOD
-    return dict(edges=edges, enable=enable, select=select, stop=stop,
-                steady_4g=(SETTLE, SETTLE + STEADY), steady_2g=steady_2g)
+    return dict(edges=edges, enable=enable, select=select, modes=modes, stop=stop,
+                steady_4g=(first_on + STEADY_AFTER, FIRST_WRITE_SLOT * LOGIC_PERIOD),
+                steady_2g=steady_2g)
 
 
 def logic_clock(edges, vdd):
@@ -199,80 +198,51 @@ def flop_data(name, node, initial, changes, vdd):
     return f"V{name} {node} 0 PWL({text})\n"
 
 
-def deck(workdir, vdd, taps, plan, output):
-    """Taps, bias_gen, the CML divider as the 2 GHz driver, kit flops for SEL and EN, mux, buffer, spine."""
+def stimulus(vdd, taps, plan):
+    """Included by the deck: tap levels, run length, and the logic clock and flop data."""
     step = 1 / (TAP_GHZ * 1e9 * STEPS_PER_CYCLE)
     tap_dc, tap_peak = taps
-    text = "* output path select sequence\n" + spice.preamble(workdir)
-    text += f"""
-.option method=trap
-
-* supplies
-VDDM vddm 0 {vdd}
-VDDB vddb 0 {vdd}
-VDD2 vdd2 0 {vdd}
-VDDL vddl 0 {vdd}
-
-* bias generator, enabled as in the PLL, its DCO output into a tail diode
-XTIE biasen vddl 0 sg13g2_tiehi
-XBIAS vddl 0 biasen idco idiv imux ibuf bias_gen
-XLDCO idco idco 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-CWDCO idco 0 {WIRE_BIAS}
-CWDIV idiv 0 {WIRE_BIAS}
-CWMUX imux 0 {WIRE_BIAS}
-CWBUF ibuf 0 {WIRE_BIAS}
-
-* DCO source taps through their output impedance
-VAP sap 0 SIN({tap_dc} {tap_peak} {TAP_GHZ}G 0 0 0)
-VAN san 0 SIN({tap_dc} {tap_peak} {TAP_GHZ}G 0 0 180)
-XRAP sap ap 0 rppd w=2u l=1.5u b=0
-XRAN san an 0 rppd w=2u l=1.5u b=0
-CWAP ap 0 {WIRE_TAP}
-CWAN an 0 {WIRE_TAP}
-
-* divide-by-2 with the Johnson counter as its other load
-XDIV2 vdd2 0 ap an d2p d2n idiv cml_div2
-CWDP d2p 0 {WIRE_DIV2}
-CWDN d2n 0 {WIRE_DIV2}
-X16 vdd2 0 d2p d2n restart div divb s0 s1 s2 s3 s4 s5 s6 s7 tspc_div16
-VRS srs 0 0
-XBRS restart srs vddl 0 sg13g2_buf_4
-CWDV div 0 {WIRE_DIV2}
-CWDB divb 0 {WIRE_DIV2}
-
-* Start the divider off balance
-* A matched latch pair has a metastable DC solution that a noiseless transient never leaves.
-.ic v(d2p)={vdd} v(d2n)={vdd - 0.4}
-
-* logic clock and the select and enable flops
-VCK sck 0 PWL({logic_clock(plan["edges"], vdd)})
-XBCK lck sck vddl 0 sg13g2_buf_4
-"""
-    text += flop_data("DEN", "den", True, plan["enable"], vdd)
+    text = "* out bench stimulus, written by benches/out.py\n"
+    text += (f".param tap_dc={tap_dc} tap_peak={tap_peak} tap_freq={TAP_GHZ}G "
+             f"step={step:.4e} stop={plan['stop']:.4e}\n")
+    text += f"VCK sck 0 PWL({logic_clock(plan['edges'], vdd)})\n"
+    text += flop_data("DEN", "den", False, plan["enable"], vdd)
     text += flop_data("DSEL", "dsel", False, plan["select"], vdd)
-    text += f"""XBEN denb den vddl 0 sg13g2_buf_4
-XBSEL dselb dsel vddl 0 sg13g2_buf_4
-XFEN en en_n lck denb vddl vddl 0 sg13g2_dfrbp_1
-XFSEL sel sel_n lck dselb vddl vddl 0 sg13g2_dfrbp_1
-CWEN en 0 {WIRE_LOGIC}
-CWSEL sel 0 {WIRE_LOGIC}
-
-* output path into the spine
-XMUX vddm 0 ap an d2p d2n sel en mp mn imux clk_mux
-CWMP mp 0 {WIRE_MUX}
-CWMN mn 0 {WIRE_MUX}
-XBUF vddb 0 mp mn ibuf out cml2cmos
-XSPINE out 0 cap_cmim w={SPINE_SIDE_UM}u l={SPINE_SIDE_UM}u
-CWOUT out 0 {WIRE_SPINE}
-
-.tran {step:.4e} {plan["stop"]:.4e} 0 {step:.4e}
-.control
-run
-wrdata {output} v(out) i(VDDM) i(VDDB) v(en) v(sel)
-.endc
-.end
-"""
     return text
+
+
+def gate_delays(t, retimed, gate, level):
+    """Time from each rise of the retimed enable to the gate's next rise, which must come
+    before the retimed enable falls again."""
+    rises = measure.crossings(t, retimed, level, "rise")
+    falls = measure.crossings(t, retimed, level, "fall")
+    opens = measure.crossings(t, gate, level, "rise")
+    if rises.size == 0:
+        raise BenchError("the retimed enable never rises")
+    delays = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if later.size else t[-1]
+        opened = opens[(opens > rise) & (opens < end)]
+        if not opened.size:
+            raise BenchError(f"the output gate did not open after the enable at {rise * 1e9:.3f} ns")
+        delays.append(opened[0] - rise)
+    return np.array(delays)
+
+
+def gate_cycles(delays, modes):
+    """Smallest and largest opening delay in clock cycles for each mode."""
+    if len(delays) != len(modes):
+        raise BenchError(f"{len(delays)} gate openings for {len(modes)} enables")
+    periods = {"4g": 1 / (TAP_GHZ * 1e9), "2g": 2 / (TAP_GHZ * 1e9)}
+    figures = {}
+    for mode, period in periods.items():
+        cycles = [delay / period for delay, name in zip(delays, modes) if name == mode]
+        if not cycles:
+            raise BenchError(f"no enable in {mode} mode")
+        figures[f"gate_cycles_min_{mode}"] = min(cycles)
+        figures[f"gate_cycles_max_{mode}"] = max(cycles)
+    return figures
 
 
 def steady(t, wave, vdd, window, name):
@@ -290,10 +260,9 @@ def steady(t, wave, vdd, window, name):
             f"buf_power_mw_{name}": measure.average_power(t, wave["i_buf"][keep], vdd, *cycles) * 1e3}
 
 
-def narrowest(t, wave, vdd, start):
-    """Narrowest OUT pulse from start on, after checking the gated and the running windows."""
-    keep = t >= start
-    t, out, enable = t[keep], wave["out"][keep], wave["en"][keep]
+def narrowest(t, wave, vdd):
+    """Narrowest OUT pulse over the whole run, after checking the gated and the running windows."""
+    out, enable = wave["out"], wave["en"]
     gated = check_gated(t, out, enable, vdd / 2)
     running = check_running(t, out, enable, vdd / 2)
     found = pulses(t, out, vdd / 2)
@@ -313,11 +282,13 @@ def main():
         return 1
     progress(f"corner {corner}, VDD {vdd} V, run folder {workdir}")
 
-    # Run the one transient
+    # Write the included files and run the deck
     plan = schedule()
     progress(f"{WRITES} output-select writes, {plan['stop'] * 1e9:.0f} ns")
     try:
-        spice.run(deck(workdir, vdd, TAPS[corner], plan, "out.dat"), workdir, "out")
+        spice.write_whole(workdir / "out_models.spice", spice.preamble(workdir))
+        spice.write_whole(workdir / "out_stimulus.spice", stimulus(vdd, TAPS[corner], plan))
+        spice.run(DECK.read_text(), workdir, "out")
         t, values = spice.read_wrdata(workdir / "out.dat", len(COLUMNS))
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"out: FAILED: {error}", file=sys.stderr)
@@ -334,9 +305,17 @@ def main():
         except (BenchError, ValueError) as error:
             failed.append(f"steady {name}: {error}")
     try:
-        figures["narrowest_pulse_ps"] = narrowest(t, wave, vdd, SETTLE) * 1e12
+        figures["narrowest_pulse_ps"] = narrowest(t, wave, vdd) * 1e12
     except (BenchError, ValueError) as error:
         failed.append(f"select sequence: {error}")
+    try:
+        delays = gate_delays(t, wave["eno"], wave["gate"], vdd / 2)
+        progress("gate opens " + ", ".join(f"{delay * 1e9:.2f} ns ({mode})"
+                                            for delay, mode in zip(delays, plan["modes"]))
+                 + " after the retimed enable")
+        figures.update(gate_cycles(delays, plan["modes"]))
+    except (BenchError, ValueError) as error:
+        failed.append(f"output gate: {error}")
 
     # Print what was measured. A group that failed leaves its figures unprinted, so their
     # rows fail as not measured while the others are still judged.

@@ -84,6 +84,15 @@ N 5580 1620 5580 1670 {lab=EN}
 N 5580 1670 5580 1720 {lab=EN}
 N 5620 1650 5620 1670 {lab=ENB}
 N 5620 1670 5620 1690 {lab=ENB}
+T {CMOS copy of the retimed enable} 7500 -200 0 0 0.4 0.4 {}
+T {ENO drives the output gate of cml2cmos, so that gate
+closes on the same retimed edge that stops the clock.} 7500 -140 0 0 0.2 0.2 {}
+T {0.1 x mirror, 10 uA} 7840 -10 0 0 0.2 0.2 {}
+T {compares ENR with ENRB, whose
+low level moves from 0.5 to 0.75 V
+over the corners} 7840 170 0 0 0.2 0.2 {}
+T {restores CMOS edges} 7840 890 0 0 0.2 0.2 {}
+T {drives the route to cml2cmos} 7840 1250 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=AP}
@@ -95,6 +104,7 @@ C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=EN}
 C {devices/opin.sym} -400 -160 0 0 {name=p9 lab=OUTP}
 C {devices/opin.sym} -400 -130 0 0 {name=p10 lab=OUTN}
 C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=IBIAS}
+C {devices/opin.sym} -400 -70 0 0 {name=p12 lab=ENO}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l2 lab=VSS}
@@ -349,3 +359,48 @@ C {devices/lab_pin.sym} 6980 1080 0 0 {name=l190 lab=IBIAS}
 C {devices/lab_pin.sym} 7020 1050 0 1 {name=l191 lab=ST}
 C {devices/lab_pin.sym} 7020 1080 0 1 {name=l192 lab=VSS}
 C {devices/lab_pin.sym} 7020 1110 0 1 {name=l193 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 0 0 0 {name=MEQT l=0.26u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 -30 0 1 {name=l194 lab=EQT}
+C {devices/lab_pin.sym} 7620 0 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 7620 30 0 1 {name=l196 lab=VSS}
+C {devices/lab_pin.sym} 7580 0 0 0 {name=l197 lab=IBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 180 0 0 {name=MEQ1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 150 0 1 {name=l198 lab=EQA}
+C {devices/lab_pin.sym} 7620 180 0 1 {name=l199 lab=VSS}
+C {devices/lab_pin.sym} 7620 210 0 1 {name=l200 lab=EQT}
+C {devices/lab_pin.sym} 7580 180 0 0 {name=l201 lab=ENR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 360 0 0 {name=MEQ2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 330 0 1 {name=l202 lab=EQB}
+C {devices/lab_pin.sym} 7620 360 0 1 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 7620 390 0 1 {name=l204 lab=EQT}
+C {devices/lab_pin.sym} 7580 360 0 0 {name=l205 lab=ENRB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 540 0 0 {name=MEQ3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 510 0 1 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 7620 540 0 1 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} 7620 570 0 1 {name=l208 lab=EQA}
+C {devices/lab_pin.sym} 7580 540 0 0 {name=l209 lab=EQA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 720 0 0 {name=MEQ4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 690 0 1 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} 7620 720 0 1 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 7620 750 0 1 {name=l212 lab=EQB}
+C {devices/lab_pin.sym} 7580 720 0 0 {name=l213 lab=EQA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 900 0 0 {name=MEC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 870 0 1 {name=l214 lab=EOB}
+C {devices/lab_pin.sym} 7620 900 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 7620 930 0 1 {name=l216 lab=VSS}
+C {devices/lab_pin.sym} 7580 900 0 0 {name=l217 lab=EQB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 1080 0 0 {name=MEC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 1050 0 1 {name=l218 lab=VDD}
+C {devices/lab_pin.sym} 7620 1080 0 1 {name=l219 lab=VDD}
+C {devices/lab_pin.sym} 7620 1110 0 1 {name=l220 lab=EOB}
+C {devices/lab_pin.sym} 7580 1080 0 0 {name=l221 lab=EQB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 1260 0 0 {name=MEC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 1230 0 1 {name=l222 lab=ENO}
+C {devices/lab_pin.sym} 7620 1260 0 1 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 7620 1290 0 1 {name=l224 lab=VSS}
+C {devices/lab_pin.sym} 7580 1260 0 0 {name=l225 lab=EOB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 1440 0 0 {name=MEC4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7620 1410 0 1 {name=l226 lab=VDD}
+C {devices/lab_pin.sym} 7620 1440 0 1 {name=l227 lab=VDD}
+C {devices/lab_pin.sym} 7620 1470 0 1 {name=l228 lab=ENO}
+C {devices/lab_pin.sym} 7580 1440 0 0 {name=l229 lab=EOB}

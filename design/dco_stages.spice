@@ -19,7 +19,8 @@ XLBUF I_BUF I_BUF VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2
 XDIV2 VDD VSS SP SN D2P D2N I_DIV cml_div2
 CW_D2P D2P VSS 8f
 CW_D2N D2N VSS 8f
-XMUX VDD VSS SP SN D2P D2N VSS VDD MXP MXN I_MUX clk_mux
+XMUX VDD VSS SP SN D2P D2N VSS VDD MXP MXN I_MUX MXE clk_mux
 CW_MXP MXP VSS 6f
 CW_MXN MXN VSS 6f
+CW_MXE MXE VSS 6f
 .ends dco_stages

@@ -77,9 +77,10 @@ CW_S6 S6 VSS 12f
 CW_S7 S7 VSS 12f
 
 * output path
-XMUX VDD VSS SP SN D2P D2N SEL OUT_EN MXP MXN I_MUX clk_mux
-XOUT VDD VSS MXP MXN I_BUF CLK_OUT cml2cmos
+XMUX VDD VSS SP SN D2P D2N SEL OUT_EN MXP MXN I_MUX MXE clk_mux
+XOUT VDD VSS MXP MXN I_BUF MXE CLK_OUT cml2cmos
 CW_MXP MXP VSS 6f
 CW_MXN MXN VSS 6f
+CW_MXE MXE VSS 6f
 * routes 20 um
 .ends pll_analog

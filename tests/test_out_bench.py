@@ -170,7 +170,7 @@ def test_schedule_orders_the_writes():
     plan = out.schedule()
     edges = np.array(plan["edges"])
     assert np.all(np.diff(edges) > out.CLOCK_HIGH + 60e-12)
-    assert len(plan["enable"]) == 2 * out.WRITES and len(plan["select"]) == out.WRITES
+    assert len(plan["enable"]) == 2 * out.WRITES + 1 and len(plan["select"]) == out.WRITES
     for change in plan["enable"] + plan["select"]:
         assert np.min(np.abs(edges - change)) < 1e-15
     assert plan["stop"] > edges[-1] + out.LOGIC_PERIOD / 2
@@ -179,20 +179,37 @@ def test_schedule_orders_the_writes():
 def test_schedule_spreads_each_edge_over_its_clock():
     plan = out.schedule()
     tap_period = 1 / (out.TAP_GHZ * 1e9)
-    enable = np.array(plan["enable"])
-    off, on = enable[0::2], enable[1::2]
+    writes = np.array(plan["enable"][1:])
+    off, on = writes[0::2], writes[1::2]
     for name, times, periods in (("off", off, (tap_period, 2 * tap_period)), ("on", on, (2 * tap_period, tap_period))):
         for first, period in enumerate(periods):
             phases = np.sort(np.round((times[first::2] % period) / (period / out.PHASES)).astype(int) % out.PHASES)
             assert list(phases) == list(range(out.PHASES)), name
 
 
+def test_enable_windows_leave_time_for_the_gate():
+    plan = out.schedule()
+    enable = np.array(plan["enable"])
+    enabled = enable[1::2] - enable[0:-1:2]
+    disabled = enable[2::2] - enable[1::2]
+    assert enabled.size == out.WRITES and disabled.size == out.WRITES
+    assert enabled.min() > 4e-9
+    assert disabled.min() > 2.5e-9
+
+
+def test_modes_follow_the_select_writes():
+    plan = out.schedule()
+    assert len(plan["modes"]) == out.WRITES + 1
+    assert plan["modes"][:4] == ["4g", "2g", "4g", "2g"]
+
+
 def test_steady_windows_have_the_right_mode():
     plan = out.schedule()
     start, stop = plan["steady_2g"]
-    assert plan["enable"][1] < start < stop <= plan["enable"][2]
-    assert plan["select"][0] < plan["enable"][1]
-    assert plan["steady_4g"][1] <= plan["enable"][0]
+    assert plan["enable"][2] < start < stop <= plan["enable"][3]
+    assert plan["select"][0] < plan["enable"][2]
+    start, stop = plan["steady_4g"]
+    assert plan["enable"][0] < start < stop <= plan["enable"][1]
 
 
 def test_schedule_needs_an_even_write_count():
@@ -216,3 +233,86 @@ def test_logic_clock_rises_at_each_edge():
     fine = np.linspace(0, 3.5e-9, 35001)
     rises = out.measure.crossings(fine, np.interp(fine, t, v), 0.6, "rise")
     assert rises == pytest.approx([1.015e-9, 2.515e-9], abs=1e-13)
+
+
+# stimulus and deck
+def test_stimulus_sets_the_run():
+    plan = out.schedule()
+    text = out.stimulus(1.14, (0.52, 0.32), plan)
+    params = dict(item.split("=") for item in text.splitlines()[1].split()[1:])
+    assert float(params["tap_dc"]) == 0.52 and float(params["tap_peak"]) == 0.32
+    assert float(params["stop"]) == pytest.approx(plan["stop"])
+    assert float(params["step"]) == pytest.approx(5e-12)
+    for source in ("VCK sck", "VDEN den", "VDSEL dsel"):
+        assert sum(line.startswith(source) for line in text.splitlines()) == 1
+
+
+def test_deck_writes_every_column():
+    text = out.DECK.read_text()
+    lines = [line for line in text.splitlines() if line.startswith("wrdata")]
+    assert len(lines) == 1
+    assert len(lines[0].split()) - 2 == len(out.COLUMNS)
+    assert ".include out_models.spice" in text and ".include out_stimulus.spice" in text
+
+
+# output gate
+def enable_and_gate(opens):
+    t = np.linspace(0, 10e-9, 100001)
+    retimed = np.where(((t > 1e-9) & (t < 4e-9)) | (t > 5e-9), 1.2, 0.0)
+    gate = np.zeros_like(t)
+    for start, stop in opens:
+        gate[(t > start) & (t < stop)] = 1.2
+    return t, retimed, gate
+
+
+def test_gate_delay_after_each_enable():
+    t, retimed, gate = enable_and_gate([(2e-9, 4.1e-9), (7.5e-9, 10e-9)])
+    delays = out.gate_delays(t, retimed, gate, 0.6)
+    assert delays == pytest.approx([1.0e-9, 2.5e-9], abs=1e-12)
+
+
+def test_gate_that_stays_shut_fails():
+    t, retimed, gate = enable_and_gate([(2e-9, 4.1e-9)])
+    with pytest.raises(out.BenchError):
+        out.gate_delays(t, retimed, gate, 0.6)
+
+
+def test_gate_open_only_after_the_enable_falls_fails():
+    t, retimed, gate = enable_and_gate([(4.5e-9, 4.8e-9), (7.5e-9, 10e-9)])
+    with pytest.raises(out.BenchError):
+        out.gate_delays(t, retimed, gate, 0.6)
+
+
+def test_enable_that_never_rises_fails():
+    t, _, gate = enable_and_gate([(2e-9, 4e-9)])
+    with pytest.raises(out.BenchError):
+        out.gate_delays(t, np.zeros_like(t), gate, 0.6)
+
+
+def test_garbled_gate_fails():
+    t, retimed, gate = enable_and_gate([(2e-9, 4.1e-9), (7.5e-9, 10e-9)])
+    gate[500] = np.nan
+    with pytest.raises(ValueError):
+        out.gate_delays(t, retimed, gate, 0.6)
+
+
+def test_gate_cycles_in_each_mode():
+    figures = out.gate_cycles([1e-9, 2.5e-9], ["4g", "2g"])
+    assert figures["gate_cycles_min_4g"] == pytest.approx(4) and figures["gate_cycles_max_4g"] == pytest.approx(4)
+    assert figures["gate_cycles_min_2g"] == pytest.approx(5) and figures["gate_cycles_max_2g"] == pytest.approx(5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_cycles_pick_the_extremes_in_either_order(order):
+    delays = [2e-9, 1e-9, 3e-9, 1.5e-9][::order]
+    modes = ["4g", "4g", "2g", "2g"][::order]
+    figures = out.gate_cycles(delays, modes)
+    assert figures["gate_cycles_min_4g"] == pytest.approx(4) and figures["gate_cycles_max_4g"] == pytest.approx(8)
+    assert figures["gate_cycles_min_2g"] == pytest.approx(3) and figures["gate_cycles_max_2g"] == pytest.approx(6)
+
+
+def test_gate_cycles_need_every_mode_and_every_enable():
+    with pytest.raises(out.BenchError):
+        out.gate_cycles([1e-9, 2e-9], ["4g", "4g"])
+    with pytest.raises(out.BenchError):
+        out.gate_cycles([1e-9], ["4g", "2g"])
