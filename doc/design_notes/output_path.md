@@ -240,6 +240,8 @@ Variants of this cut that were simulated, and why each was dropped:
 | tail of 500 uA and a 12 um pair | GP 0.66 V, spine at 0.23 to 1.19 V with 47 to 67 ps low pulses |
 | a CML stage ahead of the pair | GP smaller, its output common mode settled over nanoseconds after the hold |
 | third inverter AC coupled as well | no output, and 57.8 % duty at tt |
+| first inverter with separately biased NMOS and PMOS gates (class A), ideal 0.66 V source through 2 kohm | first inverter's output 0.51 V, no better than the self-biased inverter |
+| this chain, and one with an extra inverter at fan-out 1, from an ideal 0.66 V source through 2 kohm | no output from this chain; the longer one ran at 65 % duty, and 1 uA into its coupled input (3 mV) stopped it, so at ss the chain works as a linear amplifier, not as a switch |
 
 The best figures at ss are those of the 2 GHz output, which meets its rows. A 4 GHz output at ss
 needs more swing at the first inverter than 0.65 V, or a first stage with more gain than an
