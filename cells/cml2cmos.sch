@@ -70,11 +70,13 @@ T {A latch transparent while X3 is high, then one transparent
 while X3 is low, so GATE changes only early in a low phase
 and a late Q1 waits a cycle. The NAND never cuts a pulse,
 whether the gate opens or closes.} 6900 -160 0 0 0.2 0.2 {}
-T {transparent while X3 is high} 7240 -10 0 0 0.2 0.2 {}
+T {transparent while X3 is high,
+wide so LM settles at ss, where
+X2 stops short of the rails} 7240 -10 0 0 0.2 0.2 {}
 T {clears LM as EN falls, so
 the gate closes while the
 clock is stopped} 7240 350 0 0 0.2 0.2 {}
-T {weak keeper} 7240 890 0 0 0.2 0.2 {}
+T {very weak keeper} 7240 890 0 0 0.2 0.2 {}
 T {transparent while X3 is low,
 wide so LN settles in about
 30 ps of the low phase} 7240 1250 0 0 0.2 0.2 {}
@@ -414,12 +416,12 @@ C {devices/lab_pin.sym} 6320 1590 0 1 {name=l253 lab=SF}
 C {devices/lab_pin.sym} 6320 1620 0 1 {name=l254 lab=VDD}
 C {devices/lab_pin.sym} 6320 1650 0 1 {name=l255 lab=SL}
 C {devices/lab_pin.sym} 6280 1620 0 0 {name=l256 lab=X3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 0 0 0 {name=MT6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 0 0 0 {name=MT6N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7020 -30 0 1 {name=l257 lab=LM}
 C {devices/lab_pin.sym} 7020 0 0 1 {name=l258 lab=VSS}
 C {devices/lab_pin.sym} 7020 30 0 1 {name=l259 lab=Q1}
 C {devices/lab_pin.sym} 6980 0 0 0 {name=l260 lab=X3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7000 180 0 0 {name=MT6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 180 0 0 {name=MT6P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 7020 150 0 1 {name=l261 lab=Q1}
 C {devices/lab_pin.sym} 7020 180 0 1 {name=l262 lab=VDD}
 C {devices/lab_pin.sym} 7020 210 0 1 {name=l263 lab=LM}
@@ -439,12 +441,12 @@ C {devices/lab_pin.sym} 7020 690 0 1 {name=l273 lab=VDD}
 C {devices/lab_pin.sym} 7020 720 0 1 {name=l274 lab=VDD}
 C {devices/lab_pin.sym} 7020 750 0 1 {name=l275 lab=LMB}
 C {devices/lab_pin.sym} 6980 720 0 0 {name=l276 lab=LM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7000 900 0 0 {name=MK2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 900 0 0 {name=MK2N l=3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7020 870 0 1 {name=l277 lab=LM}
 C {devices/lab_pin.sym} 7020 900 0 1 {name=l278 lab=VSS}
 C {devices/lab_pin.sym} 7020 930 0 1 {name=l279 lab=VSS}
 C {devices/lab_pin.sym} 6980 900 0 0 {name=l280 lab=LMB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7000 1080 0 0 {name=MK2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 1080 0 0 {name=MK2P l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 7020 1050 0 1 {name=l281 lab=VDD}
 C {devices/lab_pin.sym} 7020 1080 0 1 {name=l282 lab=VDD}
 C {devices/lab_pin.sym} 7020 1110 0 1 {name=l283 lab=LM}

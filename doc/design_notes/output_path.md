@@ -105,22 +105,22 @@ rise of ENO to the next rise of GATE and printed in cycles of the clock of that 
 ## Results
 The figures are from the schematic, each made by
 `signoff sim signoff/pll.toml out --corner CORNER --out /tmp/out/CORNER`, with the spine as a
-cap_cmim of 5.77 um square. At ss the first inverters do not toggle in 4 GHz mode, so the output
-gate never opens there and the bench leaves the 4 GHz figures, the narrowest pulse and the gate
-figures unprinted, and their rows fail as not measured.
+cap_cmim of 5.77 um square. At ss the 4 GHz output is irregular, one 4 GHz enable window gives a
+single edge and the gate does not open after another, so the bench leaves the 4 GHz figures, the
+narrowest pulse and the gate figures unprinted there, and their rows fail as not measured.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | out_f_ghz_4g | 4.000 | none | 4.000 | 3.996 to 4.004 |
-| out_duty_pct_4g | 52.32 | none | 51.93 | 45 to 55 |
-| out_swing_pct_4g | 109.5 | none | 109.3 | at least 90 |
+| out_duty_pct_4g | 52.29 | none | 51.95 | 45 to 55 |
+| out_swing_pct_4g | 109.4 | none | 109.3 | at least 90 |
 | out_f_ghz_2g | 2.000 | 2.001 | 2.000 | 1.998 to 2.002 |
-| out_duty_pct_2g | 52.59 | 53.28 | 51.99 | 45 to 55 |
-| out_swing_pct_2g | 109.5 | 109.2 | 109.2 | at least 90 |
-| narrowest_pulse_ps | 113.6 | none | 115.8 | at least 100 |
-| gate_cycles_min_4g, max_4g | 13.38, 13.49 | none | 7.90, 8.41 | |
-| gate_cycles_min_2g, max_2g | 5.69, 5.79 | none | 3.36, 3.86 | |
-| simulator CPU (s) | 440 | 431 | 462 | about 900 |
+| out_duty_pct_2g | 52.61 | 53.31 | 52.00 | 45 to 55 |
+| out_swing_pct_2g | 109.7 | 109.2 | 108.9 | at least 90 |
+| narrowest_pulse_ps | 113.3 | none | 115.7 | at least 100 |
+| gate_cycles_min_4g, max_4g | 10.32, 10.44 | none | 7.65, 7.77 | |
+| gate_cycles_min_2g, max_2g | 5.67, 5.77 | none | 3.37, 3.88 | |
+| simulator CPU (s) | 379 | 369 | 401 | about 900 |
 
 The swing exceeds 100 % because the spine overshoots the rails by Miller coupling through the
 driver. The narrowest pulse at tt and ff is the first pulse after an opening of the gate.
@@ -132,7 +132,7 @@ runs. The 100 uA references are drawn by bias_gen and are not included.
 | Cell | Budget at tt (mW) | tt, 4 GHz | tt, 2 GHz | ss, 2 GHz | ff, 4 GHz |
 |---|---|---|---|---|---|
 | clk_mux | 1.2 | 1.28 | 1.26 | 1.19 | 1.40 |
-| cml2cmos with 50 fF | 2.5 | 2.27 | 1.42 | 1.27 | 2.63 |
+| cml2cmos with 50 fF | 2.5 | 2.28 | 1.43 | 1.28 | 2.65 |
 
 ## The plan's inverter chain has no gain at ss
 The chain of the plan (NMOS 2, 6 and 18 um, PMOS 2.5 times, fan-out 3) was driven through 60 fF
@@ -153,7 +153,8 @@ With the first inverter's input settling by a few millivolts, the spine's high t
 by 30 ps over 20 cycles at ss, because the second and third inverters did not reach the rails and
 each widened the error. AC coupling the third inverter as well made it worse at tt (57.8 % duty),
 because its own coupled input then needed to recover after every enable. The chain keeps one
-coupled stage, with the hold described above.
+coupled stage, with the hold described above. Coupling the second and third inverters too, each
+shorted in hold, is recorded under the 4 GHz output at ss below.
 
 ## The replica pair shorted GP to D1
 With its gates on VDD and its tail off, the replica pair's common source floated up, and the two
@@ -175,6 +176,11 @@ driver for GATE. The flop's Q1 arrived up to 200 ps after the rise of X3 at tt, 
 late in the low phase, and GATE took 220 ps to rise, so the first pulse after every opening was
 60 to 97 ps wide. GATE now passes a latch transparent while X3 is high first, and its driver is
 4 um and 10 um.
+
+## The first gate latch could not settle at ss
+At ss X2 does not reach the rails, so the pass gate of the latch transparent while X3 is high
+was weak, and its keeper held LM near 0.5 V. GATE then never opened, even with a clock from an
+ideal source. The pass gate is 2 um and the keeper 3 um long.
 
 ## An inverter has almost no gain at its trip point at 4 GHz
 At 1.2 V the trip point of an sg13_lv inverter sits near 0.6 V, where a 0.5 um NMOS carries only
@@ -222,8 +228,8 @@ The unused input pair fed through its gate-drain capacitance, and periods altern
 ## No 4 GHz output at ss
 At 1.14 V and 125 C the first inverters do not switch a 4 GHz clock of the swing that the input
 stage delivers. In the bench GP swings about 0.65 V, the first inverter's output 0.3 to 0.9 V,
-and the second inverter's output no longer reaches the rails, so X3 rarely toggles and the output
-gate never opens. These attempts were made, each at the bench's ss corner:
+and the second inverter's output no longer reaches the rails, so X3 toggles irregularly, and the
+output gate opens late or not at all. These attempts were made, each at the bench's ss corner:
 
 | Attempt | Converter | Result at ss, 4 GHz |
 |---|---|---|
@@ -240,9 +246,15 @@ Variants of this cut that were simulated, and why each was dropped:
 | tail of 500 uA and a 12 um pair | GP 0.66 V, spine at 0.23 to 1.19 V with 47 to 67 ps low pulses |
 | a CML stage ahead of the pair | GP smaller, its output common mode settled over nanoseconds after the hold |
 | third inverter AC coupled as well | no output, and 57.8 % duty at tt |
+| a selector of 500 uA into 0.8 kohm and a gate stage of 700 uA into 0.7 kohm in clk_mux (0.35 mW more) | mux output 0.27 V a side instead of 0.23, spine running at 41 % duty and not yet periodic after 9 ns |
 | first inverter with separately biased NMOS and PMOS gates (class A), ideal 0.66 V source through 2 kohm | first inverter's output 0.51 V, no better than the self-biased inverter |
+| second and third inverters AC coupled as well (75 and 100 fF, 20 kohm), shorted in hold | from an ideal 0.66 V source through 2 kohm the spine ran at ss with 52.8 % duty, and 1 uA into the first coupled input no longer moved it. In the bench the 4 GHz output at ss stayed irregular and one enable window gave no edge, the first pulse after each opening in 4 GHz mode was 6 to 89 ps wide at tt and 91 ps at ff |
+| the same with 10 kohm in the second and third stages and a 30 kohm RD | those stages drifted to mid-rail before GATE closed, so OUT was not held low after a disable at every corner |
 | this chain, and one with an extra inverter at fan-out 1, from an ideal 0.66 V source through 2 kohm | no output from this chain; the longer one ran at 65 % duty, and 1 uA into its coupled input (3 mV) stopped it, so at ss the chain works as a linear amplifier, not as a switch |
 
-The best figures at ss are those of the 2 GHz output, which meets its rows. A 4 GHz output at ss
-needs more swing at the first inverter than 0.65 V, or a first stage with more gain than an
-inverter has there. This is open.
+The best figures at ss are those of the 2 GHz output, which meets its rows. At ss an inverter's
+gain at 4 GHz is about 1.5 at fan-out 1 and below 1 at fan-out 2, while its DC gain is about 8, so
+a chain that must both amplify a 0.65 V clock and hold its own DC levels needs AC coupling at every
+stage that does not reach the rails, and those stages must then recover after each enable within
+the gate's delay. A 4 GHz output at ss needs more swing at the first inverter than 0.65 V, for
+example from a faster mux output stage, together with such a chain. This is open.
