@@ -249,6 +249,7 @@ Variants of this cut that were simulated, and why each was dropped:
 | a selector of 500 uA into 0.8 kohm and a gate stage of 700 uA into 0.7 kohm in clk_mux (0.35 mW more) | mux output 0.27 V a side instead of 0.23, spine running at 41 % duty and not yet periodic after 9 ns |
 | first inverter with separately biased NMOS and PMOS gates (class A), ideal 0.66 V source through 2 kohm | first inverter's output 0.51 V, no better than the self-biased inverter |
 | second and third inverters AC coupled as well (75 and 100 fF, 20 kohm), shorted in hold | from an ideal 0.66 V source through 2 kohm the spine ran at ss with 52.8 % duty, and 1 uA into the first coupled input no longer moved it. In the bench the 4 GHz output at ss stayed irregular and one enable window gave no edge, the first pulse after each opening in 4 GHz mode was 6 to 89 ps wide at tt and 91 ps at ff |
+| the same with a 30 kohm RD, enable windows of 7.5 ns and steady windows from 8 ns after an enable | met at tt (112.5 ps), 85.6 ps at ff; at ss the gate opened 5.2 to 7.6 ns after a 4 GHz enable (20.6 to 30.4 cycles), one window gave no edge, and the 4 GHz steady window was irregular; 600 to 640 s of CPU a corner |
 | the same with 10 kohm in the second and third stages and a 30 kohm RD | those stages drifted to mid-rail before GATE closed, so OUT was not held low after a disable at every corner |
 | this chain, and one with an extra inverter at fan-out 1, from an ideal 0.66 V source through 2 kohm | no output from this chain; the longer one ran at 65 % duty, and 1 uA into its coupled input (3 mV) stopped it, so at ss the chain works as a linear amplifier, not as a switch |
 
