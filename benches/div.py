@@ -246,7 +246,9 @@ def deck(stop, step, source, latches=False, reference=None, restart=None, initia
     source is ("sine", frequency, amplitude, level), ("rest", level) or ("dco", pins).
     """
     levels = ["dco", "detector", "pll_analog"] if source[0] == "dco" else ["detector", "pll_analog"]
-    lines = ["* divider chain", spice.preamble(WORKDIR, levels=levels), ".option method=trap"]
+    # Solve the DCO's deck with KLU, which halves its run and fails only on nodesets, of which it has none
+    solver = ".option method=trap klu" if source[0] == "dco" else ".option method=trap"
+    lines = ["* divider chain", spice.preamble(WORKDIR, levels=levels), solver]
 
     # Supplies, one for each block
     lines += ["VDD2 vdd2 0 {vdd}", "VDD16 vdd16 0 {vdd}", "VDDM vddm 0 {vdd}",

@@ -1237,7 +1237,9 @@ def transistor_lines(workdir, widths, preset, cycles, step_ps, voltages, probe):
     states = " ".join(f"v(xtop.{port})" for port in state_ports(widths))
     return f"""* closed loop, transistor run
 {preamble(workdir, ["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
-.option method=trap
+* KLU halves the whole deck's operating point and a third of each step. It fails on nodesets,
+* and this deck starts from .ic lines only.
+.option method=trap klu
 VDD VDD 0 {{vdd}}
 VLOGIC VDDL 0 {{vdd}}
 {"VRSTSRC RSTS 0 0" if probe else f"VRSTSRC RSTS 0 PWL(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.03}n {{vdd}})"}

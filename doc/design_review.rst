@@ -90,8 +90,9 @@ its severity, the fix taken into the plan and the test or run that covers it. A 
      - The write disables the output, changes SEL and enables it again. clk_mux retimes its
        enable on the running clock.
      - ``out`` bench in the sign-off: SEL and EN from kit flops at eight delays, row
-       narrowest_pulse at every corner. *Built*, met at tt (100.1 ps) and *pending* at ss and ff
-       (61.8 and 69.9 ps, output path in the design notes).
+       narrowest_pulse at every corner. *Built*, met at tt and ff (113.3 and 115.7 ps) with the
+       output gate of case 48, and *pending* at ss, where the 4 GHz output is irregular (output
+       path design notes).
    * - 9
      - The transistor closed loop at 200 steps a cycle is estimated at 60 to 100 minutes a
        corner.
@@ -184,8 +185,8 @@ the fix taken into the plan and the test or run that covers it, with its status 
        tail sized for its headroom.
      - ``dco`` bench prints the current density, gm_rp and the loop gain at every corner (project rows
        core_current_density and dco_loop_gain). The redesign runs at 0.109 to 0.115 mA/um with a loop gain
-       of 2.21, 1.36 and 2.66 at tt, ss and ff, *built*; its band overlap at tt and ss and its device
-       voltage at ff are *pending* (DCO design notes).
+       of 2.18, 1.33 and 2.66 at tt, ss and ff with the 127-unit bank, *built*, and its band overlap
+       and device voltage are met (cases 32 and 33, DCO design notes).
    * - 13
      - The coil's series resistance had no temperature coefficient, so Q = 10 held at 125 °C. With
        aluminium's coefficient gm_rp falls to about 3.6 at ss.
@@ -200,8 +201,9 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - medium
      - MOS pull devices, on over off capacitance of at least 3, bank loss at code 0 under a tenth of the
        tank's.
-     - ``dco`` bench prints the unit's ratio and the bank's share of the loss, 4.3 to 4.8 and about
-       0.01 % on the redesign, *built*.
+     - ``dco`` bench prints the unit's ratio and the bank's share of the loss, *built*. With the
+       discharge devices of case 46 the ratio is 3.30 to 3.53 and the share at code 0 is 0.32 to
+       0.89 % (DCO design notes).
    * - 15
      - The DCO drifts -0.34 MHz/K at a fixed code, -44 MHz over the junction range, against a fine range
        of 10 MHz, so lock falls after 15 K of warming.
@@ -303,8 +305,9 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - high
      - 7-bit bank of 127 units at about 5.3 MHz, off nodes near VDD/2, off capacitance counted with plate
        parasitics and the pull device.
-     - ``dco`` bench at ff prints the gate amplitude and the largest device voltage. *Pending*: the
-       redesign puts 2.18 to 2.34 V on an off switch at tt and ff.
+     - ``dco`` bench at ff prints the gate amplitude and the largest device voltage, *built*. The off
+       nodes sit near the pull devices' clamp instead of VDD/2 (case 46), and the largest voltage of
+       any bank device is 1.557 V at ff.
    * - 30
      - At ss the coil's Q is about 6.3 at the band bottom, the source node's conductance costs about 0.5
        of gm_rp each 2.5 mS, and more bias current lowers the margin.
@@ -323,3 +326,169 @@ the fix taken into the plan and the test or run that covers it, with its status 
        the 2 MHz gear, *built* (start error -0.21 ps at tt), its reversal check met at tt, ss and ff
        (loop design notes). The run with the fine path reversed
        (``tests/faults/fine_polarity_reversed.patch``) is recorded in the loop design notes.
+
+Review of the corners
+---------------------
+
+The landed netlists, benches, logic, model and the logs of a clean-clone CI run were read again,
+one reading each on the circuits, the loop and model, and the logic with the open items. Short
+block decks were run at one corner, the logic bench was run with extra cases on copies, and the
+model was run on CI's fitted parameters. A time-domain simulation of a bang-bang loop with a
+sign detector on the model's fitted gains agreed with the model's bandwidth and jitter within a
+few percent. A second reading of the revised plan added the cases 46 to 50, and the loop's
+reading added case 51.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 32
+     - band_overlap missed at tt and ss, because units that had just switched on settled for
+       nanoseconds through pull devices biased below threshold at ss. The weight-scaled MIMs of
+       weight 2 and up were narrower than the kit's 1.14 um.
+     - high
+     - A minimum NMOS on each switch node driven by the bit, 127 identical unit instances, and a
+       frequency run that counts as settled only when its window's halves agree within 0.5 MHz.
+     - 127 identical units in the schematic (one instance array a bit), a discharge device on every
+       switch node, and the 0.5 MHz settling test on every frequency run, *built*. ``dco`` bench
+       band_overlap 51.8, 52.7 and 57.7 % at tt, ss and ff, and the project row coarse_on_settle
+       (the MSB's nodes within 0.1 V of VSS 80.5, 94.9 and 60.0 ps after its gate line crosses
+       mid-swing) (DCO design notes).
+   * - 33
+     - The device voltage row checked VDS, VGS and VGD only, while the kit limits all six pairs.
+       The core gates peak at 2.14 to 2.36 V against the bulk, and the off MSB switch saw VGD 1.69 V
+       at ff.
+     - high
+     - Off switch gates at a low off level near 0.3 V. All six pairs printed, the oxide judged
+       gate to channel while the channel is inverted, and the bare VGB printed beside it.
+     - ``dco`` bench prints all six pairs and the oxide figure at both band ends, *built*.
+       device_v_max 1.322, 1.227 and 1.557 V at tt, ss and ff. The bare VGB of the core reaches
+       2.180, 1.766 and 2.408 V while inverted, and stays listed (``core_gate_bulk``).
+   * - 34
+     - No 4 GHz output at ss, because the first inverter after the CML stage had a gain of 1.13 at
+       4 GHz and its replica bias sat 126 mV off its trip point.
+     - high
+     - AC-coupled self-biased inverters after a CML stage of at least 0.5 V a side.
+     - ``out`` bench, *built* at tt and ff (every output row met) and at ss in 2 GHz mode. A
+       mirror-loaded input stage replaced the resistor-loaded CML stage, which reached only
+       0.47 V a side at ss. The 4 GHz output at ss is *pending* (output path design notes).
+   * - 35
+     - gm_rp of 4 equals a loop gain of 1 only for equal C1 and C2. At ff, 1.14 V and 125 °C the loop
+       gain is 1.096.
+     - medium
+     - Project row dco_loop_gain (at least 1.1) beside startup_margin. The crossing is kept.
+     - ``dco`` bench prints the loop gain at every corner, *built*. The crossing is *pending* with
+       the crossings runs.
+   * - 36
+     - After a loss, LOCK came back while the loop slipped steadily at 4 MHz, because the 64-cycle
+       window balanced.
+     - high
+     - LOCK also needs each half of the window balanced.
+     - Logic bench case with a 4 MHz step held for 2500 cycles, *pending*.
+   * - 37
+     - No logic case set OUT_EN before a loss, so deleting the line that gates the output at a loss
+       failed no case.
+     - medium
+     - Cases with OUT_EN set, checking out_enable through start-up, the ladder and LOCK.
+     - Logic bench, *pending*.
+   * - 38
+     - No planted fault moved a model row past its limit.
+     - medium
+     - A circuit slip that takes a model row past its limit, such as the tail filter's fast-settle
+       switch left closed.
+     - A fault on jitter at tt, *pending* with the tail filter's switch.
+   * - 39
+     - Two open items quoted figures that no note held, and the logic sequence's overlay kept an old
+       tracking gear.
+     - low
+     - One source for the gear table, figures copied from the runs.
+     - *Pending* with the model bench reading the logic's package.
+   * - 40
+     - At a loss the fine code jumped for one cycle to a stale code of the gain step while the
+       output was still on.
+     - low
+     - Load the gain step's code with the present one at a loss.
+     - Logic bench, *pending*.
+   * - 41
+     - model_agreement compared the model with the settling run, whose DCO is the model's own
+       tuning law.
+     - high
+     - A 12 ps reference step in the ten transistor cycles, compared with the model from the
+       measured start. The row takes the larger comparison.
+     - ``loop`` bench, *pending*.
+   * - 42
+     - With a reference floor of -162 dBc/Hz or none, the tracking bandwidth is 4.36 or 7.34 MHz at
+       tt.
+     - medium
+     - A lower tracking gear, and the reference profile stated as a condition.
+     - Model rows with no reference noise, *pending*.
+   * - 43
+     - lock_time left out the tail filter's 7.6 us, so the first start-up check ran on a partly
+       biased tail.
+     - high
+     - A fast-settle switch across the filter's resistor after enable, and the power-up transient
+       in the model's start-up step.
+     - Model lock_time with a bias_gen and tail power-up run, *pending*.
+   * - 44
+     - lock_us was one seed of the bench's own sequence. With the logic's gear table the worst of
+       60 seeds was 13.6 us.
+     - high
+     - The model reads the logic's gear table and step lengths and prints the worst of at least 50
+       seeds.
+     - Model lock_time at every corner, *pending*.
+   * - 45
+     - The transistor run's check accepted a proportional gain 25 % off, no integral path and no
+       latency, and never moved the coarse code.
+     - medium
+     - The slope change at a reversal within 10 % of twice Kp times the measured fine step, and the
+       12 ps step of case 41.
+     - ``loop`` bench at every corner, *pending*.
+   * - 46
+     - An off node's peak is its bottom plus 2kA. With the pull device the only force and a 1.1 pA
+       leak, the bottom creeps up over about 0.1 ms and the peak reaches about 1.87 V, which no
+       20 ns run shows.
+     - high
+     - The discharge device's off gate at the 0.3 V level (16 to 28 nA), pull gates at a threshold
+       replica plus 0.1 V, k near 0.72.
+     - ``dco`` bench judges the off nodes at their DC equilibrium, from a sweep of one unit's
+       devices balanced over the node's swing, *built*: bottoms near 0.066 V, discharge 17.5,
+       12.9 and 23.5 nA at tt, ss and ff, peak 1.557 V at ff (DCO design notes).
+   * - 47
+     - The worst of 60 seeds, the 1 us one-shot and the gain scaler's division came to 15.07 us.
+     - high
+     - Reciprocal as a constant times the count, a 0.5 us one-shot, shorter windows for the
+       search's upper bits.
+     - Model lock_time, worst over seeds, *pending*.
+   * - 48
+     - After every enable and select change the coupled inputs sit half a swing off their trip
+       points, so three or four pulses of 0 to 80 ps reach the spine.
+     - high
+     - The output gate opens about 8 cycles after the retimed enable rises.
+     - cml2cmos's output gate, driven by clk_mux's retimed enable (ENO) through an RC delay, a flop
+       and two latches on the converted clock, *built*. ``out`` bench narrowest_pulse 113.3 and
+       115.7 ps at tt and ff, gate opening 10.3 to 10.4 cycles at tt and 7.7 to 7.8 at ff in 4 GHz
+       mode. The ss case is *pending* with case 34.
+   * - 49
+     - No fixed tracking gain holds both reference extremes at every corner.
+     - medium
+     - About 12.5 kHz, or Kp scaled by the detector gain measured in lock.
+     - Model rows with the budget's reference and with none, *pending*.
+   * - 50
+     - Re-centring at a quarter and three quarters of the range toggles the coarse code at a major
+       carry.
+     - medium
+     - Levels at 8 and 56 LSB.
+     - Logic bench case ``recentre_carry`` at the 63/64 carry with +3 sigma DNL, *pending*. The
+       model uses 8 and 56 LSB, while the logic still re-centres at 16 and 48 LSB with a guard at
+       8 and 56 after a move the other way.
+   * - 51
+     - 45.5 % of the jitter estimate's variance was not simulated, because the dividers' and the
+       buffer's noise were budgets.
+     - medium
+     - The dividers' and the buffer's jitter from their own impulse sensitivity and .noise runs.
+     - Model bench, *pending*.
