@@ -664,7 +664,8 @@ class DcoNoise:
 
 def fit_dco_noise(workdir):
     """The DCO's phase noise at the corner from its impulse sensitivity and device noise."""
-    result = phase_noise.measure(Path(workdir) / "pn", jobs=1, log=lambda text: log(f"pn: {text}"))
+    # Two runs at once, because the noise runs are the longest chain of the model bench
+    result = phase_noise.measure(Path(workdir) / "pn", jobs=2, log=lambda text: log(f"pn: {text}"))
     linearity = result.details["linearity_pct"]
     if abs(linearity) > phase_noise.LINEARITY_LIMIT_PCT:
         raise fit.FitError(f"a kick at twice the charge moved the phase {linearity:+.1f} % off twice "
