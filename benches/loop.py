@@ -313,8 +313,16 @@ class DcoRuns:
         data = f"{name}.txt"
         self.workdir.mkdir(parents=True, exist_ok=True)
         settle, stop = (END_SETTLE, END_STOP) if coarse in (0, self.widths.top) else (DCO_SETTLE, DCO_STOP)
-        spice.run(dco_deck(self.workdir, self.widths, coarse, fine, bias, temperature, data, stop=stop),
-                  self.workdir, name)
+        deck = dco_deck(self.workdir, self.widths, coarse, fine, bias, temperature, data, stop=stop)
+
+        # The loop and model benches run the same DCO runs at a corner, so each is made once
+        def compute():
+            spice.run(deck, self.workdir, name)
+            return (self.workdir / data).read_bytes()
+
+        waves, read = spice.shared("dco_run", spice.deck_key(deck, "dco run"), compute, log)
+        if read:
+            (self.workdir / data).write_bytes(waves)
         t, (v,) = read_waves(self.workdir / data, 1)
         try:
             frequency, amplitude = fit.oscillation(t, v, settle, stop)
@@ -665,7 +673,7 @@ class DcoNoise:
 def fit_dco_noise(workdir):
     """The DCO's phase noise at the corner from its impulse sensitivity and device noise."""
     # Two runs at once, because the noise runs are the longest chain of the model bench
-    result = phase_noise.measure(Path(workdir) / "pn", jobs=2, log=lambda text: log(f"pn: {text}"))
+    result = phase_noise.measure_shared(Path(workdir) / "pn", jobs=2, log=lambda text: log(f"pn: {text}"))
     linearity = result.details["linearity_pct"]
     if abs(linearity) > phase_noise.LINEARITY_LIMIT_PCT:
         raise fit.FitError(f"a kick at twice the charge moved the phase {linearity:+.1f} % off twice "

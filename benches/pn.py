@@ -68,7 +68,8 @@ def main(argv=None):
     progress(f"corner {spice.corner_name()}, runs in {workdir}")
 
     try:
-        result = phase_noise.measure(workdir, jobs=args.jobs, log=progress, time_step=args.step_ps * 1e-12)
+        result = phase_noise.measure_shared(workdir, jobs=args.jobs, log=progress,
+                                             time_step=args.step_ps * 1e-12)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"pn: FAIL: {error}", file=sys.stderr)
         return 1

@@ -1118,3 +1118,21 @@ def measure(workdir, jobs=1, log=_noop, bias=DEFAULT_BIAS, time_step=TIME_STEP):
     details = dict(coarse=coarse, fine=fine, bias=bias, frequency=frequency, isf=isf,
                    tap_dc_step=tap_dc, step_settle_pct=settle, linearity_pct=linearity, kick_residual=residual)
     return PhaseNoise(np.array(OFFSETS), baseband, harmonic, groups, details)
+
+
+def measure_shared(workdir, jobs=1, log=_noop, bias=DEFAULT_BIAS, time_step=TIME_STEP):
+    """measure(), made once for the pn and model benches at a corner, which run the same DCO.
+
+    The key holds the header, the cells, the DCO's levels and this module's code, so a
+    changed netlist, corner or measurement is measured anew.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    key = spice.content_key("phase noise", bias, f"{time_step * 1e12:.6g} ps", spice.header(workdir), spice.netlist(workdir),
+                            spice.LEVELS / "dco.spice", spice.LEVELS / "dco_stages.spice",
+                            str(spice.STDCELL_SPICE), Path(__file__), Path(spice.__file__))
+    result, read = spice.shared("phase_noise", key,
+                                lambda: measure(workdir, jobs, log, bias, time_step), log)
+    if not read:
+        log(f"phase noise measured here and kept as {key[:12]} for the other bench at this corner")
+    return result

@@ -1,6 +1,9 @@
 """ngspice runs"""
 
+import fcntl
+import hashlib
 import os
+import pickle
 import re
 import subprocess
 import tempfile
@@ -19,6 +22,7 @@ CELLS = ["colpitts_core", "coarse_bank", "fine_bank", "cml_div2", "tspc_div16",
          "strongarm", "bias_gen", "clk_mux", "cml2cmos"]
 LEVELS = ROOT / "design"
 COIL = ROOT / "models/coil.lib"
+SHARED = ROOT / "build" / "shared"
 
 CORNERS = {
     "tt": dict(mos="tt", rcap="typ", dio="tt", vdd=1.2, temp=27),
@@ -177,3 +181,65 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+# Runs shared between benches
+
+def _file_text(path):
+    """A SPICE file's lines without its comment lines, which name the bench that wrote it."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
+
+
+def content_key(*parts):
+    """Digest of strings and of files' contents; a Path counts by its content, not its name."""
+    digest = hashlib.sha256()
+    for part in parts:
+        if isinstance(part, Path):
+            if not part.is_file():
+                raise SimulationError(f"{part}: missing, so no run can be keyed on it")
+            digest.update(b"file\0" + _file_text(part).encode())
+        else:
+            digest.update(b"text\0" + str(part).encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def deck_key(deck, *parts):
+    """Key of a deck whose include lines name files in a bench's own folder.
+
+    Each .include or .lib path is replaced by its file's content, so the same deck written
+    by two benches, each with its own copy of the header and the cells, has one key.
+    """
+    files = []
+
+    def swap(match):
+        path = Path(match.group(2).strip('"'))
+        files.append(path)
+        return f"{match.group(1)} <file {len(files)}>"
+
+    text = re.sub(r"^(\.(?:include|lib))\s+(\S+)", swap, deck, flags=re.MULTILINE | re.IGNORECASE)
+    return content_key(text, *files, *parts)
+
+
+def shared(kind, key, compute, log=None):
+    """compute() once for a key among the benches that run at once, and the same result for all.
+
+    The first bench to ask computes under a file lock in build/shared; one that asks meanwhile
+    waits for it and reads its result. A failed compute writes nothing, so the next asks anew.
+    Returns the result and whether it was read.
+    """
+    folder = SHARED / kind
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{key}.pickle"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            if log:
+                log(f"{kind}: result {key[:12]} read from {path}, made by an earlier run of the same inputs")
+            return pickle.loads(path.read_bytes()), True
+        result = compute()
+        with tempfile.NamedTemporaryFile("wb", dir=folder, prefix=path.name + ".", delete=False) as part:
+            pickle.dump(result, part)
+        os.replace(part.name, path)
+        return result, False

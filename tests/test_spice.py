@@ -207,3 +207,93 @@ def test_spiceinit_is_never_read_half_written(tmp_path):
         thread.join()
     assert seen <= {whole, "stale\n"}
     assert not list(tmp_path.glob(".spiceinit.*"))
+
+
+# Runs shared between benches
+
+def test_content_key_reads_content_not_name_or_comments(tmp_path):
+    one, two, other = tmp_path / "one.spice", tmp_path / "two.spice", tmp_path / "other.spice"
+    one.write_text("* The cells of bench pn\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    two.write_text("* The cells of bench model\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    other.write_text("* The cells of bench pn\n.subckt a x\nr1 x 0 2k\n.ends\n")
+    assert spice.content_key("run", one) == spice.content_key("run", two)
+    assert spice.content_key("run", one) != spice.content_key("run", other)
+    assert spice.content_key("run", one) != spice.content_key("other run", one)
+    # A path counts by its content, a string by its text
+    assert spice.content_key(one) != spice.content_key(str(one))
+
+
+def test_content_key_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        spice.content_key(tmp_path / "gone.spice")
+
+
+def test_deck_key_follows_included_content(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    for folder, value in (("a", "1.2"), ("b", "1.2")):
+        (tmp_path / folder / "header.spice").write_text(f"* {folder}\n.param vdd={value}\n")
+    deck = "title\n.include {}\nv1 x 0 {{vdd}}\n.end\n"
+    key_a = spice.deck_key(deck.format(tmp_path / "a" / "header.spice"))
+    key_b = spice.deck_key(deck.format(tmp_path / "b" / "header.spice"))
+    assert key_a == key_b
+    (tmp_path / "b" / "header.spice").write_text("* b\n.param vdd=1.14\n")
+    assert spice.deck_key(deck.format(tmp_path / "b" / "header.spice")) != key_a
+    # The deck's own lines count too
+    assert spice.deck_key(deck.format(tmp_path / "a" / "header.spice").replace("x 0", "x 1")) != key_a
+
+
+def test_shared_computes_once_and_reads_after(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SHARED", tmp_path)
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"frequency": 4.0e9, "runs": [1, 2]}
+
+    first = spice.shared("dco_run", "k1", compute)
+    second = spice.shared("dco_run", "k1", compute)
+    assert first == ({"frequency": 4.0e9, "runs": [1, 2]}, False)
+    assert second == ({"frequency": 4.0e9, "runs": [1, 2]}, True)
+    assert len(calls) == 1
+    # Another key is computed anew
+    assert spice.shared("dco_run", "k2", lambda: 7) == (7, False)
+
+
+def test_shared_keeps_nothing_from_a_failed_compute(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SHARED", tmp_path)
+
+    def fail():
+        raise SimulationError("ngspice failed")
+
+    with pytest.raises(SimulationError):
+        spice.shared("dco_run", "k", fail)
+    assert not list((tmp_path / "dco_run").glob("*.pickle"))
+    assert spice.shared("dco_run", "k", lambda: 3) == (3, False)
+
+
+def test_shared_makes_a_waiting_caller_read(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(spice, "SHARED", tmp_path)
+    calls, started, other_started = [], threading.Event(), threading.Event()
+    results = {}
+
+    def compute():
+        calls.append(1)
+        started.set()
+        assert other_started.wait(30)
+        return 5
+
+    def ask(name):
+        results[name] = spice.shared("phase_noise", "k", compute)
+
+    first = threading.Thread(target=ask, args=("first",))
+    first.start()
+    assert started.wait(30)
+    second = threading.Thread(target=ask, args=("second",))
+    second.start()
+    other_started.set()
+    first.join(30)
+    second.join(30)
+    assert len(calls) == 1
+    assert results == {"first": (5, False), "second": (5, True)}
