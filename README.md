@@ -23,22 +23,25 @@ the junction runs from -40 to 125 °C.
 ## Results
 
 Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
-device models and estimated wire loads) with the redesigned DCO, its tail gates fed through
-1 kohm. Nothing is laid out or extracted yet. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
-Each figure comes from `signoff sim signoff/pll.toml BENCH --corner X` for the bench named, and
-CI's `signoff run signoff/pll.toml` on the same tree (commit b6a0c74) printed the same worst
-figures and ranges for every row it judges.
+device models and estimated wire loads). Nothing is laid out or extracted yet. Rows that are not
+met or not built stand in `signoff/pending`, which CI prints. Each figure comes from
+`signoff sim signoff/pll.toml BENCH --corner X` for the bench named. The `dco` rows marked
+"127-unit bank" and the output rows were run on the coarse bank of 127 unit instances and the
+AC-coupled output path (commit dffae97). The other rows were run on the DCO before that bank
+(commit b6a0c74, where CI's `signoff run` printed the same figures); the CI run recorded below
+holds their figures on the present tree.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.9 | 3.597 | 3.465 | 3.688 | schematic, `dco` |
-| band_high (GHz) | at least 4.1 | 4.286 | 4.184 | 4.349 | schematic, `dco` |
-| band_overlap (%) | at least 50 | 46.1 | 28.0 | 58.1 | schematic, `dco` (fitted tuning table), the 63 to 64 carry |
-| startup_margin (gm_rp) | at least 4 | 9.34 | 5.70 | 11.06 | schematic, `dco` (AC run) |
-| dco_loop_gain, project row | at least 1.1 | 2.21 | 1.36 | 2.65 | schematic, `dco` (AC run) |
-| core_current_density (mA/um), project row | 0.1 to 0.2 | 0.109 | 0.115 | 0.114 | schematic, `dco` |
-| device_voltage (V), project row | at most 1.6 | 1.43 | 1.23 | 1.69 | schematic, `dco` |
-| bias_step_envelope, project row | at least 0.5 | 0.986 | 0.931 | 0.990 | schematic, `dco` |
+| band_low (GHz) | at most 3.9 | 3.5595 | 3.4462 | 3.6601 | schematic, `dco` (127-unit bank) |
+| band_high (GHz) | at least 4.1 | 4.2555 | 4.1521 | 4.3259 | schematic, `dco` (127-unit bank) |
+| band_overlap (%) | at least 50 | 51.8 | 52.7 | 57.7 | schematic, `dco` (127-unit bank; fitted tuning table, the 63 to 64 carry, each frequency run settled within 0.5 MHz) |
+| startup_margin (gm_rp) | at least 4 | 8.99 | 5.46 | 10.82 | schematic, `dco` (127-unit bank, AC run) |
+| dco_loop_gain, project row | at least 1.1 | 2.18 | 1.33 | 2.66 | schematic, `dco` (127-unit bank, AC run) |
+| core_current_density (mA/um), project row | 0.1 to 0.2 | 0.109 | 0.115 | 0.114 | schematic, `dco` (127-unit bank) |
+| device_voltage (V), project row | at most 1.6 | 1.322 | 1.227 | 1.557 | schematic, `dco` (127-unit bank; six voltage pairs and the oxide figure over every DCO device at both band ends, off nodes at their DC equilibrium); the core's bare VGB of 2.180, 1.766 and 2.408 V while inverted is listed in `signoff/pending` |
+| bias_step_envelope, project row | at least 0.5 | 0.989 | 0.928 | 0.993 | schematic, `dco` (127-unit bank) |
+| coarse_on_settle (ps), project row | at most 100 | 80.5 | 94.9 | 60.0 | schematic, `dco` (127-unit bank, the MSB's units at the 63 to 64 carry) |
 | static_phase_error (ps) | at most 8 | 4.75 worst of 20 samples | | | schematic, `bbpd` through `signoff sim --samples 20` (first-cut DCO's run, detector unchanged) |
 | latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
@@ -53,7 +56,7 @@ figures and ranges for every row it judges.
 | power (mW) | at most 30 | 14.23 | 15.52 | 15.11 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `loop`: the settling run locks at every corner and the transistor run's slope changes at the reversals are 7.58 and 6.61 ps (tt), 7.08 and 7.08 ps (ss), 7.49 and 6.86 ps (ff), against 8 within 25 % |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (31 cocotb cases around the model as the plant, and the reset bench) |
-| output rows | | see `signoff/pending` | | | schematic, `out` (unchanged by the DCO redesign) |
+| output rows | | met | 2 GHz rows met | met | schematic, `out` (AC-coupled cml2cmos with its output gate; narrowest pulse 113.3 ps at tt and 115.7 ps at ff, duty 52.3 and 51.95 % at 4 GHz; no regular 4 GHz output at ss, listed in `signoff/pending`) |
 | reference_spur, flow rows | | pending | | | spur bench and OpenROAD flow not built |
 
 The closed loop is judged in two runs, because the whole settling on transistors would take

@@ -25,3 +25,20 @@ netlist, the corner header and cells.spice were rewritten the same way. These fi
 written to a temporary file and swapped in whole (`spice.write_whole`), and left alone when
 their text is unchanged; `tests/test_spice.py` reads the file from two threads while it is
 rewritten 200 times, and fails on the old plain write.
+
+## CI did not end within 120 minutes with the 127-unit bank
+With the redesigned coarse bank the DCO holds 1428 transistors (635 in the coarse units, 238 in
+the bank's seven flops), and a DCO run costs about three times its earlier CPU. A CI run on a
+clean clone was stopped at its 7200 s limit during `signoff run signoff/pll.toml`. Two of the
+benches did the same work at each corner: the pn bench and the model bench each ran the whole
+phase-noise measurement (about 65 CPU minutes a corner at tt), and the loop and model benches
+each ran the same DCO fit runs (about 19 CPU minutes). Both now go through
+`spice.shared`: a result is kept in build/shared under a digest of its inputs (the header's and
+the cells' lines without comments, the DCO levels, the deck, and for the phase noise the
+measurement's own code), and the first bench to ask makes it under a file lock while one that
+asks meanwhile waits and reads it. A changed netlist, corner, deck or measurement gives another
+key and is run anew. The pn bench lists the model bench's cells, so both read one netlist.
+`tests/test_spice.py` checks that two copies of a file with other comment lines give one key,
+that a changed value or a missing file does not, that a failed run keeps nothing, and that a
+caller that waits reads the first caller's result instead of running again. The CI run that
+follows this change is recorded in the README.
