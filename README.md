@@ -96,9 +96,10 @@ make test
 
 CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`, prints
 `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. On a clean
-clone with an empty HOME and 8 cores it took 48 minutes (469 tests passed, SIGNOFF OPEN with
-every miss on the pending list), against the 30 it aims at; the loop bench, 20 to 30 minutes a
-corner, is most of it.
+clone of commit 23b64d0 with an empty HOME and 8 cores it took 88.5 minutes (507 tests passed,
+SIGNOFF OPEN with every miss on the pending list), against the 30 it aims at. In that run
+pn_1mhz_dbc was -115.35, -110.14 and -117.51 dBc/Hz and lock_us 10.17, 9.99 and 10.43 at tt, ss
+and ff (schematic and model), and the loop locked at ss with 14.93 mW.
 
 | Command | What it does |
 |---|---|
