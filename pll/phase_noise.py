@@ -1128,7 +1128,8 @@ def measure_shared(workdir, jobs=1, log=_noop, bias=DEFAULT_BIAS, time_step=TIME
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    key = spice.content_key("phase noise", bias, f"{time_step * 1e12:.6g} ps", spice.header(workdir), spice.netlist(workdir),
+    key = spice.content_key("phase noise", bias, f"{time_step * 1e12:.6g} ps",
+                            spice.header(workdir), spice.netlist(workdir),
                             spice.LEVELS / "dco.spice", spice.LEVELS / "dco_stages.spice",
                             str(spice.STDCELL_SPICE), Path(__file__), Path(spice.__file__))
     result, read = spice.shared("phase_noise", key,

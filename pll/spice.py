@@ -111,13 +111,18 @@ def preamble(workdir, levels=(), stdcells=True):
     return "\n".join(lines) + "\n"
 
 
-def write_whole(path, text):
-    """Write a file that runs side by side in one folder share: swapped in whole, never read half."""
+def write_whole(path, content):
+    """Write a file that runs side by side in one folder share: swapped in whole, never read half.
+
+    content is text, or bytes for a binary file.
+    """
     path = Path(path)
-    if path.is_file() and path.read_text() == text:
+    binary = isinstance(content, bytes)
+    if path.is_file() and (path.read_bytes() if binary else path.read_text()) == content:
         return
-    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=path.name + ".", delete=False) as part:
-        part.write(text)
+    with tempfile.NamedTemporaryFile("wb" if binary else "w", dir=path.parent, prefix=path.name + ".",
+                                     delete=False) as part:
+        part.write(content)
     os.replace(part.name, path)
 
 
@@ -239,7 +244,5 @@ def shared(kind, key, compute, log=None):
                 log(f"{kind}: result {key[:12]} read from {path}, made by an earlier run of the same inputs")
             return pickle.loads(path.read_bytes()), True
         result = compute()
-        with tempfile.NamedTemporaryFile("wb", dir=folder, prefix=path.name + ".", delete=False) as part:
-            pickle.dump(result, part)
-        os.replace(part.name, path)
+        write_whole(path, pickle.dumps(result))
         return result, False
