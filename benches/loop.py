@@ -762,8 +762,12 @@ def run_model(workdir, dco, detector, latency, widths, dco_noise):
     return model.figures(params, SEED, ramp=True)
 
 
-def fit_all(workdir, whole=True):
-    """Block fits at the corner; the loop bench leaves out those that only the model's rows use."""
+def fit_all(workdir, whole=True, started=None):
+    """Block fits at the corner; the loop bench leaves out those that only the model's rows use.
+
+    A list given as started receives the future of the loop bench's runs, which the whole
+    fit begins once the DCO is fitted.
+    """
     widths = read_widths()
     log(f"coarse bank {widths.coarse_bits} bits, fine bank {widths.fine_units} units, "
         f"bias {widths.bias_bits} bits (ports of the dco and pll_logic levels)")
@@ -771,6 +775,8 @@ def fit_all(workdir, whole=True):
     with ProcessPoolExecutor(max_workers=1) as pool:
         noise = pool.submit(fit_dco_noise, workdir) if whole else None
         dco, detector, latency = fit_blocks(workdir, widths, whole)
+        if started is not None:
+            started.append(start_loop_runs(workdir, widths, dco))
         dco_noise = noise.result() if whole else None
     return widths, dco, detector, latency, dco_noise
 
@@ -1178,16 +1184,86 @@ def integrator_level(codes, early, kp):
     return float(np.mean(codes[1:]) - kp * np.mean(signs[:-1]))
 
 
-def settling_run(workdir, preset, widths, params):
+# Closed-loop runs shared with the model bench
+
+def closed_loop_key(workdir, kind, widths, preset, *settings):
+    """Key of a closed-loop run: the corner, the cells, the levels, the logic and this bench's code."""
+    sources = sorted(spice.LEVELS.glob("*.spice")) + sorted((ROOT / "rtl").glob("*.sv"))
+    return spice.content_key(kind, repr(widths), repr(preset), *map(str, settings),
+                             spice.header(workdir), spice.netlist(workdir), str(spice.STDCELL_SPICE),
+                             *sources, Path(__file__), Path(spice.__file__))
+
+
+def simulate_settling(workdir, preset, widths):
     folder = Path(workdir) / "settling"
+    compile_loop_logic(folder, preset, SETTLING_GEAR, False, STEP_CYCLE + COMPARE_CYCLES)
+    usage = {}
+    spice.run(settling_deck(folder, preset, widths), folder, "settling", stops=2, usage=usage)
+    t, columns = read_waves(folder / "settling.txt", 6)
+    return dict(t=t, columns=columns, cpu=usage["cpu"], folder=str(folder))
+
+
+def shared_settling(workdir, preset, widths):
+    key = closed_loop_key(workdir, "settling", widths, preset)
+    return spice.shared("settling", key, lambda: simulate_settling(workdir, preset, widths), log)[0]
+
+
+def simulate_transistor(workdir, widths, dco, preset, cycles, step_ps, name):
+    """The preset moved into the whole deck, then the transistor run from it."""
+    moved, voltages, offset = preset_in_deck(workdir, widths, dco, preset)
+    folder = Path(workdir) / name
+    gains = logic_gains(moved.k_fine)[TRANSISTOR_GEAR]
+    log(f"{name} run: every analog block as transistors, warm start in the {gains.kp_hz / 1e6:g} MHz gear, "
+        f"{cycles} reference cycles from lock, {step_ps} ps steps")
+    compile_loop_logic(folder, moved, TRANSISTOR_GEAR, True, package_number("DWELL_RESET"))
+    usage = {}
+    spice.run(transistor_deck(folder, widths, moved, cycles, step_ps, voltages), folder, name, stops=2, usage=usage)
+    t, columns = read_waves(folder / "transistor.txt", 8 + len(state_ports(widths)))
+    return dict(moved=moved, voltages=voltages, offset=offset, t=t, columns=columns, cpu=usage["cpu"],
+                folder=str(folder))
+
+
+def shared_transistor(workdir, widths, dco, preset, cycles, step_ps, name):
+    key = closed_loop_key(workdir, "transistor", widths, preset, cycles, step_ps, name)
+    compute = lambda: simulate_transistor(workdir, widths, dco, preset, cycles, step_ps, name)  # noqa: E731
+    return spice.shared("transistor", key, compute, log)[0]
+
+
+def start_loop_runs(workdir, widths, dco):
+    """Begin the loop bench's settling and transistor runs for this corner in the model bench.
+
+    The model bench starts with the first benches and then waits for the phase noise, while
+    the loop bench starts after them, so the model bench runs both closed-loop simulations
+    in threads meanwhile and keeps them for the loop bench. A failure here is only logged,
+    because the loop bench then runs them itself and fails on its own.
+    """
+    def both():
+        preset = loop_preset(widths, dco)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = [pool.submit(shared_settling, workdir, preset, widths),
+                    pool.submit(shared_transistor, workdir, widths, dco, preset, TRANSISTOR_CYCLES,
+                                TRANSISTOR_STEP_PS, "transistor")]
+            for future in runs:
+                try:
+                    future.result()
+                except (fit.FitError, model.ModelError, spice.SimulationError, BenchError, OSError,
+                        ValueError) as error:
+                    log(f"closed-loop run for the loop bench failed here and is left to that bench: {error}")
+        log("the loop bench's settling and transistor runs are kept for it")
+
+    pool = ThreadPoolExecutor(max_workers=1)
+    future = pool.submit(both)
+    pool.shutdown(wait=False)
+    return future
+
+
+def settling_run(workdir, preset, widths, params):
     log(f"settling run: behavioural oscillator and dividers, detector and logic as built, warm start in the "
         f"{logic_gains(preset.k_fine)[SETTLING_GEAR].kp_hz / 1e3:g} kHz gear {PHASE_ERROR_PS} ps from lock, "
         f"a {REFERENCE_STEP * 1e12:g} ps reference step at cycle {STEP_CYCLE}, {SETTLING_CYCLES} cycles")
-    compile_loop_logic(folder, preset, SETTLING_GEAR, False, STEP_CYCLE + COMPARE_CYCLES)
-    before = child_cpu()
-    spice.run(settling_deck(folder, preset, widths), folder, "settling", stops=2)
-    cpu = child_cpu() - before
-    t, (refb, div, lock, fdco, phase, early) = read_waves(folder / "settling.txt", 6)
+    waves = shared_settling(workdir, preset, widths)
+    cpu = waves["cpu"]
+    t, (refb, div, lock, fdco, phase, early) = waves["t"], waves["columns"]
     vdd = spice.corner_vdd()
     ref_edges = measure.crossings(t, refb, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
@@ -1303,17 +1379,11 @@ resume
 wrdata transistor.txt v(xtop.xana.xdet.refb) v(xtop.xana.div) v(lock) v(taps) i(VDD) v(xtop.restart) v(finecode) v(xtop.early) {states}"""
 
 
-def transistor_run(workdir, widths, preset, cycles, step_ps, voltages, name="transistor"):
-    folder = Path(workdir) / name
+def transistor_run(waves, widths, preset, cycles, name="transistor"):
+    """The transistor run's checks, from its waves."""
     gains = logic_gains(preset.k_fine)[TRANSISTOR_GEAR]
-    log(f"{name} run: every analog block as transistors, warm start in the {gains.kp_hz / 1e6:g} MHz gear, "
-        f"{cycles} reference cycles from lock, {step_ps} ps steps")
-    compile_loop_logic(folder, preset, TRANSISTOR_GEAR, True, package_number("DWELL_RESET"))
-    before = child_cpu()
-    spice.run(transistor_deck(folder, widths, preset, cycles, step_ps, voltages), folder, name, stops=2)
-    cpu = child_cpu() - before
-    count = 8 + len(state_ports(widths))
-    t, columns = read_waves(folder / "transistor.txt", count)
+    cpu = waves["cpu"]
+    t, columns = waves["t"], waves["columns"]
     refb, div, lock, taps, i_vdd, restart, fine, early = columns[:8]
     states = columns[8:]
     vdd = spice.corner_vdd()
@@ -1433,9 +1503,12 @@ def closed_loop(workdir, widths, dco, detector, latency, args):
             params = comparison_model(workdir, dco, detector, latency, widths, preset)
             settling = pool.submit(settling_run, workdir, preset, widths, params)
         step = 1.25 if args.full else TRANSISTOR_STEP_PS
-        moved, voltages, offset = preset_in_deck(workdir, widths, dco, preset)
-        transistors = transistor_run(workdir, widths, moved, args.cycles, step, voltages,
-                                     "full" if args.full else "transistor")
+        name = "full" if args.full else "transistor"
+        waves = shared_transistor(workdir, widths, dco, preset, args.cycles, step, name)
+        moved, offset = waves["moved"], waves["offset"]
+        log(f"transistor run preset coarse {moved.coarse}, fine {moved.fine}, the whole deck "
+            f"{offset / 1e6:+.3f} MHz from 4 GHz at the fitted preset (runs in {waves['folder']})")
+        transistors = transistor_run(waves, widths, moved, args.cycles, name)
         if settling is not None:
             settling = settling.result()
     if settling is not None:
@@ -1498,9 +1571,13 @@ def main():
             widths = read_widths()
             rows = [("fit_latency_cycles", fit_latency(workdir, widths))]
         elif args.bench == "model":
-            widths, dco, detector, latency, dco_noise = fit_all(workdir)
+            started = []
+            widths, dco, detector, latency, dco_noise = fit_all(workdir, started=started)
             rows = fit_rows(dco, detector, latency, widths, dco_noise)
             rows += run_model(workdir, dco, detector, latency, widths, dco_noise)
+            log("waiting for the loop bench's runs to be kept")
+            for future in started:
+                future.result()
         else:
             if args.full:
                 args.cycles = SETTLING_CYCLES

@@ -382,8 +382,10 @@ reading added case 51.
        gain is 1.096.
      - medium
      - Project row dco_loop_gain (at least 1.1) beside startup_margin. The crossing is kept.
-     - ``dco`` bench prints the loop gain at every corner, *built*. The crossing is *pending* with
-       the crossings runs.
+     - ``dco`` bench prints the loop gain at every corner, *built*. Run once at the crossing after
+       the bank's repair (``signoff sim signoff/pll.toml dco --corner ff --at vdd=1.14 --at
+       temp=125``): loop gain 1.089 at code 10, 1.269 at code 8 and 0.932 at code 12, band and
+       overlap met. The crossing stays *pending* (``crossings_runs``, DCO design notes).
    * - 36
      - After a loss, LOCK came back while the loop slipped steadily at 4 MHz, because the 64-cycle
        window balanced.

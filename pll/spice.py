@@ -7,6 +7,7 @@ import pickle
 import re
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -133,11 +134,32 @@ def write_spiceinit(workdir):
     write_whole(Path(workdir) / ".spiceinit", "\n".join(text) + "\n")
 
 
-def run(deck, workdir, name="bench", timeout=None, stops=0):
+def _own_cpu(process, timeout):
+    """Wait for a process and return its exit code and its own CPU seconds.
+
+    os.wait4 reads the rusage of that child alone, where the children's total of os.times
+    also counts every other run that a bench's threads have finished meanwhile.
+    """
+    waited = 0.0
+    while True:
+        pid, status, usage = os.wait4(process.pid, 0 if timeout is None else os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if timeout is not None and waited > timeout:
+            process.kill()
+            process.wait()
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(0.2)
+        waited += 0.2
+
+
+def run(deck, workdir, name="bench", timeout=None, stops=0, usage=None):
     """Run one deck in batch mode and return its log; fail on any error.
 
     stops is the number of stop conditions that the deck's control block sets and resumes
     from. Each prints an interruption, which is an error only when the count differs.
+    A dict given as usage receives the run's own CPU seconds under "cpu".
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -146,8 +168,11 @@ def run(deck, workdir, name="bench", timeout=None, stops=0):
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        returncode, cpu = _own_cpu(process, timeout)
+    if usage is not None:
+        usage["cpu"] = cpu
     text = log_path.read_text(errors="replace")
 
     # Skip the echoed title line, which can hold a word such as "error"
@@ -163,8 +188,8 @@ def run(deck, workdir, name="bench", timeout=None, stops=0):
                          line, re.IGNORECASE)]
     if met != stops:
         bad.insert(0, f"{met} stop conditions met, {stops} set")
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{deck_path}: ngspice failed (exit {result.returncode}): "
+    if returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: ngspice failed (exit {returncode}): "
                               + "; ".join(bad[:5]))
     return text
 

@@ -21,7 +21,7 @@ def run_main(monkeypatch, tmp_path, *args):
 
 @pytest.mark.parametrize("error", [fit.FitError("no settled oscillation"), model.ModelError("latency_cycles must be at least 1")])
 def test_a_failed_fit_prints_no_figure(monkeypatch, tmp_path, capsys, error):
-    def failing(workdir):
+    def failing(workdir, **_):
         raise error
     monkeypatch.setattr(loop, "fit_all", failing)
     assert run_main(monkeypatch, tmp_path, "model") == 1

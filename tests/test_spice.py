@@ -297,3 +297,42 @@ def test_shared_makes_a_waiting_caller_read(tmp_path, monkeypatch):
     second.join(30)
     assert len(calls) == 1
     assert results == {"first": (5, False), "second": (5, True)}
+
+
+BUSY = """* busy RC
+V1 a 0 PULSE(0 1 0 10p 10p 1n 2n)
+R1 a b 1k
+C1 b 0 10f
+.control
+tran 0.2p {stop}
+.endc
+.end
+"""
+
+
+def test_a_run_reports_its_own_cpu(tmp_path):
+    import os
+    before = os.times()
+    usage = {}
+    spice.run(BUSY.format(stop="20n"), tmp_path, name="busy", usage=usage)
+    after = os.times()
+    total = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    assert total > 0.1
+    assert usage["cpu"] == pytest.approx(total, rel=0.2)
+
+
+def test_a_run_beside_a_longer_one_reports_only_its_own_cpu(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    long_usage, short_usage = {}, {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = [pool.submit(spice.run, BUSY.format(stop="40n"), tmp_path / "long", "long", None, 0, long_usage),
+                pool.submit(spice.run, BUSY.format(stop="2n"), tmp_path / "short", "short", None, 0, short_usage)]
+        for future in done:
+            future.result()
+    assert long_usage["cpu"] > 5 * short_usage["cpu"]
+
+
+def test_a_run_past_its_timeout_is_stopped(tmp_path):
+    import subprocess
+    with pytest.raises(subprocess.TimeoutExpired):
+        spice.run(BUSY.format(stop="100u"), tmp_path, name="endless", timeout=0.5)

@@ -42,3 +42,20 @@ key and is run anew. The pn bench lists the model bench's cells, so both read on
 that a changed value or a missing file does not, that a failed run keeps nothing, and that a
 caller that waits reads the first caller's result instead of running again. The CI run that
 follows this change is recorded in the README.
+
+## The loop bench started last and ran longest
+The sign-off starts the benches in the order of the limits' rows, so the loop bench, whose
+transistor run is the longest single simulation, waited about 40 minutes for a free slot behind the
+dco, model and pn benches and then ran for about 45 more (CI run of commit 23b64d0). The model
+bench starts with the first benches at the same corner and spends most of its time waiting for the
+phase noise. It now begins the loop bench's settling run and its transistor run (with the preset
+runs of the whole deck before it) in threads as soon as its DCO is fitted, and keeps their waves in
+build/shared under a key of the corner, the cells, the levels, the logic's sources, the preset and
+the bench's own code. The loop bench asks for the same key and reads the waves, or runs them itself
+when the model bench has not. The checks of both runs stay in the loop bench. Each run's CPU time
+is now read from its own process (`os.wait4`), because the children's total of the bench also
+counted the runs of the other threads.
+Run together at tt (`signoff sim signoff/pll.toml model loop --corner tt -j 2`), the model bench
+made the settling run (436 s of CPU) and the transistor run (1384 s) and the loop bench read both,
+with the same figures as before the change (locked 1, model error 7.2 %, 13.75 mW, slope changes
+7.51 and 7.05 ps against 8).

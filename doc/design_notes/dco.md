@@ -243,13 +243,31 @@ code 15 at ss.
 
 ### Crossing: ff process, 1.14 V, 125 C
 
-This crossing predates the bank redesign (C1 of 1.39 pF, weight-scaled units). It was run as `SIGNOFF_CORNER=ff SIGNOFF_VDD=1.14 SIGNOFF_TEMP=125 python3
-benches/dco.py /tmp/dco/cross_ff_114_125`, which writes the ff model header with the supply
-and temperature replaced. At code 10 the core runs at 0.170 mA/um, the tap ratio falls to
-0.52, and the loop gain at the band bottom is 1.096 (gm_rp 4.391), below the 1.1 target. At code
-8 it is 1.28, and at codes 12 and 15 it is 0.94 and 0.72, so stepping the code up there loses
-the start. The DCO still started after the small kick (growth 19.4), and coarse 0 with the fine
-bank empty gave 4.3823 GHz. The remaining band figures of this crossing are not recorded here.
+The repaired DCO (127 identical coarse units, discharge and pull devices, off level near 0.3 V)
+was run at this crossing with `signoff sim signoff/pll.toml dco --corner ff --at vdd=1.14 --at
+temp=125` on commit f51eb3f (schematic, 1594 s of ngspice CPU). The band and the bank hold
+there, and the loop gain at the default code misses its 1.1 by a little.
+
+| Figure | Value |
+|---|---|
+| dco_loop_gain at codes 8, 10, 12, 15 | 1.269, 1.089, 0.932, 0.720 |
+| gm_rp at code 10 | 4.361 |
+| tail VDS at codes 8, 10, 12, 15 (V) | 0.275, 0.230, 0.191, 0.147 |
+| core_density_ma_um | 0.170 |
+| band_low, band_high (GHz) | 3.7449, 4.3842 |
+| overlap_pct | 66.7 |
+| device_v_max (V), bare VGB (V) | 1.219, 1.595 |
+| msb_on_settle_ps, bit_skew_ps | 56.6, 186.3 |
+| bias_step_envelope | 0.216 |
+| largest in-window drift (MHz) | 0.381 |
+
+Above code 10 the tail enters triode, so the loop gain falls under 1 at code 12, and the bias
+step from 11 to 12 nearly stops the oscillation (envelope at 22 % of its level). The start-up
+search begins at code 10, which oscillates here, and adds its margin of one code, so the loop
+would run at code 11, between loop gains of 1.089 and 0.932. A margin step that raises the
+tail current lowers the loop gain at this crossing, which is the slow corner's problem noted
+above in a stronger form. The earlier cut of the bank gave 1.096 at code 10 here. The case stays
+listed as open with these figures, since dco_loop_gain is judged at code 10 and misses by 0.011.
 
 
 ## Source-node conductance budget
