@@ -52,6 +52,9 @@ CARRY_PINS = 4e-9
 CARRY_EDGE = 8.1e-9
 CARRY_STOP = 9.6e-9
 ON_LEVEL = 0.1
+OFF_NODE = "xdut.xcoarse.voff"
+# Window before the clock edge for the off level's reference, about four tank cycles
+OFF_BEFORE = 1e-9
 STEP_AT = 10e-9
 STEP_AFTER = 10e-9
 STEADY_BEFORE = 2e-9
@@ -104,10 +107,10 @@ def dut_nodes(coarse, fine, bias, bias_pins=None, coarse_pins=None):
 
 
 def forced_state(coarse, vdd, prefix="xdut.xcoarse."):
-    """Testbench sources on each bank flop's slave node, at its coarse bit with the clock
-    low, as after a clock edge. In that state the flop's own feedback agrees, so a source
+    """Testbench sources on each bank driver's slave node, at its coarse bit with the clock
+    low, as after a clock edge. In that state the slave's own keeper agrees, so a source
     carries no current and the operating point is the circuit's own."""
-    return "\n".join(f"VHOLD{k} {prefix}xd{k}.xf.net5 0 {vdd if (coarse >> k) & 1 else 0}"
+    return "\n".join(f"VHOLD{k} {prefix}xd{k}.slave 0 {vdd if (coarse >> k) & 1 else 0}"
                      for k in range(COARSE_BITS))
 
 
@@ -124,9 +127,9 @@ STATES = {}
 def retimed_state(workdir, coarse, fine, bias, temp=None):
     """Nodesets of every node at the operating point with the bank holding its code.
 
-    A kit flop holds either state at its operating point, and ngspice drops nodesets
-    when it falls back to gmin stepping, so the state is first solved with the flops'
-    slave nodes held by testbench sources, and every node of that solution becomes a
+    A bank driver's latch holds either state at its operating point, and ngspice drops
+    nodesets when it falls back to gmin stepping, so the state is first solved with the
+    drivers' slave nodes held by testbench sources, and every node of that solution becomes a
     nodeset of the real circuit.
     """
     key = (coarse, fine, bias, temp, spice.corner_name())
@@ -747,6 +750,33 @@ def on_settle(run, vdd):
                for side in ("ap", "an"))
 
 
+def off_level_step(run):
+    """Largest rise of the bank's off level after the clock edge over its mean in the
+    OFF_BEFORE before it."""
+    t = np.asarray(run["t"], dtype=float)
+    level = np.asarray(run["nodes"][OFF_NODE], dtype=float)
+    if t.size != level.size or not np.all(np.isfinite(level)):
+        raise ValueError("off level record is unequal to its time or not finite")
+    before = level[(t >= CARRY_EDGE - OFF_BEFORE) & (t < CARRY_EDGE)]
+    after = level[t >= CARRY_EDGE]
+    if t[0] > CARRY_EDGE - OFF_BEFORE or before.size < 10 or after.size < 10:
+        raise ValueError(f"off level record does not cover {OFF_BEFORE * 1e9:.1f} ns around the clock edge")
+    return float(np.max(after) - np.mean(before))
+
+
+def carry_only(workdir):
+    """The carry run alone, with the off level: msb_on_settle_ps, bit_skew_ps and coarse_off_step_mv."""
+    progress(f"carry from {CARRY[0]} to {CARRY[1]} during oscillation")
+    carry = carry_step(workdir, record=[OFF_NODE])
+    vdd = spice.corner_vdd()
+    print(f"msb_on_settle_ps = {on_settle(carry, vdd) * 1e12:.1f}")
+    edges = line_crossings(carry, vdd)
+    print(f"bit_skew_ps = {(max(edges.values()) - min(edges.values())) * 1e12:.1f}")
+    print(f"coarse_off_step_mv = {off_level_step(carry) * 1e3:.1f}")
+    progress("gate lines cross mid-swing at " + ", ".join(
+        f"bit {k} {time * 1e9:.3f} ns" for k, time in sorted(edges.items())))
+
+
 # Small-signal runs
 
 # Devices whose gm is cancelled for the loss run: the core pair and the cross-driven tail
@@ -1124,6 +1154,8 @@ def main(argv=None):
     parser.add_argument("--plot", action="store_true", help="write doc/dco_tuning_CORNER.png")
     parser.add_argument("--startup", action="store_true",
                         help="only the AC run at the band bottom (gm_rp, loop gain, core density)")
+    parser.add_argument("--carry", action="store_true",
+                        help="only the 63 to 64 carry (MSB settling, bit skew, off level step)")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir) if args.workdir else workdir_default()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -1131,6 +1163,11 @@ def main(argv=None):
              f"runs in {workdir}")
 
     try:
+        if args.carry:
+            carry_only(workdir)
+            report_cpu()
+            return 0
+
         # Measure the small-signal margin at the start-up point
         progress("AC runs at the band bottom, default bias code")
         bottom = small_signal(workdir, TOP_COARSE, FINE_UNITS, DEFAULT_BIAS)
@@ -1260,9 +1297,13 @@ def main(argv=None):
         plot(f_empty, f_full, measured, path)
         progress(f"wrote {path}")
 
+    report_cpu()
+    return 0
+
+
+def report_cpu():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     progress(f"ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
-    return 0
 
 
 if __name__ == "__main__":

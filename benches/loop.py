@@ -232,14 +232,14 @@ CW_DIVB divb 0 8f
 
 
 def held_bank(widths, coarse):
-    """Testbench sources on each bank flop's slave node at its coarse bit, for an operating point only.
+    """Testbench sources on each bank driver's slave node at its coarse bit, for an operating point only.
 
-    A kit flop holds either state at its operating point. With the clock low the master follows
-    the code pin, so a held slave agrees with the flop's own feedback and its source carries no
+    A driver's latch holds either state at its operating point. With the clock low the master
+    follows the code pin, so a held slave agrees with its own keeper and its source carries no
     current.
     """
-    return "* bank flops held at the coarse code for the operating point\n" + "\n".join(
-        f"VHOLD{k} xdco.xcoarse.xd{k}.xf.net5 0 {'{vdd}' if (coarse >> k) & 1 else 0}"
+    return "* bank drivers held at the coarse code for the operating point\n" + "\n".join(
+        f"VHOLD{k} xdco.xcoarse.xd{k}.slave 0 {'{vdd}' if (coarse >> k) & 1 else 0}"
         for k in range(widths.coarse_bits))
 
 
@@ -869,10 +869,10 @@ def dco_operating_point(dco, widths, preset):
     deck = dco_deck(folder, widths, preset.coarse, preset.fine, preset.bias, None, None, operating_point=True)
     text = spice.run(deck, folder, "operating_point")
     pattern = rf"^[ \t]*(xdco\.[\w.]+)[ \t]*=[ \t]*({spice.NUMBER})[ \t]*$"
-    # Leave out the bank flops' clock nodes, because the whole deck's bank clock starts high
+    # Leave out the bank drivers' clock nodes, because the whole deck's bank clock starts high
     voltages = {match.group(1)[len("xdco."):]: float(match.group(2))
                 for match in re.finditer(pattern, text, re.MULTILINE)
-                if not re.search(r"\.xf\.clk(neg|pos)$", match.group(1))}
+                if not re.search(r"\.xd\d+\.clkb$", match.group(1))}
     if not voltages:
         raise BenchError(f"{folder}: the DCO's operating point printed no node inside the DCO")
     vdd = spice.corner_vdd()
@@ -892,7 +892,7 @@ def dco_operating_point(dco, widths, preset):
 def node_shifts(nodes, voltages, t, columns):
     """Each node's shift from its operating point over the run's last nanosecond, and the swinging nodes.
 
-    The bank flops' internal nodes follow the clock's level and keep their held state. A node that
+    The bank drivers' internal nodes follow the clock's level and keep their held state. A node that
     swings with the tank keeps its operating point as well, because a snapshot of it is no DC shift
     (an off unit's plate has no DC path and would keep a wrong level). The others shift by their
     mean over the window.
@@ -905,7 +905,7 @@ def node_shifts(nodes, voltages, t, columns):
         swing = float(np.ptp(column[last]))
         if swing > SWING_LIMIT:
             swinging.append(node)
-        held = ".xf." in node or swing > SWING_LIMIT
+        held = re.search(r"\.xd\d+\.", node) or swing > SWING_LIMIT
         shifts[node] = 0.0 if held else voltages[node] - float(np.mean(column[last]))
     return shifts, swinging
 

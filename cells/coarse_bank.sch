@@ -136,8 +136,10 @@ C {devices/lab_pin.sym} 1820 2730 0 1 {name=l50 lab=VSS}
 T {350 um} 1940 2690 0 0 0.2 0.2 {}
 T {Each bit line runs 5 um a unit along its units and
 30 um from its driver. VOFF and VP pass every unit.} 1800 2920 0 0 0.2 0.2 {}
-T {bit drivers, sized with the bit's weight} 2700 -200 0 0 0.4 0.4 {}
-C {cells/coarse_driver.sym} 2800 0 0 0 {name=XD0 scale=1}
+T {bit drivers, sized from each line's units and route} 2700 -200 0 0 0.4 0.4 {}
+T {route is the line's estimated wire load (WD<k>),
+so every driver has the same delay from CLK} 2700 1350 0 0 0.2 0.2 {}
+C {cells/coarse_driver.sym} 2800 0 0 0 {name=XD0 scale=1 route=9f}
 C {devices/lab_pin.sym} 2720 -40 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 2720 -20 0 0 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l53 lab=CLK}
@@ -145,7 +147,7 @@ C {devices/lab_pin.sym} 2720 20 0 0 {name=l54 lab=C0}
 C {devices/lab_pin.sym} 2880 -40 0 1 {name=l55 lab=D0}
 C {devices/lab_pin.sym} 2880 -20 0 1 {name=l56 lab=DB0}
 C {devices/lab_pin.sym} 2880 0 0 1 {name=l57 lab=VOFF}
-C {cells/coarse_driver.sym} 2800 200 0 0 {name=XD1 scale=2}
+C {cells/coarse_driver.sym} 2800 200 0 0 {name=XD1 scale=2 route=10f}
 C {devices/lab_pin.sym} 2720 160 0 0 {name=l58 lab=VDD}
 C {devices/lab_pin.sym} 2720 180 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 2720 200 0 0 {name=l60 lab=CLK}
@@ -153,7 +155,7 @@ C {devices/lab_pin.sym} 2720 220 0 0 {name=l61 lab=C1}
 C {devices/lab_pin.sym} 2880 160 0 1 {name=l62 lab=D1}
 C {devices/lab_pin.sym} 2880 180 0 1 {name=l63 lab=DB1}
 C {devices/lab_pin.sym} 2880 200 0 1 {name=l64 lab=VOFF}
-C {cells/coarse_driver.sym} 2800 400 0 0 {name=XD2 scale=4}
+C {cells/coarse_driver.sym} 2800 400 0 0 {name=XD2 scale=4 route=12f}
 C {devices/lab_pin.sym} 2720 360 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 2720 380 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 2720 400 0 0 {name=l67 lab=CLK}
@@ -161,7 +163,7 @@ C {devices/lab_pin.sym} 2720 420 0 0 {name=l68 lab=C2}
 C {devices/lab_pin.sym} 2880 360 0 1 {name=l69 lab=D2}
 C {devices/lab_pin.sym} 2880 380 0 1 {name=l70 lab=DB2}
 C {devices/lab_pin.sym} 2880 400 0 1 {name=l71 lab=VOFF}
-C {cells/coarse_driver.sym} 2800 600 0 0 {name=XD3 scale=8}
+C {cells/coarse_driver.sym} 2800 600 0 0 {name=XD3 scale=8 route=16f}
 C {devices/lab_pin.sym} 2720 560 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 2720 580 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 2720 600 0 0 {name=l74 lab=CLK}
@@ -169,7 +171,7 @@ C {devices/lab_pin.sym} 2720 620 0 0 {name=l75 lab=C3}
 C {devices/lab_pin.sym} 2880 560 0 1 {name=l76 lab=D3}
 C {devices/lab_pin.sym} 2880 580 0 1 {name=l77 lab=DB3}
 C {devices/lab_pin.sym} 2880 600 0 1 {name=l78 lab=VOFF}
-C {cells/coarse_driver.sym} 2800 800 0 0 {name=XD4 scale=16}
+C {cells/coarse_driver.sym} 2800 800 0 0 {name=XD4 scale=16 route=24f}
 C {devices/lab_pin.sym} 2720 760 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 2720 780 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 2720 800 0 0 {name=l81 lab=CLK}
@@ -177,7 +179,7 @@ C {devices/lab_pin.sym} 2720 820 0 0 {name=l82 lab=C4}
 C {devices/lab_pin.sym} 2880 760 0 1 {name=l83 lab=D4}
 C {devices/lab_pin.sym} 2880 780 0 1 {name=l84 lab=DB4}
 C {devices/lab_pin.sym} 2880 800 0 1 {name=l85 lab=VOFF}
-C {cells/coarse_driver.sym} 2800 1000 0 0 {name=XD5 scale=32}
+C {cells/coarse_driver.sym} 2800 1000 0 0 {name=XD5 scale=32 route=40f}
 C {devices/lab_pin.sym} 2720 960 0 0 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 2720 980 0 0 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 2720 1000 0 0 {name=l88 lab=CLK}
@@ -185,7 +187,7 @@ C {devices/lab_pin.sym} 2720 1020 0 0 {name=l89 lab=C5}
 C {devices/lab_pin.sym} 2880 960 0 1 {name=l90 lab=D5}
 C {devices/lab_pin.sym} 2880 980 0 1 {name=l91 lab=DB5}
 C {devices/lab_pin.sym} 2880 1000 0 1 {name=l92 lab=VOFF}
-C {cells/coarse_driver.sym} 2800 1200 0 0 {name=XD6 scale=64}
+C {cells/coarse_driver.sym} 2800 1200 0 0 {name=XD6 scale=64 route=72f}
 C {devices/lab_pin.sym} 2720 1160 0 0 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 2720 1180 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 2720 1200 0 0 {name=l95 lab=CLK}

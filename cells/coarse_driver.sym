@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname scale=@scale"
-template="name=X1 scale=1"
+format="@name @pinlist @symname scale=@scale route=@route"
+template="name=X1 scale=1 route=9f"
 }
 V {}
 S {}
@@ -34,4 +34,4 @@ B 5 77.5 -2.5 82.5 2.5 {name=VOFF dir=inout}
 T {VOFF} 55 -4 0 1 0.2 0.2 {}
 T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
 T {@name} 65 -78 0 0 0.2 0.2 {}
-T {scale=@scale} 0 45 0 0 0.2 0.2 {hcenter=true}
+T {scale=@scale route=@route} 0 45 0 0 0.2 0.2 {hcenter=true}

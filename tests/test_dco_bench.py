@@ -159,9 +159,9 @@ def test_code_nodes_bias_coarse_and_thermometer():
 
 def test_forced_state_follows_the_code():
     lines = dco.forced_state(5, 1.2).splitlines()
-    assert lines[0] == "VHOLD0 xdut.xcoarse.xd0.xf.net5 0 1.2"
-    assert lines[1] == "VHOLD1 xdut.xcoarse.xd1.xf.net5 0 0"
-    assert lines[2] == "VHOLD2 xdut.xcoarse.xd2.xf.net5 0 1.2"
+    assert lines[0] == "VHOLD0 xdut.xcoarse.xd0.slave 0 1.2"
+    assert lines[1] == "VHOLD1 xdut.xcoarse.xd1.slave 0 0"
+    assert lines[2] == "VHOLD2 xdut.xcoarse.xd2.slave 0 1.2"
     assert len(lines) == dco.COARSE_BITS
 
 
@@ -547,3 +547,40 @@ def test_line_crossings_refuse_a_line_that_never_moves():
     del run["nodes"]["xdut.xcoarse.d6"]
     with pytest.raises(KeyError):
         dco.on_settle(run, 1.2)
+
+
+# Off level at the carry
+
+def off_record(rise, before=0.31, ripple=0.004):
+    """The bank's off level with a 4 GHz ripple, stepping up by rise at the clock edge and
+    recovering over 2 ns."""
+    t = np.linspace(6e-9, 9.6e-9, 3601)
+    level = before + ripple * np.sin(2 * np.pi * 4e9 * t)
+    after = t >= dco.CARRY_EDGE
+    level[after] += rise * (1 - np.exp(-(t[after] - dco.CARRY_EDGE) / 20e-12)) * np.exp(-(t[after] - dco.CARRY_EDGE) / 2e-9)
+    return {"t": t, "nodes": {dco.OFF_NODE: level}}
+
+
+def test_off_level_step_of_a_known_rise():
+    # the peak of the step lies a little under its size, since it decays while it rises
+    found = dco.off_level_step(off_record(0.040, ripple=0.0))
+    assert 0.037 < found < 0.040
+    assert dco.off_level_step(off_record(0.080, ripple=0.0)) == pytest.approx(2 * found, rel=1e-3)
+    # the ripple's peaks can add to the step, its mean before the edge does not
+    assert found < dco.off_level_step(off_record(0.040)) < found + 0.0045
+
+
+def test_off_level_step_reads_a_fall_as_no_rise():
+    assert dco.off_level_step(off_record(-0.040, ripple=0.0)) <= 0.0
+
+
+def test_off_level_step_refuses_a_missing_or_garbled_record():
+    run = off_record(0.040)
+    with pytest.raises(KeyError):
+        dco.off_level_step({"t": run["t"], "nodes": {}})
+    garbled = dict(run, nodes={dco.OFF_NODE: np.where(run["t"] > 9e-9, np.nan, run["nodes"][dco.OFF_NODE])})
+    with pytest.raises(ValueError):
+        dco.off_level_step(garbled)
+    late = run["t"] > dco.CARRY_EDGE - 0.2e-9
+    with pytest.raises(ValueError):
+        dco.off_level_step({"t": run["t"][late], "nodes": {dco.OFF_NODE: run["nodes"][dco.OFF_NODE][late]}})

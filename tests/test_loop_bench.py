@@ -107,7 +107,7 @@ def test_the_held_bank_drives_each_flop_at_its_coarse_bit():
     assert len(lines) == 7
     levels = [line.split()[-1] for line in lines]
     assert levels == ["0", "{vdd}", "0", "{vdd}", "0", "{vdd}", "0"]
-    assert lines[5].split()[1] == "xdco.xcoarse.xd5.xf.net5"
+    assert lines[5].split()[1] == "xdco.xcoarse.xd5.slave"
     assert [line.split()[-1] for line in loop.held_bank(widths, 1).splitlines()[1:]] == ["{vdd}"] + ["0"] * 6
 
 
@@ -115,13 +115,13 @@ def test_compensation_shifts_steady_nodes_and_keeps_swinging_ones():
     t = np.linspace(0, 4e-9, 4001)
     steady = np.full_like(t, 0.430)                       # settled 7 mV below its 0.437 V operating point
     swinging = 0.6 + 0.5 * np.sin(2 * np.pi * 4e9 * t)    # a plate moving with the tank
-    flop = np.full_like(t, 1.2)                            # a bank flop's internal node
-    nodes = ["ibf", "xcoarse.xu0_0_.ap", "xcoarse.xf.net5"]
-    voltages = {"ibf": 0.437, "xcoarse.xu0_0_.ap": 0.48, "xcoarse.xf.net5": 0.0}
+    flop = np.full_like(t, 1.2)                            # a bank driver's slave node
+    nodes = ["ibf", "xcoarse.xu0_0_.ap", "xcoarse.xd3.slave"]
+    voltages = {"ibf": 0.437, "xcoarse.xu0_0_.ap": 0.48, "xcoarse.xd3.slave": 0.0}
     shifts, moving = loop.node_shifts(nodes, voltages, t, [steady, swinging, flop])
     assert shifts["ibf"] == pytest.approx(0.007, abs=1e-6)
     assert shifts["xcoarse.xu0_0_.ap"] == 0.0
-    assert shifts["xcoarse.xf.net5"] == 0.0
+    assert shifts["xcoarse.xd3.slave"] == 0.0
     assert moving == ["xcoarse.xu0_0_.ap"]
     # The shift takes the sign of the operating point less the settled level
     shifts, _ = loop.node_shifts(["ibf"], {"ibf": 0.423}, t, [steady])

@@ -11,7 +11,7 @@ fine code F63..F0.
 |---|---|
 | coil_pi (models/coil.lib) | 4.0 nH differential, Q 10 at 4 GHz and 27 C, aluminium's 3.9e-3/K on its series resistance, so Q is about 7.2 at 125 C and 13.5 at -40 C |
 | colpitts_core | 45 um core pair (l 0.13 um), drains fed from VDD through 27 ohm of rppd and 9.6 pF, C1 of 1.21 pF and no drawn C2, 4-bit tail DAC of 27 um units |
-| coarse_bank | 7-bit binary bank of 127 identical units (coarse_unit), grouped by bit, with their bit drivers (coarse_driver) retimed by kit flops on CLK, and the off level VOFF and pull device gate VP made from the supply |
+| coarse_bank | 7-bit binary bank of 127 identical units (coarse_unit), grouped by bit, with their bit drivers (coarse_driver), each retiming its bit on CLK, and the off level VOFF and pull device gate VP made from the supply |
 | fine_bank | 64 gate-driven varactor units of 0.15 by 0.2 um on each tap |
 
 ## Core and tail
@@ -73,13 +73,13 @@ step of about 1.25 fF.
 The bank holds 127 unit instances grouped by bit as the layout will place them. Bit k is one
 xschem instance array XU<k>[2^k-1:0], which xschem netlists as 2^k instances named XU<k>_<j>_
 (`make netlists` replaces the brackets with underscores), so every unit keeps its own switch
-nodes. No unit is scaled by its weight. Each bit has a driver XD<k>,
-whose kit flop XF (sg13g2_dfrbp_1) retimes the code on CLK.
+nodes. No unit is scaled by its weight. Each bit has a driver XD<k>, which retimes the code on
+CLK with its own static master-slave flop (see the bit drivers below).
 
-| Line | Levels | Path from the flop |
+| Line | Levels | Path from the slave |
 |---|---|---|
-| D<k> (switch and discharge gates) | VOFF to VDD | three inverters from Q_N, each stage the cube root of the weight above the last, the last NMOS's source on VOFF |
-| DB<k> (pull device drains) | VSS to VDD | two inverters from Q_N |
+| D<k> (switch and discharge gates) | VOFF to VDD | four inverters, the last NMOS's source on VOFF |
+| DB<k> (pull device drains) | VSS to VDD | three inverters, DB is the input of D's last stage |
 
 Each bit line carries an estimated route of 2 fF plus 0.2 fF a micrometre, with 5 um a unit
 along its units and 30 um from its driver (9 to 72 fF). VOFF and VP pass every unit.
@@ -94,6 +94,67 @@ drift run. VP is from a DC run of the two generators alone, made outside the ben
 mirror of the discharge devices, so an off one carries about an 800th of MO's current
 whatever the corner's threshold. MP is a replica of the pull devices with its source lifted by
 about 0.05 V, so an off node's bottom settles near that lift.
+
+### Bit drivers
+
+Every bit's driver is the same circuit of 24 transistors, against 44 with the kit flop
+(34 in sg13g2_dfrbp_1 and 10 in its taper). A static master latch (a clocked inverter on C
+with a weak keeper, open while CLK is low) holds the code, and a clocked inverter on CLK and its
+local inverse CLKB passes it to the slave node SLAVE when CLK rises. SLAVE is kept by a weak
+inverter from DB. Four inverters follow: TAPER1, TAPER2, DB and D. DB is the input of D's last
+stage, whose NMOS has its source on VOFF, so D swings from VOFF to VDD and DB from VSS to VDD
+as before. With the clock stopped at either level, the master or the slave is held by its
+keeper and the other is driven, so no state of the driver is kept on a floating node.
+
+The bank changes all its bits on one clock edge, so every stage after that edge is sized from
+the load it drives, which gives each stage the same fan-out and the same delay in every bit.
+The driver has two parameters, the bit's unit count (scale) and its line's estimated route in
+farads (route, the value of WD<k> in the bank).
+
+| Stage | Load it is sized from | Width at bit 0 (P, N) |
+|---|---|---|
+| D (FP, FN) | D line, 1.1 fF a unit plus the route | 5.5, 3.6 um |
+| DB (XP, XN) | DB line, 0.41 fF a unit plus the route, and the gates of FP and FN at 2.5 fF a micrometre | 4.2, 3.2 um |
+| TAPER2, TAPER1, SLAVE, CLKB | the next stage, scaled with DB's load, plus a fixed share for the keeper and the smallest devices' junctions | 1.45, 0.9 um down to 0.79, 0.35 um |
+| master | none on the timed path, so it is small and the same in every bit | 0.4, 0.2 um |
+
+The unit's load of 1.1 fF was fitted to the delays of the drivers at tt. It is half the
+2.2 fF that a ramp of D from 0.3 to 1.2 V puts into one unit with its tank nodes at DC (a run
+made outside the bench). Every width above 2 um is split into fingers of at most 2 um, because
+a single long finger's gate delay grows with the square of its width. The junction areas are
+the kit's own for the finger count.
+
+A falling D (bit cleared) starts from the slave's NMOS stack on CLK and ends on FN, whose gate
+drive is only VDD less VOFF. A rising D starts one inverter later, from the PMOS stack on CLKB,
+and ends on FP. The stages' P to N ratios set the two paths within about 15 ps of each other at
+every corner.
+
+The figures below are from the schematic, by `signoff sim signoff/pll.toml carry --corner C -j 1
+--out build/carry_C` for C in tt, ss and ff, run side by side after `make build`. The carry
+bench is the dco bench's carry run alone (`benches/dco.py --carry`). The last column is the
+same bench on the kit flop drivers (`--out build/carry_base_C`).
+
+| Figure | Target | tt | ss | ff | Kit flop drivers (tt, ss, ff) |
+|---|---|---|---|---|---|
+| bit_skew_ps | at most 20 | 14.9 | 12.7 | 10.7 | 166.3, 235.7, 124.6 |
+| msb_on_settle_ps | at most 100 | 65.4 | 70.4 | 62.8 | 80.5, 94.9, 60.0 |
+| coarse_off_step_mv | | 42.1 | 38.7 | 53.4 | 47.4, 40.1, 54.4 |
+| ngspice CPU (s) | | 54 | 68 | 57 | 73, 55, 61 |
+
+The gate lines now cross mid-swing 253 to 268 ps after the bank's CLK input crosses mid-supply
+at tt, against 343 to 509 ps with the kit flops. coarse_off_step_mv is the largest rise of VOFF
+after the clock edge over its mean in the nanosecond before.
+
+The bank's CLK input carries 26.3 um of gate (the clock inverters, the slave NMOS on CLK and
+the master's PMOS), against seven kit flop clock pins of 2.8 fF each. Behind the kit
+sg13g2_buf_4 and 12 fF of route its 10 to 90 % rise takes 114 ps at tt, against 80 ps with the
+kit flops (the carry deck run outside the bench with CLK recorded). The edge is common to every
+bit, so it adds delay but no skew.
+
+The DCO subcircuit (design/dco.spice with its cells, flattened) holds 1209 MOS devices, against
+1349 with the kit flop drivers, and the dco bench's netlist with its next stages (dco_stages,
+79 devices) 1288 against 1428. The carry run alone did not become clearly cheaper, and the
+other DCO benches were not rerun with the new drivers.
 
 ### Fine unit
 
@@ -142,7 +203,9 @@ signoff sim signoff/pll.toml dco --corner tt --out /tmp/bank/dco_tt
 The bench biases the DCO from bias_gen at the corner, loads the taps with cml_div2 and clk_mux
 biased from bias_gen, and clocks the coarse bank from a kit buffer. You can also run
 `python3 benches/dco.py FOLDER`, with `SIGNOFF_CORNER`, `SIGNOFF_VDD` and `SIGNOFF_TEMP` to
-pick a corner or a crossing.
+pick a corner or a crossing. The `carry` bench (`python3 benches/dco.py --carry`) runs the
+63 to 64 carry alone in a few minutes and prints msb_on_settle_ps, bit_skew_ps and
+coarse_off_step_mv.
 
 | Figure | Meaning |
 |---|---|
@@ -174,7 +237,7 @@ pick a corner or a crossing.
 | off_bottom_move_mv, off_bottom_gap_mv | over the frequency runs, the largest move of a recorded off node's cycle bottom within its window, and its largest distance from the equilibrium bottom at the end |
 
 The kick that starts each transient is a testbench current pulse, and the sources that cancel
-gm in the loss run, that hold the bank's flops while the operating point is solved and that
+gm in the loss run, that hold the bank's drivers while the operating point is solved and that
 sweep an off unit's nodes belong to the testbench too. None of them is part of the design. If the DCO does not start after the small
 kick, the bench prints gm_rp, the loop gain and the growth and leaves the band figures
 unprinted, so their rows fail as not measured.
@@ -183,7 +246,11 @@ unprinted, so their rows fail as not measured.
 
 The figures at the default bias code 10 are from the schematic (xschem netlists of every
 cell), made by `make build` and then `signoff sim signoff/pll.toml dco --corner C --out
-/tmp/bank/dco_C` for C in tt, ss and ff, run side by side. Every row below is met.
+/tmp/bank/dco_C` for C in tt, ss and ff, run side by side. Every row below is met. These runs
+predate the matched bit drivers, so the figures of the carry run (msb_on_settle_ps and
+bit_skew_ps), the device voltages and the CPU times are those of the kit flop drivers. The
+carry with the new drivers is given under the bit drivers above, and the whole dco bench has
+not been rerun with them.
 
 | Figure | Target | tt | ss | ff |
 |---|---|---|---|---|
@@ -334,7 +401,7 @@ so the negative conductance counts both.
 ### The bank's flops settled either way
 The operating point of a kit flop holds either state, and ngspice drops nodesets when it falls
 back to gmin stepping, which it did at tt and ff. The operating point is first solved with each
-flop's slave node held by a testbench source at its bit, and every node of that solution becomes
+flop's slave node held by a testbench source at its bit (now each driver's SLAVE node), and every node of that solution becomes
 a nodeset of the real deck. KLU failed with "out of memory" on any nodeset, so the runs that
 need the exact start (start-up and bias step) run without KLU, and the others let the first
 clock edge set the bank before the kick.
@@ -459,7 +526,9 @@ and 2.8 uA in MO, VOFF rose by about 70 mV at tt and recovered over about 100 ns
 and 11 uA in MO (800 fingers) it rises by 42 mV at tt, 35 mV at ss and 49 mV at ff (the bench's
 carry run) and recovers over about 25 ns, during which the off nodes' discharge current is
 higher and their bottoms sit lower. A larger capacitor lowers the step but lengthens the
-recovery, so the area of the step is set by MO's current. This remains open.
+recovery, so the area of the step is set by MO's current. This remains open. With the
+matched bit drivers the carry bench gives 42.1, 38.7 and 53.4 mV, against 47.4, 40.1 and
+54.4 mV for the kit flop drivers by the same measure. The recovery was not measured again.
 
 ### The new bank moved the band down
 The identical units with k near 0.72 add about 21 fF of off capacitance to the tank, so with
@@ -504,3 +573,29 @@ halves of a window, and such a run was repeated with a window 8.5 ns later. A ru
 is now repeated from its off nodes' equilibrium, which the first run gives, with the same
 window.
 
+### The bits crossed over 166 ps at the carry
+Each bit's kit flop drove a taper sized by the cube root of the weight, so the flops of the upper
+bits saw the heaviest loads, and the wire loads (9 to 72 fF) did not follow the unit count. At
+the 63 to 64 carry the seven gate lines crossed mid-swing over 166, 236 and 125 ps at tt, ss and
+ff, the MSB last. The drivers are now the matched circuit of the bit drivers section. Its sizing
+went through the runs below, of the carry deck at tt, made outside the bench with the same deck.
+They are the main steps. Further runs of the same kind at all three corners set the fixed shares
+and the balance of the rising and falling paths.
+
+| Driver | Bit skew at tt |
+|---|---|
+| three stages after the clock, slave and inverters scaled with the D line | bit 0 failed to latch, its keeper outweighed the minimum master |
+| the same, larger slave and master, long keepers | 85 ps, the CLK edge took 250 ps under about 150 fF of clock gates |
+| five stages after the clock, all scaled with the bit's load | 68 ps, bits 0 and 1 slowest |
+| the same, unit load refitted to 1.1 fF | 15 ps, but msb_on_settle_ps 101 |
+| larger final stage and DB stage | 25 to 36 ps, bits 5 and 6 slow again |
+| fingers of at most 2 um | 64 ps, bits 0 to 3 now slow |
+| fixed shares for the keepers and small junctions, rise path faster (kept) | 14.9 ps (12.7 and 10.7 ps at ss and ff) |
+
+### A long single finger slowed the upper bits
+The final and DB stages of bits 5 and 6 were drawn as single fingers of 20 to 77 um. A driver
+alone on its units, with the tank nodes at DC, took 415 ps to its falling edge at bit 6 against
+292 ps at bit 4, and making those stages larger made it slower. The delay of a finger's gate grows
+with the square of its width, so it does not scale with the load. Every width is now split into
+fingers of at most 2 um, which took bit 6 to 274 ps in the same run. That run was made outside
+the bench.
