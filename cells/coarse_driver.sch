@@ -12,37 +12,38 @@ C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=C}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=D}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=DB}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=VOFF}
-C {devices/code_shown.sym} -400 0 0 0 {name=PARAMS only_toplevel=false value=".param line=\{scale*1.1f+route\}
-.param size=\{(line/10.1f+0.14)/1.14\}
+C {devices/code_shown.sym} -400 0 0 0 {name=PARAMS only_toplevel=false value=".param line=\{scale*0.9f+route\}
+.param size=\{(line/9.9f+0.14)/1.14\}
 .param dbline=\{scale*0.41f+route+size*22.75f\}
 .param xsize=\{dbline/32.16f\}
-.param nfp=\{max(1,ceil(5.5u*size/2u))\} wfp=\{nfp*1e-8*nint(5.5u*size/nfp/1e-8)\}
-.param nfn=\{max(1,ceil(3.6u*size/2u))\} wfn=\{nfn*1e-8*nint(3.6u*size/nfn/1e-8)\}
-.param nxp=\{max(1,ceil(4.2u*(xsize+0.27)/1.27/2u))\} wxp=\{nxp*1e-8*nint(4.2u*(xsize+0.27)/1.27/nxp/1e-8)\}
-.param nxn=\{max(1,ceil(3.2u*(xsize+0.27)/1.27/2u))\} wxn=\{nxn*1e-8*nint(3.2u*(xsize+0.27)/1.27/nxn/1e-8)\}
-.param nzp=\{max(1,ceil(1.45u*(xsize+0.8)/1.8/2u))\} wzp=\{nzp*1e-8*nint(1.45u*(xsize+0.8)/1.8/nzp/1e-8)\}
-.param nzn=\{max(1,ceil(0.9u*(xsize+0.8)/1.8/2u))\} wzn=\{nzn*1e-8*nint(0.9u*(xsize+0.8)/1.8/nzn/1e-8)\}
-.param nyp=\{max(1,ceil(0.67u*(xsize+1.3)/2.3/2u))\} wyp=\{nyp*1e-8*nint(0.67u*(xsize+1.3)/2.3/nyp/1e-8)\}
-.param nyn=\{max(1,ceil(0.3u*(xsize+1.3)/2.3/2u))\} wyn=\{nyn*1e-8*nint(0.3u*(xsize+1.3)/2.3/nyn/1e-8)\}
-.param nsp=\{max(1,ceil(1.56u*(xsize+3)/4/2u))\} wsp=\{nsp*1e-8*nint(1.56u*(xsize+3)/4/nsp/1e-8)\}
-.param nsn=\{max(1,ceil(0.79u*(xsize+3)/4/2u))\} wsn=\{nsn*1e-8*nint(0.79u*(xsize+3)/4/nsn/1e-8)\}
-.param ncp=\{max(1,ceil(0.79u*(xsize+3)/4/2u))\} wcp=\{ncp*1e-8*nint(0.79u*(xsize+3)/4/ncp/1e-8)\}
-.param ncn=\{max(1,ceil(0.35u*(xsize+3)/4/2u))\} wcn=\{ncn*1e-8*nint(0.35u*(xsize+3)/4/ncn/1e-8)\}"}
+.param nfp=\{5.5u*size<=2u ? 1 : 2*ceil(5.5u*size/4u)\} wfp=\{nfp*1e-8*nint(5.5u*size/nfp/1e-8)\}
+.param nfn=\{3.6u*size<=2u ? 1 : 2*ceil(3.6u*size/4u)\} wfn=\{nfn*1e-8*nint(3.6u*size/nfn/1e-8)\}
+.param nxp=\{4.2u*(xsize+0.27)/1.27<=2u ? 1 : 2*ceil(4.2u*(xsize+0.27)/1.27/4u)\} wxp=\{nxp*1e-8*nint(4.2u*(xsize+0.27)/1.27/nxp/1e-8)\}
+.param nxn=\{3.2u*(xsize+0.27)/1.27<=2u ? 1 : 2*ceil(3.2u*(xsize+0.27)/1.27/4u)\} wxn=\{nxn*1e-8*nint(3.2u*(xsize+0.27)/1.27/nxn/1e-8)\}
+.param nzp=\{1.45u*(xsize+0.8)/1.8<=2u ? 1 : 2*ceil(1.45u*(xsize+0.8)/1.8/4u)\} wzp=\{nzp*1e-8*nint(1.45u*(xsize+0.8)/1.8/nzp/1e-8)\}
+.param nzn=\{0.9u*(xsize+0.8)/1.8<=2u ? 1 : 2*ceil(0.9u*(xsize+0.8)/1.8/4u)\} wzn=\{nzn*1e-8*nint(0.9u*(xsize+0.8)/1.8/nzn/1e-8)\}
+.param nyp=\{0.67u*(xsize+1.3)/2.3<=2u ? 1 : 2*ceil(0.67u*(xsize+1.3)/2.3/4u)\} wyp=\{nyp*1e-8*nint(0.67u*(xsize+1.3)/2.3/nyp/1e-8)\}
+.param nyn=\{0.3u*(xsize+1.3)/2.3<=2u ? 1 : 2*ceil(0.3u*(xsize+1.3)/2.3/4u)\} wyn=\{nyn*1e-8*nint(0.3u*(xsize+1.3)/2.3/nyn/1e-8)\}
+.param nsp=\{1.95u*(xsize+4.5)/5.5<=2u ? 1 : 2*ceil(1.95u*(xsize+4.5)/5.5/4u)\} wsp=\{nsp*1e-8*nint(1.95u*(xsize+4.5)/5.5/nsp/1e-8)\}
+.param nsn=\{0.79u*(xsize+3)/4<=2u ? 1 : 2*ceil(0.79u*(xsize+3)/4/4u)\} wsn=\{nsn*1e-8*nint(0.79u*(xsize+3)/4/nsn/1e-8)\}
+.param ncp=\{1.245u*(xsize+7)/8<=2u ? 1 : 2*ceil(1.245u*(xsize+7)/8/4u)\} wcp=\{ncp*1e-8*nint(1.245u*(xsize+7)/8/ncp/1e-8)\}
+.param ncn=\{0.55u*(xsize+7)/8<=2u ? 1 : 2*ceil(0.55u*(xsize+7)/8/4u)\} wcn=\{ncn*1e-8*nint(0.55u*(xsize+7)/8/ncn/1e-8)\}"}
 T {Every stage after the clock edge is sized from the load it drives,
 so its fan-out, and with it the delay from CLK, is the same in every
-bit. line is the D line's load: 1.1 fF a unit, fitted to the
+bit. line is the D line's load: 0.9 fF a unit, fitted to the
 drivers' delays at tt, and the route given by the bank. dbline is
 the DB line's load (0.41 fF a unit, the route, and the final stage's
-gates at 2.5 fF a micrometre). Each width takes fingers of at most
-2 um, because a single long finger's gate delay grows with the square
-of its width and slowed bits 5 and 6. The fixed parts of the taper's
+gates at 2.5 fF a micrometre). A width over 2 um takes an even number
+of fingers of at most 2 um, because a single long finger's gate delay
+grows with the square of its width and slowed bits 5 and 6, and an odd
+count gives D a larger drain than its neighbours. The fixed parts of the taper's
 loads (the keeper, the smallest devices' junction perimeters) are
 covered by the offsets added to xsize. Junction areas are the kit's
 own for the given finger count.} -400 700 0 0 0.2 0.2 {}
 T {A rising D (bit set) starts from the NMOS stack on CLK and a falling D
 from the PMOS stack on CLKB, one inverter later. The falling path
 ends on FN, which has only VDD less VOFF of drive, so the two paths
-come out within about 10 ps of each other at tt, ss and ff.} -400 1060 0 0 0.2 0.2 {}
+come out within about 15 ps of each other at tt, ss and ff.} -400 1060 0 0 0.2 0.2 {}
 T {Clock inverter} 200 -200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=CKP l=0.13u w=\{wcp\} ng=\{ncp\} m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l1 lab=CLK}

@@ -113,21 +113,24 @@ farads (route, the value of WD<k> in the bank).
 
 | Stage | Load it is sized from | Width at bit 0 (P, N) |
 |---|---|---|
-| D (FP, FN) | D line, 1.1 fF a unit plus the route | 5.5, 3.6 um |
+| D (FP, FN) | D line, 0.9 fF a unit plus the route | 5.5, 3.6 um (63.7, 41.8 um at bit 6) |
 | DB (XP, XN) | DB line, 0.41 fF a unit plus the route, and the gates of FP and FN at 2.5 fF a micrometre | 4.2, 3.2 um |
-| TAPER2, TAPER1, SLAVE, CLKB | the next stage, scaled with DB's load, plus a fixed share for the keeper and the smallest devices' junctions | 1.45, 0.9 um down to 0.79, 0.35 um |
+| TAPER2, TAPER1, SLAVE, CLKB | the next stage, scaled with DB's load, plus a fixed share for the keeper and the smallest devices' junctions | 1.45, 0.9 um down to 1.25, 0.55 um |
 | master | none on the timed path, so it is small and the same in every bit | 0.4, 0.2 um |
 
-The unit's load of 1.1 fF was fitted to the delays of the drivers at tt. It is half the
-2.2 fF that a ramp of D from 0.3 to 1.2 V puts into one unit with its tank nodes at DC (a run
-made outside the bench). Every width above 2 um is split into fingers of at most 2 um, because
-a single long finger's gate delay grows with the square of its width. The junction areas are
-the kit's own for the finger count.
+The unit's load of 0.9 fF was fitted to the delays of the drivers at tt in both directions
+of the carry. It is well under the 2.2 fF that a ramp of D from 0.3 to 1.2 V puts into one
+unit with its tank nodes at DC (a run made outside the bench), because the delay is read at
+mid-swing. Every width above 2 um is split into an even number of fingers of at most 2 um,
+because a single long finger's gate delay grows with the square of its width, and an odd count
+gives the output a larger drain junction than its neighbours. The junction areas are the kit's
+own for the finger count.
 
 A falling D (bit cleared) starts from the slave's NMOS stack on CLK and ends on FN, whose gate
 drive is only VDD less VOFF. A rising D starts one inverter later, from the PMOS stack on CLKB,
 and ends on FP. The stages' P to N ratios set the two paths within about 15 ps of each other at
-every corner.
+every corner. The stages before CLKB and the PMOS stack carry larger fixed shares than their
+NMOS partners, so that a rising D is matched across the bits as well as a falling one.
 
 The figures below are from the schematic, by `signoff sim signoff/pll.toml carry --corner C -j 1
 --out build/carry_C` for C in tt, ss and ff, run side by side after `make build`. The carry
@@ -136,18 +139,22 @@ same bench on the kit flop drivers (`--out build/carry_base_C`).
 
 | Figure | Target | tt | ss | ff | Kit flop drivers (tt, ss, ff) |
 |---|---|---|---|---|---|
-| bit_skew_ps | at most 20 | 14.9 | 12.7 | 10.7 | 166.3, 235.7, 124.6 |
-| msb_on_settle_ps | at most 100 | 65.4 | 70.4 | 62.8 | 80.5, 94.9, 60.0 |
-| coarse_off_step_mv | | 42.1 | 38.7 | 53.4 | 47.4, 40.1, 54.4 |
-| ngspice CPU (s) | | 54 | 68 | 57 | 73, 55, 61 |
+| bit_skew_ps | at most 20 | 14.0 | 13.6 | 6.9 | 166.3, 235.7, 124.6 |
+| msb_on_settle_ps | at most 100 | 65.2 | 72.1 | 61.7 | 80.5, 94.9, 60.0 |
+| coarse_off_step_mv | | 41.0 | 37.9 | 49.2 | 47.4, 40.1, 54.4 |
+| ngspice CPU (s) | | 52 | 57 | 45 | 73, 55, 61 |
 
-The gate lines now cross mid-swing 253 to 268 ps after the bank's CLK input crosses mid-supply
+The gate lines now cross mid-swing 256 to 269 ps after the bank's CLK input crosses mid-supply
 at tt, against 343 to 509 ps with the kit flops. coarse_off_step_mv is the largest rise of VOFF
 after the clock edge over its mean in the nanosecond before.
 
-The bank's CLK input carries 26.3 um of gate (the clock inverters, the slave NMOS on CLK and
+The bench runs only the 63 to 64 carry. The reverse carry, 64 to 63, was run outside the bench
+with the same deck and its code pins swapped, and gave a skew of 6.3, 11.4 and 8.6 ps at tt, ss
+and ff. Other code changes were not run.
+
+The bank's CLK input carries 29.2 um of gate (the clock inverters, the slave NMOS on CLK and
 the master's PMOS), against seven kit flop clock pins of 2.8 fF each. Behind the kit
-sg13g2_buf_4 and 12 fF of route its 10 to 90 % rise takes 114 ps at tt, against 80 ps with the
+sg13g2_buf_4 and 12 fF of route its 10 to 90 % rise takes 121 ps at tt, against 80 ps with the
 kit flops (the carry deck run outside the bench with CLK recorded). The edge is common to every
 bit, so it adds delay but no skew.
 
@@ -527,7 +534,7 @@ and 11 uA in MO (800 fingers) it rises by 42 mV at tt, 35 mV at ss and 49 mV at 
 carry run) and recovers over about 25 ns, during which the off nodes' discharge current is
 higher and their bottoms sit lower. A larger capacitor lowers the step but lengthens the
 recovery, so the area of the step is set by MO's current. This remains open. With the
-matched bit drivers the carry bench gives 42.1, 38.7 and 53.4 mV, against 47.4, 40.1 and
+matched bit drivers the carry bench gives 41.0, 37.9 and 49.2 mV, against 47.4, 40.1 and
 54.4 mV for the kit flop drivers by the same measure. The recovery was not measured again.
 
 ### The new bank moved the band down
@@ -587,10 +594,11 @@ and the balance of the rising and falling paths.
 | three stages after the clock, slave and inverters scaled with the D line | bit 0 failed to latch, its keeper outweighed the minimum master |
 | the same, larger slave and master, long keepers | 85 ps, the CLK edge took 250 ps under about 150 fF of clock gates |
 | five stages after the clock, all scaled with the bit's load | 68 ps, bits 0 and 1 slowest |
-| the same, unit load refitted to 1.1 fF | 15 ps, but msb_on_settle_ps 101 |
+| the same, unit load refitted to 1.1 fF on the falling bits | 15 ps, but msb_on_settle_ps 101 |
 | larger final stage and DB stage | 25 to 36 ps, bits 5 and 6 slow again |
 | fingers of at most 2 um | 64 ps, bits 0 to 3 now slow |
-| fixed shares for the keepers and small junctions, rise path faster (kept) | 14.9 ps (12.7 and 10.7 ps at ss and ff) |
+| fixed shares for the keepers and small junctions, rise path faster | 14.9 ps (12.7 and 10.7 ps at ss and ff, bench runs), but 24.2, 39.7 and 19.2 ps on the reverse carry |
+| unit load 0.9 fF, larger fixed shares in CLKB and the PMOS stack, even finger counts (kept) | 14.0 ps (13.6 and 6.9 ps at ss and ff), 6.3 to 11.4 ps on the reverse carry |
 
 ### A long single finger slowed the upper bits
 The final and DB stages of bits 5 and 6 were drawn as single fingers of 20 to 77 um. A driver
