@@ -104,7 +104,10 @@ local inverse CLKB passes it to the slave node SLAVE when CLK rises. SLAVE is ke
 inverter from DB. Four inverters follow: TAPER1, TAPER2, DB and D. DB is the input of D's last
 stage, whose NMOS has its source on VOFF, so D swings from VOFF to VDD and DB from VSS to VDD
 as before. With the clock stopped at either level, the master or the slave is held by its
-keeper and the other is driven, so no state of the driver is kept on a floating node.
+keeper and the other is driven, so no state of the driver is kept on a floating node. The
+drivers of bits 0 and 6, alone on their units with an ideal off level, held D at VDD and at VOFF
+through 100 ns with the clock stopped high and 100 ns stopped low while C changed against them
+(a run at tt made outside the bench).
 
 The bank changes all its bits on one clock edge, so every stage after that edge is sized from
 the load it drives, which gives each stage the same fan-out and the same delay in every bit.
