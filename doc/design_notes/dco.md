@@ -132,8 +132,8 @@ own for the finger count.
 A falling D (bit cleared) starts from the slave's NMOS stack on CLK and ends on FN, whose gate
 drive is only VDD less VOFF. A rising D starts one inverter later, from the PMOS stack on CLKB,
 and ends on FP. The stages' P to N ratios set the two paths within about 15 ps of each other at
-every corner. The stages before CLKB and the PMOS stack carry larger fixed shares than their
-NMOS partners, so that a rising D is matched across the bits as well as a falling one.
+every corner. The clock inverter and the slave's PMOS stack carry larger fixed shares than
+the slave's NMOS stack, so that a rising D is matched across the bits as well as a falling one.
 
 The figures below are from the schematic, by `signoff sim signoff/pll.toml carry --corner C -j 1
 --out build/carry_C` for C in tt, ss and ff, run side by side after `make build`. The carry
@@ -148,7 +148,8 @@ same bench on the kit flop drivers (`--out build/carry_base_C`).
 | ngspice CPU (s) | | 52 | 57 | 45 | 73, 55, 61 |
 
 The gate lines now cross mid-swing 256 to 269 ps after the bank's CLK input crosses mid-supply
-at tt, against 343 to 509 ps with the kit flops. coarse_off_step_mv is the largest rise of VOFF
+at tt, against 343 to 509 ps with the kit flops (the carry deck run outside the bench with CLK
+recorded). coarse_off_step_mv is the largest rise of VOFF
 after the clock edge over its mean in the nanosecond before.
 
 The bench runs only the 63 to 64 carry. The reverse carry, 64 to 63, was run outside the bench
