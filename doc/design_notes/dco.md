@@ -335,7 +335,7 @@ there, and the loop gain at the default code misses its 1.1 by a little.
 | band_low, band_high (GHz) | 3.7449, 4.3842 |
 | overlap_pct | 66.7 |
 | device_v_max (V), bare VGB (V) | 1.219, 1.595 |
-| msb_on_settle_ps, bit_skew_ps | 56.6, 186.3 |
+| msb_on_settle_ps, bit_skew_ps (kit-flop drivers) | 56.6, 186.3 |
 | bias_step_envelope | 0.216 |
 | largest in-window drift (MHz) | 0.381 |
 
