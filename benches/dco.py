@@ -65,7 +65,7 @@ CW_CLK clk 0 12f
 """
 
 CORE_DEVICE = "XM1"
-DUT_NODES = ["vdd", "0", "gp", "gn", "sp", "sn", "i_dco", "clk"]
+DUT_NODES = ["vdd", "0", "gp", "gn", "sp", "sn", "i_dco", "fast", "clk"]
 
 
 def progress(text):

@@ -209,7 +209,7 @@ def dco_pins(ports, bias):
         raise BenchError(f"bias code {bias} does not fit {len(groups['B'])} bits")
     codes = {"B": bias, "C": 2 ** (len(groups["C"]) - 1)}
     fixed = {"VDD": "vddo", "VSS": "0", "GP": "gp", "GN": "gn", "SP": "tapp", "SN": "tapn",
-             "IBIAS": "idco", "CLK": "dcock"}
+             "IBIAS": "idco", "FAST": "fast", "CLK": "dcock"}
     nodes = []
     for port in ports:
         name = port.upper()
@@ -256,8 +256,8 @@ def deck(stop, step, source, latches=False, reference=None, restart=None, initia
 
     # Bias generator, enabled as in the PLL
     lines += ["XTIE biasen vddb 0 sg13g2_tiehi",
-              "XBIAS vddb 0 biasen idco idiv imux ibuf bias_gen"]
-    lines += [f"CW{name} {name} 0 {WIRE_BIAS}" for name in ("idco", "idiv", "imux", "ibuf")]
+              "XBIAS vddb 0 biasen idco idiv imux ibuf fast bias_gen"]
+    lines += [f"CW{name} {name} 0 {WIRE_BIAS}" for name in ("idco", "idiv", "imux", "ibuf", "fast")]
     lines += ["* reference input of cml2cmos",
               "XLBUF ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.26u ng=2"]
 

@@ -251,7 +251,7 @@ def dco_deck(workdir, widths, coarse, fine, bias, temperature, data, operating_p
     with the bank holding its coarse code.
     """
     nets = {"VDD": "vdd", "VSS": "0", "GP": "gp", "GN": "gn", "SP": "sp", "SN": "sn",
-            "IBIAS": "idco", "CLK": "clk"}
+            "IBIAS": "idco", "FAST": "fast", "CLK": "clk"}
     pins = []
     for port in widths.dco_ports:
         if port.upper() in nets:
@@ -269,7 +269,7 @@ def dco_deck(workdir, widths, coarse, fine, bias, temperature, data, operating_p
 VDD vdd 0 {{vdd}}
 {clock}
 * oscillator, bias_gen and the tap loads
-XSTAGES vdd 0 sp sn idco dco_stages
+XSTAGES vdd 0 sp sn idco fast dco_stages
 XDCO {" ".join(pins)} dco
 
 * Start the divider off balance and the tank with a kick, as the dco bench does

@@ -22,12 +22,13 @@ VDDL vddl 0 {vdd}
 
 * bias generator, enabled as in the PLL, its DCO output into a tail diode
 XTIE biasen vddl 0 sg13g2_tiehi
-XBIAS vddl 0 biasen idco idiv imux ibuf bias_gen
+XBIAS vddl 0 biasen idco idiv imux ibuf fast bias_gen
 XLDCO idco idco 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 CWDCO idco 0 {wire_bias}
 CWDIV idiv 0 {wire_bias}
 CWMUX imux 0 {wire_bias}
 CWBUF ibuf 0 {wire_bias}
+XCWFAST fast 0 cparasitic C={wire_bias}
 
 * DCO source taps through their output impedance
 VAP sap 0 SIN({tap_dc} {tap_peak} {tap_freq} 0 0 0)

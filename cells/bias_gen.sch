@@ -35,6 +35,28 @@ T {100 uA} 1010 475 0 0 0.2 0.2 {}
 T {100 uA} 1260 475 0 0 0.2 0.2 {}
 T {100 uA} 1510 475 0 0 0.2 0.2 {}
 T {100 uA} 1760 475 0 0 0.2 0.2 {}
+T {Fast-settle one-shot} 0 860 0 0 0.4 0.4 {}
+T {a tenth of M3, about 1 uA
+once the core has started} 140 975 0 0 0.2 0.2 {}
+T {empties COS within
+nanoseconds while EN is low} 140 1175 0 0 0.2 0.2 {}
+T {0.86 pF, crosses the trip point
+about 0.45 us after the bias starts} 340 1080 0 0 0.2 0.2 {}
+T {long, to cut the through
+current of the slow ramp} 540 975 0 0 0.2 0.2 {}
+T {minimum inverter} 740 975 0 0 0.2 0.2 {}
+T {long like MI1P} 540 1175 0 0 0.2 0.2 {}
+T {minimum inverter} 740 1175 0 0 0.2 0.2 {}
+T {twice the NMOS, as
+two are in series} 940 975 0 0 0.2 0.2 {}
+T {NOR pull-down} 940 1240 0 0 0.2 0.2 {}
+T {NOR pull-down} 1140 1240 0 0 0.2 0.2 {}
+T {NOR with ENB, so FAST stays low
+while EN is low, and drives the
+switch and its route in 1 to 2 ns} 940 1090 0 0 0.2 0.2 {}
+T {FAST rises with EN and falls when RAMP reaches the trip point, so the
+pulse follows the bias start-up and lasts about 0.5 us. RAMP rests at VDD
+while enabled, which holds FAST low in steady state.} 0 1320 0 0 0.2 0.2 {}
 N 80 -200 80 -230 {lab=VDD}
 N 80 -230 80 -280 {lab=VDD}
 N 420 -200 420 -230 {lab=VDD}
@@ -121,6 +143,7 @@ C {devices/opin.sym} 160 -460 0 0 {name=p4 lab=I_DCO}
 C {devices/opin.sym} 160 -440 0 0 {name=p5 lab=I_DIV}
 C {devices/opin.sym} 160 -420 0 0 {name=p6 lab=I_MUX}
 C {devices/opin.sym} 160 -400 0 0 {name=p7 lab=I_BUF}
+C {devices/opin.sym} 160 -380 0 0 {name=p8 lab=FAST}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 80 100 0 1 {name=R1 w=1u l=39u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -172,3 +195,56 @@ C {devices/lab_pin.sym} 1170 560 0 1 {name=l30 lab=I_DIV}
 C {devices/lab_pin.sym} 1420 560 0 1 {name=l31 lab=I_MUX}
 C {devices/lab_pin.sym} 1670 560 0 1 {name=l32 lab=I_BUF}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l33 lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=MC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l41 lab=PB}
+C {devices/lab_pin.sym} 120 970 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 120 1000 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l44 lab=RAMP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1200 0 0 {name=MR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l45 lab=ENB}
+C {devices/lab_pin.sym} 120 1170 0 1 {name=l46 lab=RAMP}
+C {devices/lab_pin.sym} 120 1200 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 120 1230 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1000 0 0 {name=MI1P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 1000 0 0 {name=l49 lab=RAMP}
+C {devices/lab_pin.sym} 520 970 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 520 1000 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 520 1030 0 1 {name=l52 lab=RT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MI1N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l53 lab=RAMP}
+C {devices/lab_pin.sym} 520 1170 0 1 {name=l54 lab=RT}
+C {devices/lab_pin.sym} 520 1200 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 520 1230 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=MI2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l57 lab=RT}
+C {devices/lab_pin.sym} 720 970 0 1 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 720 1000 0 1 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 720 1030 0 1 {name=l60 lab=RH}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1200 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l61 lab=RT}
+C {devices/lab_pin.sym} 720 1170 0 1 {name=l62 lab=RH}
+C {devices/lab_pin.sym} 720 1200 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 720 1230 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=MF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l65 lab=RH}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l66 lab=VDD}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 920 1030 0 1 {name=l68 lab=FX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=MF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 880 1100 0 0 {name=l69 lab=ENB}
+C {devices/lab_pin.sym} 920 1070 0 1 {name=l70 lab=FX}
+C {devices/lab_pin.sym} 920 1100 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 920 1130 0 1 {name=l72 lab=FAST}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1250 0 0 {name=MF3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 880 1250 0 0 {name=l73 lab=RH}
+C {devices/lab_pin.sym} 920 1220 0 1 {name=l74 lab=FAST}
+C {devices/lab_pin.sym} 920 1250 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 920 1280 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1250 0 0 {name=MF4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1250 0 0 {name=l77 lab=ENB}
+C {devices/lab_pin.sym} 1120 1220 0 1 {name=l78 lab=FAST}
+C {devices/lab_pin.sym} 1120 1250 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1120 1280 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=COS w=24u l=24u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 300 1070 0 1 {name=l81 lab=RAMP}
+C {devices/lab_pin.sym} 300 1130 0 1 {name=l82 lab=VSS}

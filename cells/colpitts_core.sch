@@ -47,6 +47,20 @@ the tail's transconductance to the negative
 conductance at the taps.} 2700 680 0 0 0.2 0.2 {}
 T {about 400 kohm, no DC current} 2940 950 0 0 0.2 0.2 {}
 T {19 pF, with RF a corner near 20 kHz} 2940 1130 0 0 0.2 0.2 {}
+T {fast-settle switch} 2000 840 0 0 0.4 0.4 {}
+T {with SFP 0.47 kohm at ss, 1.14 V and
+-40 C, where IBIAS sits near 0.63 V
+and this NMOS alone gives 28 kohm} 2240 950 0 0 0.2 0.2 {}
+T {twice SFN, as it carries most of the
+current at ss; n-well on IBIAS, so it
+leaks into the mirror node, not IBF,
+and has no body effect} 2240 1130 0 0 0.2 0.2 {}
+T {Open, each switch gate sits at least 0.5 V
+beyond its channel, so no channel forms and the
+switch adds no channel noise, only junction
+leakage of picoamperes (microvolts across RF).} 2000 1240 0 0 0.2 0.2 {}
+T {minimum inverter for SFP's gate} 2240 1490 0 0 0.2 0.2 {}
+T {minimum inverter} 2240 1670 0 0 0.2 0.2 {}
 T {The flicker noise of bias_gen and of M0 reaches
 the tail many times over, so the gate line is
 filtered far below the 1 MHz offset. The gates
@@ -82,6 +96,7 @@ C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=GN}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=SP}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=SN}
 C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=IBIAS}
+C {devices/ipin.sym} -400 -70 0 0 {name=p12 lab=FAST}
 C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=B0}
 C {devices/ipin.sym} -400 -160 0 0 {name=p9 lab=B1}
 C {devices/ipin.sym} -400 -130 0 0 {name=p10 lab=B2}
@@ -216,3 +231,23 @@ C {devices/lab_pin.sym} 4180 1260 0 0 {name=l93 lab=B3}
 C {devices/lab_pin.sym} 4220 1230 0 1 {name=l94 lab=TS3N}
 C {devices/lab_pin.sym} 4220 1260 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 4220 1290 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=SFN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 960 0 0 {name=l101 lab=FAST}
+C {devices/lab_pin.sym} 2120 930 0 1 {name=l102 lab=IBIAS}
+C {devices/lab_pin.sym} 2120 960 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 2120 990 0 1 {name=l104 lab=IBF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1140 0 0 {name=SFP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1140 0 0 {name=l105 lab=FASTB}
+C {devices/lab_pin.sym} 2120 1110 0 1 {name=l106 lab=IBIAS}
+C {devices/lab_pin.sym} 2120 1140 0 1 {name=l107 lab=IBIAS}
+C {devices/lab_pin.sym} 2120 1170 0 1 {name=l108 lab=IBF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=IFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l109 lab=FAST}
+C {devices/lab_pin.sym} 2120 1470 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 2120 1500 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 2120 1530 0 1 {name=l112 lab=FASTB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1680 0 0 {name=IFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1680 0 0 {name=l113 lab=FAST}
+C {devices/lab_pin.sym} 2120 1650 0 1 {name=l114 lab=FASTB}
+C {devices/lab_pin.sym} 2120 1680 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 2120 1710 0 1 {name=l116 lab=VSS}

@@ -3,14 +3,15 @@
 * route, 30 um from the divider and 20 um from the mux, which selects the 4 GHz taps with
 * its output enabled, as in operation.
 
-.subckt dco_stages VDD VSS SP SN I_DCO
+.subckt dco_stages VDD VSS SP SN I_DCO FAST
 
 * bias generator, enabled
-XBIAS VDD VSS VDD I_DCO I_DIV I_MUX I_BUF bias_gen
+XBIAS VDD VSS VDD I_DCO I_DIV I_MUX I_BUF FAST bias_gen
 CW_IDCO I_DCO VSS 12f
 CW_IDIV I_DIV VSS 12f
 CW_IMUX I_MUX VSS 12f
 CW_IBUF I_BUF VSS 12f
+XCW_FAST FAST VSS cparasitic C=12f
 
 * cml2cmos bias input
 XLBUF I_BUF I_BUF VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2

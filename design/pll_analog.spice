@@ -36,11 +36,12 @@ XL7 Q7 QN7 LCLK S7 RSTB VDD VSS sg13g2_dfrbp_1
 XDET VDD VSS REF DIV DIVB RSTB REFL EARLY pll_detector
 
 * bias
-XBIAS VDD VSS EN I_DCO I_DIV I_MUX I_BUF bias_gen
+XBIAS VDD VSS EN I_DCO I_DIV I_MUX I_BUF FAST bias_gen
 CW_IDCO I_DCO VSS 12f
 CW_IDIV I_DIV VSS 12f
 CW_IMUX I_MUX VSS 12f
 CW_IBUF I_BUF VSS 12f
+XCW_FAST FAST VSS cparasitic C=12f
 * routes 50 um each
 
 * Bank clock
@@ -52,7 +53,7 @@ CW_DCOCK DCOCK VSS 22f
 * route 100 um
 
 * oscillator
-XDCO VDD VSS GP GN SP SN I_DCO DCOCK B0 B1 B2 B3
+XDCO VDD VSS GP GN SP SN I_DCO FAST DCOCK B0 B1 B2 B3
 + C0 C1 C2 C3 C4 C5 C6
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 F19 F20 F21 F22 F23 F24 F25 F26 F27 F28 F29 F30 F31 F32 F33 F34 F35 F36 F37 F38 F39 F40 F41 F42 F43 F44 F45 F46 F47 F48 F49 F50 F51 F52 F53 F54 F55 F56 F57 F58 F59 F60 F61 F62 F63 dco
 

@@ -291,3 +291,53 @@ def model_error_pct(measured, modelled, step):
     if not np.isfinite(step) or step == 0:
         raise ValueError(f"step size must be finite and non-zero, got {step}")
     return float(np.sqrt(np.mean((ours - theirs) ** 2)) / abs(step) * 100)
+
+
+class NotSettled(ValueError):
+    """A signal still outside its band at the last sample; after is the time it had been given."""
+
+    def __init__(self, message, after):
+        super().__init__(message)
+        self.after = after
+
+
+def settling_time(t, v, start, final, tolerance):
+    """Time after start from which v stays within tolerance (a fraction) of final.
+
+    The entry into the band is interpolated between the last sample outside it and the next.
+    """
+    t, v = _waveform(t, v)
+    if not np.isfinite(final) or final == 0:
+        raise ValueError(f"final value must be finite and non-zero, got {final}")
+    if not np.isfinite(tolerance) or not 0 < tolerance < 1:
+        raise ValueError(f"tolerance must be a fraction between 0 and 1, got {tolerance}")
+    if not np.isfinite(start) or not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start} lies outside the waveform's {t[0]} to {t[-1]}")
+
+    # Last sample after start outside the band
+    band = tolerance * abs(final)
+    outside = np.flatnonzero((t >= start) & (np.abs(v - final) > band))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise NotSettled(f"still {abs(v[-1] - final) / abs(final):.1%} from the final value "
+                         f"{t[-1] - start:.3g} s after start", t[-1] - start)
+
+    # Interpolate onto the band edge on that sample's side
+    edge = final + np.sign(v[last] - final) * band
+    entry = t[last] + (edge - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])
+    return float(max(entry, start) - start)
+
+
+def pulse_width(t, v, level, start):
+    """Width at level of the first high pulse that rises after start."""
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size == 0:
+        raise ValueError(f"no rise through {level} after {start}")
+    falls = crossings(t, v, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise ValueError(f"the pulse rising at {rises[0]} never falls through {level}")
+    return float(falls[0] - rises[0])

@@ -501,7 +501,7 @@ CARRIER_HARMONICS = 3
 PORT_PAIRS = (("gp", "gn"), ("sp", "sn"))
 
 # Bias from bias_gen and the taps' next stages, from the shared level
-NEXT_STAGES = "XSTAGES vdd 0 sp sn i_dco dco_stages"
+NEXT_STAGES = "XSTAGES vdd 0 sp sn i_dco fast dco_stages"
 
 # The bank clock, where the DCO has one, comes from a kit inverter, with three edges
 # in the first 3 ns and low afterwards, so the retiming flops hold the code.
@@ -512,7 +512,7 @@ CW_CLK clk 0 6f
 """
 
 FIXED_PINS = {"VDD": "vdd", "VSS": "0", "GP": "gp", "GN": "gn", "SP": "sp", "SN": "sn",
-              "IBIAS": "i_dco", "CLK": "clk"}
+              "IBIAS": "i_dco", "FAST": "fast", "CLK": "clk"}
 
 
 def _noop(text):

@@ -269,3 +269,97 @@ def test_corrects_rejects_bad_input():
         measure.corrects([1e-12], [1])
     with pytest.raises(ValueError):
         measure.corrects([0.0, 0.0], [1, 2])
+
+
+# Settling time
+
+def exponential(final, start=1e-6, tau=50e-9, initial=0.0, points=20001):
+    """A step toward final at start with time constant tau, flat at initial before it."""
+    t = np.linspace(0, 3e-6, points)
+    v = np.where(t < start, initial, final + (initial - final) * np.exp(-(t - start) / tau))
+    return t, v
+
+
+def test_settling_of_rising_exponential_at_known_time():
+    t, v = exponential(10e-3)
+    assert measure.settling_time(t, v, 1e-6, 10e-3, 0.02) == pytest.approx(50e-9 * np.log(50), rel=1e-3)
+
+
+def test_settling_from_above_takes_the_same_time():
+    t, v = exponential(10e-3, initial=20e-3)
+    assert measure.settling_time(t, v, 1e-6, 10e-3, 0.02) == pytest.approx(50e-9 * np.log(50), rel=1e-3)
+
+
+def test_settling_counts_from_start_and_scales_with_tau():
+    t, v = exponential(1.0, start=0.5e-6, tau=100e-9)
+    assert measure.settling_time(t, v, 0.5e-6, 1.0, 0.02) == pytest.approx(100e-9 * np.log(50), rel=1e-3)
+
+
+def test_settling_tighter_band_takes_longer():
+    t, v = exponential(1.0)
+    assert measure.settling_time(t, v, 1e-6, 1.0, 0.01) == pytest.approx(50e-9 * np.log(100), rel=1e-3)
+
+
+def test_leaving_the_band_again_restarts_the_count():
+    t, v = exponential(1.0)
+    v = np.where((t > 2e-6) & (t < 2.1e-6), 0.9, v)
+    assert measure.settling_time(t, v, 1e-6, 1.0, 0.02) == pytest.approx(1.1e-6, abs=1e-9)
+
+
+def test_negative_final_value_settles_too():
+    t, v = exponential(-1.0)
+    assert measure.settling_time(t, v, 1e-6, -1.0, 0.02) == pytest.approx(50e-9 * np.log(50), rel=1e-3)
+
+
+def test_unsettled_signal_reports_its_run_length():
+    t, v = exponential(1.0, tau=2e-6)
+    with pytest.raises(measure.NotSettled) as caught:
+        measure.settling_time(t, v, 1e-6, 1.0, 0.02)
+    assert caught.value.after == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("start, final, tolerance", [
+    (5e-6, 1.0, 0.02),
+    (-1e-6, 1.0, 0.02),
+    (1e-6, 0.0, 0.02),
+    (1e-6, np.nan, 0.02),
+    (1e-6, 1.0, 0.0),
+    (1e-6, 1.0, 2.0),
+])
+def test_settling_rejects_bad_request(start, final, tolerance):
+    t, v = exponential(1.0)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, v, start, final, tolerance)
+
+
+def test_settling_rejects_missing_or_garbled_waveform():
+    t, v = exponential(1.0)
+    with pytest.raises(ValueError):
+        measure.settling_time([], [], 0.0, 1.0, 0.02)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, v[:-1], 1e-6, 1.0, 0.02)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, np.where(t > 2e-6, np.nan, v), 1e-6, 1.0, 0.02)
+
+
+# Pulse width
+
+def test_pulse_width_at_half_level():
+    t = np.linspace(0, 2e-6, 2001)
+    v = np.where((t > 0.5e-6) & (t < 1.0e-6), 1.2, 0.0)
+    assert measure.pulse_width(t, v, 0.6, 0.4e-6) == pytest.approx(0.5e-6, abs=2e-9)
+
+
+def test_pulse_width_takes_the_first_pulse_after_start():
+    t = np.linspace(0, 3e-6, 3001)
+    v = np.where(((t > 0.2e-6) & (t < 0.3e-6)) | ((t > 1.0e-6) & (t < 1.8e-6)), 1.2, 0.0)
+    assert measure.pulse_width(t, v, 0.6, 0.0) == pytest.approx(0.1e-6, abs=2e-9)
+    assert measure.pulse_width(t, v, 0.6, 0.5e-6) == pytest.approx(0.8e-6, abs=2e-9)
+
+
+def test_pulse_without_rise_or_fall_fails():
+    t = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(ValueError, match="no rise"):
+        measure.pulse_width(t, np.zeros_like(t), 0.6, 0.0)
+    with pytest.raises(ValueError, match="never falls"):
+        measure.pulse_width(t, np.where(t > 1e-6, 1.2, 0.0), 0.6, 0.0)

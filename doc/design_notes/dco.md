@@ -10,7 +10,7 @@ fine code F63..F0.
 | Cell | Contents |
 |---|---|
 | coil_pi (models/coil.lib) | 4.0 nH differential, Q 10 at 4 GHz and 27 C, aluminium's 3.9e-3/K on its series resistance, so Q is about 7.2 at 125 C and 13.5 at -40 C |
-| colpitts_core | 45 um core pair (l 0.13 um), drains fed from VDD through 27 ohm of rppd and 9.6 pF, C1 of 1.21 pF and no drawn C2, 4-bit tail DAC of 27 um units |
+| colpitts_core | 45 um core pair (l 0.13 um), drains fed from VDD through 27 ohm of rppd and 9.6 pF, C1 of 1.21 pF and no drawn C2, 4-bit tail DAC of 27 um units, tail gate filter with its fast-settle switch |
 | coarse_bank | 7-bit binary bank of 127 identical units (coarse_unit), grouped by bit, with their bit drivers (coarse_driver) retimed by kit flops on CLK, and the off level VOFF and pull device gate VP made from the supply |
 | fine_bank | 64 gate-driven varactor units of 0.15 by 0.2 um on each tap |
 
@@ -27,10 +27,110 @@ from a filtered copy of the mirror node through 1 kohm, and each bit is switched
 source, so a code step leaves no gap in the current and never disturbs the filter. The filter
 (about 400 kohm of rppd and 19 pF) keeps the flicker noise of bias_gen and of the mirror
 reference out of the tail. Without it that noise set the phase noise at 1 MHz to -99.65 dBc/Hz
-at tt, 92 % of it from bias_gen (pn bench). The filter's time constant is about 8 us, so the
-tail needs tens of microseconds to reach its current after power-up. The gates of each side follow the opposite tap through 0.6 pF,
+at tt, 92 % of it from bias_gen (pn bench). The filter's time constant is about 8 us, so a
+switch across its resistor is closed for about half a microsecond after every enable (see Tail
+power-up below). The gates of each side follow the opposite tap through 0.6 pF,
 which adds the tail's transconductance to the negative conductance at the taps. The mirror
 reference carries a replica of a bit's switch in its source.
+
+## Tail power-up
+
+Without help the tail filter would take tens of microseconds to charge after power-up or
+enable, and the sequencer's first start-up check would run on a partly biased tail. A
+transmission gate (SFN and SFP) across the filter's resistor, from IBIAS to IBF, shorts the
+resistor while FAST is high. bias_gen drives FAST high for about half a microsecond after every
+rise of EN, and after the supply ramps up with EN high, so CF charges straight from the mirror
+node and the tail reaches its current before the switch opens.
+
+| Device | Cell | Size (l 0.13 um unless given) | Reason |
+|---|---|---|---|
+| SFN | colpitts_core | 16 um, 4 fingers | with SFP 0.47 kohm at ss, 1.14 V and -40 C, where IBIAS sits near 0.63 V and SFN alone gives 28 kohm |
+| SFP | colpitts_core | 32 um, 8 fingers, n-well on IBIAS | carries most of the current at ss, and its well on IBIAS takes its leakage away from IBF and its body effect away |
+| IFP, IFN | colpitts_core | 1 and 0.5 um | minimum inverter that makes SFP's gate (FASTB) |
+| MC | bias_gen | 0.5 um, l 0.5 um | a tenth of M3, about 1 uA into COS once the reference has started |
+| COS | bias_gen | cap_cmim 24 um square, 0.86 pF | sets the pulse to about 0.5 us at tt |
+| MR | bias_gen | 1 um | empties COS within nanoseconds while EN is low |
+| MI1P, MI1N | bias_gen | 0.5 and 0.3 um, l 0.5 um | threshold inverter, long to cut the through current of the slow ramp |
+| MI2P, MI2N | bias_gen | 0.5 and 0.3 um | minimum inverter |
+| MF1 to MF4 | bias_gen | PMOS 1 um, NMOS 0.5 um | NOR of the ramp's threshold and ENB, which drives the switch and its route, edges of 1 to 2 ns |
+
+The transmission gate measures 0.47 kohm at ss and -40 C, 0.26 kohm at ss and 125 C, 0.18 kohm
+at tt and 0.10 kohm at ff and -40 C, in a DC run of its two devices alone with 10 mV across them
+at the mirror node's level. With CF of 19 pF this adds 2 to 9 ns to the filter's time constant while
+the switch is closed, beside the mirror device's own 1/gm.
+
+FAST rises with EN and falls when the ramp on COS crosses the threshold inverter's trip point.
+The charging current is a mirror of the reference, so the pulse cannot end before the reference
+has started. While EN is low, ENB holds both COS and FAST low. In steady state the ramp rests
+at VDD, so FAST is low and the switch is open, which is the state the pn and loop benches start
+from. FAST is an output of bias_gen and an input of colpitts_core, and the dco, dco_stages and
+pll_analog levels carry it from one to the other.
+
+The open switch leaves the filter alone. Each of its gates sits at least 0.5 V beyond the
+channel, so no channel forms and it adds no channel noise. It adds the leakage of SFN's and
+SFP's diffusions on IBF, which moves IBF by microvolts across the 400 kohm
+(switch_leak_offset_uv below), and the overlap capacitance from IBF to the two gates, which is
+negligible against CF. When the switch opens, the charge of its two channels nearly cancels,
+and the tail steps up by 0.13 to 0.16 %, which then decays with the filter's own time constant.
+
+### Measurement
+
+The bias bench runs bias_gen into colpitts_core at bias code 10, with the coil model, MIM
+capacitors standing for the banks (about 0.2 pF on each gate, 0.1 pF on each tap) and the
+dco level's route loads. The core does not oscillate in this run. The supply ramps up in 1 us
+with EN high, EN is low from 4 to 14 us, which empties the filter, and the run ends 2 us after
+EN rises again. tail_settle_us is the time from EN's rise at bias_gen until the sum of the tail
+devices' drain currents stays within 2 % of its value at the operating point with EN high. If
+the tail has not settled by the end of the run, the bench prints the run's 2 us as a lower
+bound and tail_settled = 0. fast_pulse_us is FAST's width at half VDD after that rise.
+
+The noise runs solve the operating point with EN high and take the output noise at AGP at
+100 kHz and 1 MHz. They are run on the netlist as built (switch open), on a copy with SFN's
+and SFP's lines deleted, and on a copy with SFN's gate on VDD and SFP's on VSS, which stands
+for a switch driven from EN by mistake. tail_noise_change_db is the larger change between the
+first two, and tail_noise_closed_db the rise at 1 MHz in the third. switch_leak_offset_uv is
+the change in IBF's offset from IBIAS between the first two, the switch's leakage across RF.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tail_settle_us | at most 1 | 0.269 | 0.328 | 0.213 |
+| fast_pulse_us | | 0.475 | 0.493 | 0.403 |
+| fast_power_up_us (pulse at the supply ramp) | | 0.604 | 0.620 | 0.507 |
+| tail_final_ma (operating point) | | 9.82 | 10.32 | 10.22 |
+| tail_end_error_pct (2 us after EN) | | 0.16 | 0.10 | 0.17 |
+| tail_noise_nv_100khz, tail_noise_nv_1mhz (nV/rtHz at AGP) | | 30.1, 4.29 | 31.0, 5.05 | 31.7, 3.78 |
+| tail_noise_change_db (switch open against none) | | -0.010 | 0.005 | -0.010 |
+| tail_noise_closed_db (1 MHz) | | 23.5 | 23.8 | 23.5 |
+| switch_leak_offset_uv | | 2.4 | -1.2 | 6.0 |
+
+These figures are from the schematic (xschem netlists of bias_gen and colpitts_core), made by
+`make build` and then `signoff sim signoff/pll.toml bias --corner C -j 1 --out build/bias_C`
+for C in tt, ss and ff. The tail_settle row is met at every corner. A switch left closed in
+steady state would let about 23.5 dB more noise onto the tail gates at 1 MHz, which is the
+filter's whole attenuation there.
+
+The tail runs alone were also made at three crossings, through `tail_runs` in benches/bias.py
+with `SIGNOFF_CORNER`, `SIGNOFF_VDD` and `SIGNOFF_TEMP` set. The whole bench was not used there,
+because its start-up run fails its rise_dco measure at ss and -40 C, where I_DCO never reaches
+the 90 uA that the measure waits for.
+
+| Crossing | tail_settle_us | fast_pulse_us | tail_noise_closed_db |
+|---|---|---|---|
+| ss, 1.14 V, -40 C | 0.363 | 0.820 | 24.0 |
+| ss, 1.26 V, 125 C | 0.297 | 0.491 | 23.7 |
+| ff, 1.14 V, 125 C | 0.227 | 0.276 | 23.9 |
+
+The pulse follows the reference current, which rises with temperature, so it spans 0.28 us
+(ff, hot) to 0.82 us (ss, cold). At ff and 125 C it still ends 50 ns after the tail has
+settled. At ss and -40 C the switch stays closed about 0.46 us after the tail has settled, and
+the tail carries the unfiltered bias noise for that time.
+
+The planted fault tail_fast_settle_open draws FAST's three gates in colpitts_core to VSS. On a
+patched copy the tail was still 99 % short 2 us after EN at tt, and the bench printed
+tail_settle_us = 2 (a lower bound), so the row failed at tt, ss and ff.
+
+The model's start-up step does not yet take this power-up transient from the run.
+
 
 ## Banks
 
@@ -503,4 +603,34 @@ full runs the frequency still rose by up to 0.75 MHz at tt and 1.1 MHz at ss bet
 halves of a window, and such a run was repeated with a window 8.5 ns later. A run that misses
 is now repeated from its off nodes' equilibrium, which the first run gives, with the same
 window.
+
+### The tail filter took tens of microseconds after enable
+The tail filter's 7.6 us time constant left the tail's gate line at about 16 % of its level
+at the end of the sequencer's first start-up check (design review, finding 43). A switch across the filter's resistor, closed by
+a one-shot in bias_gen for about 0.5 us after every enable, now brings the tail within 2 % in
+0.21 to 0.36 us.
+
+### A 4 um switch left the filter short at ss
+At ss, 1.14 V and 125 C the switch's channel sits near 0.63 V with 1.14 V on its gate, and a
+4 um NMOS measured 7.3 kohm there. In a trial deck outside the bench, the tail was still at
+least 3.6 % low 0.5 us after EN and then recovered only at the filter's own time constant. A
+32 um NMOS (0.91 kohm) cured ss at 125 C.
+
+### The NMOS switch did not close at ss and -40 C
+At ss and -40 C the mirror node sits at 0.63 V and the threshold is higher, so the 32 um NMOS
+measured 14 kohm, and the bench's tail run there ended 5.8 % short with tail_settle_us at its
+2 us lower bound. The switch became a transmission gate of a 16 um NMOS and a 32 um PMOS, with
+a minimum inverter in colpitts_core for the PMOS gate, and settles in 0.36 us there.
+
+### The PMOS switch leaked into the filter at ss and 125 C
+With its n-well on VDD, the PMOS's diffusion on IBF leaked about 1.7 nA, which moved IBF by
+0.70 mV across RF at ss and 125 C. The well now sits on IBIAS, where the leak goes into the
+mirror node, and the offset is 1.2 uV. The PMOS lost its body effect too, which lowered its
+resistance at ss and -40 C from 1.1 to 0.47 kohm with SFN.
+
+### The tail's last value hid an unsettled filter
+The trial deck first took the tail's final current from the end of its run. A filter left a
+few millivolts short after the switch opened decays over 7.6 us, so the end of a 3 us window
+still carried that error and the settling time came out short. The bias bench now takes the
+final current from the operating point with EN high.
 
