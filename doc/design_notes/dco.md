@@ -129,7 +129,11 @@ The planted fault tail_fast_settle_open draws FAST's three gates in colpitts_cor
 patched copy the tail was still 99 % short 2 us after EN at tt, and the bench printed
 tail_settle_us = 2 (a lower bound), so the row failed at tt, ss and ff.
 
-The model's start-up step does not yet take this power-up transient from the run.
+With the switch in the core and FAST carried by the levels, the dco bench at tt
+(`signoff sim signoff/pll.toml dco --corner tt -j 1 --out build/dco_tt`) met every row with the
+figures of the Results table, and the startup bench at ss gave gm_rp 5.457. The dco bench at ss
+and ff and the pn, loop and model benches have not been rerun with the switch. The model's
+start-up step does not yet take this power-up transient from the run.
 
 
 ## Banks
