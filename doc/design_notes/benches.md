@@ -59,3 +59,10 @@ Run together at tt (`signoff sim signoff/pll.toml model loop --corner tt -j 2`),
 made the settling run (436 s of CPU) and the transistor run (1384 s) and the loop bench read both,
 with the same figures as before the change (locked 1, model error 7.2 %, 13.75 mW, slope changes
 7.51 and 7.05 ps against 8).
+
+## A planted fault's patch stopped applying
+The patch of dco_tail_bit_open carried no context after its last change, because that line was
+once the last of colpitts_core.sch. Once the fast-settle switch's devices were added after it,
+`patch` refused the hunk, and the sign-off would have failed the fault as not planted. The patch
+was remade with context on both sides, and `tests/test_fault_patches.py` now checks that every
+patch in tests/faults applies to the tree (a dry run) and opens with its test-bug line.
