@@ -403,7 +403,12 @@ reading added case 51.
      - medium
      - A circuit slip that takes a model row past its limit, such as the tail filter's fast-settle
        switch left closed.
-     - A fault on jitter at tt, *pending* with the tail filter's switch.
+     - The slip is planted as ``tail_switch_on_enable`` (FAST follows the enable, so the switch
+       stays closed in lock), *built*. With the switch held closed the tail's gate line carries
+       23.5 dB more noise at 1 MHz (``bias`` bench), and the phase_noise row is the one it fails,
+       so the fault names phase_noise and runs in release runs only, because its ``pn`` runs take
+       about an hour a corner. No model row is failed by it (jitter is an integral over the loop's
+       high-passed DCO noise), so the fault on a model row stays *pending*.
    * - 39
      - Two open items quoted figures that no note held, and the logic sequence's overlay kept an old
        tracking gear.
@@ -435,7 +440,11 @@ reading added case 51.
      - high
      - A fast-settle switch across the filter's resistor after enable, and the power-up transient
        in the model's start-up step.
-     - Model lock_time with a bias_gen and tail power-up run, *pending*.
+     - Switch (a transmission gate of 16 and 32 um) and a one-shot in bias_gen, *built*. The
+       ``bias`` bench's project row tail_settle (at most 1 us) gives 0.269, 0.328 and 0.213 us at
+       tt, ss and ff, the one-shot lasting 0.475, 0.493 and 0.403 us, and its planted fault
+       ``tail_fast_settle_open`` fails the row. The power-up run in the model's start-up step is
+       *pending*.
    * - 44
      - lock_us was one seed of the bench's own sequence. With the logic's gear table the worst of
        60 seeds was 13.6 us.
@@ -465,7 +474,8 @@ reading added case 51.
      - high
      - Reciprocal as a constant times the count, a 0.5 us one-shot, shorter windows for the
        search's upper bits.
-     - Model lock_time, worst over seeds, *pending*.
+     - The one-shot of about 0.5 us is *built* (case 43). Model lock_time, worst over seeds, with
+       the reciprocal and the search's windows, *pending*.
    * - 48
      - After every enable and select change the coupled inputs sit half a swing off their trip
        points, so three or four pulses of 0 to 80 ps reach the spine.
