@@ -1575,6 +1575,8 @@ def main():
             widths, dco, detector, latency, dco_noise = fit_all(workdir, started=started)
             rows = fit_rows(dco, detector, latency, widths, dco_noise)
             rows += run_model(workdir, dco, detector, latency, widths, dco_noise)
+            print_rows(rows)
+            rows = []
             log("waiting for the loop bench's runs to be kept")
             for future in started:
                 future.result()
@@ -1591,9 +1593,13 @@ def main():
 
     usage = os.times()
     log(f"CPU {usage.user + usage.system:.0f} s in Python, {child_cpu():.0f} s in ngspice and iverilog")
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
+    print_rows(rows)
     return 0
+
+
+def print_rows(rows):
+    for name, value in rows:
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":
