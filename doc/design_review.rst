@@ -213,7 +213,9 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - Logic bench case ``drift_recentres`` and the model's ramp over the junction range at every
        corner (project row drift_hold), *built*. The bank retimes on the logic clock's falling edge, so
        a coarse step lands half a cycle after the fine code's move, which the model and the plant
-       include.
+       include. The bit drivers are matched in delay (a static flop and taper a bit, sized from
+       the bit's load), and the ``carry`` bench's project row coarse_bit_skew (at most 20 ps) gives
+       14.0, 13.6 and 6.9 ps at tt, ss and ff at the 63 to 64 carry, *built*.
    * - 16
      - A bias code step from 11 to 12 tied a 1.85 pF mirror gate at 0 V to the reference node, and the
        tail collapsed for 8 to 10 ns.
@@ -407,8 +409,9 @@ reading added case 51.
        stays closed in lock), *built*. With the switch held closed the tail's gate line carries
        23.5 dB more noise at 1 MHz (``bias`` bench), and the phase_noise row is the one it fails,
        so the fault names phase_noise and runs in release runs only, because its ``pn`` runs take
-       about an hour a corner. No model row is failed by it (jitter is an integral over the loop's
-       high-passed DCO noise), so the fault on a model row stays *pending*.
+       about an hour a corner (-102.3 dBc/Hz at tt on a patched copy). The ``model`` bench on that
+       copy gave jitter 0.586 ps and bandwidth 1.40 MHz at tt, inside their rows, because the loop
+       high-passes the added flicker, so a fault on a model row stays *pending*.
    * - 39
      - Two open items quoted figures that no note held, and the logic sequence's overlay kept an old
        tracking gear.
@@ -443,8 +446,9 @@ reading added case 51.
      - Switch (a transmission gate of 16 and 32 um) and a one-shot in bias_gen, *built*. The
        ``bias`` bench's project row tail_settle (at most 1 us) gives 0.269, 0.328 and 0.213 us at
        tt, ss and ff, the one-shot lasting 0.475, 0.493 and 0.403 us, and its planted fault
-       ``tail_fast_settle_open`` fails the row. The power-up run in the model's start-up step is
-       *pending*.
+       ``tail_fast_settle_open`` fails the row. With the switch open the ``pn`` bench gave -115.36,
+       -110.13 and -117.47 dBc/Hz at 1 MHz, as before it (CI run of commit a26e0ae). The power-up
+       run in the model's start-up step is *pending*.
    * - 44
      - lock_us was one seed of the bench's own sequence. With the logic's gear table the worst of
        60 seeds was 13.6 us.

@@ -22,41 +22,43 @@ the junction runs from -40 to 125 °C.
 
 ## Results
 
-Figures from the runs named in the last column, made on the schematic (leaf cells with the kit's
-device models and estimated wire loads). Nothing is laid out or extracted yet. Rows that are not
-met or not built stand in `signoff/pending`, which CI prints. Each figure comes from
-`signoff sim signoff/pll.toml BENCH --corner X` for the bench named. The `dco` rows marked
-"127-unit bank" and the output rows were run on the coarse bank of 127 unit instances and the
-AC-coupled output path (commit dffae97). The other rows were run on the DCO before that bank
-(commit b6a0c74, where CI's `signoff run` printed the same figures); the CI run recorded below
-holds their figures on the present tree.
+Every figure below comes from the CI run of commit a26e0ae (`.ci/run` on a clean clone, whose
+`signoff run signoff/pll.toml` runs each bench at every corner), made on the schematic: leaf
+cells with the kit's device models, junction areas and estimated wire loads. Nothing is laid out
+or extracted yet. Model rows come from the phase-domain model fitted at each corner to the
+schematic's block runs. Random jitter and phase noise are estimates from simulated sensitivities
+and device noise. Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+To rerun one figure, use `signoff sim signoff/pll.toml BENCH --corner X` with the bench named.
 
-| Row | Limit | tt | ss | ff | Source and run |
+| Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.9 | 3.5595 | 3.4462 | 3.6601 | schematic, `dco` (127-unit bank) |
-| band_high (GHz) | at least 4.1 | 4.2555 | 4.1521 | 4.3259 | schematic, `dco` (127-unit bank) |
-| band_overlap (%) | at least 50 | 51.8 | 52.7 | 57.7 | schematic, `dco` (127-unit bank; fitted tuning table, the 63 to 64 carry, each frequency run settled within 0.5 MHz) |
-| startup_margin (gm_rp) | at least 4 | 8.99 | 5.46 | 10.82 | schematic, `dco` (127-unit bank, AC run) |
-| dco_loop_gain, project row | at least 1.1 | 2.18 | 1.33 | 2.66 | schematic, `dco` (127-unit bank, AC run) |
-| core_current_density (mA/um), project row | 0.1 to 0.2 | 0.109 | 0.115 | 0.114 | schematic, `dco` (127-unit bank) |
-| device_voltage (V), project row | at most 1.6 | 1.322 | 1.227 | 1.557 | schematic, `dco` (127-unit bank; six voltage pairs and the oxide figure over every DCO device at both band ends, off nodes at their DC equilibrium); the core's bare VGB of 2.180, 1.766 and 2.408 V while inverted is listed in `signoff/pending` |
-| bias_step_envelope, project row | at least 0.5 | 0.989 | 0.928 | 0.993 | schematic, `dco` (127-unit bank) |
-| coarse_on_settle (ps), project row | at most 100 | 80.5 | 94.9 | 60.0 | schematic, `dco` (127-unit bank, the MSB's units at the 63 to 64 carry) |
-| static_phase_error (ps) | at most 8 | 4.75 worst of 20 samples | | | schematic, `bbpd` through `signoff sim --samples 20` (first-cut DCO's run, detector unchanged) |
+| band_low (GHz) | at most 3.9 | 3.5596 | 3.4462 | 3.6601 | schematic, `dco` |
+| band_high (GHz) | at least 4.1 | 4.2555 | 4.1521 | 4.3261 | schematic, `dco` |
+| band_overlap (%) | at least 50 | 51.8 | 52.7 | 57.7 | schematic, `dco` (fitted tuning table, the 63 to 64 carry, each frequency run settled within 0.5 MHz) |
+| startup_margin (gm_rp) | at least 4 | 8.994 | 5.457 | 10.821 | schematic, `dco` (AC run) |
+| dco_loop_gain, project row | at least 1.1 | 2.184 | 1.333 | 2.656 | schematic, `dco` (AC run) |
+| core_current_density (mA/um), project row | 0.1 to 0.2 | 0.1091 | 0.1146 | 0.1136 | schematic, `dco` |
+| device_voltage (V), project row | at most 1.6 | 1.341 | 1.286 | 1.556 | schematic, `dco` (six voltage pairs and the oxide figure over every DCO device at both band ends, off nodes at their DC equilibrium); the core's bare VGB of 2.180, 1.766 and 2.407 V while inverted is listed in `signoff/pending` |
+| bias_step_envelope, project row | at least 0.5 | 0.989 | 0.928 | 0.993 | schematic, `dco` |
+| coarse_on_settle (ps), project row | at most 100 | 65.2 | 72.1 | 61.8 | schematic, `dco` (the MSB's units at the 63 to 64 carry) |
+| coarse_bit_skew (ps), project row | at most 20 | 10.7 | 13.6 | 6.7 | schematic, `carry` (the seven gate lines' mid-swing crossings at the 63 to 64 carry) |
+| tail_settle (us), project row | at most 1 | 0.269 | 0.328 | 0.213 | schematic, `bias` (tail current within 2 % after enable, fast-settle switch closed by the one-shot) |
+| static_phase_error (ps) | at most 8 | 4.752 worst of 20 samples | | | schematic, `bbpd` (mismatch samples at tt) |
 | latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
-| lock_time (us) | at most 15 | 10.36 | 10.82 | 10.22 | model fitted from the schematic's block runs at the corner, `model` |
-| bandwidth (MHz) | 1 to 4 | 2.30 | 2.14 | 2.37 | model, as above, tracking gear 23.4 kHz |
-| peaking (dB) | at most 1.5 | 0.56 | 0.58 | 0.54 | model, as above |
-| jitter (ps) | at most 2.5 | 0.261 | 0.317 | 0.250 | model, as above, an estimate from simulated sensitivities and device noise (the row holds at tt) |
-| drift_hold, project row | 1 | 1 | 1 | 1 | model, as above |
-| loop_latency (cycles), project row | 1 | 1 | | | schematic detector and co-simulated RTL, `latency` (tt run outside CI; CI runs every corner) |
-| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -114.36 | -109.28 | -116.70 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points, an estimate from simulated sensitivities and device noise) |
-| model_agreement (%) | at most 20 | 5.5 | 10.1 | 7.0 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
-| power (mW) | at most 30 | 14.23 | 15.52 | 15.11 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `loop`: the settling run locks at every corner and the transistor run's slope changes at the reversals are 7.58 and 6.61 ps (tt), 7.08 and 7.08 ps (ss), 7.49 and 6.86 ps (ff), against 8 within 25 % |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (31 cocotb cases around the model as the plant, and the reset bench) |
-| output rows | | met | 2 GHz rows met | met | schematic, `out` (AC-coupled cml2cmos with its output gate; narrowest pulse 113.3 ps at tt and 115.7 ps at ff, duty 52.3 and 51.95 % at 4 GHz; no regular 4 GHz output at ss, listed in `signoff/pending`) |
+| lock_time (us) | at most 15 | 10.16 | 10.75 | 10.21 | model, `model` |
+| bandwidth (MHz) | 1 to 4 | 2.34 | 2.16 | 2.40 | model, `model` |
+| peaking (dB) | at most 1.5 | 0.55 | 0.58 | 0.54 | model, `model` |
+| jitter (ps) | at most 2.5 | 0.247 | 0.300 | 0.239 | model, `model`, an estimate from simulated sensitivities and device noise (the row holds at tt) |
+| drift_hold, project row | 1 | 1 | 1 | 1 | model, `model` |
+| loop_latency (cycles), project row | 1 | 1 | 1 | 1 | schematic detector and co-simulated RTL, `latency` |
+| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -115.36 | -110.13 | -117.47 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points), an estimate from simulated sensitivities and device noise |
+| model_agreement (%) | at most 20 | 5.99 | 9.55 | 6.38 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
+| power (mW) | at most 30 | 13.75 | 14.92 | 14.70 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `loop`: the settling run locks at every corner and the transistor run's slope changes at the reversals average 7.33, 7.07 and 7.12 ps at tt, ss and ff, against 8 within 25 % |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (cocotb cases around the model as the plant, and the reset bench) |
+| output rows, 2 GHz | | met | met | met | schematic, `out` (duty 52.61, 53.31 and 52.0 %) |
+| output rows, 4 GHz, and narrowest_pulse | | met | pending | met | schematic, `out`; no regular 4 GHz output at ss, listed in `signoff/pending` with the attempts in the output path design notes |
 | reference_spur, flow rows | | pending | | | spur bench and OpenROAD flow not built |
 
 The closed loop is judged in two runs, because the whole settling on transistors would take
@@ -96,10 +98,9 @@ make test
 
 CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`, prints
 `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. On a clean
-clone of commit 23b64d0 with an empty HOME and 8 cores it took 88.5 minutes (507 tests passed,
-SIGNOFF OPEN with every miss on the pending list), against the 30 it aims at. In that run
-pn_1mhz_dbc was -115.35, -110.14 and -117.51 dBc/Hz and lock_us 10.17, 9.99 and 10.43 at tt, ss
-and ff (schematic and model), and the loop locked at ss with 14.93 mW.
+clone of commit a26e0ae with an empty HOME and 8 cores it took 73.3 minutes (555 tests passed,
+SIGNOFF OPEN with every miss on the pending list, faults 4 of 4 caught), against the 30 it aims
+at. The figures above are that run's.
 
 | Command | What it does |
 |---|---|

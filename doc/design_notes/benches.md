@@ -66,3 +66,6 @@ once the last of colpitts_core.sch. Once the fast-settle switch's devices were a
 `patch` refused the hunk, and the sign-off would have failed the fault as not planted. The patch
 was remade with context on both sides, and `tests/test_fault_patches.py` now checks that every
 patch in tests/faults applies to the tree (a dry run) and opens with its test-bug line.
+The CI run of commit a26e0ae, the first with this change and the matched coarse bit drivers, took
+73.3 minutes against 88.5. Its loop benches read both runs from the model benches at every
+corner and spent 22 to 27 s of their own ngspice CPU.

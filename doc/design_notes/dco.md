@@ -131,9 +131,20 @@ tail_settle_us = 2 (a lower bound), so the row failed at tt, ss and ff.
 
 With the switch in the core and FAST carried by the levels, the dco bench at tt
 (`signoff sim signoff/pll.toml dco --corner tt -j 1 --out build/dco_tt`) met every row with the
-figures of the Results table, and the startup bench at ss gave gm_rp 5.457. The dco bench at ss
-and ff and the pn, loop and model benches have not been rerun with the switch. The model's
-start-up step does not yet take this power-up transient from the run.
+figures of the Results table, and the startup bench at ss gave gm_rp 5.457. In the CI run of
+commit a26e0ae every bench ran with the switch, and the pn bench gave -115.36, -110.13 and
+-117.47 dBc/Hz at 1 MHz at tt, ss and ff, against -115.35, -110.14 and -117.51 before it
+(commit 23b64d0), so the open switch leaves the phase noise unchanged. The model's start-up
+step does not yet take this power-up transient from the run.
+
+The slip of leaving the switch closed in lock is planted as tail_switch_on_enable: the NOR
+that makes FAST takes VSS in place of the one-shot's output, so FAST follows EN. On a patched
+copy the pn bench at tt (`signoff sim signoff/pll.toml pn --corner tt -j 2`) gave -102.3 dBc/Hz
+at 1 MHz with the bias path's share at 91.3 %, so the phase_noise row fails. Its runs take
+about an hour a corner, so the fault is planted in release runs only. The model bench on the
+same copy at tt gave jitter 0.586 ps against 0.247 ps, bandwidth 1.40 MHz and peaking 0.81 dB,
+all inside their rows, because the loop high-passes the added flicker. No model row catches
+this slip.
 
 
 ## Banks
@@ -268,8 +279,11 @@ bit, so it adds delay but no skew.
 
 The DCO subcircuit (design/dco.spice with its cells, flattened) holds 1209 MOS devices, against
 1349 with the kit flop drivers, and the dco bench's netlist with its next stages (dco_stages,
-79 devices) 1288 against 1428. The carry run alone did not become clearly cheaper, and the
-other DCO benches were not rerun with the new drivers.
+79 devices) 1288 against 1428. The carry run alone did not become clearly cheaper, but the
+whole dco bench in CI (commit a26e0ae) took 1328, 1827 and 1112 s of CPU at tt, ss and ff
+against 2570, 2634 and 2275 s with the kit flops. In that CI run the carry bench gave a skew of
+10.7, 13.6 and 6.7 ps and an off-level step of 44.8, 37.9 and 53.0 mV at tt, ss and ff, after
+the tail's fast-settle switch was added (results above).
 
 ### Fine unit
 
@@ -360,55 +374,50 @@ unprinted, so their rows fail as not measured.
 ## Results
 
 The figures at the default bias code 10 are from the schematic (xschem netlists of every
-cell), made by `make build` and then `signoff sim signoff/pll.toml dco --corner C --out
-/tmp/bank/dco_C` for C in tt, ss and ff, run side by side. Every row below is met. These runs
-predate the matched bit drivers, so the figures of the carry run (msb_on_settle_ps and
-bit_skew_ps), the device voltages and the CPU times are those of the kit flop drivers. The
-carry with the new drivers is given under the bit drivers above, and the whole dco bench has
-not been rerun with them.
+cell), from the dco and carry benches of the CI run of commit a26e0ae (`signoff run
+signoff/pll.toml`, the benches of every corner side by side on 8 cores). Every row below is met.
 
 | Figure | Target | tt | ss | ff |
 |---|---|---|---|---|
-| f_low_ghz | at most 3.9 | 3.5595 | 3.4462 | 3.6601 |
-| f_high_ghz | at least 4.1 | 4.2555 | 4.1521 | 4.3259 |
+| f_low_ghz | at most 3.9 | 3.5596 | 3.4462 | 3.6601 |
+| f_high_ghz | at least 4.1 | 4.2555 | 4.1521 | 4.3261 |
 | overlap_pct | at least 50 | 51.8 | 52.7 | 57.7 |
 | gm_rp | at least 4 | 8.99 | 5.46 | 10.82 |
 | loop_gain | at least 1.1 | 2.18 | 1.33 | 2.66 |
 | core_density_ma_um | 0.1 to 0.2 | 0.109 | 0.115 | 0.114 |
 | bias_step_envelope | at least 0.5 | 0.989 | 0.928 | 0.993 |
 | bank_loss_share_coarse0 | under 0.1 | 0.0056 | 0.0032 | 0.0089 |
-| device_v_max (V) | at most 1.6 | 1.322 | 1.227 | 1.557 |
-| msb_on_settle_ps | at most 100 | 80.5 | 94.9 | 60.0 |
+| device_v_max (V) | at most 1.6 | 1.341 | 1.286 | 1.556 |
+| msb_on_settle_ps | at most 100 | 65.2 | 72.1 | 61.8 |
+| bit_skew_ps | at most 20 | 10.7 | 13.6 | 6.7 |
+| coarse_off_step_mv (carry bench) | | 44.8 | 37.9 | 53.0 |
 | unit_on_off_ratio | | 3.44 | 3.53 | 3.30 |
-| off_bottom_v, off_peak_v | | 0.066, 1.322 | 0.078, 0.875 | 0.064, 1.557 |
-| off_discharge_na | | 17.5 | 12.9 | 23.5 |
-| gate_amplitude_v, tap_amplitude_v | | 0.866, 0.467 | 0.546, 0.220 | 1.041, 0.558 |
-| fine_lsb_mhz | | 0.197 | 0.229 | 0.198 |
+| off_bottom_v, off_peak_v | | 0.066, 1.322 | 0.078, 0.874 | 0.063, 1.556 |
+| off_discharge_na | | 17.5 | 13.0 | 23.5 |
+| gate_amplitude_v, tap_amplitude_v | | 0.866, 0.467 | 0.546, 0.220 | 1.040, 0.558 |
+| fine_lsb_mhz | | 0.196 | 0.228 | 0.198 |
 | coarse_step_mhz | | 5.92 | 6.53 | 5.28 |
-| f_lock_m40_ghz, f_lock_125_ghz | | 3.9902, 4.0158 | 4.0186, 3.9986 | 3.9988, 4.0714 |
-| bit_skew_ps | | 166 | 236 | 125 |
-| drift_mhz_max | at most 0.5 a run | 0.422 | 0.468 | 0.415 |
-| off_bottom_move_mv, off_bottom_gap_mv | | 31.4, 20.8 | 33.6, 39.9 | 25.1, 9.9 |
-| ngspice CPU (s) | | 2570 | 2634 | 2275 |
+| f_lock_m40_ghz, f_lock_125_ghz | | 3.9897, 4.0158 | 4.0198, 3.9996 | 3.9988, 4.0713 |
+| drift_mhz_max | at most 0.5 a run | 0.477 | 0.469 | 0.363 |
+| off_bottom_move_mv, off_bottom_gap_mv | | 31.0, 21.8 | 24.4, 34.2 | 24.3, 17.9 |
+| ngspice CPU (s) | | 1328 | 1827 | 1112 |
 
 The worst overlap now lies between codes 0 and 1 at every corner, where the coarse step is
 largest against the fine range, and no longer at the 63 to 64 carry. It is thin at tt and ss,
 because the smaller C1 lowered the tap ratio and with it the fine bank's share of the tank.
 
-The largest device voltage at tt and ff is that of an off unit's node at its equilibrium, the
-VDS and VDB of its discharge device and the VSB of its pull device. At ss it is a PMOS in the
-flop of an upper bit's driver (bit 5 at tt and ss, bit 6 at ff), whose nodes swing about 0.1 V
-beyond the rails, most likely under the load of the driver's first inverter on the flop's
-inverted output (not traced). The oxide figure's largest value is that flop device too
-(1.358 V at ff), so the core's gate-to-channel voltage lies below it. The bare gate-to-bulk voltage of the core
-device XM1 reaches 2.180, 1.766 and 2.408 V at tt, ss and ff, while its channel is inverted.
-The kit gives no limit for that case, so it stays a listed open item.
+The largest device voltage at ff is that of an off unit's node at its equilibrium, the VDS and
+VDB of its discharge device and the VSB of its pull device. At tt and ss it is a device of the
+MSB's driver (xd6.xyn), whose internal nodes swing about 0.1 V beyond the rails. The bare
+gate-to-bulk voltage of the core device XM1 reaches 2.180, 1.766 and 2.407 V at tt, ss and ff,
+while its channel is inverted. The kit gives no limit for that case, so it stays a listed open
+item.
 
-The bench's CPU time rose from 696, 896 and 718 s to 2570, 2634 and 2275 s. The 127 units
-double the MOS count of the DCO and about double the CPU time of each transient: one frequency run of 11 ns at
-coarse 0 and tt, made outside the bench with its own routine, took 54 s of CPU before the
-redesign and about 105 s after it. The rest is the carry run, the off node's sweep and the
-frequency runs that were repeated from their off nodes' equilibrium or with a later window.
+The bench's CPU time rose from 696, 896 and 718 s to 2570, 2634 and 2275 s with the 127 units,
+and fell to 1328, 1827 and 1112 s with the matched bit drivers, which hold 140 transistors fewer
+than the kit flops and their tapers. One frequency run of 11 ns at coarse 0 and tt, made outside
+the bench with its own routine, took 54 s of CPU before the 127 units and about 105 s after
+them, with the kit flop drivers.
 
 ### Default code 8, tried and dropped
 
