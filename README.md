@@ -100,7 +100,8 @@ CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`,
 `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. On a clean
 clone of commit a26e0ae with an empty HOME and 8 cores it took 73.3 minutes (555 tests passed,
 SIGNOFF OPEN with every miss on the pending list, faults 4 of 4 caught), against the 30 it aims
-at. The figures above are that run's.
+at. The figures above are that run's. A second run on commit 8dcae68, which changed documents
+only, took 68.3 minutes and printed the same figures.
 
 | Command | What it does |
 |---|---|
