@@ -764,15 +764,16 @@ def off_level_step(run):
     return float(np.max(after) - np.mean(before))
 
 
-def carry_only(workdir):
-    """The carry run alone, with the off level: msb_on_settle_ps, bit_skew_ps and coarse_off_step_mv."""
+def carry_only(workdir, off_level=True):
+    """The carry run: msb_on_settle_ps, bit_skew_ps and, with off_level, coarse_off_step_mv."""
     progress(f"carry from {CARRY[0]} to {CARRY[1]} during oscillation")
-    carry = carry_step(workdir, record=[OFF_NODE])
+    carry = carry_step(workdir, record=[OFF_NODE] if off_level else [])
     vdd = spice.corner_vdd()
     print(f"msb_on_settle_ps = {on_settle(carry, vdd) * 1e12:.1f}")
     edges = line_crossings(carry, vdd)
     print(f"bit_skew_ps = {(max(edges.values()) - min(edges.values())) * 1e12:.1f}")
-    print(f"coarse_off_step_mv = {off_level_step(carry) * 1e3:.1f}")
+    if off_level:
+        print(f"coarse_off_step_mv = {off_level_step(carry) * 1e3:.1f}")
     progress("gate lines cross mid-swing at " + ", ".join(
         f"bit {k} {time * 1e9:.3f} ns" for k, time in sorted(edges.items())))
 
@@ -1276,14 +1277,7 @@ def main(argv=None):
         print(f"bias_step_envelope = {bias_step(workdir):.4f}")
 
         # Turn the MSB on during oscillation
-        progress(f"carry from {CARRY[0]} to {CARRY[1]} during oscillation")
-        carry = carry_step(workdir)
-        vdd = spice.corner_vdd()
-        print(f"msb_on_settle_ps = {on_settle(carry, vdd) * 1e12:.1f}")
-        edges = line_crossings(carry, vdd)
-        print(f"bit_skew_ps = {(max(edges.values()) - min(edges.values())) * 1e12:.1f}")
-        progress("gate lines cross mid-swing at " + ", ".join(
-            f"bit {k} {time * 1e9:.3f} ns" for k, time in sorted(edges.items())))
+        carry_only(workdir, off_level=False)
 
         # Report every run's drift and the off nodes against their equilibrium
         report_drift(drifts)

@@ -1237,19 +1237,24 @@ def start_loop_runs(workdir, widths, dco):
     in threads meanwhile and keeps them for the loop bench. A failure here is only logged,
     because the loop bench then runs them itself and fails on its own.
     """
+    failures = (fit.FitError, model.ModelError, spice.SimulationError, BenchError, OSError, ValueError)
+
     def both():
-        preset = loop_preset(widths, dco)
+        try:
+            preset = loop_preset(widths, dco)
+        except failures as error:
+            log(f"no preset for the loop bench's runs here, so they are left to that bench: {error}")
+            return
         with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = [pool.submit(shared_settling, workdir, preset, widths),
-                    pool.submit(shared_transistor, workdir, widths, dco, preset, TRANSISTOR_CYCLES,
-                                TRANSISTOR_STEP_PS, "transistor")]
-            for future in runs:
+            runs = {"settling": pool.submit(shared_settling, workdir, preset, widths),
+                    "transistor": pool.submit(shared_transistor, workdir, widths, dco, preset, TRANSISTOR_CYCLES,
+                                              TRANSISTOR_STEP_PS, "transistor")}
+            for name, future in runs.items():
                 try:
                     future.result()
-                except (fit.FitError, model.ModelError, spice.SimulationError, BenchError, OSError,
-                        ValueError) as error:
-                    log(f"closed-loop run for the loop bench failed here and is left to that bench: {error}")
-        log("the loop bench's settling and transistor runs are kept for it")
+                    log(f"the loop bench's {name} run is kept for it")
+                except failures as error:
+                    log(f"the loop bench's {name} run failed here and is left to that bench: {error}")
 
     pool = ThreadPoolExecutor(max_workers=1)
     future = pool.submit(both)

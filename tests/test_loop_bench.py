@@ -132,3 +132,20 @@ def test_compensation_with_missing_waveforms_fails():
     t = np.linspace(0, 4e-9, 11)
     with pytest.raises(loop.BenchError):
         loop.node_shifts(["a", "b"], {"a": 0.0, "b": 0.0}, t, [np.zeros_like(t)])
+
+
+def test_a_failed_preset_in_the_model_bench_is_left_to_the_loop_bench(monkeypatch):
+    def failing(widths, dco):
+        raise fit.FitError("no run near the target")
+    monkeypatch.setattr(loop, "loop_preset", failing)
+    assert loop.start_loop_runs(Path("."), None, None).result(timeout=10) is None
+
+
+def test_a_failed_closed_loop_run_in_the_model_bench_is_left_to_the_loop_bench(monkeypatch):
+    monkeypatch.setattr(loop, "loop_preset", lambda widths, dco: "preset")
+
+    def failing(*args):
+        raise loop.spice.SimulationError("ngspice failed")
+    monkeypatch.setattr(loop, "shared_settling", failing)
+    monkeypatch.setattr(loop, "shared_transistor", failing)
+    assert loop.start_loop_runs(Path("."), None, None).result(timeout=10) is None
