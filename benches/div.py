@@ -42,6 +42,8 @@ DCO_STOP = 8e-9
 DCO_WINDOW = 1e-9
 DCO_SETTLED = 0.03
 DCO_STEP = 5e-12
+# Peak current of the kick that starts the DCO, 0.75 pC in its 50 ps
+KICK = 15e-3
 
 # Lock placement
 LOCK_TOLERANCE = 3e-12
@@ -196,8 +198,9 @@ def dco_ports(text):
     return match.group(1).split()
 
 
-def dco_pins(ports, bias):
-    """Bench node for each dco port, at the given bias code, mid coarse code and half the fine bank."""
+def dco_pins(ports, bias, coarse=None, fine=None):
+    """Bench node for each dco port at the given codes: by default mid coarse code and half the
+    fine bank."""
     groups = {}
     for port in ports:
         match = re.fullmatch(r"([BCF])(\d+)", port, re.IGNORECASE)
@@ -207,7 +210,12 @@ def dco_pins(ports, bias):
         raise BenchError(f"dco ports lack a bias, coarse or fine group: {' '.join(ports)}")
     if bias >= 2 ** len(groups["B"]) or bias < 0:
         raise BenchError(f"bias code {bias} does not fit {len(groups['B'])} bits")
-    codes = {"B": bias, "C": 2 ** (len(groups["C"]) - 1)}
+    fine = len(groups["F"]) // 2 if fine is None else fine
+    if not 0 <= fine <= len(groups["F"]):
+        raise BenchError(f"fine code {fine} does not fit {len(groups['F'])} units")
+    codes = {"B": bias, "C": 2 ** (len(groups["C"]) - 1) if coarse is None else coarse}
+    if not 0 <= codes["C"] < 2 ** len(groups["C"]):
+        raise BenchError(f"coarse code {coarse} does not fit {len(groups['C'])} bits")
     fixed = {"VDD": "vddo", "VSS": "0", "GP": "gp", "GN": "gn", "SP": "tapp", "SN": "tapn",
              "IBIAS": "idco", "FAST": "fast", "CLK": "dcock"}
     nodes = []
@@ -221,7 +229,7 @@ def dco_pins(ports, bias):
             raise BenchError(f"dco port {port} has no bench node")
         group, index = match.group(1), int(match.group(2))
         if group == "F":
-            level = index < len(groups["F"]) // 2
+            level = index < fine
         else:
             level = (codes[group] >> index) & 1
         nodes.append("vddo" if level else "0")
@@ -240,10 +248,12 @@ def needed_cells():
                          f"the div bench's cell list must name them")
 
 
-def deck(stop, step, source, latches=False, reference=None, restart=None, initial="", centred=True):
+def deck(stop, step, source, latches=False, reference=None, restart=None, initial="", centred=True,
+         kick=KICK):
     """Dividers with bias_gen, clk_mux and the detector as loads, and the state latches or their inputs.
 
-    source is ("sine", frequency, amplitude, level), ("rest", level) or ("dco", pins).
+    source is ("sine", frequency, amplitude, level), ("rest", level) or ("dco", pins), and kick
+    the peak of the charge pulse that starts the DCO.
     """
     levels = ["dco", "detector", "pll_analog"] if source[0] == "dco" else ["detector", "pll_analog"]
     # Solve the DCO's deck with KLU, which halves its run and fails only on nodesets, of which it has none
@@ -268,7 +278,7 @@ def deck(stop, step, source, latches=False, reference=None, restart=None, initia
                   "VCKIN dcockin 0 PULSE({vdd} 0 0.3n 50p 50p 0.45n 1n 3)",
                   "XCKBUF dcock dcockin vddo 0 sg13g2_inv_1", "CWCK dcock 0 6f",
                   "* start-up kick into the tank, as in the dco bench",
-                  "IKICK gn gp PULSE(0 15m 50p 20p 20p 30p)"]
+                  f"IKICK gn gp PULSE(0 {kick:.4g} 50p 20p 20p 30p)"]
     else:
         lines += ["* stands for the DCO tail reference",
                   "XLDCO idco idco 0 0 sg13_lv_nmos w=10.5u l=0.35u ng=2"]

@@ -31,6 +31,13 @@ CORNERS = {
     "ff": dict(mos="ff", rcap="bcs", dio="ff", vdd=1.26, temp=-40),
 }
 
+# Crossings of the specification's ranges, which the crossing bench runs by name: fast and hot
+# at low supply, and slow devices against fast passives
+CROSSINGS = {
+    "fast_hot": dict(mos="ff", rcap="bcs", dio="ff", vdd=1.14, temp=125),
+    "slow_passive": dict(mos="ss", rcap="bcs", dio="ss", vdd=1.14, temp=125),
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -42,12 +49,20 @@ def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+def conditions(name):
+    """Models, supply and temperature of a corner or a crossing."""
+    found = CORNERS.get(name) or CROSSINGS.get(name)
+    if found is None:
+        raise SimulationError(f"no corner or crossing named {name!r}")
+    return found
+
+
 def corner_vdd():
-    return float(os.environ.get("SIGNOFF_VDD", CORNERS[corner_name()]["vdd"]))
+    return float(os.environ.get("SIGNOFF_VDD", conditions(corner_name())["vdd"]))
 
 
 def corner_temp():
-    return float(os.environ.get("SIGNOFF_TEMP", CORNERS[corner_name()]["temp"]))
+    return float(os.environ.get("SIGNOFF_TEMP", conditions(corner_name())["temp"]))
 
 
 def header(workdir):
@@ -56,7 +71,7 @@ def header(workdir):
     if given:
         return Path(given)
     name = corner_name()
-    corner = CORNERS[name]
+    corner = conditions(name)
     lines = [f"* {name}",
              f".lib {MODELS}/cornerMOSlv.lib mos_{corner['mos']}",
              f".lib {MODELS}/cornerMOShv.lib mos_{corner['mos']}",
