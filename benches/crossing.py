@@ -173,6 +173,8 @@ def one_crossing(name, workdir, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DCO start-up and divider at the specification's crossings")
+    parser.add_argument("crossings", nargs="*", metavar="CROSSING",
+                        help=f"crossings to run (default all: {', '.join(spice.CROSSINGS)})")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once in each crossing")
     parser.add_argument("--one", choices=sorted(spice.CROSSINGS), help=argparse.SUPPRESS)
     parser.add_argument("--workdir", type=Path, help="run folder (sign-off's, else a fresh temporary one)")
@@ -190,9 +192,14 @@ def main(argv=None):
         progress(f"{args.one}: ngspice CPU {used.ru_utime + used.ru_stime:.0f} s")
         return 0
 
+    unknown = [name for name in args.crossings if name not in spice.CROSSINGS]
+    if unknown:
+        parser.error(f"no crossing named {', '.join(unknown)}")
+
     # Each crossing in its own process, with its own models in place of the corner's
     processes = []
-    for name, corner in spice.CROSSINGS.items():
+    for name in args.crossings or spice.CROSSINGS:
+        corner = spice.CROSSINGS[name]
         env = dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_VDD=str(corner["vdd"]),
                    SIGNOFF_TEMP=str(corner["temp"]))
         env.pop("SIGNOFF_HEADER", None)

@@ -5,14 +5,17 @@ V {}
 S {}
 E {}
 T {Differential Colpitts core with tail DAC} -100 -420 0 0 0.6 0.6 {}
-T {core pair, gates at VDD through the coil} -100 -200 0 0 0.4 0.4 {}
+T {core pair, gates at VDD through the coil, bulks on the sources} -100 -200 0 0 0.4 0.4 {}
 T {0.11 mA/um at code 10, gm near
-its Colpitts optimum at 4 nH} 140 -10 0 0 0.2 0.2 {}
+its Colpitts optimum at 3.9 nH} 140 -10 0 0 0.2 0.2 {}
 T {matches M1} 140 170 0 0 0.2 0.2 {}
 T {drain feed} 600 -200 0 0 0.4 0.4 {}
-T {27 ohm, 0.28 V at 10.4 mA, 45
-ohm stopped the DCO at ff and
-125 C} 840 -10 0 0 0.2 0.2 {}
+T {rhigh, 41 ohm at 27 C, 48 ohm at -40 C
+and 33 ohm at 125 C: holds the gate
+swing at ff within the bank devices'
+1.6 V and leaves the core its drain
+room at 125 C, where the tail runs
+highest} 840 -10 0 0 0.2 0.2 {}
 T {9.6 pF, holds VD at AC ground
 down to 0.6 GHz} 840 170 0 0 0.2 0.2 {}
 T {The drains sit one IR drop below VDD,
@@ -104,14 +107,14 @@ C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=B3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=45u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=GP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VD}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=SP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l4 lab=SP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M2 l=0.13u w=45u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l5 lab=GN}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l6 lab=VD}
-C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l7 lab=SN}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l8 lab=SN}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RD w=20u l=1.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 0 0 0 {name=RD w=60u l=1.69u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l10 lab=VD}
 C {sg13g2_pr/cap_cmim.sym} 720 180 0 0 {name=CD w=80u l=80u m=1 model=cap_cmim spiceprefix=X}
@@ -251,3 +254,91 @@ C {devices/lab_pin.sym} 2080 1680 0 0 {name=l113 lab=FAST}
 C {devices/lab_pin.sym} 2120 1650 0 1 {name=l114 lab=FASTB}
 C {devices/lab_pin.sym} 2120 1680 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2120 1710 0 1 {name=l116 lab=VSS}
+T {isolated p-wells of the core pair} -100 330 0 0 0.4 0.4 {}
+C {sg13g2_pr/isolbox.sym} 0 480 0 0 {name=ISOP model=isolbox l=8u w=12u spiceprefix=X}
+C {devices/lab_pin.sym} 0 420 0 1 {name=l117 lab=SP}
+C {devices/lab_pin.sym} 0 480 0 1 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 0 540 0 1 {name=l119 lab=VSS}
+T {12 by 8 um around M1's 13
+fingers, about 55 fF on SP} 140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 0 720 0 0 {name=ISON model=isolbox l=8u w=12u spiceprefix=X}
+C {devices/lab_pin.sym} 0 660 0 1 {name=l120 lab=SN}
+C {devices/lab_pin.sym} 0 720 0 1 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 0 780 0 1 {name=l122 lab=VSS}
+T {matches ISOP} 140 680 0 0 0.2 0.2 {}
+T {With each bulk on its source the core loses
+its body effect and gmb, which raises the taps
+by about 35 mV and takes about a fifth of the
+source node's loss away at ss.} -100 840 0 0 0.2 0.2 {}
+T {tail headroom limiter} 4900 -200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 0 0 0 {name=MRC l=0.13u w=3.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 0 0 0 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 5020 -30 0 1 {name=l124 lab=RD}
+C {devices/lab_pin.sym} 5020 0 0 1 {name=l125 lab=RT}
+C {devices/lab_pin.sym} 5020 30 0 1 {name=l126 lab=RT}
+T {one core finger} 5140 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 5000 180 0 0 {name=RRD w=2u l=1.42u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 5000 150 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 5000 210 0 1 {name=l128 lab=RD}
+T {rhigh like RD, the core's drain
+drop at a finger's current} 5140 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 360 0 0 {name=MRT l=0.13u w=20.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 360 0 0 {name=l129 lab=IBIAS}
+C {devices/lab_pin.sym} 5020 330 0 1 {name=l130 lab=RT}
+C {devices/lab_pin.sym} 5020 360 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 5020 390 0 1 {name=l132 lab=RSR}
+T {six times MRC, so RT sits where
+the taps sit at code 10} 5140 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 540 0 0 {name=SR l=0.13u w=18.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 540 0 0 {name=l133 lab=VDD}
+C {devices/lab_pin.sym} 5020 510 0 1 {name=l134 lab=RSR}
+C {devices/lab_pin.sym} 5020 540 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 5020 570 0 1 {name=l136 lab=VSS}
+T {replica of MRT's bit switch} 5140 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 5000 780 0 0 {name=ISOR model=isolbox l=6u w=7u spiceprefix=X}
+C {devices/lab_pin.sym} 5000 720 0 1 {name=l137 lab=RT}
+C {devices/lab_pin.sym} 5000 780 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 5000 840 0 1 {name=l139 lab=VSS}
+T {isolated p-well of MRC and MLD} 5140 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1020 0 0 {name=MLD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 1020 0 0 {name=l140 lab=IBIAS}
+C {devices/lab_pin.sym} 5020 990 0 1 {name=l141 lab=LD}
+C {devices/lab_pin.sym} 5020 1020 0 1 {name=l142 lab=RT}
+C {devices/lab_pin.sym} 5020 1050 0 1 {name=l143 lab=RT}
+T {conducts once RT falls below IBIAS
+less a threshold, the saturation
+edge of a tail unit} 5140 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 1200 0 0 {name=MPD l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 1200 0 0 {name=l144 lab=LD}
+C {devices/lab_pin.sym} 5020 1170 0 1 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 5020 1200 0 1 {name=l146 lab=VDD}
+C {devices/lab_pin.sym} 5020 1230 0 1 {name=l147 lab=LD}
+T {mirror input} 5140 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 1380 0 0 {name=MPM l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 1380 0 0 {name=l148 lab=LD}
+C {devices/lab_pin.sym} 5020 1350 0 1 {name=l149 lab=VDD}
+C {devices/lab_pin.sym} 5020 1380 0 1 {name=l150 lab=VDD}
+C {devices/lab_pin.sym} 5020 1410 0 1 {name=l151 lab=SH}
+T {times 4} 5140 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1560 0 0 {name=MND l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 1560 0 0 {name=l152 lab=SH}
+C {devices/lab_pin.sym} 5020 1530 0 1 {name=l153 lab=SH}
+C {devices/lab_pin.sym} 5020 1560 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 5020 1590 0 1 {name=l155 lab=VSS}
+T {mirror input} 5140 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1740 0 0 {name=MSH l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 1740 0 0 {name=l156 lab=SH}
+C {devices/lab_pin.sym} 5020 1710 0 1 {name=l157 lab=IBIAS}
+C {devices/lab_pin.sym} 5020 1740 0 1 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 5020 1770 0 1 {name=l159 lab=VSS}
+T {times 4, so MLD's current is drawn
+sixteen times from the mirror node} 5140 1720 0 0 0.2 0.2 {}
+T {The replica runs at the core's density and the
+tail's, so RT follows the taps' level. Where the
+tail would leave saturation (hot, fast devices or
+low rppd at 1.14 V), MLD turns on and the mirror
+node gives up current until RT recovers. At tt and
+ff the limiter is off. Its loop gain is about 1.4
+at the slow-passive crossing, with 123 degrees of
+phase margin, and below 1 elsewhere, so it limits
+softly and does not ring.} 4900 1900 0 0 0.2 0.2 {}

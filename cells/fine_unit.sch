@@ -11,14 +11,16 @@ T {static control, minimum drive} 140 170 0 0 0.2 0.2 {}
 T {static control} 140 350 0 0 0.2 0.2 {}
 T {static control} 140 530 0 0 0.2 0.2 {}
 T {varactors} 600 -200 0 0 0.4 0.4 {}
-T {about 0.25 MHz at 4 GHz through
-the tap ratio} 840 -10 0 0 0.2 0.2 {}
+T {about 0.2 MHz at 4 GHz through
+the tap ratio; l 0.22 um keeps the
+fine range above a coarse step} 840 -10 0 0 0.2 0.2 {}
 T {matches VP} 840 170 0 0 0.2 0.2 {}
 T {The channel ends sit on the tap and the
 driver swings the gate, so a set bit
 inverts the channel with the full VDD at
-every corner and the unit's step hardly
-depends on the tap's bias.} 600 320 0 0 0.2 0.2 {}
+every corner. The tap's swing still
+depletes the channel near its peaks, so
+the step shrinks as the swing grows.} 600 320 0 0 0.2 0.2 {}
 T {The varactors stay at rfmode=0, because
 rfmode=1 selects the non-quasi-static
 model, which doubles the bench's CPU time.} 600 460 0 0 0.2 0.2 {}
@@ -47,12 +49,12 @@ C {devices/lab_pin.sym} -20 540 0 0 {name=l13 lab=FB}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l14 lab=G}
 C {devices/lab_pin.sym} 20 540 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=VP l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=VP l=0.22u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l17 lab=G}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l18 lab=SP}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l20 lab=SP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 180 0 0 {name=VN l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 180 0 0 {name=VN l=0.22u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l21 lab=G}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l22 lab=SN}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l23 lab=VSS}

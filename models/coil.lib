@@ -1,14 +1,14 @@
-* Differential centre-tapped coil, 4.0 nH, Q = 10 at 4 GHz and 27 C
+* Differential centre-tapped coil, 3.9 nH, Q = 10 at 4 GHz and 27 C
 
 * The kit has no inductor model, so the coil is this lumped pi model of plain L, R, C
 * and K elements and stays outside every drawn cell. The halves are coupled (k = 0.5)
-* as in a symmetric spiral. Differential current sees 2*Lhalf*(1+k) = 4.0 nH, while
+* as in a symmetric spiral. Differential current sees 2*Lhalf*(1+k) = 3.9 nH, while
 * common-mode current sees only Lhalf*(1-k). The series resistance is the winding's
 * aluminium with its 3.9e-3/K on the circuit temperature (nominal 27 C), so Q falls to
 * about 7.2 at 125 C and rises to about 13.5 at -40 C. The shunt legs return to the centre
 * tap because the model has no substrate pin.
 .subckt coil_pi GP GN CT
-.param lhalf=1.3333n kcouple=0.5 rhalf=5.027 cshunt=25f
+.param lhalf=1.3n kcouple=0.5 rhalf=4.901 cshunt=25f
 
 * half windings
 L1 GP M1 {lhalf}

@@ -32,10 +32,11 @@ CORNERS = {
 }
 
 # Crossings of the specification's ranges, which the crossing bench runs by name: fast and hot
-# at low supply, and slow devices against fast passives
+# at low supply, slow devices against fast passives, and slow and cold
 CROSSINGS = {
     "fast_hot": dict(mos="ff", rcap="bcs", dio="ff", vdd=1.14, temp=125),
     "slow_passive": dict(mos="ss", rcap="bcs", dio="ss", vdd=1.14, temp=125),
+    "slow_cold": dict(mos="ss", rcap="wcs", dio="ss", vdd=1.14, temp=-40),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -1,6 +1,6 @@
 # DCO design notes
 
-The DCO is a differential Colpitts oscillator around a 4.0 nH centre-tapped coil. The core
+The DCO is a differential Colpitts oscillator around a 3.9 nH centre-tapped coil. The core
 pair's gates sit on the tank, with the coil's centre tap at VDD, and each source drives the
 opposite half of a tail DAC. The coarse bank sits across the gates, and the fine bank and the
 next stages (cml_div2 and clk_mux) sit on the source taps, where C1/(C1+C2) shelters the tank
@@ -9,18 +9,28 @@ fine code F63..F0.
 
 | Cell | Contents |
 |---|---|
-| coil_pi (models/coil.lib) | 4.0 nH differential, Q 10 at 4 GHz and 27 C, aluminium's 3.9e-3/K on its series resistance, so Q is about 7.2 at 125 C and 13.5 at -40 C |
-| colpitts_core | 45 um core pair (l 0.13 um), drains fed from VDD through 27 ohm of rppd and 9.6 pF, C1 of 1.21 pF and no drawn C2, 4-bit tail DAC of 27 um units, tail gate filter with its fast-settle switch |
+| coil_pi (models/coil.lib) | 3.9 nH differential, Q 10 at 4 GHz and 27 C, aluminium's 3.9e-3/K on its series resistance, so Q is about 7.2 at 125 C and 13.5 at -40 C |
+| colpitts_core | 45 um core pair (l 0.13 um) in isolated p-wells with each bulk on its source, drains fed from VDD through 41 ohm of rhigh and 9.6 pF, C1 of 1.21 pF and no drawn C2, 4-bit tail DAC of 27 um units, tail gate filter with its fast-settle switch, tail headroom limiter |
 | coarse_bank | 7-bit binary bank of 127 identical units (coarse_unit), grouped by bit, with their bit drivers (coarse_driver), each retiming its bit on CLK, and the off level VOFF and pull device gate VP made from the supply |
-| fine_bank | 64 gate-driven varactor units of 0.15 by 0.2 um on each tap |
+| fine_bank | 64 gate-driven varactor units of 0.15 by 0.22 um on each tap |
 
 ## Core and tail
 
-The core runs at 0.109 to 0.115 mA/um at the default bias code 10 and at 0.089 to
-0.095 mA/um at code 8, below the 0.1 mA/um floor, so the default stays at 10. The source node has no drawn C2:
-its capacitance is the tail, the fine bank, the core's own junction and the tap loads, about
-0.85 pF, which with C1 of 1.21 pF gives a tap ratio near 0.58. The drain node VD sits one IR drop below
-VDD, so the core enters triode at the gate peaks first at ff, which limits the amplitude there.
+The core runs at 0.105 to 0.116 mA/um at the default bias code 10, and code 8 would put it
+below the 0.1 mA/um floor, so the default stays at 10. The source node has no drawn C2: its
+capacitance is the tail, the fine bank, the core's isolated well and the tap loads, about
+0.9 pF, which with C1 of 1.21 pF gives a tap ratio near 0.58. The drain node VD sits one IR
+drop below VDD, so the core enters triode at the gate peaks first at ff, which limits the
+amplitude there and keeps the bank's devices within the kit's 1.6 V. The drain feed is rhigh,
+whose -2300 ppm/K makes it 48 ohm at -40 C and 33 ohm at 125 C (41 ohm at 27 C, typical
+passives). The cold, fast corner, where the swing is largest, therefore gets the largest drop,
+and the hot crossings, where the tail current is highest, keep the room the core needs.
+
+Each core device sits in an isolated p-well (the kit's isolbox, 12 by 8 um) whose bulk
+contact is its own source. The core therefore has no body effect and no gmb. At a given
+current the taps sit about 35 mV higher than with the bulks on VSS, which is headroom for the
+tail, and the gmb term, about a fifth of the source node's loss at ss, is gone. The well's
+junction to the buried n-layer adds about 55 fF to each tap.
 
 The tail DAC has four binary bits of 27 um units on each side. Every tail gate stays biased
 from a filtered copy of the mirror node through 1 kohm, and each bit is switched in its
@@ -32,6 +42,50 @@ switch across its resistor is closed for about half a microsecond after every en
 power-up below). The gates of each side follow the opposite tap through 0.6 pF,
 which adds the tail's transconductance to the negative conductance at the taps. The mirror
 reference carries a replica of a bit's switch in its source.
+
+## Tail headroom limiter
+
+At 1.14 V the taps sit one core VGS below VDD, and a tail unit needs 0.21 to 0.24 V of VDS to
+stay saturated. bias_gen's beta multiplier raises its current as the mobility falls with
+temperature, and as 1/R^2 with the rppd, so with fast devices at 125 C, or slow devices with
+low rppd, code 10 would carry 30 to 55 % more than at tt and push the tail into triode. Its
+conductance then loads the taps, and the loop gain and the tap swing fall as the code rises.
+The limiter holds the tail at the edge of saturation there and is off where there is headroom.
+
+A replica of one core finger (MRC, in its own isolated well, with the core's drain drop in RRD)
+sits on a code-10 tail slice (MRT, with a bit switch SR), so RT follows the taps' level at
+code 10. MLD, in the replica's well, conducts once RT falls below IBIAS less its threshold,
+which is the saturation edge of a tail unit. Two mirrors draw sixteen times its current from
+the mirror node IBIAS, and the mirror current falls until RT recovers. The limiter acts ahead
+of the tail filter, so it sets the tail's DC current and leaves the filter's attenuation of
+the bias noise as it was.
+
+| Device | Size (l 0.13 um unless given) | Reason |
+|---|---|---|
+| MRC | 3.46 um, one finger | one finger of the core, bulk on RT |
+| RRD | rhigh 2 by 1.42 um, 1.09 kohm at 27 C | the core's drain drop at one finger's current, with RD's temperature coefficient |
+| MRT, SR | 20.8 um and 18.4 um, 4 fingers | six times MRC, the code-10 tail at the core's density, and its bit switch |
+| ISOR | isolbox 7 by 6 um | the well of MRC and MLD |
+| MLD | 2 um | turns on at the tail's saturation edge |
+| MPD, MPM | PMOS 1 and 4 um, l 0.26 um | first mirror, times 4 |
+| MND, MSH | 1 and 4 um, l 0.26 um | second mirror, times 4, into IBIAS |
+
+The replica draws about four times the mirror current, 0.38 mA at tt. The operating points
+below are from DC runs of the dco bench's deck at coarse 127, fine full and code 10, and the
+loop gain from an AC run with the loop broken at MSH's gate, all made outside the bench on
+the schematic.
+
+| Corner or crossing | Core current a side (mA) | Taps (V) | Tail VDS less VDSAT (mV) | Current drawn from IBIAS (uA) | Limiter loop gain |
+|---|---|---|---|---|---|
+| tt | 4.96 | 0.372 | 175 | 0.7 | 0.05 |
+| ss | 4.70 | 0.279 | 56 | 14.7 | 0.78 |
+| ff | 5.21 | 0.464 | 281 | 0.01 | 0.01 |
+| ff devices, bcs passives, 1.14 V, 125 C | 6.95 | 0.312 | 54 | 23.6 | 0.93 |
+| ss devices, bcs passives, 1.14 V, 125 C | 5.46 | 0.254 | 19 | 32.4 | 1.37 |
+
+Without the limiter (the same runs on an earlier cut, with the 27 ohm feed and the 4.0 nH coil)
+the two crossings carried 7.8 and 6.5 mA a side, and the second sat 46 mV below VDSAT. The loop has 123 degrees of phase margin
+where its gain passes 1, so it limits softly and does not ring.
 
 ## Tail power-up
 
@@ -427,39 +481,45 @@ at code 10, but the core fell below 0.1 mA/um at every corner (0.0894, 0.0952 an
 ss and ff), and device_v_max at ff rose from 1.70 V to 1.73 V, because the gate amplitude at ff
 did not fall (1.007 V a side against 0.989 V). The overlap was 42.0, 21.9 and 54.9 %.
 
-The loop gain at ss falls as the bias code rises (1.42, 1.36, 1.25 and 1.08 at codes 8, 10, 12
-and 15), because above code 10 the tail enters triode. Code 10 therefore sits above the slow
-corner's optimum, and the sequencer's step up from code 10 finds a loop gain of 1.08 at
-code 15 at ss.
+With the limiter and the isolated wells the loop gain at ss is 1.63, 1.66, 1.60 and 1.41 at
+codes 8, 10, 12 and 15 (dco bench, loop_gain_bN), so code 10 sits at the slow corner's optimum.
 
-### Crossing: ff process, 1.14 V, 125 C
+### Crossings
 
-The repaired DCO (127 identical coarse units, discharge and pull devices, off level near 0.3 V)
-was run at this crossing with `signoff sim signoff/pll.toml dco --corner ff --at vdd=1.14 --at
-temp=125` on commit f51eb3f (schematic, 1594 s of ngspice CPU). The band and the bank hold
-there, and the loop gain at the default code misses its 1.1 by a little.
+The crossing bench (`benches/crossing.py`, signoff bench `crossing`) runs the DCO level with
+its own bias_gen, the bank clock from a kit inverter, and on the taps what pll_analog hangs
+there (cml_div2, tspc_div16, clk_mux with SEL low and the detector), with pll_analog's wire
+loads, at two crossings of the specification's ranges, each with its own models: ff devices
+with bcs passives, 1.14 V and 125 C, and ss devices with bcs passives, 1.14 V and 125 C. Each
+run starts from a 1 fC differential kick and lasts 40 ns. The bench steps the bias code up
+from the logic's reset code as the start-up check does, at coarse 0 and 127 with the fine
+code at 32, accepts the first code at which DIV comes exactly 32 tap periods apart at both
+ends, adds the reset margin, and checks DIV at both ends and mid band at that code. It prints
+`NAME_started` (the DCO starts at both ends at every code from the first to the one a cold
+start sets) and `NAME_div_ok`, which are project rows.
 
-| Figure | Value |
-|---|---|
-| dco_loop_gain at codes 8, 10, 12, 15 | 1.269, 1.089, 0.932, 0.720 |
-| gm_rp at code 10 | 4.361 |
-| tail VDS at codes 8, 10, 12, 15 (V) | 0.275, 0.230, 0.191, 0.147 |
-| core_density_ma_um | 0.170 |
-| band_low, band_high (GHz) | 3.7449, 4.3842 |
-| overlap_pct | 66.7 |
-| device_v_max (V), bare VGB (V) | 1.219, 1.595 |
-| msb_on_settle_ps, bit_skew_ps (kit-flop drivers) | 56.6, 186.3 |
-| bias_step_envelope | 0.216 |
-| largest in-window drift (MHz) | 0.381 |
+| Figure | ff devices, bcs | ss devices, bcs |
+|---|---|---|
+| code accepted, code a cold start sets | 10, 11 | 10, 11 |
+| started, div_ok | 1, 1 | 1, 1 |
+| taps at code 11, coarse 0, 64 and 127 (mV peak a side) | 348, 311, 276 | 378, 330, 281 |
+| frequency at code 11, coarse 0 and 127, fine 32 (GHz) | 4.362, 3.738 | 4.363, 3.724 |
+| ngspice CPU (s) | 1672 | 1663 |
 
-Above code 10 the tail enters triode, so the loop gain falls under 1 at code 12, and the bias
-step from 11 to 12 nearly stops the oscillation (envelope at 22 % of its level). The start-up
-search begins at code 10, which oscillates here, and adds its margin of one code, so the loop
-would run at code 11, between loop gains of 1.089 and 0.932. A margin step that raises the
-tail current lowers the loop gain at this crossing, which is the slow corner's problem noted
-above in a stronger form. The earlier cut of the bank gave 1.096 at code 10 here. The case stays
-listed as open with these figures, since dco_loop_gain is judged at code 10 and misses by 0.011.
+These are from the schematic, `python3 benches/crossing.py fast_hot slow_passive --jobs 3`
+on the tree of this change. Before the mend the same bench found no code from 10 to 15 that
+divided at both ends at either crossing (Problems met). At the fast crossing's band bottom the
+divider failed with 253 mV a side and divided with 276 mV (Problems met), so the margin there
+is small. The bench does not
+run the band search or the loop on transistors at the crossings. It shows the start-up check's
+condition and divider edges across the band at the code the loop runs at.
 
+The third crossing, ss devices with wcs passives at 1.14 V and -40 C, is in the bench's list
+(`python3 benches/crossing.py slow_cold`) but not in signoff's command. Two of its points were
+run by hand with the bench's `point` routine: at code 11, coarse 127, fine 32 the DCO runs at 3.433
+GHz with 451 mV a side and divides, but at code 10, coarse 0, fine 32 it runs at 4.126 GHz
+with 505 mV a side while tspc_div16's internal clock stays flat, so DIV stops. That divider
+fault is listed in `signoff/pending`.
 
 ## Source-node conductance budget
 
@@ -476,28 +536,17 @@ conductance with every active gm cancelled is 4.25 mS at the small-signal resona
 
 On each source node the tail's on bits give 6.6 mS of gds (5.3 mS of it from bit 3), the
 core's gds 1.7 mS and its gmb 2.3 mS. The tail is therefore the largest single term, and every
-step of the code adds to it. These figures come from one AC run of the bench's own routines
+step of the code adds to it. The core's bulks now sit on its sources, so the gmb term is gone. These figures come from one AC run of the bench's own routines
 (small_signal and bank_admittance) and a coil-alone AC run, made for this note outside the
 bench, on the schematic at ss.
 
 
 ## Tail VDS margin at 1.14 V and 125 C
 
-The tail's VDS at ss after the bank redesign (run above) is 0.259, 0.220, 0.186 and 0.146 V
-at codes 8, 10, 12 and 15, and the loop gain 1.38, 1.33, 1.23 and 1.07. The table below
-predates it. The tail's VDS is the tap voltage less the switch drop. At ss the largest bit's VDS and the
-kit model's saturation voltage (VDSAT) are:
-
-| Bias code | Tail VDS (V) | Margin to VDSAT |
-|---|---|---|
-| 8 | 0.259 | not read |
-| 10 | 0.220 | 7 mV (VDSAT 0.213 V) |
-| 12 | 0.186 | below VDSAT |
-| 15 | 0.146 | below VDSAT |
-
-Above code 10 the tail enters triode at ss, and its gds grows faster than the core's gm, which
-is why the loop gain falls with the code there. At the crossing of ff process, 1.14 V and
-125 C the VDS at code 10 is 0.229 V with 7.7 mA a side, and the loop gain 1.10.
+The tail's VDS at ss is 0.305, 0.261, 0.223 and 0.175 V at codes 8, 10, 12 and 15 (dco bench,
+tail_vds_v_bN), which is the tap voltage less the switch drop. The kit model's saturation
+voltage of the largest bit is about 0.207 V at code 10, so the tail leaves saturation between
+codes 12 and 15 and the loop gain falls from 1.60 to 1.41 there.
 
 
 ## Problems met
@@ -773,3 +822,52 @@ few millivolts short after the switch opened decays over 7.6 us, so the end of a
 still carried that error and the settling time came out short. The bias bench now takes the
 final current from the operating point with EN high.
 
+### At 1.14 V and 125 C the loop could not start
+With fast devices, or with slow devices and low rppd, the beta multiplier's current rose with
+the mobility's fall and as 1/R^2, and the tail left saturation at code 10, 1.14 V and 125 C.
+The loop gain and the tap swing then fell as the code rose. The crossing bench (schematic,
+commit 43a7853) found no bias code from 10 to 15 at which the divider counted at both band
+ends: at the fast crossing the DCO ran with 130 to 210 mV a side on the taps, too little for
+cml_div2, or died away, and with slow devices and bcs passives it died away at the bottom of
+the band at every code. The start-up check begins at code 10 and only steps up, away from the
+codes that worked.
+
+The attempts below were judged by the small-signal loop gain at coarse 127, fine full (AC runs
+of the dco bench's deck, made outside the bench), except where a bench is named.
+
+| Attempt | Slow devices, bcs, codes 10 and 11 | Fast devices, bcs, codes 10 and 11 | Outcome |
+|---|---|---|---|
+| as built | 0.88, 0.82 | 1.09, 1.01 | no start at the slow crossing |
+| core bulks on their sources | 1.07, 0.99 | 1.36, 1.24 | still no start at the slow crossing |
+| the same, tail units twice as wide | 0.89, 0.80 | 1.02, 0.94 | tap ratio 0.50, band 6 % lower, worse |
+| bulks on sources, mirror reference 6 um (17 % less current) | 1.54, 1.46 | 1.71, 1.66 | core at 0.098 mA/um at ss, under the 0.1 floor |
+| headroom limiter, bulks on VSS | 1.24, 1.18 | 1.33, 1.27 | crossing bench: 172 and 204 mV a side at the band bottom at code 11, no DIV |
+| headroom limiter and bulks on sources | 1.57, 1.49 | 1.64, 1.57 | crossing bench: both crossings start and divide |
+
+The isolated wells raised the amplitude at every corner and put 55 fF on each tap, so the dco
+bench then missed four rows: band_high at ss (4.092 GHz), the overlap at tt and ss (45.4 and
+44.5 %), device_voltage at ff (1.651 V on an off unit's discharge device) and coarse_on_settle
+at ss (103.5 ps). These dco bench runs, each at tt, ss and ff, followed, the drain feed of rppd
+unless named:
+
+| Change | band_high at ss (GHz) | overlap at tt, ss (%) | device_v_max at ff (V) | msb_on_settle_ps at ss |
+|---|---|---|---|---|
+| drain feed 33 ohm | 4.088 | 44.9, 46.8 | 1.610 | 102.5 |
+| drain feed 36 ohm | 4.086 | 48.0, 48.0 | 1.588 | 101.0 |
+| 33 ohm, varactors l 0.22 um | 4.088 | 53.1, 54.6 | not run | 103.0 |
+| 36 ohm, varactors l 0.22 um, coil 3.9 nH | 4.137 | 55.5, 55.5 | 1.587 | 86.1 |
+| the same, discharge devices 0.3 um | 4.111 | 56.7, 56.7 | 1.546 | 72.3 |
+| 41 ohm of rhigh, varactors l 0.22 um, coil 3.9 nH (kept) | 4.137 | 56.7, 55.5 | 1.554 | 86.1 |
+
+The larger, higher tap swing depletes the on varactors near its peaks, which took the fine
+range down by 13 % at tt, so the varactors are 10 % longer. The 3.9 nH coil lifts the whole
+band by 1.3 % without moving the fine range against the coarse step. The wider discharge
+devices also met every row but lowered the band by 0.6 % and widened the bit skew at ss to
+18 ps, so the bank was left as it was.
+
+A fixed drain feed could not serve both ff and the fast crossing, where the core carries a
+third more current. With the crossing bench's deck at ff devices, bcs passives, 1.14 V, 125 C,
+code 11, coarse 127, the taps swung 278, 253, 227 and 196 mV a side with 27, 30, 33 and 36 ohm
+of rppd, and cml_div2 divided only at 27 ohm, which fails device_voltage at ff. With bcs
+passives the rhigh feed gives about 36 ohm at ff (-40 C) and 25 ohm at that crossing (125 C),
+where the same run gave 276 mV a side and divided.
