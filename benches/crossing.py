@@ -158,13 +158,13 @@ def one_crossing(name, workdir, jobs):
         progress(f"{name}: no bias code from {first} to 15 divides at both band ends")
         return
 
-    run([(code, *p) for p in ends + [middle]])
+    # Check DIV at the code set, and the start at every code up to it
+    run([(code, *middle)] + [(c, *end) for c in range(first, code + 1) for end in ends])
     checked = [results[(code, *p)] for p in ends + [middle]]
-    starts = [results[(c, *end)]["started"] for c in range(first, code + 1) for end in ends
-              if (c, *end) in results]
+    starts = [results[(c, *end)]["started"] for c in range(first, code + 1) for end in ends]
     print(f"{name}_start_code = {accepted}")
     print(f"{name}_code = {code}")
-    print(f"{name}_started = {int(all(starts) and len(starts) == 2 * (code - first + 1))}")
+    print(f"{name}_started = {int(all(starts))}")
     print(f"{name}_div_ok = {int(all(r['divides'] for r in checked))}")
     print(f"{name}_tap_peak_mv = {min(r['peak'] for r in checked) * 1e3:.1f}")
     print(f"{name}_tap_level_v = {min(r['level'] for r in checked):.4f}")

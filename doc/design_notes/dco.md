@@ -79,13 +79,14 @@ the schematic.
 |---|---|---|---|---|---|
 | tt | 4.96 | 0.372 | 175 | 0.7 | 0.05 |
 | ss | 4.70 | 0.279 | 56 | 14.7 | 0.78 |
-| ff | 5.21 | 0.464 | 281 | 0.01 | 0.01 |
+| ff | 5.21 | 0.464 | 281 | 0.01 | under 0.01 |
 | ff devices, bcs passives, 1.14 V, 125 C | 6.95 | 0.312 | 54 | 23.6 | 0.93 |
 | ss devices, bcs passives, 1.14 V, 125 C | 5.46 | 0.254 | 19 | 32.4 | 1.37 |
 
 Without the limiter (the same runs on an earlier cut, with the 27 ohm feed and the 4.0 nH coil)
-the two crossings carried 7.8 and 6.5 mA a side, and the second sat 46 mV below VDSAT. The loop has 123 degrees of phase margin
-where its gain passes 1, so it limits softly and does not ring.
+the two crossings carried 7.8 and 6.5 mA a side, and the second sat 46 mV below VDSAT. The
+loop has 123 degrees of phase margin where its gain passes 1, so it limits softly and does not
+ring.
 
 ## Tail power-up
 
