@@ -1,7 +1,7 @@
 BBPD flip point
 .param skewlate=0 skewearly=0
-.param tone=3.8n ttwo=8.8n delay=82p
-.param high=700p short=500p edge=30p
+.param tone=4.8n ttwo=11.8n delay=82p
+.param high=1.5n short=1n gap=0.5n edge=30p
 
 * supplies
 VDD vdd 0 {vdd}
@@ -14,18 +14,18 @@ VSS vss 0 0
 * The clock runs only around the counter's three moves. Each source in series starts or
 * cancels the sine on a whole period, because the counter's switching sets the run time
 * and DIV is static in between.
-VCKP1 ckp ckp1 SIN({vdd-0.2} 0.2 2G 2.5n 0 0)
-VCKP2 ckp1 ckp2 SIN(0 -0.2 2G 4n 0 0)
-VCKP3 ckp2 ckp3 SIN(0 0.2 2G 5n 0 0)
-VCKP4 ckp3 ckp4 SIN(0 -0.2 2G 6.5n 0 0)
-VCKP5 ckp4 ckp5 SIN(0 0.2 2G 7.5n 0 0)
-VCKP6 ckp5 0 SIN(0 -0.2 2G 9n 0 0)
-VCKN1 ckn ckn1 SIN({vdd-0.2} -0.2 2G 2.5n 0 0)
-VCKN2 ckn1 ckn2 SIN(0 0.2 2G 4n 0 0)
-VCKN3 ckn2 ckn3 SIN(0 -0.2 2G 5n 0 0)
-VCKN4 ckn3 ckn4 SIN(0 0.2 2G 6.5n 0 0)
-VCKN5 ckn4 ckn5 SIN(0 -0.2 2G 7.5n 0 0)
-VCKN6 ckn5 0 SIN(0 0.2 2G 9n 0 0)
+VCKP1 ckp ckp1 SIN({vdd-0.2} 0.2 2G 3.5n 0 0)
+VCKP2 ckp1 ckp2 SIN(0 -0.2 2G 5n 0 0)
+VCKP3 ckp2 ckp3 SIN(0 0.2 2G 8n 0 0)
+VCKP4 ckp3 ckp4 SIN(0 -0.2 2G 9.5n 0 0)
+VCKP5 ckp4 ckp5 SIN(0 0.2 2G 10.5n 0 0)
+VCKP6 ckp5 0 SIN(0 -0.2 2G 12n 0 0)
+VCKN1 ckn ckn1 SIN({vdd-0.2} -0.2 2G 3.5n 0 0)
+VCKN2 ckn1 ckn2 SIN(0 0.2 2G 5n 0 0)
+VCKN3 ckn2 ckn3 SIN(0 -0.2 2G 8n 0 0)
+VCKN4 ckn3 ckn4 SIN(0 0.2 2G 9.5n 0 0)
+VCKN5 ckn4 ckn5 SIN(0 -0.2 2G 10.5n 0 0)
+VCKN6 ckn5 0 SIN(0 0.2 2G 12n 0 0)
 XRCKP ckp d2p vss rppd w=0.5u l=1u b=0
 XRCKN ckn d2n vss rppd w=0.5u l=1u b=0
 CD2P d2p 0 8f
@@ -33,8 +33,9 @@ CD2N d2n 0 8f
 
 * restart from a kit buffer
 * Held from the start, released for one count, then asserted and released again, so that DIV
-* rises at TONE, falls and rises again at TTWO, each time one clock after a release.
-VRS rsrc 0 PWL(0 {vdd} 3.15n {vdd} 3.18n 0 5.6n 0 5.63n {vdd} 8.15n {vdd} 8.18n 0)
+* rises at TONE, falls and rises again at TTWO, each time one clock after a release. DIV stays
+* high from TONE until after the early-setting edge has been decided.
+VRS rsrc 0 PWL(0 {vdd} 4.15n {vdd} 4.18n 0 8.6n 0 8.63n {vdd} 11.15n {vdd} 11.18n 0)
 XBRS restart rsrc vdd vss sg13g2_buf_4
 
 * divider, its own output stage driving the detector through 30 um routes, state routes 50 um
@@ -59,12 +60,15 @@ CS7 s7 0 12f
 * reference through an rppd source impedance into the detector level
 * Four edges: a late decision with DIV low, the first tested edge at TONE, an early decision
 * with DIV high, and the second tested edge at TTWO. Positive skew puts DIV after CLK. Each
-* tested edge follows 3 ns of reset, because a reset of 1 ns moved the flip point by about
-* 1 ps against the 4 ns of the loop.
+* tested edge follows more than 3 ns of reset, because a reset of 1 ns moved the flip point by
+* about 1 ps against the 4 ns of the loop. The tested edges stay high for HIGH and the setting
+* edges for SHORT, long enough for a decision and the retiming flop's setup at ss, where the
+* StrongARM and its SR latch take about 0.45 ns to a full-swing decision.
 VREF refsrc 0 PWL(0 0 0.2n 0 {0.2n+edge} {vdd} {0.2n+short} {vdd} {0.2n+short+edge} 0
 + {tone-skewlate-delay-edge/2} 0 {tone-skewlate-delay+edge/2} {vdd}
 + {tone-skewlate-delay+high} {vdd} {tone-skewlate-delay+high+edge} 0
-+ {tone+1.2n} 0 {tone+1.2n+edge} {vdd} {tone+1.2n+short} {vdd} {tone+1.2n+short+edge} 0
++ {tone+high+gap} 0 {tone+high+gap+edge} {vdd} {tone+high+gap+short} {vdd}
++ {tone+high+gap+short+edge} 0
 + {ttwo-skewearly-delay-edge/2} 0 {ttwo-skewearly-delay+edge/2} {vdd}
 + {ttwo-skewearly-delay+high} {vdd} {ttwo-skewearly-delay+high+edge} 0)
 XRREF refsrc ref vss rppd w=0.5u l=1u b=0
@@ -74,25 +78,31 @@ XDET vdd vss ref div divb rstb refl early pll_detector
 .option method=trap reltol=1e-4
 .control
 set step = 10p
-set stop = 9.9n
+set stop = 12.9n
 set worst = 0
 set retimed = 1
 set steps = 7
 
 * place the tested edges on DIV
 * The first run finds when DIV rises and how long the reference takes to reach the detector,
-* so the searches below start with the reference edges on the DIV edges at the pins.
+* so the searches below start with the reference edges on the DIV edges at the pins. DIV's
+* time is where DIV and DIVB cross, the zero of the detector's differential input, so the
+* divider's own DIV to DIVB skew is not counted as the detector's error.
 tran $step $stop 0 20p
 meas tran supply find v(vdd) at=0.1n
 let half = supply / 2
-meas tran tdivone when v(div)=$&half rise=1
-meas tran tdivtwo when v(div)=$&half rise=2
+let divin = v(div) - v(divb)
+meas tran tdivone when divin=0 rise=1
+meas tran tdivtwo when divin=0 rise=2
 meas tran tsource when v(refsrc)=$&half rise=1
 meas tran tbuffer when v(xdet.refb)=$&half rise=1
 let delay = tbuffer - tsource
+* each run ends just after the second decision is read, 0.35 ns after the reference falls
+let stoptime = tdivtwo + 1.9e-9
 set tone = "$&tdivone"
 set ttwo = "$&tdivtwo"
 set delay = "$&delay"
+set stop = "$&stoptime"
 alterparam tone = $tone
 alterparam ttwo = $ttwo
 alterparam delay = $delay
@@ -118,18 +128,19 @@ while $count < $steps
   tran $step $stop 0 20p
   meas tran supply find v(vdd) at=0.1n
   let half = supply / 2
-  let heldone = $tone + 0.6e-9
-  let readone = $tone + 1.05e-9
-  let heldtwo = $ttwo + 0.6e-9
-  let readtwo = $ttwo + 1.05e-9
+  let heldone = $tone + 1.4e-9
+  let readone = $tone + 1.85e-9
+  let heldtwo = $ttwo + 1.4e-9
+  let readtwo = $ttwo + 1.85e-9
   meas tran latebefore find v(early) at=$&heldone
   meas tran latedecision find v(early) at=$&readone
   meas tran earlybefore find v(early) at=$&heldtwo
   meas tran earlydecision find v(early) at=$&readtwo
   meas tran tclkone when v(xdet.refb)=$&half rise=2
   meas tran tclktwo when v(xdet.refb)=$&half rise=4
-  meas tran tdivone when v(div)=$&half rise=1
-  meas tran tdivtwo when v(div)=$&half rise=2
+  let divin = v(div) - v(divb)
+  meas tran tdivone when divin=0 rise=1
+  meas tran tdivtwo when divin=0 rise=2
   let pinslate = tdivone - tclkone - $midlate
   let pinsearly = tdivtwo - tclktwo - $midearly
   set pinslate = "$&pinslate"

@@ -42,8 +42,11 @@ T {latch completion} 1900 -560 0 0 0.4 0.4 {}
 T {The inputs still move after the decision, which can starve the winning
 side through its input device and leave OA and OB half way. This weak
 pair finishes the regeneration from the tail.} 1900 -520 0 0 0.2 0.2 {}
-T {weak, adds no
-input offset} 2115 -350 0 0 0.2 0.2 {}
+T {weak: its current mismatch
+reaches OA and OB past
+the input pair, so long L
+halves the current and
+doubles the area} 2115 -350 0 0 0.2 0.2 {}
 T {as XM16} 2415 -350 0 0 0.2 0.2 {}
 T {output buffers} 2500 -1020 0 0 0.4 0.4 {}
 T {The inverters keep the set-reset latch's state off OA and OB,
@@ -234,12 +237,12 @@ C {devices/opin.sym} 3560 -720 0 0 {name=p6 lab=OUTP}
 C {devices/opin.sym} 3560 -220 0 0 {name=p7 lab=OUTN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -620 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -780 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -620 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -780 0 0 {name=M4 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -620 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -780 0 0 {name=M4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -460 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -460 0 0 {name=M8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -460 0 0 {name=M8 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -840 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 120 -560 0 1 {name=l2 lab=VSS}
 C {devices/lab_wire.sym} 330 -700 0 0 {name=l3 lab=DP1}
@@ -273,8 +276,8 @@ C {devices/lab_pin.sym} 1400 -820 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1700 -820 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1400 -650 0 0 {name=l25 lab=OA}
 C {devices/lab_pin.sym} 1700 -650 0 1 {name=l26 lab=OB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -340 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -340 0 0 {name=M16 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M17 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -410 0 1 {name=l27 lab=OA}
 C {devices/lab_pin.sym} 1980 -340 0 0 {name=l28 lab=OB}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l29 lab=TAIL}

@@ -34,14 +34,60 @@ into 22 fF, the flip point moved from +1.8 ps to -4.2 ps at tt without mismatch,
 faster edges and its DIV to DIVB skew of about 3 ps shortened the compensating delay that the
 input inverters are sized for. The second input inverters went from 0.8/1.2 um to 0.6/0.9 um.
 Larger ones move the flip point the wrong way (-7.4 ps at 1.0/1.5 um), because they load the
-first inverters more than they speed up GP and GN. The nominal flip point is now +0.1 ps after
-a late decision and +0.6 ps after an early one.
+first inverters more than they speed up GP and GN. The nominal flip point was then +0.1 ps after
+a late decision and +0.6 ps after an early one (before the entry below).
 
 ## A short reset moved the flip point
 With 1 ns of reset between the previous decision and the tested edge the flip point sat about
 1 ps further from zero than with the loop's 4 ns, and with 150 ps of reset the previous decision
 was sometimes lost. The tail and latch nodes recover slowly while CLK is low. Each tested edge in
 the bench follows 3 ns of reset, which lands within 0.3 ps of the 4 ns result.
+
+## The mismatch run failed at ss
+The 20-sample run had only been made at tt. At ss (1.14 V, 125 C, wcs passives) the bench
+failed in every sample: DIV's second rise came at 8.99 ns and the bench read EARLY past the end
+of its 9.9 ns run. With the run lengthened, the worst of 20 samples was 14.1 ps against the
+specification's 8 ps, and the two orders of one sample differed by up to 11.8 ps. Two causes were
+found, one in the bench and one in the circuit.
+
+The bench held the tested reference edges high for 0.7 ns and the setting edges for 0.5 ns. At
+ss the StrongARM and its SR latch take about 0.45 ns to a full-swing decision, so PDP reached
+the retiming flop too late for its setup, a setting edge often left the previous decision
+unchanged (EARLY did not hold it in 13 of 20 samples) and a slow decision near the flip point
+counted as the other sign. The loop's reference is high for 4 ns. The tested edges now stay high
+1.5 ns and the setting edges 1 ns, and each run ends 0.35 ns after the second read; with the
+same circuit the worst of the ss run fell to 5.97 ps and the two orders agreed within 0.63 ps.
+
+The spread was then split by runs at ss in which the kit's mismatch was switched off (mm_ok=0)
+on all but one group of devices, with the same seeds, so each group's share is the sample by
+sample difference from a run with all of the StrongARM switched off. The flip point was then
+referred to DIV's mid-swing crossing.
+
+| Devices with mismatch | sigma of the flip point at ss (ps) |
+|---|---|
+| outside the StrongARM (tspc_div16's output stage, kit cells) | 3.2 |
+| XM16, XM17, the weak pair from OA and OB to the tail | 2.8 |
+| XM1 to XM8, the input inverters | 1.0 |
+| XM9 to XM11, tail and input pair | 0.6 |
+| XM12, XM13 and XM14, XM15, the latch pairs | 0.5 each |
+| XM18 to XM21, precharge | 0.2 |
+
+The first share is the divider's DIV to DIVB skew (sigma 3.0 ps at ss), which moved the flip
+point against DIV almost one for one (correlation -0.99), because the detector's decision
+follows GN's fall more than GP's rise. Referred to the crossing of DIV and DIVB, the zero of
+the detector's differential input, the divider's share is 1.7 ps. The bench now refers the flip
+point there.
+
+The weak pair was 0.3/0.13 um, whose threshold mismatch is about 20 mV a device, and it pulls OA
+and OB toward the tail from the start of each decision, past the input pair's gain. Larger
+pairs of the same W/L moved the nominal flip point at ss by +8.1 ps (0.9/0.39 um), +5.7 ps
+(0.6/0.26 um) and +3.1 ps (0.45/0.2 um), and each made some setting decisions wrong at one
+corner or more, because their stronger common-mode pull races the input pair. A weaker, longer
+pair (0.3/0.26 um, half the current and twice the area) kept every decision and cut the ss
+sigma to 2.0 ps, but put the mean at -3.6 ps (worst 7.3 ps). The second input inverters went from
+0.6/0.9 um to 0.5/0.75 um, which delays GP and GN a little more and moved the ss mean to +0.3 ps.
+A 0.3/0.39 um pair moved the nominal flip point about 0.6 ps further negative than 0.3/0.26 um
+and was not taken further.
 
 ## Testbench
 The detector level (reference buffers, StrongARM, retiming flop) is driven by tspc_div16 itself.
@@ -55,25 +101,31 @@ One transient holds both orders of the previous decision:
 
 | Reference edge | DIV | Purpose |
 |---|---|---|
-| 0.2 ns, 500 ps high | low | previous decision late |
-| on the first DIV rise (3.8 ns), 700 ps high | rises | tested edge after a late decision |
-| 1.2 ns later, 500 ps high | high | previous decision early |
-| on the second DIV rise (8.8 ns), 700 ps high | rises | tested edge after an early decision |
+| 0.2 ns, 1 ns high | low | previous decision late |
+| on the first DIV rise (about 4.9 ns), 1.5 ns high | rises | tested edge after a late decision |
+| 0.5 ns after that edge falls, 1 ns high | high | previous decision early |
+| on the second DIV rise (about 11.9 ns), 1.5 ns high | rises | tested edge after an early decision |
 
-A first run measures the DIV rises and the reference delay, so the tested edges start on DIV
-at the pins. Both searches then bisect together over ±16 ps in seven runs, reading EARLY after
-each falling reference edge as the logic reads it. Each flip point is referred to the DIV and
-CLK crossings at the StrongARM's pins, and the bench fails when one lies at an end of the bracket
-or when EARLY does not hold the previous decision until the falling edge. You run it as
-`signoff sim signoff/pll.toml bbpd --corner tt --samples 20`. A sample takes about 70 s of CPU.
+Each tested edge follows more than 3.5 ns of reset. A first run measures the DIV rises and the
+reference delay, so the tested edges start on DIV at the pins. Both searches then bisect
+together over ±16 ps in seven runs, reading EARLY 0.35 ns after each falling reference edge as
+the logic reads it. Each flip point is referred to the crossing of DIV and DIVB, the zero of the
+detector's differential input, and to the CLK crossing, both at the StrongARM's pins. The bench
+fails when a flip point lies at an end of the bracket or when EARLY does not hold the previous
+decision until the falling edge. You run it as
+`signoff sim signoff/pll.toml bbpd --corner ss --samples 20`. A sample takes about 100 s of CPU.
+signoff runs the 20 samples at tt for the specification's row and at ss and ff for the project's
+row `static_phase_error_extremes`, because the specification's row names no corner.
 
 ## Results
-Schematic, `signoff sim signoff/pll.toml bbpd --corner tt --samples 20 -j 1`, after the
-inverter change above:
+Schematic, `signoff sim signoff/pll.toml bbpd --corner C --samples 20` at each corner, with the
+0.3/0.26 um weak pair and 0.5/0.75 um second inverters, flip points against the DIV-DIVB
+crossing (runs outside CI):
 
-| Figure | Value |
-|---|---|
-| static_error_ps, worst of 20 samples (sample 16) | 4.75 |
-| flip point over 40 searches, mean and sigma | -0.60 ps, 2.2 ps |
-| largest difference between the two orders in one sample | 0.50 ps |
-| retimed | 1 in every sample |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static_error_ps, worst of 20 samples (sample 17 at each corner) | 5.30 | 4.86 | 4.93 |
+| flip point over 40 searches, mean (ps) | +1.40 | +0.29 | +2.28 |
+| flip point over 40 searches, sigma (ps) | 1.75 | 2.13 | 1.31 |
+| largest difference between the two orders in one sample (ps) | 0.54 | 0.37 | 0.38 |
+| retimed | 1 in every sample | 1 in every sample | 1 in every sample |
