@@ -236,7 +236,7 @@ the fix taken into the plan and the test or run that covers it, with its status 
      - medium
      - Each bench loads its block with its real next stage and drives it from its real source.
      - Spine of 50 fF in the ``loop`` and ``out`` benches, the ``bbpd`` deck driven by tspc_div16's
-       own outputs (20 samples at tt, ss and ff, 5.30 ps worst), and the ``div`` bench from 3.5 to 4.6 GHz at the
+       own outputs (20 samples at tt, ss and ff, 5.46 ps worst), and the ``div`` bench from 3.5 to 4.6 GHz at the
        tap amplitude of a DCO run in the same bench, with its input floor, *built*.
    * - 19
      - LOCK was cleared only by a rail or 512 equal signs, so a slipping loop kept LOCK high.

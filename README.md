@@ -43,7 +43,7 @@ To rerun one figure, use `signoff sim signoff/pll.toml BENCH --corner X` with th
 | coarse_on_settle (ps), project row | at most 100 | 65.2 | 72.1 | 61.8 | schematic, `dco` (the MSB's units at the 63 to 64 carry) |
 | coarse_bit_skew (ps), project row | at most 20 | 10.7 | 13.6 | 6.7 | schematic, `carry` (the seven gate lines' mid-swing crossings at the 63 to 64 carry) |
 | tail_settle (us), project row | at most 1 | 0.269 | 0.328 | 0.213 | schematic, `bias` (tail current within 2 % after enable, fast-settle switch closed by the one-shot) |
-| static_phase_error (ps) | at most 8 | 5.295 worst of 20 samples | 4.855 | 4.927 | schematic, `bbpd` (20 mismatch samples at each corner, flip point against the DIV-DIVB crossing; `signoff sim` runs of this netlist outside CI, tt for the specification's row and ss and ff for the project's row static_phase_error_extremes) |
+| static_phase_error (ps) | at most 8 | 3.435 worst of 20 samples | 5.455 | 3.735 | schematic, `bbpd` (20 mismatch samples at each corner, flip point against the DIV-DIVB crossing; `signoff sim` runs of this netlist outside CI, tt for the specification's row and ss and ff for the project's row static_phase_error_extremes) |
 | latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
 | lock_time (us) | at most 15 | 10.16 | 10.75 | 10.21 | model, `model` |

@@ -79,15 +79,19 @@ the detector's differential input, the divider's share is 1.7 ps. The bench now 
 point there.
 
 The weak pair was 0.3/0.13 um, whose threshold mismatch is about 20 mV a device, and it pulls OA
-and OB toward the tail from the start of each decision, past the input pair's gain. Larger
-pairs of the same W/L moved the nominal flip point at ss by +8.1 ps (0.9/0.39 um), +5.7 ps
-(0.6/0.26 um) and +3.1 ps (0.45/0.2 um), and each made some setting decisions wrong at one
-corner or more, because their stronger common-mode pull races the input pair. A weaker, longer
-pair (0.3/0.26 um, half the current and twice the area) kept every decision and cut the ss
-sigma to 2.0 ps, but put the mean at -3.6 ps (worst 7.3 ps). The second input inverters went from
-0.6/0.9 um to 0.5/0.75 um, which delays GP and GN a little more and moved the ss mean to +0.3 ps.
-A 0.3/0.39 um pair moved the nominal flip point about 0.6 ps further negative than 0.3/0.26 um
-and was not taken further.
+and OB toward the tail from the start of each decision, past the input pair's gain. Larger pairs
+of the same W/L moved the nominal flip point at ss by +8.1 ps (0.9/0.39 um), +5.7 ps (0.6/0.26
+um) and +3.1 ps (0.45/0.2 um), and each made some setting decisions wrong at one corner or more,
+because their stronger common-mode pull races the input pair. A weaker, longer pair (0.3/0.26
+um, half the current and twice the area) kept every decision and cut the ss sigma to 2.0 ps, but
+put the mean at -3.6 ps (worst 7.3 ps). A 0.3/0.39 um pair moved the nominal flip point about
+0.6 ps further negative than 0.3/0.26 um and was not taken further. Smaller second input
+inverters delay GP and GN a little more and move the flip point positive. At 0.5/0.75 um (from
+0.6/0.9 um) the means were +1.4, +0.3 and +2.3 ps at tt, ss and ff (worst 5.30, 4.86 and 4.93
+ps), but the loop bench's transistor run at tt, started on the DIV edge, then met its second
+reversal at cycle 8, one cycle too late for its ten-cycle window, and lock_typical read 0 (CI
+run of commit 2d383bd; ss and ff locked). At 0.55/0.825 um the flip point sits between the two
+(results below).
 
 ## Testbench
 The detector level (reference buffers, StrongARM, retiming flop) is driven by tspc_div16 itself.
@@ -119,13 +123,13 @@ row `static_phase_error_extremes`, because the specification's row names no corn
 
 ## Results
 Schematic, `signoff sim signoff/pll.toml bbpd --corner C --samples 20` at each corner, with the
-0.3/0.26 um weak pair and 0.5/0.75 um second inverters, flip points against the DIV-DIVB
+0.3/0.26 um weak pair and 0.55/0.825 um second inverters, flip points against the DIV-DIVB
 crossing (runs outside CI):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| static_error_ps, worst of 20 samples (sample 17 at each corner) | 5.30 | 4.86 | 4.93 |
-| flip point over 40 searches, mean (ps) | +1.40 | +0.29 | +2.28 |
-| flip point over 40 searches, sigma (ps) | 1.75 | 2.13 | 1.31 |
-| largest difference between the two orders in one sample (ps) | 0.54 | 0.37 | 0.38 |
+| static_error_ps, worst of 20 samples | 3.44 (sample 16) | 5.46 (sample 16) | 3.73 (sample 17) |
+| flip point over 40 searches, mean (ps) | -0.30 | -1.77 | +1.00 |
+| flip point over 40 searches, sigma (ps) | 1.60 | 2.01 | 1.24 |
+| largest difference between the two orders in one sample (ps) | 0.62 | 0.70 | 0.31 |
 | retimed | 1 in every sample | 1 in every sample | 1 in every sample |
