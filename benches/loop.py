@@ -144,7 +144,7 @@ class Widths:
 def read_widths():
     """Bank widths from the DCO level's ports, checked against the logic's."""
     dco_ports = fit.subckt_ports((spice.LEVELS / "dco.spice").read_text(), "dco")
-    logic_ports = fit.subckt_ports((spice.LEVELS / "pll_logic.spice").read_text(), "pll_logic")
+    logic_ports = fit.subckt_ports((spice.LEVELS / "pll_logic_preset.spice").read_text(), "pll_logic_preset")
     widths = Widths(fit.bus_width(dco_ports, "C"), fit.bus_width(dco_ports, "F"),
                     fit.bus_width(dco_ports, "B"), dco_ports, logic_ports)
     for prefix, width in (("C", widths.coarse_bits), ("F", widths.fine_units), ("B", widths.bias_bits)):
@@ -586,7 +586,7 @@ def logic_instance(widths, nets):
             pins.append(port.lower())
         else:
             raise fit.FitError(f"the logic has a port {port} that the bench does not connect")
-    return f"XLOGIC {' '.join(pins)} pll_logic"
+    return f"XLOGIC {' '.join(pins)} pll_logic_preset"
 
 
 def compile_logic(folder, parameters):
@@ -624,7 +624,7 @@ def latency_deck(workdir, widths):
     nets.update({f"Q{k}": "0" for k in range(16)})
     stop = start + LATENCY_CYCLES * T_REF
     return f"""* loop latency
-{preamble(workdir, ["detector", "pll_logic"])}
+{preamble(workdir, ["detector", "pll_logic_preset"])}
 .option method=trap
 VDD vdd 0 {{vdd}}
 VRSTSRC rsts 0 PWL(0 0 {start * 1e9 - 4:.3f}n 0 {start * 1e9 - 3.97:.3f}n {{vdd}})
@@ -770,7 +770,7 @@ def fit_all(workdir, whole=True, started=None):
     """
     widths = read_widths()
     log(f"coarse bank {widths.coarse_bits} bits, fine bank {widths.fine_units} units, "
-        f"bias {widths.bias_bits} bits (ports of the dco and pll_logic levels)")
+        f"bias {widths.bias_bits} bits (ports of the dco and pll_logic_preset levels)")
     # The phase-noise runs take longest and need no other fit, so they run beside the others
     with ProcessPoolExecutor(max_workers=1) as pool:
         noise = pool.submit(fit_dco_noise, workdir) if whole else None
@@ -1078,7 +1078,7 @@ def settling_deck(workdir, preset, widths):
     nets.update({port.upper(): port for port in state_ports(widths)})
     vdd = spice.corner_vdd()
     return f"""* closed loop, settling run
-{preamble(workdir, ["detector", "pll_logic"])}
+{preamble(workdir, ["detector", "pll_logic_preset"])}
 .option method=trap
 VDD VDD 0 {{vdd}}
 VRST RSTB 0 PWL(0 0 1n 0 1.05n {{vdd}})
@@ -1326,7 +1326,7 @@ def transistor_lines(workdir, widths, preset, cycles, step_ps, voltages, probe):
     stop = release + (cycles + 2.5) * T_REF
     states = " ".join(f"v(xtop.{port})" for port in state_ports(widths))
     return f"""* closed loop, transistor run
-{preamble(workdir, ["dco", "detector", "pll_analog", "pll_logic", "pll_top"])}
+{preamble(workdir, ["dco", "detector", "pll_analog", "pll_logic_preset", "pll_loop"])}
 * KLU halves the whole deck's operating point and a third of each step. It fails on nodesets,
 * and this deck starts from .ic lines only.
 .option method=trap klu
@@ -1339,7 +1339,7 @@ XTIEEN EN VDDL 0 sg13g2_tiehi
 XTIEOE OUTEN VDDL 0 sg13g2_tiehi
 XTIESEL SEL VDDL 0 sg13g2_tielo
 {reference_source("VDDL")}
-XTOP VDD 0 REF EN RSTB SEL OUTEN CLKOUT lock pll_top
+XTOP VDD 0 REF EN RSTB SEL OUTEN CLKOUT lock pll_loop
 XSPINE CLKOUT 0 cap_cmim w=5.77u l=5.77u
 * DCO nodes at the preset codes' operating point
 {chr(10).join(f".ic v(xtop.xana.xdco.{node})={value:.6g}" for node, value in sorted(voltages.items()))}

@@ -515,3 +515,9 @@ reading added case 51.
      - Longer decision windows, DIV-DIVB crossing reference, longer weak latch pair, smaller
        input inverters.
      - ``bbpd`` at tt, ss and ff, *built*.
+   * - 53
+     - pll_top took clk_mux's SEL and OUT_EN to its pins and had no register port, so no register
+       chose or enabled the output.
+     - medium
+     - Logic with every described port; loop benches use their own top.
+     - ``tests/test_pll_top.py``, *built*.

@@ -374,9 +374,25 @@ The path in ``sim_args`` is absolute or relative to the folder that ngspice
 runs in. The shim passes at most 32 bits a port, so the wrapper splits its
 outputs into four ports (``out_coarse``, ``out_fine_upper``, ``out_fine_lower``
 and ``out_bias_flags``), which together form the one vector above. The output
-enable and select are not brought out, because the decks drive clk_mux
-themselves. Note that ngspice hangs when the ``.vvp`` file is missing, so check
-that it exists before the run.
+enable and select stay inside this wrapper, because the loop decks drive
+clk_mux themselves (``design/pll_logic_preset.spice`` and ``pll_loop``). Note
+that ngspice hangs when the ``.vvp`` file is missing, so check that it exists
+before the run.
+
+``pll_logic_chip_cosim`` wraps the logic with every port, as ``pll_top`` joins
+it (``design/pll_logic.spice``). It leaves reset with the register reset values
+and takes the register port from the deck. ``make logic`` builds
+``build/logic/pll_logic_chip_cosim.vvp``. The instance lists 49 inputs and 111
+outputs, most significant bit first::
+
+    alogic [clk rst_n early s7 .. s0 we a4 .. a0 wd31 .. wd0]
+    + [c6 .. c0 f63 .. f0 b3 b2 b1 b0 restart lock out_enable out_select
+    + rd31 .. rd0] cosim
+
+The wrapper's input ports are ``in_vector`` (the first 11 bits), ``in_bus``
+(``we`` and ``addr``) and ``in_wdata``, and its outputs ``out_coarse``,
+``out_fine_upper``, ``out_fine_lower``, ``out_bias_flags`` (``bias``,
+``restart``, ``lock``, ``out_enable``, ``out_select``) and ``out_rdata``.
 
 Logic bench
 -----------

@@ -38,7 +38,7 @@ LOGIC_COSIM_PARAMETERS := \
 
 .PHONY: logic logic-bench logic-reset logic-benches logic-force
 
-logic: $(LOGIC_BUILD)/pll_logic_cosim.vvp
+logic: $(LOGIC_BUILD)/pll_logic_cosim.vvp $(LOGIC_BUILD)/pll_logic_chip_cosim.vvp
 
 # Rebuild the wrapper whenever a preset variable changes
 $(LOGIC_BUILD)/cosim.parameters: logic-force
@@ -49,6 +49,11 @@ logic-force:
 
 $(LOGIC_BUILD)/pll_logic_cosim.vvp: $(LOGIC_RTL) rtl/sim/pll_logic_cosim.sv $(LOGIC_BUILD)/cosim.parameters
 	$(IVERILOG) -g2012 -Wall -s pll_logic_cosim $(LOGIC_COSIM_PARAMETERS) -o $@ $(LOGIC_RTL) rtl/sim/pll_logic_cosim.sv
+
+# The logic with every port, as pll_top joins it: register reset values, no preset
+$(LOGIC_BUILD)/pll_logic_chip_cosim.vvp: $(LOGIC_RTL) rtl/sim/pll_logic_chip_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s pll_logic_chip_cosim -o $@ $(LOGIC_RTL) rtl/sim/pll_logic_chip_cosim.sv
 
 $(LOGIC_BUILD)/tb_pll_logic_reset.vvp: $(LOGIC_RTL) tests/logic/tb_pll_logic_reset.sv
 	@mkdir -p $(LOGIC_BUILD)

@@ -210,6 +210,26 @@ def run(deck, workdir, name="bench", timeout=None, stops=0, usage=None):
     return text
 
 
+def run_cosim(deck, workdir, image, name="bench"):
+    """Run a deck whose d_cosim logic loads image from workdir; fail when it cannot load.
+
+    ngspice can hang on a missing or unreadable image, so vvp loads it alone first. Without a
+    clock a d_cosim wrapper ends at time zero.
+    """
+    workdir = Path(workdir)
+    image = workdir / image
+    if not image.exists():
+        raise SimulationError(f"{image}: logic image missing")
+    check = subprocess.run(["vvp", "-n", str(image)], cwd=workdir, capture_output=True, text=True)
+    if check.returncode != 0:
+        raise SimulationError(f"{image}: vvp cannot load it: {check.stderr.strip()}")
+    log = run(deck, workdir, name)
+    for marker in ("mismatched XSPICE/co-simulator", "Unable to find", "Unable to open"):
+        if marker in log:
+            raise SimulationError(f"d_cosim did not load the logic: {marker}")
+    return log
+
+
 def printed(text):
     """'name = number' lines of a log, last value of each name."""
     values = {}

@@ -31,22 +31,7 @@ def build_logic(folder):
 
 def run_smoke(folder):
     """Run the smoke deck and return its printed figures."""
-    folder = Path(folder)
-    image = folder / IMAGE
-    if not image.exists():
-        raise spice.SimulationError(f"{image}: logic image missing")
-
-    # Load the image in vvp alone first, because ngspice can hang on a missing
-    # or unreadable image. Without a clock the wrapper ends at time zero.
-    check = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
-    if check.returncode != 0:
-        raise spice.SimulationError(f"{image}: vvp cannot load it: {check.stderr.strip()}")
-
-    log = spice.run(DECK.read_text(), folder, "cosim_smoke")
-    for marker in ("mismatched XSPICE/co-simulator", "Unable to find", "Unable to open"):
-        if marker in log:
-            raise spice.SimulationError(f"d_cosim did not load the logic: {marker}")
-    return spice.printed(log)
+    return spice.printed(spice.run_cosim(DECK.read_text(), folder, IMAGE, "cosim_smoke"))
 
 
 def test_fine_code_follows_detector(tmp_path):

@@ -117,7 +117,7 @@ only, took 68.3 minutes and printed the same figures.
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells, one a file, as xschem schematics (`.sch`, netlisted into `build/cells/` by `make`), with the symbols of the DCO banks' unit cells |
-| `design/` | the levels above the leaf cells (`dco`, `dco_stages` with the DCO's bias and tap loads for block benches, `detector`, `pll_analog`, `pll_logic` with the co-simulated logic, `pll_top`) |
+| `design/` | the levels above the leaf cells (`dco`, `dco_stages` with the DCO's bias and tap loads for block benches, `detector`, `pll_analog`, `pll_logic` with the co-simulated logic and every port of the register description, `pll_top` joining them as the chip does, with the register port at its pins and clk_mux's EN and SEL from the logic, and for the loop benches `pll_logic_preset`, the logic warm-started from the bench's preset, and `pll_loop`, whose deck drives EN and SEL) |
 | `models/` | the coil's pi model |
 | `rtl/` | the logic in SystemVerilog |
 | `benches/` | block benches and the closed-loop bench |

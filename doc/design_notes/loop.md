@@ -254,7 +254,7 @@ figure stays under the specification's 20 %.
 `tests/faults/fine_polarity_reversed.patch` (a deliberate test bug: the fine bits pass through
 inverters between the logic and the bank) was applied to a copy of the tree and the transistor
 run was made at tt with `python3 benches/loop.py --transistor-only` (the settling run does not
-hold pll_top, so it would not see the patch). The time error ran away from -0.15 ps to +110.7 ps
+hold the loop benches' top level, now pll_loop, so it would not see the patch). The time error ran away from -0.15 ps to +110.7 ps
 in ten cycles, about 13 ps a cycle, every decision after the first was late, no reversal came,
 and transistor_slope_ok was 0, so locked would be 0. The run is not a [[fault]] of the
 configuration, because the reversal check fails without it on the redesigned DCO.
