@@ -46,7 +46,7 @@ To rerun one figure, use `signoff sim signoff/pll.toml BENCH --corner X` with th
 | static_phase_error (ps) | at most 8 | 3.435 worst of 20 samples | 5.455 | 3.735 | schematic, `bbpd` (20 mismatch samples at each corner, flip point against the DIV-DIVB crossing; `signoff sim` runs of this netlist outside CI, tt for the specification's row and ss and ff for the project's row static_phase_error_extremes) |
 | latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
-| lock_time (us) | at most 15 | 10.16 | 10.75 | 10.21 | model, `model` |
+| lock_time (us) | at most 15 | 10.16 | 10.75 | 10.21 | model, `model`, with the model's own band search and gear table; the model with the logic's sequence gives 11.7 to 13.2 us (`signoff/pending`, model_logic_sequence) |
 | bandwidth (MHz) | 1 to 4 | 2.34 | 2.16 | 2.40 | model, `model` |
 | peaking (dB) | at most 1.5 | 0.55 | 0.58 | 0.54 | model, `model` |
 | jitter (ps) | at most 2.5 | 0.247 | 0.300 | 0.239 | model, `model`, an estimate from simulated sensitivities and device noise (the row holds at tt) |
@@ -60,6 +60,11 @@ To rerun one figure, use `signoff sim signoff/pll.toml BENCH --corner X` with th
 | output rows, 2 GHz | | met | met | met | schematic, `out` (duty 52.61, 53.31 and 52.0 %) |
 | output rows, 4 GHz, and narrowest_pulse | | met | pending | met | schematic, `out`; no regular 4 GHz output at ss, listed in `signoff/pending` with the attempts in the output path design notes |
 | reference_spur, flow rows | | pending | | | spur bench and OpenROAD flow not built |
+
+The bandwidth, peaking and jitter rows hold with the model's reference budget: -135 dBc/Hz at
+10 kHz, -150 dBc/Hz at 100 kHz, -155 dBc/Hz from 1 MHz to 62.5 MHz, falling 20 dB a decade
+beyond. A cleaner reference raises the tracking bandwidth, past 4 MHz at tt with a floor of
+-162 dBc/Hz or lower (design review, case 42).
 
 The closed loop is judged in two runs, because the whole settling on transistors would take
 hours a corner (see the loop's design notes for the measured CPU time).
