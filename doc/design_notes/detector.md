@@ -117,7 +117,7 @@ the logic reads it. Each flip point is referred to the crossing of DIV and DIVB,
 detector's differential input, and to the CLK crossing, both at the StrongARM's pins. The bench
 fails when a flip point lies at an end of the bracket or when EARLY does not hold the previous
 decision until the falling edge. You run it as
-`signoff sim signoff/pll.toml bbpd --corner ss --samples 20`. A sample takes about 100 s of CPU.
+`signoff sim signoff/pll.toml bbpd --corner ss --samples 20`. A sample took about 45 s at ss.
 signoff runs the 20 samples at tt for the specification's row and at ss and ff for the project's
 row `static_phase_error_extremes`, because the specification's row names no corner.
 
