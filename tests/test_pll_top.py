@@ -74,8 +74,9 @@ def top_faults(top_text, logic_text, analog_text):
         if missing:
             faults.append(f"pll_logic lacks the register description's {name}: {missing}")
     analog = instance_pins(top_text, "pll_top", "pll_analog", analog_text)
-    logic = (instance_pins(top_text, "pll_top", "pll_logic", logic_text)
-             if not any("lacks" in fault for fault in faults) else {})
+    # A logic without the described ports cannot be matched pin by pin
+    described = not faults
+    logic = instance_pins(top_text, "pll_top", "pll_logic", logic_text) if described else {}
     for port in ("SEL", "OUT_EN"):
         net = analog[port]
         if net in top_ports:
