@@ -95,7 +95,10 @@ INTEGRATOR_WINDOW = 24
 LADDER_CYCLES = 512
 SETTLING_CYCLES = STEP_CYCLE + COMPARE_CYCLES + LADDER_CYCLES + LOCK_CYCLES
 TRANSISTOR_GEAR = 0
-TRANSISTOR_CYCLES = 10
+# The 2 MHz gear's limit cycle lasts up to eight reference cycles when the loop starts a few
+# picoseconds off the detector's flip point, and a reversal's slope change is read two cycles
+# after it, so twelve cycles hold two reversals at any phase of that cycle.
+TRANSISTOR_CYCLES = 12
 TRANSISTOR_STEP_PS = 5
 RESET_RELEASE_NS = 4
 KICK_NS = 4

@@ -78,7 +78,7 @@ hours a corner (see the loop's design notes for the measured CPU time).
 - The transistor run has every analog block as transistors. It warm-starts in the 2 MHz gear
   with the reference delayed by the divider's restart latency measured at that corner, so the
   first divider edge lands within a few picoseconds of the reference (`start_error_ps`). It runs
-  ten reference cycles and checks 32 DCO cycles and 16 Johnson state moves a cycle, and that
+  twelve reference cycles and checks 32 DCO cycles and 16 Johnson state moves a cycle, and that
   the time error's slope turns by about 8 ps a cycle (within 25 %) at each reversal of the
   detector (`reversal_slope_ps`). It prints the power of every analog block at the bias code
   the sequencer would choose.

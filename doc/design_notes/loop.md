@@ -7,7 +7,7 @@ CPU, or 8.4 s per simulated ns (`benches/loop.py`, transistor run). At 1.25 ps s
 a 30 ns run of the same deck took 28.3 s per simulated ns (a 30 ns probe run of the bench, since removed).
 The 1.5 us settling that the loop needs would then take about 12 hours a corner, so the
 loop bench takes the two-run form: a settling run with a behavioural oscillator and dividers fitted
-at the corner, and ten reference cycles on transistors. `make loop-full` keeps the whole settling
+at the corner, and twelve reference cycles on transistors. `make loop-full` keeps the whole settling
 on transistors as a target, and it has not been run to its end.
 
 ## The fit assumed a linear coarse code
@@ -308,3 +308,28 @@ of a `startup` bench that makes only the dco bench's AC run at the band bottom (
 patched copy (`signoff sim signoff/pll.toml startup --corner tt,ss,ff`) the fault gave gm_rp 4.955,
 3.621 and 6.591 and a core density near 0.025 mA/um, so the row misses at ss; the unpatched tree
 gives 5.727 at ss.
+
+## The limit cycle at ff outlasted ten cycles
+In the CI run of commit 68cdfc2 lock_corners read 0 at ff, with the settling run locked. The
+transistor run at ff, made again alone (`SIGNOFF_CORNER=ff python3 benches/loop.py
+--transistor-only --cycles 10`, schematic), started 0.04 ps early, and the detector there flips at
++2.32 ps from REFB to DIV at its pins (the model bench's detector sweep). The first early run
+therefore lasted four cycles and the 2 MHz gear's limit cycle was eight cycles long: time errors
+-0.04, -4.11, -1.34, +2.54, +6.50, +10.42, +7.41, +3.13, -0.80 and -5.10 ps, reversals at cycles
+4 and 8. A reversal's slope change is read from the two cycles after it, so the reversal at
+cycle 8 needed a run of eleven cycles, and the run counted one (6.97 ps) where the check asks
+for two. The run at tt had missed the same way in the CI run of commit 2d383bd (detector design
+notes). The loop corrected each time; the window was too short for the cycle.
+
+The run is now twelve cycles, enough for two reversals at any phase of a cycle of up to eight.
+The same runs at 12 cycles (`--cycles 12`, the three corners side by side on 8 cores) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| slope changes at the reversals (ps), against 8 within 25 % | 6.96, 6.76, 7.34 | 6.59, 7.04 | 6.97, 6.97 |
+| reversals at cycles | 3, 6, 9 | 3, 6 | 4, 8 |
+| transistor run CPU (s) | 1285 | 1056 | 1565 |
+| transistor_slope_ok | 1 | 1 | 1 |
+
+Their first ten cycles are those of the ten-cycle runs. Two more cycles cost about 16 ns of
+simulated time, some 150 to 210 s of CPU a corner.
