@@ -22,7 +22,7 @@ the junction runs from -40 to 125 °C.
 
 ## Results
 
-Every figure below comes from the CI run of commit a26e0ae (`.ci/run` on a clean clone, whose
+Every figure below comes from the CI run of commit fbbc249 (`.ci/run` on a clean clone, whose
 `signoff run signoff/pll.toml` runs each bench at every corner), made on the schematic: leaf
 cells with the kit's device models, junction areas and estimated wire loads. Nothing is laid out
 or extracted yet. Model rows come from the phase-domain model fitted at each corner to the
@@ -32,30 +32,31 @@ To rerun one figure, use `signoff sim signoff/pll.toml BENCH --corner X` with th
 
 | Row | Limit | tt | ss | ff | Source and bench |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.9 | 3.5596 | 3.4462 | 3.6601 | schematic, `dco` |
-| band_high (GHz) | at least 4.1 | 4.2555 | 4.1521 | 4.3261 | schematic, `dco` |
-| band_overlap (%) | at least 50 | 51.8 | 52.7 | 57.7 | schematic, `dco` (fitted tuning table, the 63 to 64 carry, each frequency run settled within 0.5 MHz) |
-| startup_margin (gm_rp) | at least 4 | 8.994 | 5.457 | 10.821 | schematic, `dco` (AC run) |
-| dco_loop_gain, project row | at least 1.1 | 2.184 | 1.333 | 2.656 | schematic, `dco` (AC run) |
-| core_current_density (mA/um), project row | 0.1 to 0.2 | 0.1091 | 0.1146 | 0.1136 | schematic, `dco` |
-| device_voltage (V), project row | at most 1.6 | 1.341 | 1.286 | 1.556 | schematic, `dco` (six voltage pairs and the oxide figure over every DCO device at both band ends, off nodes at their DC equilibrium); the core's bare VGB of 2.180, 1.766 and 2.407 V while inverted is listed in `signoff/pending` |
-| bias_step_envelope, project row | at least 0.5 | 0.989 | 0.928 | 0.993 | schematic, `dco` |
-| coarse_on_settle (ps), project row | at most 100 | 65.2 | 72.1 | 61.8 | schematic, `dco` (the MSB's units at the 63 to 64 carry) |
-| coarse_bit_skew (ps), project row | at most 20 | 10.7 | 13.6 | 6.7 | schematic, `carry` (the seven gate lines' mid-swing crossings at the 63 to 64 carry) |
-| tail_settle (us), project row | at most 1 | 0.269 | 0.328 | 0.213 | schematic, `bias` (tail current within 2 % after enable, fast-settle switch closed by the one-shot) |
-| static_phase_error (ps) | at most 8 | 3.435 worst of 20 samples | 5.455 | 3.735 | schematic, `bbpd` (20 mismatch samples at each corner, flip point against the DIV-DIVB crossing; `signoff sim` runs of this netlist outside CI, tt for the specification's row and ss and ff for the project's row static_phase_error_extremes) |
-| latch_margin (ps), project row | at least 0 | 117.9 | 117.8 | 95.9 | schematic, `div` (state latches in lock against the kit flop's window) |
+| band_low (GHz) | at most 3.9 | 3.5492 | 3.4428 | 3.6467 | schematic, `dco` |
+| band_high (GHz) | at least 4.1 | 4.2110 | 4.1369 | 4.2786 | schematic, `dco` |
+| band_overlap (%) | at least 50 | 56.7 | 55.5 | 60.1 | schematic, `dco` (fitted tuning table, the 63 to 64 carry, each frequency run settled within 0.5 MHz) |
+| startup_margin (gm_rp) | at least 4 | 10.368 | 6.857 | 13.287 | schematic, `dco` (AC run) |
+| dco_loop_gain, project row | at least 1.1 | 2.527 | 1.657 | 3.271 | schematic, `dco` (AC run) |
+| core_current_density (mA/um), project row | 0.1 to 0.2 | 0.1103 | 0.1044 | 0.1158 | schematic, `dco` |
+| device_voltage (V), project row | at most 1.6 | 1.341 | 1.286 | 1.554 | schematic, `dco` (six voltage pairs and the oxide figure over every DCO device at both band ends, off nodes at their DC equilibrium; the largest bare VGB is 1.341, 1.286 and 1.386 V) |
+| bias_step_envelope, project row | at least 0.5 | 0.985 | 0.968 | 0.992 | schematic, `dco` |
+| coarse_on_settle (ps), project row | at most 100 | 75.8 | 86.1 | 53.7 | schematic, `dco` (the MSB's units at the 63 to 64 carry) |
+| coarse_bit_skew (ps), project row | at most 20 | 7.5 | 14.5 | 6.5 | schematic, `carry` (the seven gate lines' mid-swing crossings at the 63 to 64 carry) |
+| tail_settle (us), project row | at most 1 | 0.261 | 0.288 | 0.214 | schematic, `bias` (tail current within 2 % after enable, fast-settle switch closed by the one-shot) |
+| static_phase_error (ps) | at most 8 | 3.435 worst of 20 samples | 5.455 | 3.735 | schematic, `bbpd` (20 mismatch samples at each corner, flip point against the DIV-DIVB crossing; tt for the specification's row and ss and ff for the project's row static_phase_error_extremes) |
+| crossing rows, project rows | 1 | 1, 1, 1, 1 | | | schematic, `crossing` (ff devices and ss devices against bcs passives, 1.14 V, 125 C: the DCO with its loads starts at both band ends and DIV divides by exactly 32; the bench sets each crossing itself) |
+| latch_margin (ps), project row | at least 0 | 118.0 | 117.8 | 96.0 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
-| lock_time (us) | at most 15 | 10.16 | 10.75 | 10.21 | model, `model`, with the model's own band search and gear table; the model with the logic's sequence gives 11.7 to 13.2 us (`signoff/pending`, model_logic_sequence) |
-| bandwidth (MHz) | 1 to 4 | 2.34 | 2.16 | 2.40 | model, `model` |
-| peaking (dB) | at most 1.5 | 0.55 | 0.58 | 0.54 | model, `model` |
-| jitter (ps) | at most 2.5 | 0.247 | 0.300 | 0.239 | model, `model`, an estimate from simulated sensitivities and device noise (the row holds at tt) |
+| lock_time (us) | at most 15 | 10.10 | 10.02 | 11.26 | model, `model`, with the model's own band search and gear table; the model with the logic's sequence gives 11.7 to 13.2 us (`signoff/pending`, model_logic_sequence) |
+| bandwidth (MHz) | 1 to 4 | 2.39 | 2.26 | 2.45 | model, `model` |
+| peaking (dB) | at most 1.5 | 0.54 | 0.56 | 0.53 | model, `model` |
+| jitter (ps) | at most 2.5 | 0.250 | 0.278 | 0.241 | model, `model`, an estimate from simulated sensitivities and device noise (the row holds at tt) |
 | drift_hold, project row | 1 | 1 | 1 | 1 | model, `model` |
 | loop_latency (cycles), project row | 1 | 1 | 1 | 1 | schematic detector and co-simulated RTL, `latency` |
-| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -115.36 | -110.13 | -117.47 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points), an estimate from simulated sensitivities and device noise |
-| model_agreement (%) | at most 20 | 5.99 | 9.55 | 6.38 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
-| power (mW) | at most 30 | 13.75 | 14.92 | 14.70 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `loop`: the settling run locks at every corner and the transistor run's slope changes at the reversals average 7.33, 7.07 and 7.12 ps at tt, ss and ff, against 8 within 25 % |
+| phase_noise (dBc/Hz at 1 MHz) | at most -108 | -115.36 | -112.04 | -117.67 | schematic, `pn` (impulse sensitivity from charge kicks and a common-mode step, and .noise at the cycle's bias points), an estimate from simulated sensitivities and device noise |
+| model_agreement (%) | at most 20 | 8.31 | 9.55 | 9.58 | schematic, `loop` settling run (behavioural DCO and dividers fitted at the corner, detector and logic as built), the 30 ps step against the model |
+| power (mW) | at most 30 | 14.70 | 14.05 | 16.04 | schematic, `loop` transistor run, every analog block at bias code 11 (the row holds at tt) |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic, `loop`: the settling run locks at every corner and the transistor run's slope changes at the reversals average 7.02, 6.81 and 6.97 ps at tt, ss and ff, against 8 within 25 % |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | RTL in Icarus, `logic` (cocotb cases around the model as the plant, and the reset bench) |
 | output rows, 2 GHz | | met | met | met | schematic, `out` (duty 52.61, 53.31 and 52.0 %) |
 | output rows, 4 GHz, and narrowest_pulse | | met | pending | met | schematic, `out`; no regular 4 GHz output at ss, listed in `signoff/pending` with the attempts in the output path design notes |
@@ -103,10 +104,9 @@ make test
 
 CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test`, prints
 `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. On a clean
-clone of commit a26e0ae with an empty HOME and 8 cores it took 73.3 minutes (555 tests passed,
+clone of commit fbbc249 with an empty HOME and 8 cores it took 87.2 minutes (583 tests passed,
 SIGNOFF OPEN with every miss on the pending list, faults 4 of 4 caught), against the 30 it aims
-at. The figures above are that run's. A second run on commit 8dcae68, which changed documents
-only, took 68.3 minutes and printed the same figures.
+at. The figures above are that run's.
 
 | Command | What it does |
 |---|---|
