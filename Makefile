@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps build test loop loop-full loop-share model signoff clean
+.PHONY: all deps build test loop loop-full loop-share bbpd-tail model signoff clean
 
 all: build
 
@@ -43,6 +43,17 @@ build/loop-share/%.txt: | deps build
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop-share/$* \
 	  $(PYTHON) benches/loop.py --transistor-only --cycles $* > $@.part 2> build/loop-share/$*.log
 	mv $@.part $@
+
+# The detector's mismatch tail: 100 samples at ss, where the flip point spreads most; CI runs 20
+# at each corner. About 50 s of CPU a sample; signoff sim exits non-zero when a sample misses.
+BBPD_TAIL_SAMPLES ?= 100
+JOBS ?= $(shell nproc)
+
+bbpd-tail: build
+	mkdir -p build/bbpd-tail
+	signoff sim signoff/pll.toml bbpd --corner ss --samples $(BBPD_TAIL_SAMPLES) -j $(JOBS) \
+	  --out build/bbpd-tail/runs > build/bbpd-tail/result.txt; \
+	  status=$$?; tail -n 4 build/bbpd-tail/result.txt; exit $$status
 
 # Run the phase-domain model on the plan's numbers at typical, with the drift ramp
 model: deps

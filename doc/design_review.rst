@@ -521,3 +521,8 @@ reading added case 51.
      - medium
      - Logic with every described port; loop benches use their own top.
      - ``tests/test_pll_top.py``, *built*.
+   * - 54
+     - 100 mismatch samples at ss reached 8.45 ps; 20 had missed the tail.
+     - high
+     - Weak latch pair gated by its own side's output inverter, off while the latch decides.
+     - ``make bbpd-tail`` (100 samples at ss), *built*.
