@@ -40,25 +40,22 @@ T {light load on the
 reference buffer} 1640 -275 0 0 0.2 0.2 {}
 T {latch completion} 1900 -560 0 0 0.4 0.4 {}
 T {The inputs still move after the decision, which can starve the winning
-side through its input device and leave OA and OB half way. Each device
-pulls its own side to the tail once that side's output inverter has
-switched, so it finishes the regeneration and is off while the latch decides.} 1900 -520 0 0 0.2 0.2 {}
-T {gate AB: off until OA
-falls past the inverter,
-so its mismatch comes
-after the decision;
-minimum size ends OA fast} 2115 -350 0 0 0.2 0.2 {}
+side through its input device and leave OA and OB half way. This weak
+pair finishes the regeneration from the tail.} 1900 -520 0 0 0.2 0.2 {}
+T {weak: its current mismatch
+reaches OA and OB past
+the input pair, so long L
+halves the current and
+doubles the area} 2115 -350 0 0 0.2 0.2 {}
 T {as XM16} 2415 -350 0 0 0.2 0.2 {}
 T {output buffers} 2500 -1020 0 0 0.4 0.4 {}
 T {The inverters keep the set-reset latch's state off OA and OB,
 so the decision does not depend on the previous one.} 2500 -980 0 0 0.2 0.2 {}
-T {3x NMOS: trips at 54 %
-of VDD, rises fast: XM16
-acts before OA stalls} 2630 -770 0 0 0.2 0.2 {}
+T {minimum load on OA} 2630 -744 0 0 0.2 0.2 {}
 T {minimum load on OA} 2630 -690 0 0 0.2 0.2 {}
 T {drives one NAND input} 2930 -744 0 0 0.2 0.2 {}
 T {drives one NAND input} 2930 -690 0 0 0.2 0.2 {}
-T {as XM22} 2630 -244 0 0 0.2 0.2 {}
+T {minimum load on OB} 2630 -244 0 0 0.2 0.2 {}
 T {minimum load on OB} 2630 -190 0 0 0.2 0.2 {}
 T {drives one NAND input} 2930 -244 0 0 0.2 0.2 {}
 T {drives one NAND input} 2930 -190 0 0 0.2 0.2 {}
@@ -279,14 +276,14 @@ C {devices/lab_pin.sym} 1400 -820 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1700 -820 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1400 -650 0 0 {name=l25 lab=OA}
 C {devices/lab_pin.sym} 1700 -650 0 1 {name=l26 lab=OB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -340 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -340 0 0 {name=M16 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -340 0 0 {name=M17 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -410 0 1 {name=l27 lab=OA}
-C {devices/lab_pin.sym} 1980 -340 0 0 {name=l28 lab=AB}
+C {devices/lab_pin.sym} 1980 -340 0 0 {name=l28 lab=OB}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l29 lab=TAIL}
 C {devices/lab_pin.sym} 2020 -340 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 2320 -410 0 1 {name=l31 lab=OB}
-C {devices/lab_pin.sym} 2280 -340 0 0 {name=l32 lab=BB}
+C {devices/lab_pin.sym} 2280 -340 0 0 {name=l32 lab=OA}
 C {devices/lab_pin.sym} 2320 -270 0 1 {name=l33 lab=TAIL}
 C {devices/lab_pin.sym} 2320 -340 0 1 {name=l34 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1170 -760 0 1 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -303,9 +300,9 @@ C {devices/lab_pin.sym} 1910 -760 0 0 {name=l41 lab=CLK}
 C {devices/lab_pin.sym} 2200 -820 0 1 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 2160 -760 0 0 {name=l43 lab=CLK}
 C {devices/lab_pin.sym} 2200 -700 0 0 {name=l44 lab=DN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -780 0 0 {name=M22 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -780 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -620 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -280 0 0 {name=M24 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -280 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -120 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -780 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -620 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -524,5 +524,5 @@ reading added case 51.
    * - 54
      - 100 mismatch samples at ss reached 8.45 ps; 20 had missed the tail.
      - high
-     - Weak latch pair gated by its own side's output inverter, off while the latch decides.
-     - ``make bbpd-tail`` (100 samples at ss), *built*.
+     - Weak latch pair gated by its own side's inverter: 5.05 ps, but the model's noise fit failed.
+     - ``make bbpd-tail`` (100 samples at ss), *pending*.

@@ -22,10 +22,8 @@ the junction runs from -40 to 125 °C.
 
 ## Results
 
-Every figure below but the static phase error's comes from the CI run of commit fbbc249
-(`.ci/run` on a clean clone, whose `signoff run signoff/pll.toml` runs each bench at every
-corner), whose detector still had the cross-coupled weak latch pair; the static phase error row
-comes from runs of the present detector outside CI. All are made on the schematic: leaf
+Every figure below comes from the CI run of commit fbbc249 (`.ci/run` on a clean clone, whose
+`signoff run signoff/pll.toml` runs each bench at every corner), made on the schematic: leaf
 cells with the kit's device models, junction areas and estimated wire loads. Nothing is laid out
 or extracted yet. Model rows come from the phase-domain model fitted at each corner to the
 schematic's block runs. Random jitter and phase noise are estimates from simulated sensitivities
@@ -45,7 +43,7 @@ To rerun one figure, use `signoff sim signoff/pll.toml BENCH --corner X` with th
 | coarse_on_settle (ps), project row | at most 100 | 75.8 | 86.1 | 53.7 | schematic, `dco` (the MSB's units at the 63 to 64 carry) |
 | coarse_bit_skew (ps), project row | at most 20 | 7.5 | 14.5 | 6.5 | schematic, `carry` (the seven gate lines' mid-swing crossings at the 63 to 64 carry) |
 | tail_settle (us), project row | at most 1 | 0.261 | 0.288 | 0.214 | schematic, `bias` (tail current within 2 % after enable, fast-settle switch closed by the one-shot) |
-| static_phase_error (ps) | at most 8 | 3.913 worst of 20 samples | 5.045 worst of 100 samples (4.520 of the first 20) | 2.145 worst of 20 samples | schematic, `bbpd`, runs outside CI with the weak latch pair gated by the output inverters (detector design notes): 20 mismatch samples at tt and ff and 100 at ss (`make bbpd-tail`), flip point against the DIV-DIVB crossing; CI runs 20 at each corner, tt for the specification's row and ss and ff for the project's row static_phase_error_extremes |
+| static_phase_error (ps) | at most 8 | 3.435 worst of 20 samples | 5.455 (8.45 at sample 26 of 100 by `make bbpd-tail`, outside CI, `signoff/pending`) | 3.735 | schematic, `bbpd` (20 mismatch samples at each corner, flip point against the DIV-DIVB crossing; tt for the specification's row and ss and ff for the project's row static_phase_error_extremes) |
 | crossing rows, project rows | 1 | 1, 1, 1, 1 | | | schematic, `crossing` (ff devices and ss devices against bcs passives, 1.14 V, 125 C: the DCO with its loads starts at both band ends and DIV divides by exactly 32; the bench sets each crossing itself) |
 | latch_margin (ps), project row | at least 0 | 118.0 | 117.8 | 96.0 | schematic, `div` (state latches in lock against the kit flop's window) |
 | divider rows, project rows | | met | met | met | schematic, `div`, driven by the DCO at its tap amplitude |
@@ -115,7 +113,7 @@ at. The figures above are that run's.
 | `make loop` | DCO fit, settling run and transistor run at typical, and the lock-transient plot `doc/lock_transient_tt.png`, which it regenerates |
 | `make test` | unit tests of the measurement code, the logic benches and the d_cosim hookup |
 | `make loop-full` | the whole settling on transistors at typical (hours, recorded in the design notes) |
-| `make bbpd-tail` | the detector's mismatch run at ss with 100 samples, where its flip point spreads most (about 1.4 hours of CPU, outside CI, recorded in the detector design notes); it fails when a sample misses |
+| `make bbpd-tail` | the detector's mismatch run at ss with 100 samples, where its flip point spreads most (about 1.4 hours of CPU, outside CI, recorded in the detector design notes); it fails when a sample misses, as it does now (`signoff/pending`) |
 | `make loop-share` | the transistor run at typical with 4, 10 and 20 reference cycles, for its CPU time against its share of the loop bench |
 | `signoff sim signoff/pll.toml BENCH --corner tt` | one bench at one corner |
 | `signoff run signoff/pll.toml` | the sign-off |

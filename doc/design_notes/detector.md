@@ -8,8 +8,8 @@ from ideal-edged kit inverters, and was later re-centred for the divider's own e
 
 ## The latch stopped half decided
 The inputs keep moving after the decision, which starved the winning side, so OA and OB stopped
-at about 0.52 V and 0.9 V and the SR latch kept its previous state. A weak pair to the tail lets
-the latch finish; each of its devices is now gated by its own side's output inverter (below).
+at about 0.52 V and 0.9 V and the SR latch kept its previous state. A weak cross-coupled pair to
+the tail lets the latch finish.
 
 ## The previous decision leaked into the next
 The SR latch loaded OA and OB directly. Inverters now buffer them.
@@ -91,42 +91,38 @@ inverters delay GP and GN a little more and move the flip point positive. At 0.5
 ps), but the loop bench's transistor run at tt, started on the DIV edge, then met its second
 reversal at cycle 8, one cycle too late for its ten-cycle window, and lock_typical read 0 (CI
 run of commit 2d383bd; ss and ff locked). At 0.55/0.825 um the flip point sits between the two
-(next entry).
+(results below).
 
-## The mismatch tail at ss passed 8 ps
-With the 0.3/0.26 um cross-coupled weak pair and 0.55/0.825 um second inverters, the 20-sample runs
-held at each corner (worst 3.44, 5.46 and 3.73 ps at tt, ss and ff), but 100 samples at ss (`make
-bbpd-tail`, seeds 1 to 100) gave a worst of 8.45 ps at sample 26, with 7.33 ps and 6.75 ps next.
-Over the 200 searches the flip point sat at -0.90 ps mean and 2.80 ps sigma, where samples 1 to 20
-had given 2.01 ps, so the sizes had been chosen on a draw that missed the tail. Scaling the pair's
-2.8 ps share at ss (table above) by the square root of its doubled area gives about 2.0 ps, and the
-shares then add in quadrature to about 3.0 ps, so the weak pair was still the largest share.
+## The mismatch tail at ss passes 8 ps
+With the 0.3/0.26 um cross-coupled weak pair and 0.55/0.825 um second inverters, as built, the
+20-sample runs hold at each corner (worst 3.44, 5.46 and 3.73 ps at tt, ss and ff), but 100
+samples at ss (`make bbpd-tail`, seeds 1 to 100) give a worst of 8.45 ps at sample 26 against
+8 ps, with 7.33 ps and 6.75 ps next. Over the 200 searches the flip point sits at -0.90 ps mean
+and 2.80 ps sigma, where samples 1 to 20 gave 2.01 ps, so the sizes were chosen on a draw that
+missed the tail. Scaling the pair's 2.8 ps share at ss (table above) by the square root of its
+doubled area gives about 2.0 ps, and the shares then add in quadrature to about 3.0 ps, so the
+weak pair is still the largest share. The row stays open (`signoff/pending`).
 
-The cause is the pair's gate drive. Cross-coupled from OA and OB, both devices conduct from the
+The cause is the pair's gate drive: cross-coupled from OA and OB, both devices conduct from the
 start of each decision, while OA and OB are still high together, and their threshold mismatch
-enters as a differential current beside the input pair's. Each device's gate now comes from its
-own side's output inverter: XM16 from AB (OA inverted), XM17 from BB. A device stays off while
-its side is above the inverter's trip and turns on only as that side falls, so it still pulls a
-starved winning side to the tail, after the decision. This is the second recorded attempt at the
-row at ss; the first was the longer pair and smaller second inverters of the entry above.
+enters as a differential current beside the input pair's. The second recorded attempt (the first
+was the longer pair and smaller second inverters above) took each device's gate from its own
+side's output inverter, XM16 from AB and XM17 from BB, so that it turns on only as its side falls.
 
-With the gates moved and no size changed, 100 samples at ss gave a worst of 5.26 ps, but the model
-bench's detector sweep at ss (a DIV edge every 2 ns, each decision read 0.8 ns after its edge)
-failed: the winning side stalled near 0.4 V, under the 0.3/0.3 um inverter's trip of 0.55 V, where
-the gated device hardly conducts. A decision 30 ps from the flip took 751 ps to reach 90 % of the
-swing, the latch's previous state was read, and the fine sweep started on the wrong side of the
-flip. The output inverters' PMOS went to 0.9 um, which raises their trip to 0.61 V at ss (0.64 V at
-tt, 0.68 V at ff, by DC runs) and drives AB and BB harder, and the pair to 0.3/0.13 um, twice the
-current. In the same sweep that decision then took 491 ps (482 ps with the cross-coupled pair),
-and decisions 30 ps or more from the flip finished in about 190 ps, where the cross-coupled pair
-took about 360 ps.
-
-Without mismatch the flip points (after a late, then an early decision) are -0.45 and -0.11 ps at
-tt, -0.26 and +0.26 ps at ss and +0.32 and +0.48 ps at ff. In those runs OA and OB stood within
-2 mV of the rails 1.2 ns after each tested edge in all seven searches at each corner, the last of
-them within 0.25 ps of the flip point, so every decision finished. Over the same 100 seeds at ss
-the flip points correlate 0.79 with those of the cross-coupled pair, and the worst fell from 8.45
-to 5.05 ps (results below).
+- With no size changed, 100 samples at ss gave 5.26 ps, but the model bench's detector sweep at
+  ss failed: the winning side stalled near 0.4 V, under the 0.3/0.3 um inverters' 0.55 V trip,
+  and a decision 30 ps from the flip took 751 ps to 90 % of the swing.
+- With the inverters' PMOS at 0.9 um (trip 0.61 V at ss) and the pair at 0.3/0.13 um, that
+  decision took 491 ps (482 ps cross-coupled), and the runs outside CI gave 5.05 ps worst of 100
+  at ss (mean +0.30, sigma 1.92 ps), 3.91 ps of 20 at tt and 2.15 ps of 20 at ff, every decision
+  within 2 mV of the rails 1.2 ns after its edge. The loop bench locked at tt, ss and ff.
+- But in CI (commit 53e6600, 108 minutes, SIGNOFF FAIL) the model bench's bandwidth fell to 0.33
+  to 0.76 MHz over the three corners, below its 1 MHz, and peaking reached 2.89 dB at ss, because its detector
+  noise fit, a .noise run at the balanced DC point with CLK high, gave 1220 fs at tt and 3781 fs
+  at ss: at that point the gated devices and their inverters form a second high-gain loop. Whether
+  the circuit is that noisy in a decision, or only the fit's DC point is, was not run. The change
+  was taken back, and the next attempt needs a detector noise measurement in the time domain or
+  a gate drive that leaves the balanced point as it was.
 
 ## Testbench
 The detector level (reference buffers, StrongARM, retiming flop) is driven by tspc_div16 itself.
@@ -159,14 +155,14 @@ project's row `static_phase_error_extremes`, because the specification's row nam
 misses; at about 1.4 hours of CPU it stays out of CI, whose run time is already past its aim.
 
 ## Results
-Schematic, `signoff sim signoff/pll.toml bbpd --corner C --samples N`, with the weak pair gated by
-the output inverters (0.3/0.13 um pair, 0.9/0.3 um inverters), flip points against the DIV-DIVB
-crossing (runs outside CI, seeds 1 to N; the 100 at ss are `make bbpd-tail`):
+Schematic, `signoff sim signoff/pll.toml bbpd --corner C --samples 20` at each corner, with the
+0.3/0.26 um weak pair and 0.55/0.825 um second inverters, flip points against the DIV-DIVB
+crossing (runs outside CI):
 
-| Figure | tt, 20 samples | ss, 20 samples | ss, 100 samples | ff, 20 samples |
-|---|---|---|---|---|
-| static_error_ps, worst | 3.91 (sample 16) | 4.52 (sample 16) | 5.05 (sample 58) | 2.15 (sample 16) |
-| flip point over all searches, mean (ps) | -0.28 | -0.13 | +0.30 | +0.23 |
-| flip point over all searches, sigma (ps) | 1.21 | 1.69 | 1.92 | 0.82 |
-| largest difference between the two orders in one sample (ps) | 0.54 | 0.53 | 0.67 | 0.22 |
-| retimed | 1 in every sample | 1 in every sample | 1 in every sample | 1 in every sample |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static_error_ps, worst of 20 samples | 3.44 (sample 16) | 5.46 (sample 16) | 3.73 (sample 17) |
+| flip point over 40 searches, mean (ps) | -0.30 | -1.77 | +1.00 |
+| flip point over 40 searches, sigma (ps) | 1.60 | 2.01 | 1.24 |
+| largest difference between the two orders in one sample (ps) | 0.62 | 0.70 | 0.31 |
+| retimed | 1 in every sample | 1 in every sample | 1 in every sample |
