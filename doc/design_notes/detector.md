@@ -116,13 +116,13 @@ side's output inverter, XM16 from AB and XM17 from BB, so that it turns on only 
   decision took 491 ps (482 ps cross-coupled), and the runs outside CI gave 5.05 ps worst of 100
   at ss (mean +0.30, sigma 1.92 ps), 3.91 ps of 20 at tt and 2.15 ps of 20 at ff, every decision
   within 2 mV of the rails 1.2 ns after its edge. The loop bench locked at tt, ss and ff.
-- But in CI (commit 53e6600, 108 minutes, SIGNOFF FAIL) the model bench's bandwidth fell to 0.33
-  to 0.76 MHz over the three corners, below its 1 MHz, and peaking reached 2.89 dB at ss, because its detector
-  noise fit, a .noise run at the balanced DC point with CLK high, gave 1220 fs at tt and 3781 fs
-  at ss: at that point the gated devices and their inverters form a second high-gain loop. Whether
-  the circuit is that noisy in a decision, or only the fit's DC point is, was not run. The change
-  was taken back, and the next attempt needs a detector noise measurement in the time domain or
-  a gate drive that leaves the balanced point as it was.
+- But in CI (commit 53e6600, 108 minutes, SIGNOFF FAIL) the model bench's bandwidth fell to 0.33 to
+  0.76 MHz over the three corners, below its 1 MHz, and peaking reached 2.89 dB at ss, because its
+  detector noise fit, a .noise run at the balanced DC point with CLK high, gave 1220 fs at tt and
+  3781 fs at ss. The gated devices and their inverters may form a second high-gain loop at that
+  point; that, and whether the circuit is that noisy in a decision or only the fit's DC point is,
+  was not run. The change was taken back, and the next attempt needs a detector noise measurement in
+  the time domain or a gate drive that leaves the balanced point as it was.
 
 ## Testbench
 The detector level (reference buffers, StrongARM, retiming flop) is driven by tspc_div16 itself.
